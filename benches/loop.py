@@ -57,6 +57,10 @@ def break_loop(text, cell, net, moves):
 def control(instance, net):
     return f"""
 .control
+* The operating point first: its vbg must be the bandgap's running state (measure.running_vbg).
+op
+let vbgop = v(xdut.vbg)
+echo "vbg_op_v = $&vbgop"
 ac dec 40 1 10g
 * The series source holds the driver side 1 V (ac) above the load side, so vd1 = vl1 + 1; NET
 * itself may be a port of the cell, whose node has the name of the net outside.
@@ -86,7 +90,8 @@ def main(argv):
         raise SystemExit(f"unknown pin {bad[0]}: use d g s b")
     folder = os.environ["SIGNOFF_DIR"]
     netlist = break_loop(open(os.environ["SIGNOFF_NETLIST"]).read(), cell, net, moves)
-    measure.run_macro(folder, "loop", f"loop gain of {cell} ({instance}), break at {net}", netlist, control(instance, net))
+    text = measure.run_macro(folder, "loop", f"loop gain of {cell} ({instance}), break at {net}", netlist, control(instance, net))
+    measure.running_vbg(text)
     rows = measure.read_columns(os.path.join(folder, "loop.dat"), 12)
     freqs, gains = [], []
     for row in rows:

@@ -151,6 +151,32 @@ def closest_code(currents, target):
     return min(sorted(currents), key=lambda code: abs(currents[code] - target))
 
 
+VBG_RUNNING = (0.57, 0.63)
+
+
+def running_vbg(text):
+    """The bandgap's vbg at each operating point that a log reports ("vbg_op_v = X" lines).
+
+    Every one must lie in the running state, 0.57 to 0.63 V: an operating point that landed in the
+    bandgap's zero-current state (or anywhere else) gives no figure, so the bench fails. A log
+    with no such line, or with a line that is not a number, fails too.
+    """
+    found = re.findall(r"(?m)^vbg_op_v\s*=\s*(\S+)\s*$", text)
+    if not found:
+        raise MeasureError("the log reports no operating point's vbg (vbg_op_v)")
+    values = []
+    for word in found:
+        try:
+            value = float(word)
+        except ValueError:
+            raise MeasureError(f"vbg_op_v is not a number: {word[:40]}") from None
+        if not VBG_RUNNING[0] <= value <= VBG_RUNNING[1]:
+            raise MeasureError(f"an operating point has vbg = {value:.4g} V, outside "
+                               f"{VBG_RUNNING[0]}..{VBG_RUNNING[1]} V: not the bandgap's running state")
+        values.append(value)
+    return values
+
+
 def ngspice_errors(text):
     """The lines of an ngspice log that make its results worthless."""
     return [line.strip() for line in text.split("\n")

@@ -2,7 +2,8 @@ ALNRAILREF reg: the rail's level and its rejection of the supply (op, then .ac f
 * Whole macro from one supply through 0.5 ohm, trim code 128, rail loaded by a current sink of
 * {iload} to ground. psrr_dc_db is vreg/vin at 10 Hz, psrr_1mhz_db at 1 MHz, both against the
 * supply pin. The transfers from vin to vbg, vref, pbias - vin, repl and vset are printed too, as
-* diagnostics with no row of their own [R1.1, R1.2].
+* diagnostics with no row of their own [R1.1, R1.2]. An operating point whose vbg lies outside
+* 0.57..0.63 V (not the bandgap's running state) prints no figure, so the bench fails.
 .include harness.cir
 .param vdd=1.8 vdig=1.8 code=128 iload=0
 Vsrc vsup 0 dc {vdd} ac 1
@@ -12,9 +13,14 @@ Bload vreg 0 I={iload}*tanh(v(vreg)/0.1)
 
 .control
 op
+let vbgop = v(xdut.vbg)
+echo "vbg_op_v = $&vbgop"
+if (vbgop < 0.57) | (vbgop > 0.63)
+  echo "reg: the operating point has vbg = $&vbgop V, outside 0.57..0.63 V: no figure"
+  quit 1
+end
 let vr = v(vreg)
 echo "vreg = $&vr"
-let vinop = v(vin)
 let vdrop = v(vin) - v(vreg)
 echo "dropout_v = $&vdrop"
 ac dec 20 10 10meg

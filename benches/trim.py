@@ -10,7 +10,8 @@ whole macro, driven as benches/static.cir drives it, at the header's temperature
    15 uA (iref rises with the code);
 2. that code and the next are each simulated at every pair of -40, 27, 125 C and 1.62, 1.8,
    1.98 V.
-Of the two codes, the one whose current at 27 C and 1.8 V lies closer to 15 uA is chosen; it
+Every operating point's vbg must be the bandgap's running state (measure.running_vbg), or the
+bench fails. Of the two codes, the one whose current at 27 C and 1.8 V lies closer to 15 uA is chosen; it
 prints trim_code, iref_ua (that current) and drift_pct (the worst drift of that code's current
 over the nine points, sign kept, in percent of iref_ua).
 """
@@ -37,6 +38,8 @@ repeat 8
   alterparam code = $trial
   reset
   op
+  let vbgop = v(xdut.vbg)
+  echo "vbg_op_v = $&vbgop"
   let itrial = i(viref)
   echo "sar $trial $&itrial"
   if itrial <= {target}
@@ -59,6 +62,8 @@ alterparam vdd = {vdd}
 reset
 option temp = {temp}
 op
+let vbgop = v(xdut.vbg)
+echo "vbg_op_v = $&vbgop"
 let ipoint = i(viref)
 echo "point {which} ${which} {temp} {vdd} $&ipoint"
 """
@@ -93,6 +98,7 @@ def choose(found):
 def main():
     text = measure.run_macro(os.environ["SIGNOFF_DIR"], "trim", "trim search and drift of iref",
                              open(os.environ["SIGNOFF_NETLIST"]).read(), CONTROL.format(target=TARGET, points=points()))
+    measure.running_vbg(text)
     code, current, drift = choose(parse(text))
     print(f"trim_code = {code}")
     print(f"iref_ua = {current * 1e6:.5g}")

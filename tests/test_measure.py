@@ -187,5 +187,26 @@ class ReadTest(unittest.TestCase):
             measure.read_columns("/nonexistent/wake.dat", 2)
 
 
+class RunningVbgTest(unittest.TestCase):
+    LOG = "Circuit: x\nvbg_op_v = 5.99690e-01\nnoise\nvbg_op_v = 0.6012\n"
+
+    def test_reads_every_operating_point(self):
+        self.assertEqual(measure.running_vbg(self.LOG), [0.59969, 0.6012])
+
+    def test_either_edge_of_the_window_fails(self):
+        # 0.115 V is the zero-current state met in the first circuits; 0.3 V is half of vbg, a
+        # factor of 2; 0.64 V is just above the window.
+        for bad in ("0.115", "0.3", "0.5699", "0.6301", "0.64", "-0.6"):
+            with self.assertRaises(measure.MeasureError):
+                measure.running_vbg(f"vbg_op_v = 0.6\nvbg_op_v = {bad}\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.running_vbg(f"vbg_op_v = {bad}\nvbg_op_v = 0.6\n")
+
+    def test_missing_or_garbled_fails(self):
+        for text in ("", "vreg = 1.35\n", "vbg_op_v = nan(x)\n", "vbg_op_v = \n"):
+            with self.assertRaises(measure.MeasureError):
+                measure.running_vbg(text)
+
+
 if __name__ == "__main__":
     unittest.main()
