@@ -1,13 +1,14 @@
 # ALNRAILREF build and checks.
 #   make        netlist every leaf block from its xschem schematic, then run the whole macro at tt
 #   make test   everything CI runs: netlists, the project's own tests, signoff on every configuration
+#   make crossings  the crossings, once, outside CI: benches/crossings.tcl writes doc/corners.md
 SHELL := /bin/bash
 BLOCKS := bandgap biasblk slowamp fastloop idac pdctl
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all netlists macro test unit signoff pending clean
+.PHONY: all netlists macro test unit signoff pending clean crossings
 all: netlists macro
 
 netlists: $(NETLISTS)
@@ -42,3 +43,11 @@ pending:
 	@cat signoff/pending
 
 test: netlists unit signoff pending
+
+# The crossings that the locked corners do not pair (ss with res and cap low, ff with them high,
+# vdig against vin, the current DAC at codes 0 and 255 at its compliance limit), run once outside
+# CI and not part of `make test`: about 5 minutes on 2 cores. The script writes its run folders
+# under build/crossings/ and its table into doc/corners.md, and exits 1 when a figure is missed or
+# FAILED.
+crossings: netlists
+	tclsh benches/crossings.tcl -j 2
