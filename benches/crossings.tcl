@@ -396,10 +396,13 @@ proc cross::judge_run {rows bench iload dir} {
     set text [read_file [file join $dir run.log]]
     append text "\n" [read_file [file join $dir post.log]]
     set problem ""
-    if {![file exists [file join $dir run.log]]} {
+    set status [string trim $status]
+    if {$status ne "" && $status ne "ok"} {
+        set problem $status
+    } elseif {![file exists [file join $dir run.log]]} {
         set problem "no run"
-    } elseif {[string trim $status] ne "ok"} {
-        set problem [expr {[string trim $status] eq "" ? "no exit status" : [string trim $status]}]
+    } elseif {$status eq ""} {
+        set problem "no exit status"
     } elseif {[llength [set errors [log_errors $text]]]} {
         set problem "ngspice: [lindex $errors 0]"
     }
@@ -447,8 +450,15 @@ proc cross::start {job} {
     set dir [dict get $job dir]
     set here [pwd]
     cd $dir
-    set chan [open [list | ngspice -b run.sp 2>@1] r]
+    set failed [catch {open [list | ngspice -b run.sp 2>@1] r} chan]
     cd $here
+    if {$failed} {
+        set f [open [file join $dir status] w]
+        puts $f "ngspice did not start: $chan"
+        close $f
+        puts "[dict get $job case]/[file tail $dir]: ngspice did not start: $chan"
+        return
+    }
     fconfigure $chan -blocking 0 -translation auto
     set ::cross::buf($chan) ""
     set ::cross::timer($chan) [after [expr {$timeout_s * 1000}] [list cross::time_out $chan]]
@@ -545,8 +555,9 @@ proc cross::run_all {cases} {
         }
     }
     if {[llength $queue] == 0} { return }
+    set ::cross::done 0
     next
-    vwait ::cross::done
+    if {$running > 0} { vwait ::cross::done }
 }
 
 # The drift of codes 0 and 255 over temperature at each process and res/cap pairing of the idac

@@ -20,7 +20,8 @@ ALNRAILREF idac at its limits: iref at codes 0 and 255, into the bench's load an
 *                                      (MPfix, MPfixc, MPo2..MPo7, MPc0..MPc7) at the high end, where
 *                                      their headroom is least; the stacked MPo0 and MPo1 legs and the
 *                                      steering switches (in triode by design) are left out
-* Each device's margin is logged as "margin code C DEVICE VALUE", a line that is no figure.
+* Each device's margin is logged as "margin code C DEVICE VALUE", and the loop's nodes as
+* "nodes code C: ...", lines that are no figures.
 * Every operating point's vbg must be the bandgap's running state (0.57..0.63 V), as in
 * benches/reg.sp; otherwise the deck prints no figure and quits with 1.
 .include ../harness.cir
@@ -94,6 +95,7 @@ foreach cd 0 255
   echo "sat_c{$cd}_loop_v = $&satloop"
   let verr = (v(xdut.xidac.vr) - v(xdut.vbg_half))*1000
   echo "verr_c{$cd}_mv = $&verr"
+  echo "nodes code $cd: vbg_half $&v(xdut.vbg_half) vr $&v(xdut.xidac.vr) cs $&v(xdut.xidac.cs) da $&v(xdut.xidac.da) ao $&v(xdut.xidac.ao) vreg $&v(vreg)"
   let satout = 10
   foreach dev xmpfix xmpfixc xmpo2 xmpo3 xmpo4 xmpo5 xmpo6 xmpo7 xmpc0 xmpc1 xmpc2 xmpc3 xmpc4 xmpc5 xmpc6 xmpc7
     let m = abs(@m.xdut.xidac.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xidac.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
