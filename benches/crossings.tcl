@@ -27,7 +27,7 @@ namespace eval cross {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable out [file join $root build crossings]
     variable jobs 2
-    # A run longer than this is killed and FAILED (the longest, wake at ss, takes about 30 s).
+    # A run longer than this is killed and FAILED (the longest, a wake run, takes under a minute).
     variable timeout_s 900
     variable blocks {bandgap biasblk slowamp fastloop idac pdctl}
     variable begin_mark "<!-- BEGIN crossings table: written by benches/crossings.tcl (make crossings); edit the script, not this table -->"
