@@ -15,7 +15,7 @@ xpdctl vin_s vss_s pd pd_v pdb_v pdctl
 xbg vin_s vss_s pd_v pdb_v vbg vbg_half ib1 ib2 ib3 ib4 bandgap
 xcore vin_s vss_s pd_v pdb_v vbg ib1 ib2 vref pbias vset core
 xfast vin_s vss_s pd_v pdb_v ib3 vset vreg fastloop
-xidac vreg vss_s pd_v pdb_v vbg_half ib4 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 iref idac
+xidac vin_s vreg vss_s pd_v pdb_v vbg_half ib4 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 iref idac
 * Estimated wire load of vset from the slow amplifier to p3 (about 200 um of metal 2): 40 fF.
 Cw_vset vset vss_s 40f
 .ends alnrailref

@@ -4,31 +4,32 @@ K {}
 V {}
 S {}
 E {}
-T {idac: 8-bit trimmed reference current, supplied from vreg. Typed out by xschem/idac_sch.py from its size table.
+T {idac: 8-bit trimmed reference current, supplied from vreg; its V-to-I amplifier from vin. Typed out by xschem/idac_sch.py from its size table.
  V-to-I: the amplifier (PMOS lvt pair MPa/MPb,
 NMOS mirror load) forces vbg_half = 0.3 V on R0 through the follower MNf; MNf's drain current I_R = 0.3 V / R0
 = 7.5 uA feeds the cascoded PMOS master MPm/MPmc (80 units). Copies: fixed MPfix/MPfixc (128 units, 12 uA, 0.8 I0)
 and eight binary branches (bit k: 2^(k-2) units, bits 1 and 0 as stacks of 2 and 4 units), each steered by two
 PMOS lvt switches: MPsK to iref (gate: the local vreg inverter's output, low when trimK is high) and MPdK to vss
 (gate: trimK itself). I = I0 (0.8 + 0.4 code/256), I0 = 15 uA at code 128, LSB 23.4 nA.
-Loop loop_iref: break at MNf's gate (the amplifier's output ao). Power-down (pd_v = vin, pdb_v = 0): pg, vbc and
-tbias to vreg, ao and ib to vss: no current, iref 0. Sizes and figures: doc/blocks/idac.md.
+Loop loop_iref: break at MNf's gate (the amplifier's output ao). Power-down (pd_v = vin, pdb_v = 0): pg and vbc to vreg,
+tbias to vin, ao and ib to vss: no current, iref 0. Sizes and figures: doc/blocks/idac.md.
 The bit cells were typed out by a short loop (regular); every device is connected through net labels.} -400 -900 0 0 0.3 0.3 {}
-C {iopin.sym} -380 -640 0 0 {name=p1 lab=vreg}
-C {iopin.sym} -380 -620 0 0 {name=p2 lab=vss}
-C {ipin.sym} -380 -600 0 0 {name=p3 lab=pd_v}
-C {ipin.sym} -380 -580 0 0 {name=p4 lab=pdb_v}
-C {ipin.sym} -380 -560 0 0 {name=p5 lab=vbg_half}
-C {iopin.sym} -380 -540 0 0 {name=p6 lab=ib}
-C {ipin.sym} -380 -520 0 0 {name=p7 lab=trim0}
-C {ipin.sym} -380 -500 0 0 {name=p8 lab=trim1}
-C {ipin.sym} -380 -480 0 0 {name=p9 lab=trim2}
-C {ipin.sym} -380 -460 0 0 {name=p10 lab=trim3}
-C {ipin.sym} -380 -440 0 0 {name=p11 lab=trim4}
-C {ipin.sym} -380 -420 0 0 {name=p12 lab=trim5}
-C {ipin.sym} -380 -400 0 0 {name=p13 lab=trim6}
-C {ipin.sym} -380 -380 0 0 {name=p14 lab=trim7}
-C {opin.sym} -380 -360 0 0 {name=p15 lab=iref}
+C {iopin.sym} -380 -640 0 0 {name=p1 lab=vin}
+C {iopin.sym} -380 -620 0 0 {name=p2 lab=vreg}
+C {iopin.sym} -380 -600 0 0 {name=p3 lab=vss}
+C {ipin.sym} -380 -580 0 0 {name=p4 lab=pd_v}
+C {ipin.sym} -380 -560 0 0 {name=p5 lab=pdb_v}
+C {ipin.sym} -380 -540 0 0 {name=p6 lab=vbg_half}
+C {iopin.sym} -380 -520 0 0 {name=p7 lab=ib}
+C {ipin.sym} -380 -500 0 0 {name=p8 lab=trim0}
+C {ipin.sym} -380 -480 0 0 {name=p9 lab=trim1}
+C {ipin.sym} -380 -460 0 0 {name=p10 lab=trim2}
+C {ipin.sym} -380 -440 0 0 {name=p11 lab=trim3}
+C {ipin.sym} -380 -420 0 0 {name=p12 lab=trim4}
+C {ipin.sym} -380 -400 0 0 {name=p13 lab=trim5}
+C {ipin.sym} -380 -380 0 0 {name=p14 lab=trim6}
+C {ipin.sym} -380 -360 0 0 {name=p15 lab=trim7}
+C {opin.sym} -380 -340 0 0 {name=p16 lab=iref}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MNib L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} 20 -170 0 1 {name=l2 lab=vss}
@@ -42,29 +43,31 @@ C {lab_pin.sym} 380 -200 0 0 {name=l7 lab=ib}
 C {lab_pin.sym} 420 -200 0 1 {name=l8 lab=vss}
 T {2 uA for the tail bias} 460 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=MPtb L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 1 {name=l9 lab=vreg}
+C {lab_pin.sym} 820 -230 0 1 {name=l9 lab=vin}
 C {lab_pin.sym} 820 -170 0 1 {name=l10 lab=tbias}
 C {lab_pin.sym} 780 -200 0 0 {name=l11 lab=tbias}
-C {lab_pin.sym} 820 -200 0 1 {name=l12 lab=vreg}
-T {tail bias diode} 860 -240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -200 0 1 {name=l12 lab=vin}
+T {tail bias diode, on vin} 860 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MPtail L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 -230 0 1 {name=l13 lab=vreg}
+C {lab_pin.sym} 1220 -230 0 1 {name=l13 lab=vin}
 C {lab_pin.sym} 1220 -170 0 1 {name=l14 lab=cs}
 C {lab_pin.sym} 1180 -200 0 0 {name=l15 lab=tbias}
-C {lab_pin.sym} 1220 -200 0 1 {name=l16 lab=vreg}
-T {tail 2 uA (1 uA a side)} 1260 -240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -200 0 1 {name=l16 lab=vin}
+T {tail 2 uA (1 uA a side) from vin: the pair's source node
+and wells do not move with the rail (R4.2)} 1260 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=MPa L=8 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 1 {name=l17 lab=cs}
 C {lab_pin.sym} 1620 -170 0 1 {name=l18 lab=da}
 C {lab_pin.sym} 1580 -200 0 0 {name=l19 lab=vbg_half}
-C {lab_pin.sym} 1620 -200 0 1 {name=l20 lab=vreg}
-T {pair 16/8 lvt (2 fingers) for inputs at 0.3 V from 1.28 V;
-wells on vreg: body effect lifts cs 0.24 V above ao} 1660 -240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 -200 0 1 {name=l20 lab=vin}
+T {pair 16/8 lvt (2 fingers), inputs at 0.3 V; wells on vin:
+body effect lifts cs above ao; nothing of the rail
+reaches vbg_half through the gates (R4.2)} 1660 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=MPb L=8 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 1 {name=l21 lab=cs}
 C {lab_pin.sym} 2020 -170 0 1 {name=l22 lab=ao}
 C {lab_pin.sym} 1980 -200 0 0 {name=l23 lab=vr}
-C {lab_pin.sym} 2020 -200 0 1 {name=l24 lab=vreg}
+C {lab_pin.sym} 2020 -200 0 1 {name=l24 lab=vin}
 T {feedback input (vr)} 2060 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNla L=8 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l25 lab=da}
@@ -440,10 +443,10 @@ C {lab_pin.sym} 3620 1030 0 1 {name=l271 lab=vss}
 C {lab_pin.sym} 3580 1000 0 0 {name=l272 lab=trim7}
 C {lab_pin.sym} 3620 1000 0 1 {name=l273 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MPpd1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 1 {name=l274 lab=vreg}
+C {lab_pin.sym} 20 1470 0 1 {name=l274 lab=vin}
 C {lab_pin.sym} 20 1530 0 1 {name=l275 lab=tbias}
 C {lab_pin.sym} -20 1500 0 0 {name=l276 lab=pdb_v}
-C {lab_pin.sym} 20 1500 0 1 {name=l277 lab=vreg}
+C {lab_pin.sym} 20 1500 0 1 {name=l277 lab=vin}
 T {pd: tail off} 60 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MPpd2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 1 {name=l278 lab=vreg}

@@ -7,10 +7,11 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -150 80 -150 {}
-L 4 80 -150 80 150 {}
+L 4 -80 -170 80 -170 {}
+L 4 80 -170 80 150 {}
 L 4 80 150 -80 150 {}
-L 4 -80 150 -80 -150 {}
+L 4 -80 150 -80 -170 {}
+L 4 -100 -150 -80 -150 {}
 L 4 -100 -130 -80 -130 {}
 L 4 -100 -110 -80 -110 {}
 L 4 -100 -90 -80 -90 {}
@@ -26,6 +27,7 @@ L 4 -100 90 -80 90 {}
 L 4 -100 110 -80 110 {}
 L 4 -100 130 -80 130 {}
 L 4 80 -130 100 -130 {}
+B 5 -102.5 -152.5 -97.5 -147.5 {name=vin dir=inout}
 B 5 -102.5 -132.5 -97.5 -127.5 {name=vreg dir=inout}
 B 5 -102.5 -112.5 -97.5 -107.5 {name=vss dir=inout}
 B 5 -102.5 -92.5 -97.5 -87.5 {name=pd_v dir=in}
@@ -41,6 +43,7 @@ B 5 -102.5 87.5 -97.5 92.5 {name=trim5 dir=in}
 B 5 -102.5 107.5 -97.5 112.5 {name=trim6 dir=in}
 B 5 -102.5 127.5 -97.5 132.5 {name=trim7 dir=in}
 B 5 97.5 -132.5 102.5 -127.5 {name=iref dir=out}
+T {vin} -75 -157 0 0 0.2 0.2 {}
 T {vreg} -75 -137 0 0 0.2 0.2 {}
 T {vss} -75 -117 0 0 0.2 0.2 {}
 T {pd_v} -75 -97 0 0 0.2 0.2 {}
@@ -56,5 +59,5 @@ T {trim5} -75 83 0 0 0.2 0.2 {}
 T {trim6} -75 103 0 0 0.2 0.2 {}
 T {trim7} -75 123 0 0 0.2 0.2 {}
 T {iref} 75 -137 0 1 0.2 0.2 {}
-T {@symname} -30 -170 0 0 0.25 0.25 {}
+T {@symname} -30 -190 0 0 0.25 0.25 {}
 T {@name} -30 155 0 0 0.2 0.2 {}

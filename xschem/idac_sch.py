@@ -11,7 +11,7 @@ P = dict(
  nm=80,                 # master: 7.5 uA = 80 units
  nfix=128,              # fixed part 12 uA = 128 units
  r0l=122.7,             # R0 res_high_po W=1: 40 kohm
- wp=16, nfp=2, lp=8, pbody='vreg',   # input pair
+ wp=16, nfp=2, lp=8, pbody='vin',    # input pair
  wtail=4, ltail=2,
  wl=1.5, ll=8,          # NMOS load mirror
 wf=200, lf=0.5,         # follower MNf (lvt)
@@ -51,18 +51,18 @@ K {}
 V {}
 S {}
 E {}
-T {idac: 8-bit trimmed reference current, supplied from vreg. Typed out by xschem/idac_sch.py from its size table.
+T {idac: 8-bit trimmed reference current, supplied from vreg; its V-to-I amplifier from vin. Typed out by xschem/idac_sch.py from its size table.
  V-to-I: the amplifier (PMOS lvt pair MPa/MPb,
 NMOS mirror load) forces vbg_half = 0.3 V on R0 through the follower MNf; MNf's drain current I_R = 0.3 V / R0
 = 7.5 uA feeds the cascoded PMOS master MPm/MPmc (80 units). Copies: fixed MPfix/MPfixc (128 units, 12 uA, 0.8 I0)
 and eight binary branches (bit k: 2^(k-2) units, bits 1 and 0 as stacks of 2 and 4 units), each steered by two
 PMOS lvt switches: MPsK to iref (gate: the local vreg inverter's output, low when trimK is high) and MPdK to vss
 (gate: trimK itself). I = I0 (0.8 + 0.4 code/256), I0 = 15 uA at code 128, LSB 23.4 nA.
-Loop loop_iref: break at MNf's gate (the amplifier's output ao). Power-down (pd_v = vin, pdb_v = 0): pg, vbc and
-tbias to vreg, ao and ib to vss: no current, iref 0. Sizes and figures: doc/blocks/idac.md.
+Loop loop_iref: break at MNf's gate (the amplifier's output ao). Power-down (pd_v = vin, pdb_v = 0): pg and vbc to vreg,
+tbias to vin, ao and ib to vss: no current, iref 0. Sizes and figures: doc/blocks/idac.md.
 The bit cells were typed out by a short loop (regular); every device is connected through net labels.} -400 -900 0 0 0.3 0.3 {}'''
 out.append(hdr)
-ports = [('iopin','vreg'),('iopin','vss'),('ipin','pd_v'),('ipin','pdb_v'),('ipin','vbg_half'),('iopin','ib')] + \
+ports = [('iopin','vin'),('iopin','vreg'),('iopin','vss'),('ipin','pd_v'),('ipin','pdb_v'),('ipin','vbg_half'),('iopin','ib')] + \
         [('ipin','trim%d'%i) for i in range(8)] + [('opin','iref')]
 for i,(s,p) in enumerate(ports):
     out.append(f'C {{{s}.sym}} -380 {-640+20*i} 0 0 {{name=p{i+1} lab={p}}}')
@@ -71,10 +71,11 @@ wu, lu = P['wu'], P['lu']
 y = -200
 mos('nfet_01v8', 0, y, 'MNib', 'nfet_01v8', 4, 4, 1, 'ib', 'ib', 'vss', 'vss', 'terminates ib (2 uA)')
 mos('nfet_01v8', 400, y, 'MNt', 'nfet_01v8', 4, 4, 1, 'tbias', 'ib', 'vss', 'vss', '2 uA for the tail bias')
-mos('pfet_01v8_lvt', 800, y, 'MPtb', 'pfet_01v8_lvt', P['wtb'], P['ltb'], 1, 'tbias', 'tbias', 'vreg', 'vreg', 'tail bias diode')
-mos('pfet_01v8_lvt', 1200, y, 'MPtail', 'pfet_01v8_lvt', P['wtail'], P['ltail'], 1, 'cs', 'tbias', 'vreg', 'vreg', 'tail 2 uA (1 uA a side)')
+mos('pfet_01v8_lvt', 800, y, 'MPtb', 'pfet_01v8_lvt', P['wtb'], P['ltb'], 1, 'tbias', 'tbias', 'vin', 'vin', 'tail bias diode, on vin')
+mos('pfet_01v8_lvt', 1200, y, 'MPtail', 'pfet_01v8_lvt', P['wtail'], P['ltail'], 1, 'cs', 'tbias', 'vin', 'vin',
+    'tail 2 uA (1 uA a side) from vin: the pair\'s source node\nand wells do not move with the rail (R4.2)')
 mos('pfet_01v8_lvt', 1600, y, 'MPa', 'pfet_01v8_lvt', P['wp'], P['lp'], P['nfp'], 'da', 'vbg_half', 'cs', P['pbody'],
-    'pair 16/8 lvt (2 fingers) for inputs at 0.3 V from 1.28 V;\nwells on vreg: body effect lifts cs 0.24 V above ao')
+    'pair 16/8 lvt (2 fingers), inputs at 0.3 V; wells on vin:\nbody effect lifts cs above ao; nothing of the rail\nreaches vbg_half through the gates (R4.2)')
 mos('pfet_01v8_lvt', 2000, y, 'MPb', 'pfet_01v8_lvt', P['wp'], P['lp'], P['nfp'], 'ao', 'vr', 'cs', P['pbody'], 'feedback input (vr)')
 y = 0
 mos('nfet_01v8', 1600, y, 'MNla', 'nfet_01v8', P['wl'], P['ll'], 1, 'da', 'da', 'vss', 'vss', 'load 1.5/8: v(da) near v(ao),\nsystematic offset under 1 mV')
@@ -116,7 +117,7 @@ for k in range(8):
     mos('nfet_01v8', x, y+600, 'MNi%d'%k, 'nfet_01v8', 1, 0.15, 1, 'tb%d'%k, 'trim%d'%k, 'vss', 'vss')
 # power-down switches
 y = 1500
-mos('pfet_01v8', 0, y, 'MPpd1', 'pfet_01v8', 1, 0.15, 1, 'tbias', 'pdb_v', 'vreg', 'vreg', 'pd: tail off')
+mos('pfet_01v8', 0, y, 'MPpd1', 'pfet_01v8', 1, 0.15, 1, 'tbias', 'pdb_v', 'vin', 'vin', 'pd: tail off')
 mos('pfet_01v8', 400, y, 'MPpd2', 'pfet_01v8', 1, 0.15, 1, 'pg', 'pdb_v', 'vreg', 'vreg', 'pd: mirror off, iref 0')
 mos('pfet_01v8', 800, y, 'MPpd3', 'pfet_01v8', 1, 0.15, 1, 'vbc', 'pdb_v', 'vreg', 'vreg', 'pd: cascodes off')
 mos('nfet_01v8', 1200, y, 'MNpd1', 'nfet_01v8', 1, 0.15, 1, 'ao', 'pd_v', 'vss', 'vss', 'pd: follower off')

@@ -1,9 +1,9 @@
 * idac design deck 4: power-down current, tt 27 C and ff 125 C are separate runs of this deck
 * (this one: tt, 27 C). pd_v = 1.8 V, pdb_v = 0, vreg held at 1.35 V (worst case: in the macro vreg is
 * pulled to vss in power-down), ib 0 (the bandgap is off), code 255 and code 0.
-* Run from a scratch folder (see idac_op.sp):  ngspice -b /work/main/benches/blocks/idac_pd.sp
+* Run from a scratch folder (see idac_op.sp):  ngspice -b benches/blocks/idac_pd.sp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/xschem/idac.spice
+.include build/xschem/idac.spice
 .temp 27
 .param code=128 vdig=1.8 vregv=1.35 vcomp=0.8 useload=1
 .func bit(c,k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}
@@ -21,7 +21,7 @@ Vt4 trim4 0 {vdig*bit(code,4)}
 Vt5 trim5 0 {vdig*bit(code,5)}
 Vt6 trim6 0 {vdig*bit(code,6)}
 Vt7 trim7 0 {vdig*bit(code,7)}
-X1 vreg 0 pd_v pdb_v vbg_half ib trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 iref idac
+X1 vin vreg 0 pd_v pdb_v vbg_half ib trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 iref idac
 * bench load: iref -> 0 V ammeter -> diode-connected nfet_01v8 W=2 L=1 (or the compliance source)
 Vam iref nl 0
 XMld nl nl 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
