@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {bandgap: Banba current-mode reference, 0.6 V. Typed out by xschem/bandgap_sch.py. pnp_05v5 1:8, res_high_po, amplifier with an NMOS pair and a
-PMOS mirror load from vin driving the cascoded PMOS mirrors (pg rides on vin), latched start-up re-armed by pd.
+PMOS mirror load from vin driving the cascoded PMOS mirrors (pg rides on vin), start-up that watches the pnp current without a latch.
 vbg = 0.6 V and vbg_half = 0.3 V into gates only; ib1..ib4 2 uA sourced. Power-down: pd_v = vin, pdb_v = 0.
 Every device is connected through net labels; the labels name the nets. Typed out by a short script (see doc/blocks/bandgap.md).} -360 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -340 -440 0 0 {name=p1 lab=vin}
@@ -18,8 +18,8 @@ C {opin.sym} -340 -320 0 0 {name=p7 lab=ib1}
 C {opin.sym} -340 -300 0 0 {name=p8 lab=ib2}
 C {opin.sym} -340 -280 0 0 {name=p9 lab=ib3}
 C {opin.sym} -340 -260 0 0 {name=p10 lab=ib4}
-T {core and output mirrors (pfet_01v8_lvt: at ss, -40 C the plain pfet needs Vsg 1.34 V at 2 uA, no headroom at 1.62 V), cascoded; 2 uA each} 0 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {core and output mirrors (pfet_01v8_lvt: at ss, -40 C the plain pfet needs Vsg 1.34 V at 2 uA, no headroom at 1.62 V), cascoded; 2 uA each. M1..M3 W=8 L=20 (four times the area of the ib units at the same W/L): their match sets vbg (R4.3)} 0 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=20 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vin}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=c1}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=c1}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=pc}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=va}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=M2 L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=M2 L=20 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=vin}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=pg}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=c2}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=c2}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=pc}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=vb}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=M3 L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=M3 L=20 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=vin}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=pg}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=c3}
@@ -89,13 +89,13 @@ C {lab_pin.sym} 1580 170 0 1 {name=l53 lab=c7}
 C {lab_pin.sym} 1540 200 0 0 {name=l54 lab=pc}
 C {lab_pin.sym} 1580 230 0 1 {name=l55 lab=ib4}
 C {lab_pin.sym} 1580 200 0 1 {name=l56 lab=vin}
-T {bias: 1 uA copy into an nmos diode (not cascoded, so that it starts with pg); cascode bias pc = vin - Vsg(Mcb)} 0 510 0 0 0.2 0.2 {}
+T {bias: 1 uA copy into an nmos diode (not cascoded, so that it starts with pg); tail Mt at W/L = 2, low Vdsat at 125 C; cascode bias pc = vin - Vsg(Mcb)} 0 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M8 L=10 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l57 lab=vin}
 C {lab_pin.sym} -20 600 0 0 {name=l58 lab=pg}
 C {lab_pin.sym} 20 630 0 1 {name=l59 lab=nbias}
 C {lab_pin.sym} 20 600 0 1 {name=l60 lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=Mnb L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=Mnb L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 570 0 1 {name=l61 lab=nbias}
 C {lab_pin.sym} 240 600 0 0 {name=l62 lab=nbias}
 C {lab_pin.sym} 280 630 0 1 {name=l63 lab=vss}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 540 570 0 1 {name=l65 lab=vin}
 C {lab_pin.sym} 500 600 0 0 {name=l66 lab=pc}
 C {lab_pin.sym} 540 630 0 1 {name=l67 lab=pc}
 C {lab_pin.sym} 540 600 0 1 {name=l68 lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=Mnc L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=Mnc L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 1 {name=l69 lab=pc}
 C {lab_pin.sym} 760 600 0 0 {name=l70 lab=nbias}
 C {lab_pin.sym} 800 630 0 1 {name=l71 lab=vss}
@@ -168,15 +168,15 @@ C {sky130_fd_pr/res_high_po.sym} 1040 1200 0 0 {name=R2bb W=0.35 L=438 model=res
 C {lab_pin.sym} 1040 1170 0 1 {name=l112 lab=vtb}
 C {lab_pin.sym} 1040 1230 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 1020 1200 0 0 {name=l114 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 1200 0 0 {name=R3t W=0.35 L=150.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 1200 0 0 {name=R3t W=0.35 L=150.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 1170 0 1 {name=l115 lab=vbg}
 C {lab_pin.sym} 1300 1230 0 1 {name=l116 lab=vbg_half}
 C {lab_pin.sym} 1280 1200 0 0 {name=l117 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1560 1200 0 0 {name=R3b W=0.35 L=150.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1560 1200 0 0 {name=R3b W=0.35 L=150.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1560 1170 0 1 {name=l118 lab=vbg_half}
 C {lab_pin.sym} 1560 1230 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1540 1200 0 0 {name=l120 lab=vss}
-T {amplifier: nfet_01v8_lvt pair (inputs 0.49..0.80 V; the plain nfet leaves the tail 35 mV at 125 C), pfet_01v8_lvt mirror load from vin, so pg rides on vin (R1.1); 2 uA tail} 0 1510 0 0 0.2 0.2 {}
+T {amplifier: nfet_01v8_lvt pair W=20 L=10 (inputs 0.48..0.80 V; a larger pair loads va and vb and costs phase margin and wake time, see doc/blocks/bandgap.md), pfet_01v8_lvt mirror load W=3 L=15 from vin, so pg rides on vin (R1.1); 2 uA tail} 0 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=Mn1 L=10 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l121 lab=m}
 C {lab_pin.sym} -20 1600 0 0 {name=l122 lab=vb}
@@ -197,12 +197,12 @@ C {lab_pin.sym} 800 1570 0 1 {name=l133 lab=vin}
 C {lab_pin.sym} 760 1600 0 0 {name=l134 lab=m}
 C {lab_pin.sym} 800 1630 0 1 {name=l135 lab=pg}
 C {lab_pin.sym} 800 1600 0 1 {name=l136 lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1600 0 0 {name=Mt L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1600 0 0 {name=Mt L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1570 0 1 {name=l137 lab=tail}
 C {lab_pin.sym} 1020 1600 0 0 {name=l138 lab=nbias}
 C {lab_pin.sym} 1060 1630 0 1 {name=l139 lab=tn}
 C {lab_pin.sym} 1060 1600 0 1 {name=l140 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1600 0 0 {name=Mte L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1600 0 0 {name=Mte L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1570 0 1 {name=l141 lab=tn}
 C {lab_pin.sym} 1280 1600 0 0 {name=l142 lab=cb}
 C {lab_pin.sym} 1320 1630 0 1 {name=l143 lab=vss}
@@ -214,13 +214,13 @@ C {lab_pin.sym} 0 1830 0 1 {name=l146 lab=vin}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1800 0 0 {name=Cf model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 1770 0 1 {name=l147 lab=vbg}
 C {lab_pin.sym} 260 1830 0 1 {name=l148 lab=vss}
-T {power-down: pg to vin, nbias and vbg to vss; injector cut by Mi2; start-up re-armed by Ms5, comparator output o held at vin by Mop2} 0 1910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=Mpd1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {power-down: pg to vin, nbias and vbg to vss; injector cut by Mi2; comparator output o held at vin by Mop2, so the start-up injects at once on release} 0 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=Mpd1 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l149 lab=vin}
 C {lab_pin.sym} -20 2000 0 0 {name=l150 lab=pdb_v}
 C {lab_pin.sym} 20 2030 0 1 {name=l151 lab=pg}
 C {lab_pin.sym} 20 2000 0 1 {name=l152 lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 260 2000 0 0 {name=Mpd2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2000 0 0 {name=Mpd2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1970 0 1 {name=l153 lab=nbias}
 C {lab_pin.sym} 240 2000 0 0 {name=l154 lab=pd_v}
 C {lab_pin.sym} 280 2030 0 1 {name=l155 lab=vss}
@@ -230,154 +230,136 @@ C {lab_pin.sym} 540 1970 0 1 {name=l157 lab=vbg}
 C {lab_pin.sym} 500 2000 0 0 {name=l158 lab=pd_v}
 C {lab_pin.sym} 540 2030 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 540 2000 0 1 {name=l160 lab=vss}
-T {start-up latch: c high = armed (set by pd through Ms5, and at power-up by Cs1 to vin and Cs2 to vss); en = not cb gates the injector and the comparator} 0 2110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2200 0 0 {name=Ml1 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 1 {name=l161 lab=vin}
-C {lab_pin.sym} -20 2200 0 0 {name=l162 lab=c}
-C {lab_pin.sym} 20 2230 0 1 {name=l163 lab=cb}
-C {lab_pin.sym} 20 2200 0 1 {name=l164 lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 260 2200 0 0 {name=Ml2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 2170 0 1 {name=l165 lab=cb}
-C {lab_pin.sym} 240 2200 0 0 {name=l166 lab=c}
-C {lab_pin.sym} 280 2230 0 1 {name=l167 lab=vss}
-C {lab_pin.sym} 280 2200 0 1 {name=l168 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2200 0 0 {name=Ml3 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 2170 0 1 {name=l169 lab=vin}
-C {lab_pin.sym} 500 2200 0 0 {name=l170 lab=cb}
-C {lab_pin.sym} 540 2230 0 1 {name=l171 lab=c}
-C {lab_pin.sym} 540 2200 0 1 {name=l172 lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 780 2200 0 0 {name=Ml4 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 2170 0 1 {name=l173 lab=c}
-C {lab_pin.sym} 760 2200 0 0 {name=l174 lab=cb}
-C {lab_pin.sym} 800 2230 0 1 {name=l175 lab=vss}
-C {lab_pin.sym} 800 2200 0 1 {name=l176 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2200 0 0 {name=Ml5 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 2170 0 1 {name=l177 lab=vin}
-C {lab_pin.sym} 1020 2200 0 0 {name=l178 lab=cb}
-C {lab_pin.sym} 1060 2230 0 1 {name=l179 lab=en}
-C {lab_pin.sym} 1060 2200 0 1 {name=l180 lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 2200 0 0 {name=Ml6 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 2170 0 1 {name=l181 lab=en}
-C {lab_pin.sym} 1280 2200 0 0 {name=l182 lab=cb}
-C {lab_pin.sym} 1320 2230 0 1 {name=l183 lab=vss}
-C {lab_pin.sym} 1320 2200 0 1 {name=l184 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 2200 0 0 {name=Cs1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 2170 0 1 {name=l185 lab=c}
-C {lab_pin.sym} 1560 2230 0 1 {name=l186 lab=vin}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=Cs2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2370 0 1 {name=l187 lab=cb}
-C {lab_pin.sym} 0 2430 0 1 {name=l188 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 260 2400 0 0 {name=Ms5 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 2370 0 1 {name=l189 lab=vin}
-C {lab_pin.sym} 240 2400 0 0 {name=l190 lab=pdb_v}
-C {lab_pin.sym} 280 2430 0 1 {name=l191 lab=c}
-C {lab_pin.sym} 280 2400 0 1 {name=l192 lab=vin}
-T {release on pnp branch current (R2.1): vb - ve = I(Q2) R1 against the PTAT offset of a 1:3 weak-inversion pair (about 1.6 VT, 75..86% of VT ln8 over tt/ss/ff and -40..125 C), i.e. I(Q2) >= about 80% of its running value at any temperature} 0 2510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=Mc1 L=4 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2570 0 1 {name=l193 lab=o}
-C {lab_pin.sym} -20 2600 0 0 {name=l194 lab=vb}
-C {lab_pin.sym} 20 2630 0 1 {name=l195 lab=ct}
-C {lab_pin.sym} 20 2600 0 1 {name=l196 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 2600 0 0 {name=Mc2a L=4 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 280 2570 0 1 {name=l197 lab=dk}
-C {lab_pin.sym} 240 2600 0 0 {name=l198 lab=ve}
-C {lab_pin.sym} 280 2630 0 1 {name=l199 lab=ct}
-C {lab_pin.sym} 280 2600 0 1 {name=l200 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2600 0 0 {name=Mc2b L=4 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 2570 0 1 {name=l201 lab=dk}
-C {lab_pin.sym} 500 2600 0 0 {name=l202 lab=ve}
-C {lab_pin.sym} 540 2630 0 1 {name=l203 lab=ct}
-C {lab_pin.sym} 540 2600 0 1 {name=l204 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 2600 0 0 {name=Mc2c L=4 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 800 2570 0 1 {name=l205 lab=dk}
-C {lab_pin.sym} 760 2600 0 0 {name=l206 lab=ve}
-C {lab_pin.sym} 800 2630 0 1 {name=l207 lab=ct}
-C {lab_pin.sym} 800 2600 0 1 {name=l208 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2600 0 0 {name=Mc3 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 2570 0 1 {name=l209 lab=vin}
-C {lab_pin.sym} 1020 2600 0 0 {name=l210 lab=dk}
-C {lab_pin.sym} 1060 2630 0 1 {name=l211 lab=dk}
-C {lab_pin.sym} 1060 2600 0 1 {name=l212 lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 2600 0 0 {name=Mc4 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 2570 0 1 {name=l213 lab=vin}
-C {lab_pin.sym} 1280 2600 0 0 {name=l214 lab=dk}
-C {lab_pin.sym} 1320 2630 0 1 {name=l215 lab=o}
-C {lab_pin.sym} 1320 2600 0 1 {name=l216 lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 2600 0 0 {name=Mce L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 2570 0 1 {name=l217 lab=ct}
-C {lab_pin.sym} 1540 2600 0 0 {name=l218 lab=en}
-C {lab_pin.sym} 1580 2630 0 1 {name=l219 lab=cs}
-C {lab_pin.sym} 1580 2600 0 1 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=Mct L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2770 0 1 {name=l221 lab=cs}
-C {lab_pin.sym} -20 2800 0 0 {name=l222 lab=nbias}
-C {lab_pin.sym} 20 2830 0 1 {name=l223 lab=vss}
-C {lab_pin.sym} 20 2800 0 1 {name=l224 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 2800 0 0 {name=Mop1 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 280 2770 0 1 {name=l225 lab=vin}
-C {lab_pin.sym} 240 2800 0 0 {name=l226 lab=en}
-C {lab_pin.sym} 280 2830 0 1 {name=l227 lab=o}
-C {lab_pin.sym} 280 2800 0 1 {name=l228 lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2800 0 0 {name=Mop2 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 2770 0 1 {name=l229 lab=vin}
-C {lab_pin.sym} 500 2800 0 0 {name=l230 lab=pdb_v}
-C {lab_pin.sym} 540 2830 0 1 {name=l231 lab=o}
-C {lab_pin.sym} 540 2800 0 1 {name=l232 lab=vin}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 2800 0 0 {name=Co model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 780 2770 0 1 {name=l233 lab=o}
-C {lab_pin.sym} 780 2830 0 1 {name=l234 lab=vin}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 2800 0 0 {name=Mo1 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 2770 0 1 {name=l235 lab=vin}
-C {lab_pin.sym} 1020 2800 0 0 {name=l236 lab=o}
-C {lab_pin.sym} 1060 2830 0 1 {name=l237 lab=s}
-C {lab_pin.sym} 1060 2800 0 1 {name=l238 lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 2800 0 0 {name=Mo2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 2770 0 1 {name=l239 lab=s}
-C {lab_pin.sym} 1280 2800 0 0 {name=l240 lab=o}
-C {lab_pin.sym} 1320 2830 0 1 {name=l241 lab=vss}
-C {lab_pin.sym} 1320 2800 0 1 {name=l242 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 2800 0 0 {name=Mset L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 2770 0 1 {name=l243 lab=c}
-C {lab_pin.sym} 1540 2800 0 0 {name=l244 lab=s}
-C {lab_pin.sym} 1580 2830 0 1 {name=l245 lab=vss}
-C {lab_pin.sym} 1580 2800 0 1 {name=l246 lab=vss}
-T {injector, while armed: Ri1 (about 60 k) sinks pg/Ri1 from pg and four core mirror units Md, connected as a diode through Msw, take it, so that the core runs at about (pg/Ri1)/4 (1.2..2.5x its running current) instead of being driven far past it. Mi1 and Msw long: their leakage at 125 C lands on pg} 0 3110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3200 0 0 {name=Mi1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3170 0 1 {name=l247 lab=pg}
-C {lab_pin.sym} -20 3200 0 0 {name=l248 lab=en}
-C {lab_pin.sym} 20 3230 0 1 {name=l249 lab=xi}
-C {lab_pin.sym} 20 3200 0 1 {name=l250 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 260 3200 0 0 {name=Mi2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 3170 0 1 {name=l251 lab=xi}
-C {lab_pin.sym} 240 3200 0 0 {name=l252 lab=pdb_v}
-C {lab_pin.sym} 280 3230 0 1 {name=l253 lab=xr}
-C {lab_pin.sym} 280 3200 0 1 {name=l254 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 520 3200 0 0 {name=Ri1 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 520 3170 0 1 {name=l255 lab=xr}
-C {lab_pin.sym} 520 3230 0 1 {name=l256 lab=vss}
-C {lab_pin.sym} 500 3200 0 0 {name=l257 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 780 3200 0 0 {name=Msw L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 3170 0 1 {name=l258 lab=vin}
-C {lab_pin.sym} 760 3200 0 0 {name=l259 lab=cb}
-C {lab_pin.sym} 800 3230 0 1 {name=l260 lab=xs}
-C {lab_pin.sym} 800 3200 0 1 {name=l261 lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 3200 0 0 {name=Mda L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 3170 0 1 {name=l262 lab=xs}
-C {lab_pin.sym} 1020 3200 0 0 {name=l263 lab=pg}
-C {lab_pin.sym} 1060 3230 0 1 {name=l264 lab=pg}
-C {lab_pin.sym} 1060 3200 0 1 {name=l265 lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 3200 0 0 {name=Mdb L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 3170 0 1 {name=l266 lab=xs}
-C {lab_pin.sym} 1280 3200 0 0 {name=l267 lab=pg}
-C {lab_pin.sym} 1320 3230 0 1 {name=l268 lab=pg}
-C {lab_pin.sym} 1320 3200 0 1 {name=l269 lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 3200 0 0 {name=Mdc L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 3170 0 1 {name=l270 lab=xs}
-C {lab_pin.sym} 1540 3200 0 0 {name=l271 lab=pg}
-C {lab_pin.sym} 1580 3230 0 1 {name=l272 lab=pg}
-C {lab_pin.sym} 1580 3200 0 1 {name=l273 lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3400 0 0 {name=Mdd L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 3370 0 1 {name=l274 lab=xs}
-C {lab_pin.sym} -20 3400 0 0 {name=l275 lab=pg}
-C {lab_pin.sym} 20 3430 0 1 {name=l276 lab=pg}
-C {lab_pin.sym} 20 3400 0 1 {name=l277 lab=vin}
+C {sky130_fd_pr/pfet_01v8.sym} 780 2000 0 0 {name=Mop2 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 1970 0 1 {name=l161 lab=vin}
+C {lab_pin.sym} 760 2000 0 0 {name=l162 lab=pdb_v}
+C {lab_pin.sym} 800 2030 0 1 {name=l163 lab=o}
+C {lab_pin.sym} 800 2000 0 1 {name=l164 lab=vin}
+T {start-up watch, no latch (R4.9): vb - ve = I(Q2) R1 against the PTAT offset of a 1:2 weak-inversion pair (n VT ln2, about half of VT ln8): o high (inject) whenever Q2 carries under about half its running current; tail a 0.5 uA copy of the core current} 0 2110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2200 0 0 {name=Mc1 L=4 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l165 lab=o}
+C {lab_pin.sym} -20 2200 0 0 {name=l166 lab=vb}
+C {lab_pin.sym} 20 2230 0 1 {name=l167 lab=ct}
+C {lab_pin.sym} 20 2200 0 1 {name=l168 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 2200 0 0 {name=Mc2a L=4 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 2170 0 1 {name=l169 lab=dk}
+C {lab_pin.sym} 240 2200 0 0 {name=l170 lab=ve}
+C {lab_pin.sym} 280 2230 0 1 {name=l171 lab=ct}
+C {lab_pin.sym} 280 2200 0 1 {name=l172 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2200 0 0 {name=Mc2b L=4 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 2170 0 1 {name=l173 lab=dk}
+C {lab_pin.sym} 500 2200 0 0 {name=l174 lab=ve}
+C {lab_pin.sym} 540 2230 0 1 {name=l175 lab=ct}
+C {lab_pin.sym} 540 2200 0 1 {name=l176 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 2200 0 0 {name=Mc3 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 800 2170 0 1 {name=l177 lab=vin}
+C {lab_pin.sym} 760 2200 0 0 {name=l178 lab=dk}
+C {lab_pin.sym} 800 2230 0 1 {name=l179 lab=dk}
+C {lab_pin.sym} 800 2200 0 1 {name=l180 lab=vin}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2200 0 0 {name=Mc4 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 2170 0 1 {name=l181 lab=vin}
+C {lab_pin.sym} 1020 2200 0 0 {name=l182 lab=dk}
+C {lab_pin.sym} 1060 2230 0 1 {name=l183 lab=o}
+C {lab_pin.sym} 1060 2200 0 1 {name=l184 lab=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2200 0 0 {name=Mct L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 2170 0 1 {name=l185 lab=ct}
+C {lab_pin.sym} 1280 2200 0 0 {name=l186 lab=nbias}
+C {lab_pin.sym} 1320 2230 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 1320 2200 0 1 {name=l188 lab=vss}
+T {zero-current watch: q is pulled up by 80..250 nA (four pfet W=0.42 L=20 in series, gates at vss) and down by Mq, a 0.5 uA copy of the core current; q high means the core carries under a fifth to a half of its current, which the comparator (no tail then) cannot see} 0 2310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=Mpu1 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l189 lab=vin}
+C {lab_pin.sym} -20 2400 0 0 {name=l190 lab=vss}
+C {lab_pin.sym} 20 2430 0 1 {name=l191 lab=pu1}
+C {lab_pin.sym} 20 2400 0 1 {name=l192 lab=vin}
+C {sky130_fd_pr/pfet_01v8.sym} 260 2400 0 0 {name=Mpu2 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2370 0 1 {name=l193 lab=pu1}
+C {lab_pin.sym} 240 2400 0 0 {name=l194 lab=vss}
+C {lab_pin.sym} 280 2430 0 1 {name=l195 lab=pu2}
+C {lab_pin.sym} 280 2400 0 1 {name=l196 lab=vin}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2400 0 0 {name=Mpu3 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2370 0 1 {name=l197 lab=pu2}
+C {lab_pin.sym} 500 2400 0 0 {name=l198 lab=vss}
+C {lab_pin.sym} 540 2430 0 1 {name=l199 lab=pu3}
+C {lab_pin.sym} 540 2400 0 1 {name=l200 lab=vin}
+C {sky130_fd_pr/pfet_01v8.sym} 780 2400 0 0 {name=Mpu4 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 2370 0 1 {name=l201 lab=pu3}
+C {lab_pin.sym} 760 2400 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} 800 2430 0 1 {name=l203 lab=q}
+C {lab_pin.sym} 800 2400 0 1 {name=l204 lab=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2400 0 0 {name=Mq L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2370 0 1 {name=l205 lab=q}
+C {lab_pin.sym} 1020 2400 0 0 {name=l206 lab=nbias}
+C {lab_pin.sym} 1060 2430 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 1060 2400 0 1 {name=l208 lab=vss}
+T {cb = not (o or q): inject when either asks (Mo2 long: o sits at the tail node, 0.15..0.35 V, while running); en = not cb} 0 2510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=Mo1 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=l209 lab=vin}
+C {lab_pin.sym} -20 2600 0 0 {name=l210 lab=q}
+C {lab_pin.sym} 20 2630 0 1 {name=l211 lab=n1}
+C {lab_pin.sym} 20 2600 0 1 {name=l212 lab=vin}
+C {sky130_fd_pr/pfet_01v8.sym} 260 2600 0 0 {name=Mo1b L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2570 0 1 {name=l213 lab=n1}
+C {lab_pin.sym} 240 2600 0 0 {name=l214 lab=o}
+C {lab_pin.sym} 280 2630 0 1 {name=l215 lab=cb}
+C {lab_pin.sym} 280 2600 0 1 {name=l216 lab=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2600 0 0 {name=Mo2 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2570 0 1 {name=l217 lab=cb}
+C {lab_pin.sym} 500 2600 0 0 {name=l218 lab=o}
+C {lab_pin.sym} 540 2630 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 540 2600 0 1 {name=l220 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2600 0 0 {name=Mo2b L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 2570 0 1 {name=l221 lab=cb}
+C {lab_pin.sym} 760 2600 0 0 {name=l222 lab=q}
+C {lab_pin.sym} 800 2630 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 800 2600 0 1 {name=l224 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2600 0 0 {name=Me1 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2570 0 1 {name=l225 lab=vin}
+C {lab_pin.sym} 1020 2600 0 0 {name=l226 lab=cb}
+C {lab_pin.sym} 1060 2630 0 1 {name=l227 lab=en}
+C {lab_pin.sym} 1060 2600 0 1 {name=l228 lab=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2600 0 0 {name=Me2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 2570 0 1 {name=l229 lab=en}
+C {lab_pin.sym} 1280 2600 0 0 {name=l230 lab=cb}
+C {lab_pin.sym} 1320 2630 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 1320 2600 0 1 {name=l232 lab=vss}
+T {injector, while o or q is high (en): Ri1 (about 60 k) sinks pg/Ri1 from pg and four core mirror units Md, connected as a diode through Msw, take it, so that the core runs at about (pg/Ri1)/4 (1.2..2.5x its running current) instead of being driven far past it. Mi1 and Msw long: their leakage at 125 C lands on pg} 0 2710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=Mi1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=l233 lab=pg}
+C {lab_pin.sym} -20 2800 0 0 {name=l234 lab=en}
+C {lab_pin.sym} 20 2830 0 1 {name=l235 lab=xi}
+C {lab_pin.sym} 20 2800 0 1 {name=l236 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2800 0 0 {name=Mi2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2770 0 1 {name=l237 lab=xi}
+C {lab_pin.sym} 240 2800 0 0 {name=l238 lab=pdb_v}
+C {lab_pin.sym} 280 2830 0 1 {name=l239 lab=xr}
+C {lab_pin.sym} 280 2800 0 1 {name=l240 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 520 2800 0 0 {name=Ri1 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 2770 0 1 {name=l241 lab=xr}
+C {lab_pin.sym} 520 2830 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 500 2800 0 0 {name=l243 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 780 2800 0 0 {name=Msw L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 2770 0 1 {name=l244 lab=vin}
+C {lab_pin.sym} 760 2800 0 0 {name=l245 lab=cb}
+C {lab_pin.sym} 800 2830 0 1 {name=l246 lab=xs}
+C {lab_pin.sym} 800 2800 0 1 {name=l247 lab=vin}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2800 0 0 {name=Mda L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 2770 0 1 {name=l248 lab=xs}
+C {lab_pin.sym} 1020 2800 0 0 {name=l249 lab=pg}
+C {lab_pin.sym} 1060 2830 0 1 {name=l250 lab=pg}
+C {lab_pin.sym} 1060 2800 0 1 {name=l251 lab=vin}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 2800 0 0 {name=Mdb L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 2770 0 1 {name=l252 lab=xs}
+C {lab_pin.sym} 1280 2800 0 0 {name=l253 lab=pg}
+C {lab_pin.sym} 1320 2830 0 1 {name=l254 lab=pg}
+C {lab_pin.sym} 1320 2800 0 1 {name=l255 lab=vin}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 2800 0 0 {name=Mdc L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 2770 0 1 {name=l256 lab=xs}
+C {lab_pin.sym} 1540 2800 0 0 {name=l257 lab=pg}
+C {lab_pin.sym} 1580 2830 0 1 {name=l258 lab=pg}
+C {lab_pin.sym} 1580 2800 0 1 {name=l259 lab=vin}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3000 0 0 {name=Mdd L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=l260 lab=xs}
+C {lab_pin.sym} -20 3000 0 0 {name=l261 lab=pg}
+C {lab_pin.sym} 20 3030 0 1 {name=l262 lab=pg}
+C {lab_pin.sym} 20 3000 0 1 {name=l263 lab=vin}
