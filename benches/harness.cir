@@ -26,12 +26,9 @@ Rt5 t5 trim5 100
 Rt6 t6 trim6 100
 Rt7 t7 trim7 100
 
-* The bandgap, like every self-biased reference, has two DC solutions: running, and the core at
-* zero current with its start-up released. An operating point may land in either, so the op-based
-* benches start from the running one; bg_start, macro and wake show that a ramp and every pd
-* release get there.
-.nodeset v(xdut.xbg.c)=0 v(xdut.xbg.en)=0 v(xdut.xbg.va)=0.68 v(xdut.xbg.vb)=0.68 v(xdut.vbg)=0.6
-
+* No nodeset: the bandgap's start-up watches the core without a latch, so its zero-current state is
+* no DC solution and every operating point solves to the running state [R4.9]; a deck whose vbg
+* is outside 0.57..0.63 V at its operating point prints no figure.
 Xdut vin 0 pd trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vreg iref alnrailref
 
 * iref's load: a diode-connected nfet_01v8, as in the pin table, through an ammeter.
