@@ -4,7 +4,7 @@ ALNRAILREF bg_start: the bandgap alone, with its real loads, from a 100 us suppl
 * bias inputs), vbg into an nfet_01v8_lvt gate (the bias block's input pair) and vbg_half into a
 * pfet gate (the current DAC's amplifier).
 * vin ramps from 0 to {vdd} in 100 us with pd low; pd is high from 130 to 131 us, then released.
-* At 155 us a bench device (pfet_01v8 W=2 L=0.15, its gate driven from vin to 0 and back through
+* At 155 us a bench device (pfet_01v8 W=2 L=1, its gate driven from vin to 0 and back through
 * 1 kohm with 10 ns edges) pulls the core's mirror gates pg to vin for 1 us: every core current stops
 * and vbg falls towards 0 while pd stays low [R4.9]. The start-up must bring the core back alone.
 * Printed: vbg_ramp_v (at 129 us), vbg_repd_v (at 149 us, 18 us after the re-release), under the
@@ -30,9 +30,11 @@ Rgs gs 0 100k
 XMg2 0 vbg_half gp vin sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Rgp vin gp 100k
 * The forcing: a bench pfet from vin to the core's mirror gates, off (gate at vin) except 155..156 us.
+* L=1, not 0.15: at ff, 125 C a short device's off-state leakage into pg (the amplifier's output)
+* moved vbg by -15 mV before the forcing began.
 Vkill kdrv 0 pwl(0 0 100u {vdd} 155u {vdd} 155.01u 0 156u 0 156.01u {vdd})
 Rkill kdrv kg 1k
-XMkill xbg.pg kg vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkill xbg.pg kg vin vin sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .control
 save v(vbg)
 tran 10n 176u

@@ -18,7 +18,7 @@ Xl2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
 Xl3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
 Xl4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
 .nodeset v(pg)=0.866 v(pga)=0.866 v(xbg.va)=0.678 v(xbg.vb)=0.678 v(xbg.ve)=0.623 v(vbg)=0.6 v(xbg.pc)=0.66
-+ v(xbg.nbias)=0.676 v(xbg.m)=0.855 v(xbg.tail)=0.18 v(xbg.c)=0.02 v(xbg.cb)=1.8 v(xbg.en)=0 v(xbg.vta)=0.472
++ v(xbg.nbias)=0.676 v(xbg.m)=0.855 v(xbg.tail)=0.18 v(xbg.cb)=1.8 v(xbg.en)=0 v(xbg.vta)=0.472
 .control
 set num_threads=1
 op

@@ -1,7 +1,7 @@
 * bandgap_psrr: design deck, transfer from vin to vbg (and vbg_half) at tt, 1.8 V, 27 C.
 * Run from the project root: ngspice -b benches/blocks/bandgap_psrr.sp
-* The operating point is steered to the running state by .nodeset (the latch done, the core at its
-* tt values) and checked: vbg_op_v is printed and must read 0.6 V. Ideal vin source with AC 1 through 0.5 ohm.
+* The operating point needs no .nodeset (the start-up leaves the running state as the only DC
+* solution) and is checked: vbg_op_v is printed and must read 0.6 V. Ideal vin source with AC 1 through 0.5 ohm.
 .lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include build/xschem/bandgap.spice
 .temp 27
@@ -14,8 +14,6 @@ Xl1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
 Xl2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
 Xl3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
 Xl4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
-.nodeset v(xbg.pg)=0.866 v(xbg.va)=0.678 v(xbg.vb)=0.678 v(xbg.ve)=0.623 v(vbg)=0.6 v(xbg.pc)=0.66
-+ v(xbg.nbias)=0.676 v(xbg.m)=0.855 v(xbg.tail)=0.18 v(xbg.c)=0.02 v(xbg.cb)=1.8 v(xbg.en)=0 v(xbg.vta)=0.472
 .control
 set num_threads=1
 op

@@ -22,7 +22,7 @@ Xl3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
 Xl4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
 .control
 set num_threads=1
-save v(vbg) v(vin) v(pd_v) i(Vs) v(xbg.c) v(xbg.pg)
+save v(vbg) v(vin) v(pd_v) i(Vs) v(xbg.en) v(xbg.pg)
 tran 5n 220u
 meas tran vbg_ramp_v find v(vbg) at=149u
 meas tran vbg_pd1us_v find v(vbg) at=169u

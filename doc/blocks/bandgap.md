@@ -1,9 +1,10 @@
-# bandgap: second cut (schematic; start-up released on pnp current)
+# bandgap: third cut (schematic; start-up without a latch)
 
 Banba current-mode reference giving vbg = 0.6 V, vbg_half = 0.3 V and four 2 uA sourced bias currents.
 Schematic `xschem/bandgap.sch`, symbol `xschem/bandgap.sym`, design decks `benches/blocks/bandgap_*.sp`.
-Every figure below is from ngspice on the xschem netlist (schematic, no layout), at tt unless a corner
-is named, run on this machine. Nothing here is from a layout; the mismatch figures are the signoff benches' samples named below.
+Every figure below is from ngspice-45 on the xschem netlist (schematic, no layout), on 2026-12-24, at
+tt unless a corner is named. The mismatch figures are from the kit's mismatch models with fixed seeds
+(the signoff benches' samples, and `bandgap_mc.sp`).
 
 Ports: `vin vss pd_v pdb_v vbg vbg_half ib1 ib2 ib3 ib4`.
 
@@ -12,125 +13,159 @@ Ports: `vin vss pd_v pdb_v vbg vbg_half ib1 ib2 ib3 ib4`.
 | part | devices | why |
 |---|---|---|
 | pnps | pnp_05v5_W3p40L3p40, Q1 and Q2a..h (1:8, nine repeated instances) | Q1 is the centre unit of the 3x3 array |
-| resistors | res_high_po W=0.35: R1 L=59 (PTAT, about 58 k), R2 = 190 + 438 on each branch (CTAT, about 616 k), R3 = 2 x 150.2 (output, about 296 k) | R2 stays in two segments (the tap no longer feeds anything); vbg_half is the middle of R3 (R1.5); the drop on R1, vb - ve = I(Q2) R1, is what the start-up reads |
-| mirrors | pfet_01v8_lvt W=4 L=10, cascodes W=6 L=1, 2 uA each: core A, core B, output (R3), ib1..ib4 | lvt: the plain pfet_01v8 of that size needs Vsg 1.22 V at tt and 1.34 V at ss, -40 C for 2 uA, which leaves no headroom at vin = 1.62 V |
-| cascode bias | Mcb (lvt diode W=0.42 L=5) fed 1 uA by Mnc; pc = vin - Vsg(Mcb) | pc rides on vin |
-| bias | M8 (1 uA copy, not cascoded) into the nfet diode Mnb; Mnb sets the amplifier tail (2 uA) and Mnc | M8 is not cascoded so that the bias branch has no zero-current state of its own (a cascoded copy did: pc stayed at vin) |
-| amplifier | nfet_01v8_lvt pair W=20 L=10 (inputs vb on the diode side, va on the output side), pfet_01v8_lvt mirror load W=3 L=15 from vin, tail nfet W=4 L=4 switched by Mte (gate cb: off while the start-up is armed) | the output pg drives the vin-sourced mirror gates and rides on vin (R1.1). A plain nfet_01v8 pair was tried: its tail node fell to 35 mV at 125 C (va = 0.49 V) and vbg lost 12 mV |
+| resistors | res_high_po W=0.35: R1 L=59 (PTAT, about 58 k), R2 = 190 + 438 on each branch (CTAT, about 616 k), R3 = 2 x 150.55 (output, about 297 k) | vbg_half is the middle of R3 (R1.5); the drop on R1, vb - ve = I(Q2) R1, is what the start-up reads; R3 +0.23% over the second cut centres vbg over corners and temperature (R4.3) |
+| core and output mirrors | pfet_01v8_lvt W=8 L=20 (M1, M2, M3: core A, core B, output into R3), cascodes W=6 L=1, 2 uA each | four times the second cut's area at the same W/L: their match sets vbg (vbg's sigma under mismatch 6.8 mV with W=4 L=10, 4.0 mV now, `bandgap_mc.sp`) |
+| bias mirrors | pfet_01v8_lvt W=4 L=10: ib1..ib4 (cascoded), M8 (W=2, 1 uA, not cascoded) | lvt: the plain pfet_01v8 needs Vsg 1.34 V at ss, -40 C for 2 uA, no headroom at vin = 1.62 V |
+| cascode bias | Mcb (lvt diode W=0.42 L=5) fed 1 uA by Mnc (W=4 L=4); pc = vin - Vsg(Mcb) | pc rides on vin |
+| bias | M8 into the nfet diode Mnb (W=4 L=4); Mnb sets the amplifier tail Mt (W=8 L=4, 2 uA), Mnc, and the start-up's Mct and Mq (W=2 L=4, 0.5 uA each) | M8 is not cascoded so that the bias branch has no zero-current state of its own; Mt at W/L = 2 leaves the tail saturated at 125 C (tail node 0.095 V at ff, 125 C) |
+| amplifier | nfet_01v8_lvt pair W=20 L=10 (Mn1 on vb, Mn2 on va), pfet_01v8_lvt mirror load W=3 L=15 from vin, tail Mt switched by Mte (W=4 L=0.5, gate cb: off while the start-up injects) | the output pg drives the vin-sourced mirror gates and rides on vin (R1.1); a larger pair costs phase margin and wake time, see "Offset" |
 | compensation | cap_mim_m3_1 34 x 34 from pg to vin | capacitance on the mirror gates goes to vin (R1.2) |
 | vbg filter | cap_mim_m3_1 20 x 20 from vbg to vss, across R3 | the RC on vbg |
-| power-down | pg to vin (pfet, gate pdb_v), nbias and vbg to vss (nfets, gate pd_v), injector cut by pdb_v, latch set by pdb_v, comparator output o held at vin by pdb_v | no current path in power-down; pd re-arms the start-up (R2.1, R2.3) |
-| start-up latch | c/cb (c high = armed), set by pd and at power-up (Cs1 to vin, Cs2 to vss); en = not cb | unchanged from the first cut |
-| start-up comparator | nfet_01v8_lvt 1:3 pair, W=20 L=4 units (Mc1 on vb; Mc2a..c on ve), pfet_01v8_lvt mirror load W=2 L=8, tail a 0.5 uA copy of the core current (Mct from nbias) gated by en; output o through an inverter to Mset, which clears the latch | releases on the pnp branch current, see below |
-| injector | Mi1 (gate en) and Mi2 (gate pdb_v) from pg through Ri1 (res_high_po L=61, about 60 k); four core mirror units Md a..d connected as a diode on pg through Msw (gate cb) | sets the core current while armed instead of driving pg to a rail |
+| power-down | pg to vin (Mpd1, pfet W=0.42 L=2, gate pdb_v), nbias (Mpd2, W=0.42 L=1) and vbg (Mpd3) to vss (gate pd_v), injector cut by Mi2 (gate pdb_v), comparator output o held at vin by Mop2 | no current path in power-down; on release the start-up injects at once (R2.3). Mpd1 long: pg is the amplifier's output, and any leakage into it is an offset (see "Failures") |
+| start-up comparator | nfet_01v8_lvt 1:2 pair, W=20 L=4 units (Mc1 on vb; Mc2a, b on ve), pfet_01v8_lvt mirror load W=2 L=8, tail Mct (0.5 uA copy of the core current) | o high (inject) whenever Q2 carries under about half its running current |
+| zero-current watch | q: four pfet_01v8 W=0.42 L=20 in series from vin (gates at vss, 80..250 nA) against Mq (0.5 uA copy of the core current) | q high when the core carries under a fifth to a half of its current, where the comparator has too little tail to decide |
+| logic | cb = not (o or q) (Mo1, Mo1b, Mo2 W=0.42 L=8, Mo2b), en = not cb (Me1, Me2), all on vin | Mo2 long: o sits at the comparator's tail node (0.15..0.35 V) while running |
+| injector | Mi1 (gate en, W=1 L=2) and Mi2 (gate pdb_v) from pg through Ri1 (res_high_po L=61, about 60 k); four core mirror units Md a..d (W=4 L=10) connected as a diode on pg through Msw (gate cb, W=2 L=2) | sets the core current while injecting, about (pg/Ri1)/4 (1.2..2.5x its running current), instead of driving pg to a rail |
 
-Start-up. pd high sets c to vin; at power-up c follows vin through Cs1 (MIM to vin) and cb is held low by
-Cs2 (MIM to vss), so the latch comes up armed. While armed (en high, cb low):
-- the amplifier's tail is off (Mte), and the injector sinks pg/Ri1 from pg into four core mirror units
-  connected as a diode (Md a..d through Msw). The core then carries about (pg/Ri1)/4 with no zero-current
-  state of its own, and pg is never driven past the diode's voltage: about 1.5x the running current at tt
-  (pg/Ri1 at pg = 0.75 V is 12 uA; the core branch gets a quarter);
-- the comparator runs on a 0.5 uA copy of the core current. Its 1:3 nfet_01v8_lvt pair is in weak
-  inversion, so its input offset is n VT ln 3, about 1.6 VT: PTAT, as the running value of vb - ve = I(Q2) R1
-  = VT ln 8 is. It compares vb with ve, so it trips when the pnp branch Q2 carries a fixed fraction of its
-  running current at any temperature: 75..90% over tt/ss/ff and -40/27/125 C (a DC sweep of the comparator
-  alone, tail 0.5 uA, inputs at 0.76/0.62/0.45 V; run outside any bench, not kept). Its output o goes low,
-  the inverter raises s, Mset clears c: en falls, the injector, Msw and the comparator's tail turn off, the
-  amplifier's tail turns on, and Mop1 holds o at vin. Once released the start-up draws nothing (CMOS latch
-  and inverter at the rails); pd (Ms5, Mop2) re-arms it.
-With no core current the comparator has no tail, so o stays high (Co, Mop2) and the latch stays armed: the
-start-up cannot release in the zero state.
+Start-up (finding R4.9). The start-up watches the core and holds no state:
+- the comparator compares vb with ve. Its 1:2 nfet_01v8_lvt pair is in weak inversion, so its input
+  offset is n VT ln 2, PTAT as the running value of vb - ve = I(Q2) R1 = VT ln 8 is: it asks for
+  injection (o high) whenever the pnp branch Q2 carries under about half its running current, at any
+  temperature, and its tail is a 0.5 uA copy of the core current;
+- with the core near zero current the comparator has no tail and cannot decide: q, a node pulled up by
+  80..250 nA (a long pfet stack) and down by a 0.5 uA copy of the core current (Mq), is high there;
+- cb = not (o or q): while either asks, en is high, Mi1 and Msw inject, and Mte holds the amplifier's
+  tail off, so that the injector alone sets the core current (1.2..2.5x its running value); once Q2
+  carries more than about half, cb rises, the injector and Msw turn off and the amplifier takes over.
+  When running the injector draws nothing; the comparator (0.5 uA tail, from the core current) and q's
+  pull-up (80..250 nA, through Mq) stay on.
+So the zero-current state is no DC solution: with no core current q is high and the injector pulls pg
+down. Nor is the state with pg near vss (every mirror fully on, the amplifier's tail larger than its
+load can carry): operating points at tt, ss and ff, -40/27/125 C, 1.62/1.98 V, started by .nodeset
+from that state and from the zero state, all solved to the running state (36 points, vbg
+0.5965..0.6034 V; the plain kit sections, decks run outside the project and not kept). A core that
+collapses after release (a supply dip, a load step) restarts without pd: bg_start forces it off for
+1 us (see "Results").
 
-The first cut's release point was vbg = 0.70 va, which tracks VBE, and its injector pulled pg far below
-its running value; see "Failures".
+The second cut's latch released once and only pd re-armed it, which left the zero-current state a DC
+solution (R4.9); the first cut's release point (vbg = 0.70 va) tracked VBE; see "Failures".
 
-## Results (design decks, tt process)
+## Results (design decks, tt process, 2026-12-24)
 
-`ngspice -b benches/blocks/bandgap_op.sp` (and `_start`, `_loop`, `_psrr`) from the project root,
-after `make netlists` (they include `build/xschem/bandgap.spice` and, for `_start`, `pdctl.spice`). The
-figures below are from those four decks on the netlist of this cut (release on pnp current).
+Each deck is run from a scratch folder that links the project's `build/` and `benches/`, after `make
+netlists`, with a `.spiceinit` holding `set ngbehavior=hsa`, `set ng_nomodcheck`, `set num_threads=1`:
+`ngspice -b benches/blocks/bandgap_op.sp` (and `_start`, `_loop`, `_psrr`, `_mc`).
 
 | figure | value | run | target |
 |---|---|---|---|
-| vbg, 1.8 V 27 C | 0.59980 V | `_op` | 0.6 V +-1% |
-| vbg_half | 0.29990 V | `_op` | 0.3 V |
-| vbg at -40 / 27 / 125 C (1.8 V) | 0.5966 / 0.5998 / 0.5941 V | `_op` | |
-| vbg at vin 1.62 / 1.98 V (27 C) | 0.59977 / 0.59983 V | `_op` | |
-| bandgap's own supply current (total 18.57 uA less the four outputs) | 10.41 uA | `_op` | <= 14 uA |
-| ib1..ib4 into nfet W=2 L=2 diodes | 2.041 uA each | `_op` | 2 uA |
-| start, 100 us ramp with pd low: vbg at 149 us | 0.59982 V | `_start` | |
-| start after 1 us pd: vbg; time to 1% | 0.59972 V; 2.43 us | `_start` | 3 us |
-| start after 20 us pd: vbg; time to 1% | 0.59978 V; 2.47 us | `_start` | 3 us |
-| vbg in power-down; supply current of the deck in power-down | 1.4 nV; 0.03 uA | `_start` | 0 |
-| loop (Tian), 27 C: DC gain, UGF, PM | 38.8 dB, 352 kHz, 61.3 deg | `_loop` | PM >= 45 deg |
-| vin to vbg at DC (PSRR) | -76.8 dB | `_psrr` | <= -71 dB |
-| vin to vbg at 1 MHz | -36.8 dB (14.5 uV per mV of ripple) | `_psrr` | printed |
+| vbg, 1.8 V 27 C | 0.60143 V | `_op` | 0.6 V +-1% |
+| vbg at -40 / 27 / 125 C (1.8 V) | 0.59819 / 0.60143 / 0.59945 V | `_op` | |
+| vbg at vin 1.62 / 1.98 V (27 C) | 0.60141 / 0.60144 V | `_op` | |
+| bandgap's own supply current (total 19.43 uA less the four outputs) | 11.15 uA (10.41 uA in the second cut: the comparator's tail and q now stay on) | `_op` | <= 14 uA |
+| ib1..ib4 into nfet W=2 L=2 diodes | 2.069 uA each | `_op` | 2 uA |
+| vbg_half | 0.30071 V | `_op` | 0.3 V |
+| start, 100 us ramp with pd low: vbg at 149 us | 0.60143 V | `_start` | |
+| start after 1 us pd: vbg; time to 1% | 0.60142 V; 2.84 us | `_start` | 3 us |
+| start after 20 us pd: vbg; time to 1% | 0.60143 V; 2.92 us | `_start` | 3 us |
+| loop (Tian), 27 C: DC gain, UGF, PM | 39.1 dB, 257 kHz, 63.1 deg | `_loop` | PM >= 45 deg |
+| vin to vbg at DC (PSRR) | -81.3 dB | `_psrr` | <= -71 dB |
+| vin to vbg at 1 MHz | -38.8 dB (11.5 uV per mV of ripple) | `_psrr` | printed |
+| amplifier offset (va - vb) under mismatch, 50 seeded samples | sigma 0.670 mV, mean 0.057 mV | `_mc` | sigma <= 0.5 mV (R3.5): missed |
+| vbg under mismatch, same samples | sigma 4.03 mV, mean 0.6003 V; 0 of 50 samples outside the running state | `_mc` | |
 
-The first cut had -97.7 dB at DC and -38.3 dB at 1 MHz; the DC figure lost about 21 dB with this
-start-up and the cause was not traced (candidates: the off injector path Mi1 and the floating Md/Msw
-node on pg, the comparator pair's gates on vb and ve). It still meets -71 dB.
+vbg over the corners and temperature (finding R4.3), from the operating points that loop_bandgap
+prints (`signoff sim signoff/alnrailref.toml loop_bandgap --corner C -j 2`, vbg_op_v, at vin 1.62 /
+1.8 / 1.98 V; ss_cold and ff_hot carry their resistor corners):
 
-Signoff benches on the same netlist (`make build/xschem/bandgap.spice build/xschem/pdctl.spice` or
-`make netlists`, then `signoff sim signoff/alnrailref.toml BENCH --corner C`, one at a time):
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 0.59793 / 0.59791 / 0.59791 | 0.60102 / 0.60104 / 0.60105 | 0.59913 / 0.59921 / 0.59928 |
+| ss_cold | 0.59881 / 0.59879 / 0.59878 | 0.60196 / 0.60197 / 0.60199 | 0.60011 / 0.60019 / 0.60025 |
+| ff_hot | 0.59707 / 0.59705 / 0.59704 | 0.60010 / 0.60012 / 0.60014 | 0.59804 / 0.59812 / 0.59819 |
+
+All within -0.49..+0.33% of 0.600 V (target 1.5%); the second cut had 0.586 V at ff_hot, 125 C.
+
+Signoff benches on the same netlist (`make netlists`, then `signoff sim signoff/alnrailref.toml
+BENCH --corner C -j 2`, one at a time, 2026-12-24):
 
 | bench, corner | result |
 |---|---|
-| bg_start, tt (10 mismatch samples at -40 and 125 C) | 20 of 20 in 0.57..0.63 V; worst 0.58097 V (125 C, sample 2); -40 C: 0.58289..0.60265 V |
-| bg_start, ss_cold | 20 of 20; worst 0.58164 V (-40 C, sample 2); 125 C: 0.58409..0.60354 V |
-| bg_start, ff_hot | 20 of 20; worst 0.57094 V (125 C, sample 2), 0.9 mV inside the limit; -40 C: 0.58403..0.60131 V |
-| loop_bandgap, tt (-40/27/125 C x 1.62/1.8/1.98 V) | 9 of 9; PM 61.16 deg at 27 C 1.8 V (UGF 352 kHz); lowest 54.57 deg at -40 C 1.62 V |
-| loop_bandgap, ff_hot | 9 of 9; lowest 54.65 deg at -40 C 1.62 V |
-| loop_bandgap, ss_cold | 8 of 9 (lowest 54.88 deg); at 125 C 1.98 V the bench's .op lands in the zero-current state (vbg 0.115 V), see "Not met / open" |
+| bg_start, tt (10 mismatch samples at -40 and 125 C) | 20 of 20 in 0.57..0.63 V; worst 0.59046 V (125 C, sample 7); vbg_kill_settle_us 2.52..3.51 us |
+| bg_start, ss_cold | 20 of 20; worst 0.59125 V (125 C, sample 7); vbg_kill_settle_us 3.12..4.25 us |
+| bg_start, ff_hot | 20 of 20; worst 0.58955 V (125 C, sample 7; 0.57094 V in the second cut); vbg_kill_settle_us 2.15..2.96 us |
+| loop_bandgap, tt / ss_cold / ff_hot (-40/27/125 C x 1.62/1.8/1.98 V) | 9 of 9 each; lowest PM 56.25 / 56.29 / 56.76 deg, at -40 C |
+| reg, iq, macro at tt, ss_cold, ff_hot (harness without the bandgap's nodeset) | every operating point in the running state (reg's vbg_op_v 0.5878..0.6106 V over its mismatch samples at tt); iq 110.85 uA at tt; startup_bandgap 0.60104 / 0.59880 / 0.59819 V |
+| wake, tt / ss_cold / ff_hot | wake_rail 5.59 / 7.50 / 6.35 us, wake_iref 4.39 / 8.84 / 5.72 us (<= 10 us) |
 
-Every bg_start point above ends at the core's running value (no sample near 0.13 V). The lowest values
-are the vbg spread from mismatch (sigma 5..7 mV, ff at 125 C also -3.5% systematic), not start-up.
-How each start released was read, for tt samples 2 and 7 at -40 C and sample 2 at 125 C, by rerunning
-their signoff decks with the internal nodes saved (on the netlist just before Msw and Mi1 were made
-long, see "Failures"): after the 100 us ramp the latch released at
-vb - ve = 90..110% of its final value; after the 1 us pd pulse it released 0.8..0.9 us after pd fell,
-with vb - ve at 150..200% (the comparator is slower than the core's rise), and vbg was within 1% of
-its final value 2.35 us (-40 C) and 2.85 us (125 C) after the release of pd.
+vbg_kill_settle_us is bg_start's figure for finding R4.9: a bench pfet pulls pg to vin for 1 us
+(core off, vbg down to 7..49 mV) with pd low, and vbg comes back within 1% of its value in at most
+4.25 us (ss_cold, 125 C), against the 10 us wake.
 
-The first cut's start-up table at other corners (nominal devices, plain tt/ss/ff sections) was not
-re-run with this start-up; bg_start at ss_cold and ff_hot replaces it for start-up.
+## Offset (finding R3.5)
 
-## Offset (estimate, not simulated)
+`bandgap_mc.sp` runs 50 operating points with the kit's mismatch (seeds 1..50) and reads va - vb,
+which the loop holds at minus the amplifier's input offset: sigma 0.67 mV, over the 0.5 mV budget.
+By the kit's coefficients the pair (W=20 L=10) gives about 0.55 mV and the load about 0.39 mV.
+Attempts, each run with loop_bandgap at tt and `bandgap_start.sp`:
 
-From the kit's vth0 mismatch coefficients (nfet_01v8_lvt 5.456 mV um, pfet_01v8_lvt 13.89 mV um per
-device) and the simulated gm (pair 21.7 uS, load 5.05 uS at 1.1 uA):
-- input pair W=20 L=10: sigma(dVth) = 0.55 mV;
-- mirror load W=3 L=15: sigma(dVth) = 2.93 mV, times gm_load/gm_pair = 0.23: 0.68 mV;
-- sigma(Vos) about 0.87 mV, so about 4.4 mV (0.7%) on vbg through the gain of 5.
-The mirrors matter as much: an lvt pfet W=4 L=10 at 2 uA (gm/I = 4.7/V) has sigma(dI/I) about 1% per
-device, and the output mirror M3 against the core moves vbg by the same fraction (about 6 mV).
+| pair | Cc | offset sigma | PM at tt, -40 C, 1.62 V | start after 1 us pd |
+|---|---|---|---|---|
+| W=20 L=10 (kept) | 34 x 34 | 0.67 mV | 56.3 deg | 2.84 us |
+| W=40 L=10 | 34 x 34 | 0.52 mV | 43.2 deg (row pm_bandgap missed) | not run |
+| W=40 L=5 | 34 x 34 | not run (same area as W=20 L=10) | 52.4 deg | not run |
+| W=30 L=15 | 44 x 44 | 0.54 mV | 51.6 deg | 3.77 us (over the 3 us share) |
+| W=30 L=15, tail 4 uA | 44 x 44 | not run | 27.8 deg | 5.18 us |
+
+The pair's gate capacitance sits on va and vb, whose resistance is the pnps' VT/I (about 26 k), and
+makes the loop's second pole: a larger pair costs phase, which only a larger Cc (and a slower start)
+buys back. A longer load (W=3 L=30) at the same current left a second DC solution with pg near vss
+(the tail, a copy of the core current, then outgrows what the load can carry) and was dropped. Still
+open: a larger N, or a pair and load sized against a second pole moved by other means.
 
 ## Not met / open
 
-- sigma(Vos) <= 0.5 mV (R3.5): not worked on in this cut; estimate still 0.87 mV (see "Offset"). The
-  lvt pfet load (13.89 mV um) dominates; meeting it needs about 3x the load area at a larger Vov, which
-  lowers the load mirror pole (already limiting the loop), or a load of better-matching devices, for
-  which the headroom at 1.62 V and -40 C is short. The output and core mirrors (about 1% each) need the
-  same attention. bg_start at ff_hot, 125 C reaches 0.57094 V, 0.9 mV inside the row's limit: the vbg
-  spread, not the start-up, is what threatens that row now.
-- loop_bandgap at ss_cold, 125 C, 1.98 V: the bench takes the operating point from an .op of the whole
-  macro, and a Banba core with a latched start-up has two DC solutions (running, and latch released
-  with the core at zero current). This netlist's .op lands in the zero state at that one point
-  (checked by printing the op: c = 0, vbg = 0.115 V); the first cut's landed in the running state
-  there. Removing Mte moved the failure to two tt points instead; the landing follows the netlist,
-  not the design. A start from a transient (or a nodeset) in the bench would remove the ambiguity; the
-  bench is not this block's file.
-- DC PSRR fell from -97.7 to -76.8 dB with this start-up (cause not traced; still <= -71 dB).
-- The comparator's trip was swept at nominal devices only; its mismatch (pair sigma about 0.4 mV,
-  load about 1 mV referred to the input, against 34..55 mV of trip) was estimated, not simulated
-  alone; bg_start's 60 samples all released.
-- Release after a pd pulse happens with vb - ve at 150..200% of its running value, because the
-  comparator (0.5 uA tail into a W=2 L=8 mirror) is slower than the core; the core then settles from
-  above. It meets the 3 us at tt; a faster comparator would release nearer the 80% point.
-- vbg over temperature: 0.5941..0.5998 V at tt; not tuned beyond tt.
+- sigma(Vos) <= 0.5 mV (R3.5): 0.67 mV by Monte Carlo (see "Offset"); larger pairs were tried and cost
+  the loop's phase margin or the start's 3 us share.
+- vbg's own spread under mismatch, sigma 4.0 mV (0.67%), is over the rail budget's 2-sigma 0.8% for
+  vbg; it is mostly M1..M3's match now, with the offset's share (about 5 x 0.67 mV) next.
+- After a pd pulse the injector drives the core to about 1.8x (vbg 1.06 V at 1.2 us) before the
+  comparator lets go, and the amplifier then settles with one undershoot: 2.84 us at tt against the
+  3 us share, 4.25 us worst for the forced collapse (ss_cold, 125 C). A faster release would shorten it.
+- In `bandgap_start.sp` the supply current 19 us into the 20 us power-down reads 0.25 uA and is still
+  falling (0.03 uA in the second cut); an operating point in power-down draws 0.7 nA and the pd bench's
+  rows hold (0.003 uA at tt, 27 C). The slow tail was not traced to a device.
+- That the zero-current and the pg-near-vss states are no DC solution is shown by operating points
+  started from each (36 points), not proven; the signoff benches' operating points all landed running.
+- bg_start's forcing device reaches the core by the hierarchical name xbg.pg: on an extracted netlist
+  the name must follow the extraction (finding R4.10).
+- The schematic is still a grid of labelled devices (finding R4.7).
 - No res/cap corner run outside the signoff corners; junction areas are xschem's defaults; no wire loads.
 
 ## Failures
 
+- The latched start-up (second cut) left the core's zero-current state a DC solution: once released,
+  only pd re-armed it (finding R4.9; four operating points of the first circuits landed there). Fix:
+  the start-up watches without a latch (comparator on vb - ve, the zero-current watch q, cb = not (o or
+  q)); bg_start forces the core off for 1 us and vbg returns without pd in 2.2..4.3 us.
+- A weak pull-up on the comparator's output o, first tried as the zero-current default, was sized
+  with six pfet_01v8 W=0.42 L=50 in series; the kit's continuous models that signoff loads have no
+  pfet_01v8 bin beyond L = 20.2 um, and bg_start stopped on "could not find a valid modelname" in all
+  20 samples. It would also have moved the comparator's trip by its current. Fix: the separate watch q
+  (four L=20 devices) into the logic, leaving the comparator's output alone.
+- With the amplifier's load made long (W=3 L=30) and its tail mirror at W/L 4, the operating point
+  solved at 15 of 18 points (tt, ss, ff; -40/27/125 C; 1.62/1.98 V) to a second state: pg near vss,
+  every mirror fully on, vbg 1.39..1.85 V (and at two more to vbg 0.385 V); the
+  tail, a copy of the core current, outgrew what the load could carry and the pair pulled pg down. Fix:
+  load back to W=3 L=15, tail at W/L 2; operating points started from that state now solve to the
+  running one.
+- vbg was 0.583 V at ff, 125 C (2.2 mV of amplifier offset, vbg -2.8%): Mpd1 (pfet W=1 L=0.15 from vin
+  to pg) leaked 37 nA into pg, the amplifier's output, and the pair answered with an offset. Fix:
+  Mpd1 W=0.42 L=2 (and Mpd2 W=0.42 L=1); 0.5968 V there (plain ff section, 1.62 and 1.98 V).
+- bg_start's own forcing pfet, first W=2 L=0.15, leaked into pg the same way: at ff_hot, 125 C the
+  samples read 0.5769..0.5881 V before the forcing began (0.5983 V without the device). Fix: L=1
+  (0.5982 V); bg_start's worst sample there is 0.58955 V.
+- A larger input pair for the offset (R3.5) cost phase margin (43 deg at W=40 L=10) and start time;
+  see "Offset".
 - Restart after a 1 us pd pulse fell into the zero-current state at -40 C under mismatch (bg_start, tt,
   5 of 20 samples at vbg = 0.127..0.141 V; first cut). Cause: the release (vbg > 0.70 va) was met during
   the overshoot that the injector made by pulling pg far below its running value (vbg 1.27 V, vb > va by
@@ -156,8 +191,10 @@ device, and the output mirror M3 against the core moves vbg by the same fraction
   as in pdctl.sch); edit the script and rerun it. `xschem/bandgap.sym` is hand-written in the style of pdctl.sym.
 - `bandgap_loop.sp` makes `build/bandgap_loop_brk.spice`, a copy of the netlist in which Mn2 and Mp2
   drive `pga` (sed, from inside ngspice), then sources `bandgap_loop_ac.sp`, which holds the Tian probe.
-- `bandgap_psrr.sp` and `bandgap_loop_ac.sp` steer the operating point with .nodeset and print vbg_op_v
-  (0.60006 V) to show it landed in the running state; `bandgap_op.sp` and `bandgap_start.sp` start the
-  block from a supply ramp.
+- `bandgap_psrr.sp` solves its operating point without a nodeset and prints vbg_op_v (0.60143 V);
+  `bandgap_loop_ac.sp` (the loop broken at pg, which has other DC solutions) keeps a nodeset on the
+  running state; `bandgap_op.sp` and `bandgap_start.sp` start the block from a supply ramp.
+- `bandgap_mc.sp` loads the kit's continuous models with MC_MM_SWITCH=1, as signoff's mismatch runs
+  do, and redraws the mismatch with `setseed` and `reset` for each sample.
 - The decks name the models as `/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice` ($PDK_ROOT on this
   machine); signoff benches get their models from signoff instead.

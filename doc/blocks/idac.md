@@ -1,21 +1,28 @@
-# idac: 8-bit trimmed reference current (first cut)
+# idac: 8-bit trimmed reference current (second cut: the V-to-I amplifier on vin)
 
-Schematic `xschem/idac.sch` (the eight bit cells and the rest were typed out by a short Python loop
-kept outside the tree; the sizes are the ones below), symbol `xschem/idac.sym`, netlist
-`build/xschem/idac.spice`. Design decks `benches/blocks/idac_*.sp`, run with ngspice-45 from a scratch
-folder whose `.spiceinit` holds `set ngbehavior=hsa`, `set ng_nomodcheck`, `set num_threads=1`.
-Figures are from the schematic (no layout), on 2026-12-24.
+Schematic `xschem/idac.sch`, typed out by `xschem/idac_sch.py` from its size table (the eight bit
+cells are regular), symbol `xschem/idac.sym`, netlist `build/xschem/idac.spice`. Design decks
+`benches/blocks/idac_*.sp`, run with ngspice-45 from a scratch folder that links the project's
+`build/` and `benches/` and whose `.spiceinit` holds `set ngbehavior=hsa`, `set ng_nomodcheck`,
+`set num_threads=1` (`ngspice -b benches/blocks/idac_op.sp`). Figures are from the schematic (no
+layout), on 2026-12-24.
+
+The V-to-I amplifier's tail and its input pair's wells are on vin; the mirrors, the switches and
+iref stay on the rail vreg. With the tail and wells on the rail, the pair's gate capacitance (to
+its source node cs, which follows the rail, and to its wells) put every rail step onto vbg_half and,
+through the bandgap's output resistor, onto vbg (finding R4.2); see "Rail steps".
 
 ## Ports
 
-`.subckt idac vreg vss pd_v pdb_v vbg_half ib trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 iref`
+`.subckt idac vin vreg vss pd_v pdb_v vbg_half ib trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 iref`
 
 | pin | behaviour |
 |---|---|
-| vreg | supply 1.2825..1.4175 V; 15.3 uA at code 128 besides iref (18.2 uA at code 0, 12.3 at 255) |
+| vin | 1.62..1.98 V: the amplifier's tail and tail bias (2 + 2 uA), and the pair's wells |
+| vreg | the rail, 1.2825..1.4175 V: mirrors and steering; 11.3 uA at code 128 besides iref (14.3 uA at code 0, 8.3 at 255) |
 | vss | ground |
-| pd_v, pdb_v | vin levels; pd_v high: pg, vbc, tbias to vreg (PMOS, gate pdb_v), ao and ib to vss (NMOS, gate pd_v) |
-| vbg_half | 0.3 V, gate of MPa only |
+| pd_v, pdb_v | vin levels; pd_v high: pg, vbc to vreg and tbias to vin (PMOS, gate pdb_v), ao and ib to vss (NMOS, gate pd_v) |
+| vbg_half | 0.3 V, gate of MPa only; MPa's source node and well do not move with the rail |
 | ib | 2 uA sourced in, ends in diode MNib (nfet_01v8 4/4); pulled to vss in pd |
 | trim0..7 | gates only: MPdK (pfet_01v8_lvt, source on the branch node, under vreg) and the vreg inverter MPiK/MNiK; a high pin (vdig >= 1.62 V > vreg) holds both PMOS firmly off |
 | iref | sourced from vreg, I0 (0.8 + 0.4 code/256), 0 in power-down |
@@ -27,8 +34,8 @@ the project's bench `loop_iref` (benches/loop.py) moves MNf's gate off ao in its
 
 | device | size | why |
 |---|---|---|
-| MPa, MPb | pfet_01v8_lvt L=8 W=16 nf=2, wells on vreg | inputs at 0.3 V from 1.28 V; body effect lifts cs 0.24 V above ao |
-| MPtail, MPtb | pfet_01v8_lvt 4/2 | 2 uA tail from a diode fed by MNt (nfet 4/4 on ib) |
+| MPa, MPb | pfet_01v8_lvt L=8 W=16 nf=2, wells on vin | inputs at 0.3 V; body effect lifts cs above ao (cs 1.06 V, ao 0.74 V at tt); the wells on vin, not on the rail (R4.2) |
+| MPtail, MPtb | pfet_01v8_lvt 4/2, sources on vin | 2 uA tail from a diode fed by MNt (nfet 4/4 on ib); on vin so that cs does not follow the rail (R4.2) |
 | MNla, MNlb | nfet_01v8 L=8 W=1.5 | mirror load; v(da) 0.75 V near v(ao) 0.74 V: systematic offset under 1 mV |
 | Cao | cap_mim_m3_1 22x22 (1 pF) ao to vss | dominant pole |
 | MNf | nfet_01v8_lvt L=0.5 W=200 nf=20 | follower: Vgs 0.44 V at 7.5 uA keeps ao under cs |
@@ -43,42 +50,84 @@ the project's bench `loop_iref` (benches/loop.py) moves MNf's gate off ao in its
 
 ## Results
 
-`idac_op.sp` (tt, 27 C, vreg 1.35 V, vbg_half 0.3 V, vdig 1.8 V):
+All from the decks named, on the netlist of this cut, 2026-12-24 (ngspice-45, schematic).
+
+`idac_op.sp` (tt, 27 C, vin 1.8 V, vreg 1.35 V, vbg_half 0.3 V, vdig 1.8 V):
 
 | code | iref into the diode load | v(iref) | iref at vreg - 0.55 V = 0.8 V | vreg current less iref |
 |---|---|---|---|---|
-| 0 | 11.936 uA | 0.804 V | 11.936 uA | 18.24 uA |
-| 128 | 14.919 uA | 0.831 V | 14.920 uA | 15.26 uA |
-| 255 | 17.877 uA | 0.855 V | 17.880 uA | 12.29 uA |
+| 0 | 11.935 uA | 0.804 V | 11.935 uA | 14.29 uA |
+| 128 | 14.918 uA | 0.831 V | 14.919 uA | 11.31 uA |
+| 255 | 17.875 uA | 0.855 V | 17.878 uA | 8.35 uA |
 
-v(vr) = 0.30013 V. Codes 0 and 255 are 0.800 and 1.198 of code 128 (ideal 0.8 and 1.1984).
+v(vr) = 0.30011 V, cs 1.062 V, ao 0.744 V. The amplifier's 4 uA (tail and tail bias) now come from
+vin, not the rail: the macro's total is unchanged.
 
-`idac_loop.sp`, since removed (Tian at MNf's gate, code 128, in a committed copy of the netlist, which would go stale; `loop_iref` does the same break in the whole macro):
-T(10 Hz) 34.2 dB, UGF 1.16 MHz, PM 83.1 deg.
+`idac_temp.sp` (code 128, vbg_half ideal 0.3 V): -40 C 15.335 uA (+2.8%), 27 C 14.918 uA,
+125 C 14.301 uA (-4.1%; v(vr) 0.3027 V there, +0.9%). The first cut's vr was +3.6% at 125 C, an
+error of its starved amplifier that cancelled part of R0's -6%; with the tail on vin vr holds to
+0.9% and the drift is R0's.
 
-`idac_temp.sp` (code 128, vbg_half ideal 0.3 V): -40 C 15.329 uA (+2.7%), 27 C 14.919 uA,
-125 C 14.680 uA (-1.6%; v(vr) 0.3108 V there, +3.6%).
-
-`idac_pd.sp` (tt, 27 C, pd_v 1.8 V, vreg held at 1.35 V, ib 0): 0.43 nA from vreg at codes 255 and 0,
+`idac_pd.sp` (tt, 27 C, pd_v 1.8 V, vreg held at 1.35 V, ib 0): 0.42 nA from vreg at codes 255 and 0,
 iref 0.2 nA.
 
-`idac_cross.sp` (ss, -40 C, vreg 1.2825 V, vdig 1.62 V, iref held at 0.7325 V): codes 0 / 128 / 255:
-12.399 / 15.495 / 18.546 uA, vr 0.29969 V; tail Vsd - Vdsat +13 mV, MPb +188 mV. Into the diode load:
-12.396 and 18.536 uA.
+`idac_cross.sp` (ss, -40 C, vin 1.62 V, vreg 1.2825 V, vdig 1.62 V, iref held at 0.7325 V): codes
+0 / 128 / 255: 12.404 / 15.502 / 18.554 uA, vr 0.29981 V; tail Vsd - Vdsat +284 mV (13 mV in the
+first cut, tail on the rail), MPb +250 mV. Into the diode load: 12.401 and 18.544 uA.
+
+Loop: `signoff sim signoff/alnrailref.toml loop_iref --corner tt -j 2` (break at MNf's gate, whole
+macro): PM 78.4..80.5 deg over -40/27/125 C and 1.62/1.8/1.98 V (row pm_iref, met).
+
+## Rail steps (finding R4.2)
+
+`idac_railstep.sp` (tt, 27 C): the bandgap (vin 1.8 V, clean) feeding the idac, whose supply vreg
+is a source stepped by 5% of 1.35 V (67.5 mV, the rail's load-step allowance) in 1 us and back, then
+collapsed to 0.2 V in 1 us and back, as the whole macro's load step does today. Code 128, iref into
+the harness's diode load. Figures over each step's 30 us window:
+
+| figure | tail and wells on vreg (first cut) | on vin (this cut) |
+|---|---|---|
+| iref, largest deviation from its settled value, 5% step down / up | 0.77% / 0.73% | 0.33% / 0.29% |
+| vbg, peak to peak through the 5% steps | 3.59 mV | 0.031 mV |
+| vbg_half, peak to peak through the 5% steps | 3.62 mV | 0.050 mV |
+| vbg, peak to peak through the collapse to 0.2 V | 85.9 mV | 12.4 mV |
+
+The path was found by reading the nodes: in the first cut ib4, the bandgap's pg and its core did
+not move; vbg_half and vbg moved together (a current into vbg_half moves both equally, since the
+output mirror feeds R3 from a current source), by 1.8 mV while cs fell 14 mV in 1 us, which is
+about 0.86 pF of displacement current into the 150 k halves of R3: MPa's gate capacitance to cs and
+to its well (about 0.7 pF for W=16 L=8). With cs and the wells on vin the same step moves vbg by
+31 uV. The "on vin" column is from this cut of both blocks (the bandgap's third cut); with the
+bandgap's second cut it read 0.047 mV, 0.058 mV and 12.3 mV. What is left of iref's 0.3% is the mirror gate pg following the rail through its
+capacitance. Through the collapse to 0.2 V, vr falls to 0, MPb takes the tail and cs falls by about
+0.3 V: MPa's remaining coupling gives the 12 mV.
+
+In the whole macro (`signoff sim signoff/alnrailref.toml load_step --corner tt -j 2`, with the
+rail still collapsing to 0.01..0.25 V under the step), vbg_swing_mv fell from 147..218 mV to
+19.3..43.2 mV over -40/125 C and 1.62/1.98 V; load_step_iref stays missed (99.99..169%) because
+the rail itself collapses (finding R4.1, the fast loop's); iref through the 2 to 0 mA step, where the
+rail rises 5.1..8.8%, moves 1.15..1.64% (1.67..2.19% before).
 
 ## Not met / open
 
-- Loop gain only 34 dB: a single stage (PMOS pair into an NMOS mirror) whose output must sit at
-  0.3 V + Vgs(MNf) under the pair's source node. vr's error is then set by the amplifier's systematic
-  offset and its change with temperature: +3.6% at 125 C (it cancels part of R0's -6%). A second gain
-  stage (NMOS common source with a PMOS load from vreg, Miller-compensated) would lift the gain to
-  about 60 dB and free ao's headroom; not done.
-- Tail headroom at ss, -40 C, 1.2825 V: 13 mV above Vdsat.
+- Loop gain: a single stage (PMOS pair into an NMOS mirror); the first cut's 34 dB was measured
+  with the tail on the rail and not re-measured on the block. A second gain stage would lift it; not
+  done.
+- The whole macro's load step still collapses the rail (the fast loop's finding R4.1), so
+  load_step_iref cannot be met by this block alone; the block deck above is its measure here.
+- The 12 mV that a rail collapse to 0.2 V still puts on vbg (MPa's coupling to cs when vr falls) is
+  not cut; an RC between vbg_half and MPa's gate would, at the cost of the wake.
+- The design deck `benches/blocks/iq_split.sp` still instantiates the idac with the first cut's
+  ports (no vin) and needs its owner's edit.
 - Corners other than the crossing (ff, 125 C; ss at 125 C) and mismatch were not run; LSB steps
   (DNL) were not measured code by code.
 - Power-down at ff 125 C not run (tt: 0.43 nA).
 
 ## Failures
+
+- The reference followed the rail (R4.2): the amplifier's tail and the pair's wells on vreg put a 5%
+  rail step onto vbg (3.6 mV) and vbg_half through MPa's gate capacitance. Fix: tail, tail bias and
+  wells on vin (a vin port); 0.05 mV (`idac_railstep.sp`, above).
 
 - First cut with a pair of 20/2 (wells on cs) and MNf 10/1: the amplifier's output hit the pair's
   source node (ao 0.75 V, cs 0.78 V) and vr sat at 0.21 V (iref 10.5 uA at code 128). Fixed by tying
