@@ -139,6 +139,11 @@ open: a larger N, or a pair and load sized against a second pole moved by other 
 - bg_start's forcing device reaches the core by the hierarchical name xbg.pg: on an extracted netlist
   the name must follow the extraction (finding R4.10).
 - The schematic is still a grid of labelled devices (finding R4.7).
+- ib1..ib4 read 2.069 uA (2.041 uA in the second cut): the ib units (W=4 L=10) no longer share
+  the core mirrors' length (W=8 L=20), and copy the core current 1.4% high (1.7% at ff, 125 C). The
+  blocks that the ib outputs bias scale with it: iq 110.69 uA at tt with this bandgap and the
+  second cut's idac, 108.98 uA before (`signoff sim signoff/alnrailref.toml iq --corner tt -j 2`, the
+  latter two in a scratch clone); the bandgap's own share of that is 0.74 uA.
 - No res/cap corner run outside the signoff corners; junction areas are xschem's defaults; no wire loads.
 
 ## Failures
