@@ -4,113 +4,278 @@ K {}
 V {}
 S {}
 E {}
-T {fastloop: flipped source follower. p1 (MP1) passes vin to vreg under gate x; p3 (MP3) with its gate
-on vset and its source on vreg returns vreg to x; n2 (MN2) sinks Ib = 20 uA from x. vreg = vset + Vsg(p3 at Ib).
-Compensation: Rc in series with Cc from x to vin (zero 1/(Rc Cc) under the loop's crossing, Rc keeps x on vin
-at 1 MHz). CL: the rail's own 50 pF. Power-down (pd_v = vin, pdb_v = 0): x to vin (MPpu), vreg to vss (MNpd),
-n2's gate to vss (MNgd), the transmission gate MNtg/MPtg opens p3's drain from x and MNxd holds it at vss,
-so no junction of p3 (well on vreg = 0) sees x = vin. Budget: Ib 20 uA + bleeder 18 uA = 38 uA (ib itself is the bandgap's).
-Sizes and figures: doc/blocks/fastloop.md. Every device is connected through net labels.} -400 -640 0 0 0.3 0.3 {}
-C {iopin.sym} -380 -400 0 0 {name=p1 lab=vin}
-C {iopin.sym} -380 -380 0 0 {name=p2 lab=vss}
-C {ipin.sym} -380 -360 0 0 {name=p3 lab=pd_v}
-C {ipin.sym} -380 -340 0 0 {name=p4 lab=pdb_v}
-C {iopin.sym} -380 -320 0 0 {name=p5 lab=ib}
-C {ipin.sym} -380 -300 0 0 {name=p6 lab=vset}
-C {iopin.sym} -380 -280 0 0 {name=p7 lab=vreg}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -200 0 0 {name=MP1 L=1 W=1500 nf=150 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vin}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=x}
-C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=vreg}
-C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vin}
-T {pass device, fixed by the replica (p1b, p1r):
-hvt, L=1, 150 x 10 um fingers; x = vin - Vsg(p1)
-stays in the window (table in the notes)} 60 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=MP3 L=2 W=200 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 1 {name=l5 lab=vreg}
-C {lab_pin.sym} 380 -200 0 0 {name=l6 lab=vset}
-C {lab_pin.sym} 420 -170 0 1 {name=l7 lab=xd}
-C {lab_pin.sym} 420 -200 0 1 {name=l8 lab=vreg}
-T {lvt: vset = vreg - Vsg(p3) sits 0.69..0.98 V at tt,
-inside the slow OTA's swing (standard pfet: 0.21 V at ss -40 C);
-L=2 (was 1): gds/gm 0.008..0.016 for Vsd >= 0.3 V against 0.017..0.027
-at L=1, so the replica p3r (same L, flavour, 10 um fingers) cancels p3's
-Vsd term over the whole x span (DC PSRR); W=200: Vdsat 0.1 V at 125 C} 460 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -80 0 0 {name=MNtg L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -110 0 1 {name=l9 lab=xd}
-C {lab_pin.sym} 780 -80 0 0 {name=l10 lab=pdb_v}
-C {lab_pin.sym} 820 -50 0 1 {name=l11 lab=x}
-C {lab_pin.sym} 820 -80 0 1 {name=l12 lab=vss}
-T {transmission gate p3 drain to x: closed when
-running (drop 11 mV at 20 uA, ff 125 C), open in pd} 860 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MPtg L=0.15 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 1 {name=l13 lab=xd}
-C {lab_pin.sym} 780 -200 0 0 {name=l14 lab=pd_v}
-C {lab_pin.sym} 820 -170 0 1 {name=l15 lab=x}
-C {lab_pin.sym} 820 -200 0 1 {name=l16 lab=vin}
-T {its n-well on vin: no junction of it
-conducts with x = vin and xd = 0 in pd} 860 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MN2 L=8 W=160 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 50 0 1 {name=l17 lab=x}
-C {lab_pin.sym} -20 80 0 0 {name=l18 lab=ib}
-C {lab_pin.sym} 20 110 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 20 80 0 1 {name=l20 lab=vss}
-T {Ib = 10 x ib = 20 uA; L=8, not cascoded:
-gds 1.0 uS (x's low edge 0.17 V above Vdsat)} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 80 0 0 {name=MNib L=8 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 50 0 1 {name=l21 lab=ib}
-C {lab_pin.sym} 380 80 0 0 {name=l22 lab=ib}
-C {lab_pin.sym} 420 110 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 420 80 0 1 {name=l24 lab=vss}
-T {terminates the bandgap's 2 uA:
-one finger of MN2's and MNbl's 16/8} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 80 0 0 {name=MNbl L=8 W=144 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 50 0 1 {name=l25 lab=vreg}
-C {lab_pin.sym} 780 80 0 0 {name=l26 lab=ib}
-C {lab_pin.sym} 820 110 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 820 80 0 1 {name=l28 lab=vss}
-T {minimum load 18 uA: p1 carries 38 uA at 0 mA,
-Vsg(p1) +17 mV at ff 125 C (x's upper edge)} 860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=Rc W=2.85 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 230 0 1 {name=l29 lab=x}
-C {lab_pin.sym} 0 290 0 1 {name=l30 lab=nc}
-C {lab_pin.sym} -20 260 0 0 {name=l31 lab=vss}
-T {about 0.71 kohm: crossing at 2 mA
-gm1 gm3 Rc / CL = 11 MHz, under 1/(Rc Cx)} 40 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 260 0 0 {name=Cc[31:0] W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 400 230 0 1 {name=l32 lab=nc}
-C {lab_pin.sym} 400 290 0 1 {name=l33 lab=vin}
-T {32 x 1.82 pF = 58 pF: zero 1/(Rc Cc) = 3.9 MHz,
-about 7 x p1's gate (8 pF); bottom plate on vin} 440 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 260 0 0 {name=CL[27:0] W=30 L=29.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 800 230 0 1 {name=l34 lab=vreg}
-C {lab_pin.sym} 800 290 0 1 {name=l35 lab=vss}
-T {the rail's own 50 pF: 28 x 1.79 pF} 840 220 0 0 0.2 0.2 {}
-C {capa.sym} 1200 260 0 0 {name=Cw_x value=200f}
-C {lab_pin.sym} 1200 230 0 1 {name=l36 lab=x}
-C {lab_pin.sym} 1200 290 0 1 {name=l37 lab=vss}
-T {estimated wire load on x (ideal, not a device)} 1240 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MPpu L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 410 0 1 {name=l38 lab=vin}
-C {lab_pin.sym} -20 440 0 0 {name=l39 lab=pdb_v}
-C {lab_pin.sym} 20 470 0 1 {name=l40 lab=x}
-C {lab_pin.sym} 20 440 0 1 {name=l41 lab=vin}
-T {pd: x to vin, p1 off} 60 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 440 0 0 {name=MNpd L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 410 0 1 {name=l42 lab=vreg}
-C {lab_pin.sym} 380 440 0 0 {name=l43 lab=pd_v}
-C {lab_pin.sym} 420 470 0 1 {name=l44 lab=vss}
-C {lab_pin.sym} 420 440 0 1 {name=l45 lab=vss}
-T {pd: vreg to vss (50 pF in about 0.1 us)} 460 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 440 0 0 {name=MNgd L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 410 0 1 {name=l46 lab=ib}
-C {lab_pin.sym} 780 440 0 0 {name=l47 lab=pd_v}
-C {lab_pin.sym} 820 470 0 1 {name=l48 lab=vss}
-C {lab_pin.sym} 820 440 0 1 {name=l49 lab=vss}
-T {pd: n2's and the bleeder's gate to vss} 860 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 440 0 0 {name=MNxd L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 410 0 1 {name=l50 lab=xd}
-C {lab_pin.sym} 1180 440 0 0 {name=l51 lab=pd_v}
-C {lab_pin.sym} 1220 470 0 1 {name=l52 lab=vss}
-C {lab_pin.sym} 1220 440 0 1 {name=l53 lab=vss}
-T {pd: p3's drain held at vss} 1260 410 0 0 0.2 0.2 {}
+T {fastloop: folded flipped source follower with a dead-band slew boost on x (sizes and figures: the fastloop block note)
+Signal: vreg -> p3 (common gate, gate vset) -> f (fold diode MNd, vss-referenced) -> mirror MNm -> y -> MPx pulls x up, n2 pulls x down
+-> x drives p1, vin to vreg. p3's drain sits at Vgs(MNd), so p3's Vsd no longer follows vin (DC PSRR) and x is pulled up from vin.
+Boost (off in steady state): copies of p3's current on f against fixed sources from vp. dn rises when p3's current falls under 94 %
+(MNbd pulls x down, p1 on); up falls when it passes 150 % (MPbu pulls x up). ld, a copy of p1's current, starves dn at high load.
+Compensation: Rc + Cc from x to vin (x dominant, zero under the crossing, x held on vin at 1 MHz). Cd: vreg's slope into vp.
+Power-down (pd_v = vin): x to vin, vreg, ib and dn to vss, vp to vin; p3 (vreg = 0) and the fold carry nothing.} -1160 -1020 0 0 0.3 0.3 {}
+C {iopin.sym} -1160 -800 0 1 {name=p1 lab=vin}
+C {iopin.sym} -1160 420 0 1 {name=p2 lab=vss}
+C {ipin.sym} -1160 -140 0 0 {name=p3 lab=pd_v}
+C {ipin.sym} -1160 -100 0 0 {name=p4 lab=pdb_v}
+C {iopin.sym} -1160 200 0 1 {name=p5 lab=ib}
+C {ipin.sym} -1160 -350 0 0 {name=p6 lab=vset}
+C {iopin.sym} 1400 -450 0 0 {name=p7 lab=vreg}
+N -1160 -800 1400 -800 {lab=vin}
+N -1160 420 1400 420 {lab=vss}
+N -1160 -350 -720 -350 {lab=vset}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 300 0 1 {name=MNib L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -1160 200 -1080 200 {lab=ib}
+N -1080 200 -1020 200 {lab=ib}
+N -1020 200 -1020 240 {lab=ib}
+N -1020 240 -1020 270 {lab=ib}
+N -980 300 -980 240 {lab=ib}
+N -980 240 -1020 240 {lab=ib}
+N -1020 300 -1020 330 {lab=vss}
+N -1020 330 -1020 420 {lab=vss}
+N -980 300 -980 370 {lab=ib}
+N -980 370 -920 370 {lab=ib}
+N -920 370 -320 370 {lab=ib}
+N -320 370 1180 370 {lab=ib}
+T {ib: the bandgap's 2 uA ends
+in this diode; the L=1 unit
+of MNv, n2 and the bleeder} -1140 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1100 300 0 0 {name=MNgd L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -1080 270 -1080 200 {lab=ib}
+N -1080 300 -1080 330 {lab=vss}
+N -1080 330 -1080 420 {lab=vss}
+C {lab_pin.sym} -1120 300 0 0 {name=l1 lab=pd_v}
+C {sky130_fd_pr/nfet_01v8.sym} -900 300 0 0 {name=MNv L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -920 370 -920 300 {lab=ib}
+N -880 300 -880 330 {lab=vss}
+N -880 330 -880 420 {lab=vss}
+N -880 270 -880 -640 {lab=vp}
+C {sky130_fd_pr/pfet_01v8.sym} -900 -700 0 0 {name=MPv L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N -880 -730 -880 -800 {lab=vin}
+N -880 -700 -880 -730 {lab=vin}
+N -880 -670 -880 -640 {lab=vp}
+N -920 -700 -920 -640 {lab=vp}
+N -920 -640 -880 -640 {lab=vp}
+N -880 -640 -800 -640 {lab=vp}
+N -800 -640 -740 -640 {lab=vp}
+N -740 -640 -120 -640 {lab=vp}
+N -120 -640 280 -640 {lab=vp}
+C {lab_pin.sym} -920 -640 0 0 {name=l2 lab=vp}
+T {vp: 2 uA diode (MNv, MPv);
+the boost's fixed sources
+are its L=4 copies} -1140 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -820 -700 0 0 {name=MPvpd L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N -800 -730 -800 -800 {lab=vin}
+N -800 -700 -800 -730 {lab=vin}
+N -800 -670 -800 -640 {lab=vp}
+C {lab_pin.sym} -840 -700 0 0 {name=l3 lab=pdb_v}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -740 -520 0 0 {name=Cd W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N -740 -550 -740 -640 {lab=vp}
+N -740 -490 -740 -450 {lab=vreg}
+T {Cd 0.8 pF: a falling vreg
+lowers vp, raising the dn
+source while vreg moves} -720 -600 0 0 0.2 0.2 {}
+N -740 -450 -680 -450 {lab=vreg}
+N -680 -450 920 -450 {lab=vreg}
+N 920 -450 1100 -450 {lab=vreg}
+N 1100 -450 1220 -450 {lab=vreg}
+N 1220 -450 1340 -450 {lab=vreg}
+N 1340 -450 1400 -450 {lab=vreg}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -350 0 0 {name=MP3 L=2 W=200 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N -680 -380 -680 -450 {lab=vreg}
+N -680 -350 -680 -380 {lab=vreg}
+N -680 -320 -680 80 {lab=f}
+N -680 80 -680 120 {lab=f}
+T {p3: lvt L=2 W=200 at 20 uA,
+as the replica p3r; its drain f
+sits at Vgs(MNd): Vsd 0.6..0.9 V,
+whatever vin does} -660 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -660 150 0 1 {name=MNd L=1 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+N -680 150 -680 180 {lab=vss}
+N -680 180 -680 420 {lab=vss}
+N -640 150 -640 80 {lab=f}
+N -680 80 -640 80 {lab=f}
+N -640 80 -520 80 {lab=f}
+N -520 80 -120 80 {lab=f}
+N -120 80 280 80 {lab=f}
+C {lab_pin.sym} -640 80 0 1 {name=l4 lab=f}
+T {fold diode, 20 uA: L=1
+(f pole far above the crossing);
+slowamp's MNdr is its half} -660 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 150 0 0 {name=MNm L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+N -520 80 -520 150 {lab=f}
+N -480 150 -480 180 {lab=vss}
+N -480 180 -480 420 {lab=vss}
+N -480 120 -480 -620 {lab=y}
+N -480 -620 -480 -670 {lab=y}
+T {2:5 of MNd: 8 uA to y;
+L=1 as n2, so that their
+gds cancel at x (DC PSRR)} -470 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -460 -700 0 1 {name=MPy L=1 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N -480 -730 -480 -800 {lab=vin}
+N -480 -700 -480 -730 {lab=vin}
+N -440 -700 -440 -620 {lab=y}
+N -440 -620 -480 -620 {lab=y}
+N -440 -620 -320 -620 {lab=y}
+C {lab_pin.sym} -440 -620 0 1 {name=l5 lab=y}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -700 0 0 {name=MPx L=1 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N -280 -730 -280 -800 {lab=vin}
+N -280 -700 -280 -730 {lab=vin}
+N -320 -620 -320 -700 {lab=y}
+N -280 -670 -280 -200 {lab=x}
+N -280 -200 -280 270 {lab=x}
+T {y, MPx: p3's current / 2.5
+into x from vin; W=32 L=1
+keeps y high at 1.62 V} -270 -600 0 0 0.2 0.2 {}
+N -280 -200 -200 -200 {lab=x}
+N -200 -200 140 -200 {lab=x}
+N 140 -200 200 -200 {lab=x}
+N 200 -200 580 -200 {lab=x}
+N 580 -200 700 -200 {lab=x}
+N 700 -200 800 -200 {lab=x}
+N 800 -200 880 -200 {lab=x}
+C {lab_pin.sym} -200 -200 0 0 {name=l6 lab=x}
+C {sky130_fd_pr/nfet_01v8.sym} -300 300 0 0 {name=MN2 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+N -320 370 -320 300 {lab=ib}
+N -280 300 -280 330 {lab=vss}
+N -280 330 -280 420 {lab=vss}
+T {n2: 4 x ib = 8 uA,
+balances MPx at p3 = 20 uA;
+slews x at 8 uA unboosted} -270 240 0 0 0.2 0.2 {}
+C {capa.sym} -200 0 0 0 {name=Cw_x value=200f}
+N -200 -200 -200 -30 {lab=x}
+N -200 30 -200 420 {lab=vss}
+T {wire load on x
+(estimate, ideal)} -190 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -700 0 0 {name=MPg L=4 W=7.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N -80 -730 -80 -800 {lab=vin}
+N -80 -700 -80 -730 {lab=vin}
+N -120 -640 -120 -700 {lab=vp}
+N -80 -670 -80 0 {lab=dn}
+N -80 0 -80 120 {lab=dn}
+T {dn source 3.75 uA
+(15/16 of the copy)} -170 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 150 0 0 {name=MNg L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -120 80 -120 150 {lab=f}
+N -80 150 -80 180 {lab=vss}
+N -80 180 -80 420 {lab=vss}
+N -80 0 0 0 {lab=dn}
+N 0 0 0 60 {lab=dn}
+N 0 60 0 120 {lab=dn}
+C {lab_pin.sym} -80 0 0 0 {name=l7 lab=dn}
+C {sky130_fd_pr/nfet_01v8.sym} 20 150 0 1 {name=MNgk L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 0 150 0 180 {lab=vss}
+N 0 180 0 420 {lab=vss}
+N 40 150 40 60 {lab=dn}
+N 0 60 40 60 {lab=dn}
+N 40 60 60 60 {lab=dn}
+N 60 60 100 60 {lab=dn}
+N 100 60 200 60 {lab=dn}
+T {copy (4 uA) against
+the dn source: a deficit
+goes into the diode MNgk} -150 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 150 0 0 {name=MNbd L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 100 60 100 150 {lab=dn}
+N 140 150 140 180 {lab=vss}
+N 140 180 140 420 {lab=vss}
+N 140 120 140 -200 {lab=x}
+T {MNbd: 10 x MNgk,
+up to 37 uA off x} 150 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 300 0 0 {name=MNgpd L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 60 270 60 60 {lab=dn}
+N 60 300 60 330 {lab=vss}
+N 60 330 60 420 {lab=vss}
+C {lab_pin.sym} 20 300 0 0 {name=l8 lab=pd_v}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 220 -700 0 0 {name=MPs L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+N 240 -730 240 -800 {lab=vin}
+N 240 -700 240 -730 {lab=vin}
+N 200 -700 200 -200 {lab=x}
+N 240 -670 240 240 {lab=ld}
+N 240 240 240 270 {lab=ld}
+T {ld: p1 / 1000
+(hvt L=0.5 W=1)} 120 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 300 0 1 {name=MNs1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 240 300 240 330 {lab=vss}
+N 240 330 240 420 {lab=vss}
+N 280 300 280 240 {lab=ld}
+N 280 240 240 240 {lab=ld}
+N 280 300 280 390 {lab=ld}
+N 280 390 160 390 {lab=ld}
+N 160 390 160 300 {lab=ld}
+C {sky130_fd_pr/nfet_01v8.sym} 180 300 0 0 {name=MNs2 L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 200 270 200 60 {lab=dn}
+N 200 300 200 330 {lab=vss}
+N 200 330 200 420 {lab=vss}
+T {MNs2 draws about p1/3000 off dn:
+the boost fades as the load
+grows (gm1 large)} 300 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MPh L=4 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 320 -730 320 -800 {lab=vin}
+N 320 -700 320 -730 {lab=vin}
+N 280 -640 280 -700 {lab=vp}
+N 320 -670 320 -560 {lab=up}
+N 320 -560 320 120 {lab=up}
+C {lab_pin.sym} 320 -560 0 0 {name=l9 lab=up}
+T {up source 6 uA
+(1.5 x the copy)} 330 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MNh L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 280 80 280 150 {lab=f}
+N 320 150 320 180 {lab=vss}
+N 320 180 320 420 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -700 0 1 {name=MPhk L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 420 -730 420 -800 {lab=vin}
+N 420 -700 420 -730 {lab=vin}
+N 420 -670 420 -600 {lab=up}
+N 420 -600 420 -560 {lab=up}
+N 320 -560 420 -560 {lab=up}
+N 460 -700 460 -600 {lab=up}
+N 420 -600 460 -600 {lab=up}
+N 460 -600 540 -600 {lab=up}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -700 0 0 {name=MPbu L=0.5 W=15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 580 -730 580 -800 {lab=vin}
+N 580 -700 580 -730 {lab=vin}
+N 540 -600 540 -700 {lab=up}
+N 580 -670 580 -200 {lab=x}
+T {MPbu: 15 x MPhk, pulls x
+up while p3's current
+exceeds the up source} 600 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -560 2 0 {name=Cc[19:0] W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 700 -590 700 -800 {lab=vin}
+N 700 -530 700 -290 {lab=nc}
+C {lab_pin.sym} 700 -290 0 0 {name=l10 lab=nc}
+C {lab_pin.sym} 280 240 0 1 {name=l14 lab=ld}
+C {sky130_fd_pr/res_high_po.sym} 700 -260 0 0 {name=Rc W=2.85 L=12 model=res_high_po spiceprefix=X mult=1}
+N 700 -230 700 -200 {lab=x}
+C {lab_pin.sym} 680 -260 0 0 {name=l11 lab=vss}
+T {Rc 1.7 kohm, Cc 20 x 1.82 pF:
+zero 1/(Rc Cc) 2.6 MHz; PM vs
+1 MHz PSRR (fastloop note)} 720 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -700 0 0 {name=MPpu L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 800 -730 800 -800 {lab=vin}
+N 800 -700 800 -730 {lab=vin}
+N 800 -670 800 -200 {lab=x}
+C {lab_pin.sym} 760 -700 0 0 {name=l12 lab=pdb_v}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -700 0 0 {name=MP1 L=0.5 W=1500 nf=150 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+N 920 -730 920 -800 {lab=vin}
+N 920 -700 920 -730 {lab=vin}
+N 880 -700 880 -200 {lab=x}
+N 920 -670 920 -450 {lab=vreg}
+T {p1: hvt L=0.5, 150 x 10 um:
+half the gate of 1500/1 (x slews);
+in saturation at 2 mA, ss 125 C,
+1.62 V, rail 1.4175 V (+29 mV)} 940 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=CL[27:0] W=30 L=29.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 1100 -450 1100 -30 {lab=vreg}
+N 1100 30 1100 420 {lab=vss}
+T {the rail's 50 pF:
+28 x 1.79 pF} 1110 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MNbl L=1 W=18 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1180 370 1180 300 {lab=ib}
+N 1220 270 1220 -450 {lab=vreg}
+N 1220 300 1220 330 {lab=vss}
+N 1220 330 1220 420 {lab=vss}
+T {bleeder 18 uA: p1
+never below 38 uA} 1230 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 300 0 0 {name=MNpd L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1340 270 1340 -450 {lab=vreg}
+N 1340 300 1340 330 {lab=vss}
+N 1340 330 1340 420 {lab=vss}
+C {lab_pin.sym} 1300 300 0 0 {name=l13 lab=pd_v}
+T {pd: vreg to vss} 1350 330 0 0 0.2 0.2 {}
