@@ -62,14 +62,14 @@ C {lab_pin.sym} 20 290 0 1 {name=l22 lab=pbias}
 C {lab_pin.sym} -20 260 0 0 {name=l23 lab=pm}
 C {lab_pin.sym} 20 260 0 1 {name=l24 lab=vin}
 T {mirror output = pbias} 130 220 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 640 260 0 0 {name=MP1b L=1 W=40 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 640 260 0 0 {name=MP1b L=0.5 W=40 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 660 230 0 1 {name=l25 lab=vin}
 C {lab_pin.sym} 660 290 0 1 {name=l26 lab=vref}
 C {lab_pin.sym} 620 260 0 0 {name=l27 lab=pbias}
 C {lab_pin.sym} 660 260 0 1 {name=l28 lab=vin}
-T {p1b = p1r: p1 flavour, L=1, 10 um fingers,
-0.25 uA/um; W=40: sigma(dVth) about 1 mV
-(R3.3)} 770 220 0 0 0.18 0.18 {}
+T {p1b = p1r: p1 flavour and L (hvt, L=0.5), 10
+um fingers, 0.25 uA/um; W=40: sigma(dVth)
+about 1 mV (R3.3)} 770 220 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 1280 260 0 0 {name=RT1 W=1 L=45 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 230 0 1 {name=l29 lab=vref}
 C {lab_pin.sym} 1280 290 0 1 {name=l30 lab=dt1}

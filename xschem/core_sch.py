@@ -76,9 +76,9 @@ S = dict(
  pm_l=2, pm_w=20, pm_nf=2,
  rz_l=20, cc_w=90, cv_w=22, cpm_w=0, bst_w=120, bst_nf=15,
  s_nl=1, s_nib_w=21, s_nib_nf=3, s_ns_w=133, s_ns_nf=19, s_nt_w=42, s_nt_nf=6, s_nbp_w=7, s_nbp_nf=1,
- s_pt_l=4, s_pt_w=12, s_pt_nf=6, s_pbp_w=2, p3r_w=100, p3r_l=2, dr_w=20, dr_nf=2, s_in_l=2, s_in_w=8, s_in_nf=1, s_rdeg_l=60,
+ s_pt_l=4, s_pt_w=12, s_pt_nf=6, s_pbp_w=2, p3r_w=100, p3r_l=2, dr_w=10, dr_nf=1, dr_l=1, s_in_l=2, s_in_w=8, s_in_nf=1, s_rdeg_l=60,
  s_pc_model='pfet_01v8', s_pc_l=0.5, s_pc_w=16, s_pc_nf=2, s_nm_l=4, s_nm_w=2,
- cs_w=70,
+ cs_w=70, p1_l=0.5,
 )
 P = dict  # shorthand
 U = dict(W=1, L=45)   # unit resistor res_high_po 1 x 45 um, about 15 kohm
@@ -109,8 +109,8 @@ b.append(mos('MPma', 'pfet_01v8_hvt', S['pm_l'], S['pm_w'], S['pm_nf'], 'pm', 'p
              'mirror diode from vin: pbias rides on vin (R1.1); hvt near p1b density so both drains sit alike'))
 b.append(mos('MPmb', 'pfet_01v8_hvt', S['pm_l'], S['pm_w'], S['pm_nf'], 'pbias', 'pm', 'vin', 'vin',
              'mirror output = pbias'))
-b.append(mos('MP1b', 'pfet_01v8_hvt', 1, 40, 4, 'vref', 'pbias', 'vin', 'vin',
-             'p1b = p1r: p1 flavour, L=1, 10 um fingers, 0.25 uA/um; W=40: sigma(dVth) about 1 mV (R3.3)'))
+b.append(mos('MP1b', 'pfet_01v8_hvt', S['p1_l'], 40, 4, 'vref', 'pbias', 'vin', 'vin',
+             'p1b = p1r: p1 flavour and L (hvt, L=0.5), 10 um fingers, 0.25 uA/um; W=40: sigma(dVth) about 1 mV (R3.3)'))
 nodes = ['vref'] + ['dt%d' % i for i in range(1, 5)] + ['tap'] + ['db%d' % i for i in range(1, 4)] + ['vss']
 for i in range(9):
     nm = ('RT%d' % (i + 1)) if i < 5 else ('RB%d' % (i - 4))
@@ -144,8 +144,6 @@ sports = [('iopin', 'vin'), ('iopin', 'vss'), ('ipin', 'pd_v'), ('ipin', 'pdb_v'
 s = []
 s.append(mos('MNib', 'nfet_01v8', S['s_nl'], S['s_nib_w'], S['s_nib_nf'], 'ib', 'ib', 'vss', 'vss',
              'ib (2 uA from the bandgap) ends in this diode: %d fingers of 7 um, 0.67 uA each; L=%g: quick at wake' % (S['s_nib_nf'], S['s_nl'])))
-s.append(mos('MNs', 'nfet_01v8', S['s_nl'], S['s_ns_w'], S['s_ns_nf'], 'dr', 'ib', 'vss', 'vss',
-             'dr sink: %d fingers -> %.1f uA = p3r 10 uA + the dr diode 2.7 uA' % (S['s_ns_nf'], 2.0*S['s_ns_w']/S['s_nib_w'])))
 s.append(mos('MNt', 'nfet_01v8', S['s_nl'], S['s_nt_w'], S['s_nt_nf'], 'st', 'ib', 'vss', 'vss',
              'OTA tail %.1f uA (%d fingers like MNib, was 0.67): slews vset (Cs 9.8 pF and the p3, p3r gates) at about 0.35 V/us, so the wake is not slew bound' % (2.0*S['s_nt_w']/S['s_nib_w'], S['s_nt_nf'])))
 s.append(mos('MNbp', 'nfet_01v8', S['s_nl'], S['s_nbp_w'], S['s_nbp_nf'], 'vbp', 'ib', 'vss', 'vss',
@@ -171,28 +169,27 @@ s.append(mos('MNma', 'nfet_01v8', S['s_nm_l'], S['s_nm_w'], 1, 'nm', 'nm', 'vss'
              'bottom mirror diode, not cascoded: vset sits at 0.69..0.98 V at tt (vreg - Vsg of the lvt p3, L=2, at 0.1 uA/um)'))
 s.append(mos('MNmb', 'nfet_01v8', S['s_nm_l'], S['s_nm_w'], 1, 'vset', 'nm', 'vss', 'vss',
              'output sink: weak inversion, saturated from 4 kT/q'))
-s.append(mos('MP1r', 'pfet_01v8_hvt', 1, 40, 4, 'repl', 'pbias', 'vin', 'vin',
-             'p1r = p1b: p1 flavour, L=1, 10 um fingers; 10 uA held by pbias whatever vin does (R3.3)'))
+s.append(mos('MP1r', 'pfet_01v8_hvt', S['p1_l'], 40, 4, 'repl', 'pbias', 'vin', 'vin',
+             'p1r = p1b: p1 flavour and L (hvt, L=0.5), 10 um fingers; 10 uA held by pbias whatever vin does (R3.3)'))
 s.append(mos('MP3r', 'pfet_01v8_lvt', S['p3r_l'], S['p3r_w'], S['p3r_w']//10, 'dr', 'vset', 'repl', 'repl',
              'p3r: p3 flavour (lvt), L, 10 um fingers and density (10 uA in %d um vs p3 20 uA in %d um); well on its source repl' % (S['p3r_w'], 2*S['p3r_w'])))
-s.append(mos('MPdr', 'pfet_01v8_hvt', 1, S['dr_w'], S['dr_nf'], 'dr', 'dr', 'vin', 'vin',
-             'dr diode: p1 flavour (2 x 10 um fingers) at 0.14 uA/um, p1 near 0.2 mA: dr = vin - Vsg(p1) as x (R1.4); this density balances the light-load points at 125 C (slowamp.md)'))
+s.append(mos('MNdr', 'nfet_01v8', S['dr_l'], S['dr_w'], S['dr_nf'], 'dr', 'dr', 'vss', 'vss',
+             'dr diode: the copy of the fast loop fold diode MNd (same L, 10 um fingers, half the width for p3r 10 uA): dr = Vgs at p3 density, as p3 drain f, so p3r Vsd = repl - dr equals p3 Vsd and neither follows vin'))
 if S['cs_w'] > 0:
     s.append(mim('Cs', 'vset', 'vss', S['cs_w'], S['cs_w'], 'vset to vss, %.2f pF: holds p3 gate against its Cgs to vreg (fast loop PM); slow loop UGF 0.38..0.50 MHz at tt' % (2e-3*(S['cs_w']+0.15)**2)))
 s.append(capa('Cw_repl', 'repl', 'vss', '50f', 'estimated wire load on repl (ideal C, lost to extraction once drawn)'))
 s.append(capa('Cw_vset', 'vset', 'vss', '100f', 'estimated wire load on vset (ideal C, lost to extraction once drawn)'))
 s.append(mos('MNpd1', 'nfet_01v8', 0.5, 1, 1, 'vset', 'pd_v', 'vss', 'vss', 'pd: vset clamped to vss'))
-s.append(mos('MPpd1', 'pfet_01v8', 0.5, 1, 1, 'repl', 'pdb_v', 'vin', 'vin', 'pd: repl to vin: p3r drain-to-well junction stays off'))
-s.append(mos('MPpd2', 'pfet_01v8', 0.5, 1, 1, 'dr', 'pdb_v', 'vin', 'vin', 'pd: dr to vin'))
+s.append(mos('MNpd6', 'nfet_01v8', 0.5, 1, 1, 'repl', 'pd_v', 'vss', 'vss', 'pd: repl to vss: p3r (gate vset = 0) carries nothing, its drain dr falls to vss with it'))
 s.append(mos('MPpd3', 'pfet_01v8', 0.5, 1, 1, 'vbp', 'pdb_v', 'vin', 'vin', 'pd: vbp to vin, fold sources and cascodes off'))
 s.append(mos('MNpd2', 'nfet_01v8', 0.5, 1, 1, 'ib', 'pd_v', 'vss', 'vss', 'pd: mirror gates to vss'))
 s.append(mos('MNpd3', 'nfet_01v8', 0.5, 1, 1, 'fa', 'pd_v', 'vss', 'vss', 'pd: fold a to vss'))
 s.append(mos('MNpd4', 'nfet_01v8', 0.5, 1, 1, 'fb', 'pd_v', 'vss', 'vss', 'pd: fold b to vss (st follows through MNinb)'))
 s.append(mos('MNpd5', 'nfet_01v8', 0.5, 1, 1, 'nm', 'pd_v', 'vss', 'vss', 'pd: mirror node to vss'))
 stitle = ('slowamp (typed out by xschem/core_sch.py): folded-cascode OTA (NMOS pair, inputs vref and repl, output vset = A (vref - repl)) around a replica\n'
-          'of the fast loop: p1r (gate pbias) feeds repl; p3r (gate vset, well on repl) drains into dr, a node held at\n'
-          'vin - Vsg(p1) by an hvt diode at p1 mid-load density, as x is. Power-down: vset, folds and mirror gates to vss;\n'
-          'repl, dr and vbp to vin; no current. Devices are connected by net labels.')
+          'of the fast loop: p1r (gate pbias) feeds repl; p3r (gate vset, well on repl) drains into dr, an NMOS diode at the\n'
+          'density of the fast loop fold diode, as p3 drains into f. Power-down: vset, repl, folds and mirror gates to vss;\n'
+          'vbp to vin; no current. Devices are connected by net labels.')
 
 root = os.path.dirname(os.path.abspath(__file__))
 open(os.path.join(root, 'biasblk.sch'), 'w').write(sch('biasblk', btitle, bports, b))
