@@ -1,11 +1,15 @@
-* fastloop design deck 5a: x-window edge at ff, 125 C, vin 1.98 V, 0 mA (p3's edge), and the
-* power-down current there (pd_v = vin, pdb_v = 0, ib 0).
+* fastloop design deck: x's upper edge at ff, 125 C, vin 1.98 V, 0 mA (x highest), the same at
+* -40 C, and the power-down current at ff, 125 C, 1.98 V (pd_v = vin, pdb_v = 0, ib 0).
 * vset comes from an ideal servo (bench only) that puts vreg on the target at the operating point.
-* Margins: lo = x - Vdsat(n2); hi = vreg - Vdsat(p3) - x; hi_d = the same at p3's own drain xd
-* (x plus the transmission gate's drop). Vdsat is BSIM's vdsat at the operating point.
-* Run from a scratch folder (see fastloop_op.sp):  ngspice -b /work/main/benches/blocks/fastloop_window_ff.sp
+* Margins, each from BSIM's vdsat at the operating point:
+*   lo   = x - Vdsat(n2)              x's lower edge (n2 leaves saturation)
+*   hi   = vin - Vdsat(MPx) - x       x's upper edge (the mirror output MPx leaves saturation)
+*   p3   = vreg - f - Vdsat(p3)       p3's own margin (its drain f is the fold diode's Vgs)
+*   p1   = vin - vreg - Vdsat(p1)     p1's headroom
+* Run from a scratch folder whose .spiceinit holds `set ngbehavior=hsa`, after `make netlists`:
+*   ngspice -b WORKTREE/benches/blocks/fastloop_window_ff.sp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
-.include /work/main/build/xschem/fastloop.spice
+.include ../../build/xschem/fastloop.spice
 .param vtgt=1.35
 Vsup vsrc 0 1.8
 Rsup vsrc vin 0.5
@@ -17,7 +21,7 @@ X1 vin 0 pd_v pdb_v ib vset vreg fastloop
 Il vreg 0 0
 .control
 set num_threads=1
-echo "corner temp vin load vreg vset x vsg1 vdsat_n2 vdsat_p3 margin_lo margin_hi margin_hi_d p1_vsd-vdsat"
+echo "WIN corner temp vin load vreg x f vsg1 vdsat_n2 vdsat_px vdsat_p3 vdsat_p1 lo hi p3 p1"
 alterparam vtgt = 1.35
 reset
 option temp = 125
@@ -26,17 +30,55 @@ alter il dc = 0
 op
 let vsg1 = v(vin) - v(x1.x)
 let vd2 = @m.x1.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdx = @m.x1.xmpx.msky130_fd_pr__pfet_01v8[vdsat]
 let vd3 = @m.x1.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vd1 = @m.x1.xmp1.msky130_fd_pr__pfet_01v8_hvt[vdsat]
 let mlo = v(x1.x) - vd2
-let mhi = v(vreg) - vd3 - v(x1.x)
-let mhid = v(vreg) - vd3 - v(x1.xd)
-let p1m = v(vin) - v(vreg) - @m.x1.xmp1.msky130_fd_pr__pfet_01v8_hvt[vdsat]
-echo "WIN ff 125 1.98 0 $&v(vreg) $&v(vset) $&v(x1.x) $&vsg1 $&vd2 $&vd3 $&mlo $&mhi $&mhid $&p1m"
+let mhi = v(vin) - vdx - v(x1.x)
+let m3 = v(vreg) - v(x1.f) - vd3
+let m1 = v(vin) - v(vreg) - vd1
+echo "WIN ff 125 1.98 0 $&v(vreg) $&v(x1.x) $&v(x1.f) $&vsg1 $&vd2 $&vdx $&vd3 $&vd1 $&mlo $&mhi $&m3 $&m1"
+alterparam vtgt = 1.35
+reset
+option temp = -40
+alter vsup dc = 1.98
+alter il dc = 0
+op
+let vsg1 = v(vin) - v(x1.x)
+let vd2 = @m.x1.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdx = @m.x1.xmpx.msky130_fd_pr__pfet_01v8[vdsat]
+let vd3 = @m.x1.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vd1 = @m.x1.xmp1.msky130_fd_pr__pfet_01v8_hvt[vdsat]
+let mlo = v(x1.x) - vd2
+let mhi = v(vin) - vdx - v(x1.x)
+let m3 = v(vreg) - v(x1.f) - vd3
+let m1 = v(vin) - v(vreg) - vd1
+echo "WIN ff -40 1.98 0 $&v(vreg) $&v(x1.x) $&v(x1.f) $&vsg1 $&vd2 $&vdx $&vd3 $&vd1 $&mlo $&mhi $&m3 $&m1"
+alterparam vtgt = 1.4175
+reset
+option temp = 125
+alter vsup dc = 1.98
+alter il dc = 0
+op
+let vsg1 = v(vin) - v(x1.x)
+let vd2 = @m.x1.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdx = @m.x1.xmpx.msky130_fd_pr__pfet_01v8[vdsat]
+let vd3 = @m.x1.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vd1 = @m.x1.xmp1.msky130_fd_pr__pfet_01v8_hvt[vdsat]
+let mlo = v(x1.x) - vd2
+let mhi = v(vin) - vdx - v(x1.x)
+let m3 = v(vreg) - v(x1.f) - vd3
+let m1 = v(vin) - v(vreg) - vd1
+echo "WIN ff 125 1.98 0 $&v(vreg) $&v(x1.x) $&v(x1.f) $&vsg1 $&vd2 $&vdx $&vd3 $&vd1 $&mlo $&mhi $&m3 $&m1"
+reset
+option temp = 125
+alter vsup dc = 1.98
+alter il dc = 0
+alter ib dc = 0
 alter vpd dc = 1.98
 alter vpdb dc = -1.98
-alter ib dc = 0
 op
-let ipd = -i(vsup) * 1e6
-echo "PD ff 125 C 1.98 V: i(vin) $&ipd uA, vreg $&v(vreg) V, x $&v(x1.x) V"
+let ipd = -i(vsup)
+echo "PD ff 125 1.98 ipd_a $&ipd"
 .endc
 .end
