@@ -29,9 +29,14 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
    ripple out of vset; Cs 9.8 pF. wake_rail 4.5 to 4.9 us and wake_iref 4.2 to 4.6 us at tt,
    7.2 us and 8.8 us worst at ss_cold. Run: `signoff run signoff/alnrailref.toml`.
 6. **Rail collapse on a 0 to 2 mA step.** x falls only at Ib/(Cc + Cgg1), about 0.3 V/us, so a
-   100 ns load step drops the rail to 0.009 V before the loop catches it (finding R2.2). It is a
-   datasheet figure (`macro` prints vreg_min_v), not a row. Open: a slew boost on x is the fix.
-7. **DC PSRR at 125 C (row psrr_dc, still missed).** -29.3 dB at tt, 125 C, 1.98 V, 0 mA and
+   100 ns load step drops the rail to 0.009 V before the loop catches it (finding R2.2); with 1 us
+   edges the rail fell to 0.05..0.28 V at tt (rows load_step_rail and load_step_fast, R4.1). Fix
+   (third cut, doc/blocks/fastloop.md): a dead-band boost that pulls x down while p3's current is
+   under 94 % of its rest value and up while it is over 150 %, p1 at L=0.5 (half the gate), Cc
+   36 pF and n2 8 uA. load_step_rail 2.6..5.9 % at every corner, missed only at 125 C, 1.62 V
+   (5.24..5.86 %, entry 19); load_step_fast 6..34 %.
+   Run: `signoff sim signoff/alnrailref.toml load_step --corner C -j 2`, each corner.
+7. **DC PSRR at 125 C (row psrr_dc; fixed in the third cut).** -29.3 dB at tt, 125 C, 1.98 V, 0 mA and
    -37 dB at 1.62 V, against -45 dB. Cause at 1.62 V: the slow OTA's lvt output cascode left
    saturation (vset 1.05 V, fold 1.09 V), which cut the slow loop's gain; fix: standard-Vt
    cascodes L=0.5 W=16, 0.2 to 0.3 V of fold headroom: -45.9 dB there. Cause at 1.98 V and light
@@ -52,14 +57,60 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
    Analysis: -45 dB there needs p3 at Vsd >= 0.3 V, that is x about 0.1 V lower at light load and
    125 C; in subthreshold that takes about ten times p1's light-load current (about 380 uA of
    bleeder, beyond the 150 uA quiescent limit), and a smaller p1 would spend the lower edge
-   (0.19 V of x margin at tt) and p1's headroom (R2.4). Open: it needs a change of the fast loop
-   (p3's drain level-shifted below x, or a bleeder that follows x) rather than of sizes.
+   (0.19 V of x margin at tt) and p1's headroom (R2.4). Fix (third cut): p3's current is folded
+   into a vss-referenced diode (f) and mirrored back to x from vin, and p3r drains into the half of
+   that diode, so neither p3's nor p3r's Vsd follows vin. psrr_dc -51.4 dB worst at tt
+   (-40 C, 1.62 V), ss_cold and ff_hot in doc/blocks/fastloop.md; psrr_dc_mismatch -48.2 dB at tt.
+   Run: `signoff sim signoff/alnrailref.toml reg --corner C -j 2`.
 8. **Supply ripple on vbg at 1 MHz.** vbg carried -28 dB of vin at 1 MHz in the first cut's macro
    (-38 dB in the bandgap's own deck), -31 dB now: pbias, which follows vin at 1 MHz, couples into
    vbg through the bias block's input pair (Cgd of a 40 um device against vbg's 0.8 pF), and vref
    passes it on at x2.25 (-23 dB at tt). Open: it is why the slow loop's bandwidth is held near
    0.3 MHz (5). (The 1 MHz row's miss at ss_cold is another path: vset is clean there, -38 dB, and
    the fast loop's own rejection falls with p1 near triode.)
+
+16. **Limit cycles of the slew boost at heavy load.** A boost of fixed strength on x is a
+    bang-bang path whose gain grows with gm1, 20 times from 0 to 2 mA, and the rail integrates p1's
+    current: at 2 mA the rail cycled at 5 to 12 MHz by +-0.3 V. Met with the boost on Cc's node
+    (K=40), on x (K=10..40), with the up boost at K=10 and 40 (the first cycles came from it), and
+    with Cd at 1.2 and 1.8 pF. Fix: the boost is a rectified current (a diode takes the deficit,
+    10:1 to x), and a copy of p1's current is taken off its node, so it fades as the load grows.
+    With that copy at p1/3000 (kept) the 1 us steps cycle nowhere; in the draft loop with mirror
+    1:5 and p1 1000/0.5, a copy at p1/1000 held but left the hot rise at 7.8..17.5 % (ss_cold), and
+    one at p1/2000 cycled at ss_cold, -40 C, 1.98 V (29 %). Runs: transients of the load_step deck on a draft netlist, then
+    `signoff sim signoff/alnrailref.toml load_step --corner C -j 2`.
+17. **DC rejection of the folded loop at 1.62 V.** x and y (the mirror's drain) both follow vin,
+    so n2's and MNm's output conductances must cancel at x. With n2 at L=8 and MNm at L=2 the
+    residual gave psrr_dc -42.1 dB at tt, -40 C, 1.62 V (-42.4 dB ss_cold, -41.3 dB ff_hot). Fix:
+    n2 and MNm at the same L and current (L=1, 8 uA), MPy/MPx 32/1 so that y stays high: -51.4 dB
+    (tt). Runs: reg at one point on draft netlists (the mirror at L=4 gave -47.0 dB, with a wide
+    MPy -50.4 dB), then `signoff sim signoff/alnrailref.toml reg --corner C -j 2`.
+18. **Phase margin, 1 MHz rejection and slew pull on the same sizes.** The 2 mA crossing and the
+    pole 1/(Rc Cgg1) both move with Rc; the 1 MHz row wants loop gain at 1 MHz (Rc, mirror ratio),
+    the load step wants little capacitance on x. Points run (pm_fast worst at tt / psrr_1mhz at tt
+    and ss_cold, 125 C, 1.62 V, 2 mA): mirror 1:5, p1 1000/0.5, Rc 3.1 k, Cc 25 pF: 47.8 deg /
+    -15.8 and -14.2 dB; mirror 2:5, mirror L=4, p1 2000/0.5: unstable (-2.5 deg); mirror 2:5, L=2,
+    Rc 1.9 k, Cc 29 pF: 41.6 deg / -21.1 dB; Rc 1.55 k, Cc 36 pF: 48.1 deg / -19.7 dB; Rc 1.7 k,
+    Cc 36 pF, p1 1500/0.5, mirrors L=1 (kept): 46.3 deg / -20.6 dB (ss_cold, one point), sign-off
+    figures in doc/blocks/fastloop.md. A boost left on at rest in an early draft (its copies above
+    its sources) raised the loop gain and showed -32 dB at 1 MHz: a rejection that the design
+    without it does not have.
+19. **Rail step at 125 C, 1.62 V (row load_step_rail, still missed).** The rise of the 1 us step
+    dips 5.24 % (ss_cold), 5.43 % (ff_hot), 5.86 % (tt) against 5 %; every other point holds
+    (2.6..4.6 %). Recorded attempts (`signoff sim signoff/alnrailref.toml load_step --corner C
+    -j 2`, worst of the four points):
+
+    | attempt | loop | tt | ss_cold | ff_hot |
+    |---|---|---|---|---|
+    | 1 | mirror 1:5, p1 1500/1, Cc 73 pF, Rc 1.4 k, boost K=10, no load copy | 48.8 % | 57.3 % | 38.9 % |
+    | 2 | mirror 1:5, p1 1000/0.5, Cc 25 pF, Rc 3.1 k, load copy p1/2000 | 6.4 % | 29.4 % (cycles, -40 C, 1.98 V) | 5.8 % |
+    | 3 | as 2, load copy p1/1000 | 14.7 % | 17.5 % | 10.5 % |
+    | 4 (kept) | mirror 2:5, n2 8 uA, p1 1500/0.5, Cc 36 pF, Rc 1.7 k, p1/3000, MPbu 15:1 | 5.86 % | 5.24 % | 5.43 % |
+
+    Analysis: at 125 C p1's gm at light load is lowest and x must move furthest, while the boost's
+    strength is capped by the heavy-load limit cycle at -40 C (16): a boost whose gain fades with
+    gm1 rather than with p1's current, or a dead band narrower than 6 % (3 % was not run, its
+    spread under mismatch would set whether the boost stays off at rest), are the next steps.
 
 ## The bandgap
 
@@ -72,9 +123,11 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
    amplifier's tail is off while it is armed. bg_start: 0 of 20 samples missed at tt, ss_cold and
    ff_hot (worst 0.571 V at ff_hot, 125 C). Run: `signoff sim signoff/alnrailref.toml bg_start`
    at each corner. Details and three smaller failures: doc/blocks/bandgap.md.
-10. **Fast loop's margin at ff_hot (row pm_fast, still missed).** With p3 at L=2 (7) its gate
-    doubled, and the fast loop has 43.6 deg at ff, 125 C, 1.8 V, 0 mA (46.1 deg worst at tt).
-    Open for milestone 2, with the corners.
+10. **Fast loop's margin at ff_hot (row pm_fast; met in the third cut).** With p3 at L=2 (7) its
+    gate doubled, and the fast loop had 43.6 deg at ff, 125 C, 1.8 V, 0 mA (46.1 deg worst at tt).
+    Third cut: 47.3 deg (tt), 46.7 deg (ss_cold), 47.4 deg (ff_hot), all at 2 mA, -40 C, 1.98 V
+    (`signoff sim signoff/alnrailref.toml loop_fast --corner C -j 2`); the trade with the 1 MHz row
+    is entry 18.
 
 ## The benches
 

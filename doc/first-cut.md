@@ -6,33 +6,39 @@ each names its run. The sign-off figures of every row are in the README's result
 
 ## The x window of the fast loop
 
-x, the pass device's gate, must stay between Vdsat(n2) and vreg - Vdsat(p3) at every load, supply
-and corner (finding R1.4). Run: `ngspice -b benches/blocks/fastloop_window_ff.sp` and
-`fastloop_window_ss.sp` (the fast loop alone, vin through 0.5 ohm, ib 2 uA, vset from an ideal servo
-that puts vreg on 1.35 V; a DC operating point at each point), from a folder whose .spiceinit holds
-`set ngbehavior=hsa`.
+Re-run on the third cut of the fast loop (p3's current folded into a vss-referenced diode and
+mirrored back to x from vin; doc/blocks/fastloop.md). x must stay between Vdsat(n2) and
+vin - Vdsat(MPx) (the mirror output that pulls it up) at every load, supply and corner (finding
+R1.4); p3 no longer sits between x and vreg, its own margin is vreg - f - Vdsat(p3). Run:
+`ngspice -b benches/blocks/fastloop_window_ff.sp` and `fastloop_window_ss.sp` (the fast loop alone,
+vin through 0.5 ohm, ib 2 uA, vset from an ideal servo that puts vreg on the target; a DC operating
+point at each point), from a folder whose .spiceinit holds `set ngbehavior=hsa`, after
+`make netlists`, 2026-12-24.
 
-| point | Vsg(p1) | x | Vdsat(n2) | Vdsat(p3) | lower edge: x - Vdsat(n2) | upper edge: vreg - Vdsat(p3) - x |
-|---|---|---|---|---|---|---|
-| ff, 125 C, 1.98 V, 0 mA | 0.800 V | 1.180 V | 0.122 V | 0.137 V | 1.058 V | **0.032 V** (0.020 V at p3's own drain, behind the transmission gate) |
-| ss, -40 C, 1.62 V, 2 mA | 1.378 V | 0.241 V | 0.074 V | 0.078 V | 0.167 V | 1.032 V |
+| point | Vsg(p1) | x | Vdsat(n2) | Vdsat(MPx) | lower edge: x - Vdsat(n2) | upper edge: vin - Vdsat(MPx) - x | p3: vreg - f - Vdsat(p3) |
+|---|---|---|---|---|---|---|---|
+| ff, 125 C, 1.98 V, 0 mA | 0.726 V | 1.254 V | 0.117 V | 0.114 V | 1.137 V | 0.612 V | 0.625 V |
+| ff, -40 C, 1.98 V, 0 mA | 1.029 V | 0.951 V | 0.074 V | 0.080 V | 0.877 V | 0.949 V | 0.577 V |
+| ss, -40 C, 1.62 V, 2 mA | 1.304 V | 0.315 V | 0.078 V | 0.081 V | 0.237 V | 1.223 V | 0.548 V |
+| ss, 125 C, 1.62 V, 2 mA | 1.069 V | 0.550 V | 0.122 V | 0.115 V | 0.428 V | 0.954 V | 0.597 V |
 
-Both edges hold, but the upper one has 32 mV against the 100 mV asked: p3 (pfet_01v8_lvt, L=2,
-W=200 at 20 uA) needs 0.137 V of Vdsat at ff and 125 C, and x sits high there because p1 (hvt,
-1500/1) carries only Ib and the bleeder (38 uA). The same point costs the rail's DC rejection at
-125 C (the psrr_dc row, doc/failures.md).
+Both edges keep at least 0.23 V at both extremes (the second cut: 0.032 V at the upper edge, at ff,
+125 C, 1.98 V, 0 mA, where psrr_dc was -22.8 dB).
 
 ## p1's headroom with the rail at its upper limit
 
-p1's Vsd - Vdsat at 1.62 V and 2 mA with vreg forced to 1.4175 V (finding R2.4), same decks:
+p1 (third cut: pfet_01v8_hvt L=0.5, 150 x 10 um) at 1.62 V and 2 mA with vreg forced to 1.4175 V
+(finding R2.4), same decks:
 
-| corner | p1 Vsd - Vdsat |
-|---|---|
-| ss, -40 C | +0.049 V |
-| ss, 125 C | **-0.017 V** (p1 in triode) |
-| ss, -40 C, vreg at 1.35 V | +0.118 V |
+| corner | p1 Vsd - Vdsat | Vdsat(p1) |
+|---|---|---|
+| ss, -40 C | +0.079 V | 0.123 V |
+| ss, 125 C | +0.029 V | 0.173 V |
+| ss, -40 C, vreg at 1.35 V | +0.147 V | 0.122 V |
 
-Open for milestone 2: p1 needs more width (or the rail's upper spread less) for ss at 125 C.
+p1 stays in saturation (the second cut: -0.017 V at ss, 125 C, in triode). Its Vdsat at 125 C is
+0.173 V, above the 0.15 V that R2.4 proposed: more width lowers the pole 1/(Rc Cgg1) and the phase
+margin at 2 mA (doc/failures.md, 18).
 
 ## Quiescent current by block
 

@@ -1,187 +1,167 @@
-# fastloop: the flipped source follower (first cut)
+# fastloop: the folded flipped source follower with a slew boost (third cut)
 
-The second cut (p3 and p3r at L=2, the slow OTA's tail, cascodes and dr diode, Cs 9.8 pF) is in
-"Second cut in the macro" below; the tables before it are the first cut's.
+Schematic `xschem/fastloop.sch` (a wired diagram, drawn by hand), symbol `xschem/fastloop.sym`,
+netlist `build/xschem/fastloop.spice` (`make build/xschem/fastloop.spice`). Every figure below is from
+the schematic netlists (no layout), ngspice-45, 2026-12-24, and names its run. Sign-off benches run as
+`signoff sim signoff/alnrailref.toml BENCH --corner C -j 2`; block decks run as
+`ngspice -b benches/blocks/DECK.sp` from a scratch folder whose `.spiceinit` holds
+`set ngbehavior=hsa`, `set ng_nomodcheck`, `set num_threads=1`, after `make netlists`.
 
-Schematic `xschem/fastloop.sch`, symbol `xschem/fastloop.sym`, netlist `build/xschem/fastloop.spice`
-(`make build/xschem/fastloop.spice`). Design decks in `benches/blocks/fastloop_*.sp`, run with ngspice-45
-from a scratch folder whose `.spiceinit` holds `set ngbehavior=hsa`, `set ng_nomodcheck`,
-`set num_threads=1`. Every figure below is from the schematic (no layout), on 2026-12-24.
+The first and second cuts (p3's drain on x through a transmission gate, n2 = 20 uA, Rc 0.71 kohm,
+Cc 58 pF, p1 hvt 1500/1) are described in doc/failures.md, entries 1 to 7 and 10, and in git history.
+
+## Why the topology changed (design review, findings R4.1 and R4.4)
+
+The second cut had three faults that no size could fix together:
+
+1. **p3's drain was x.** x = vin - Vsg(p1) rises with vin and falls with load, so p3's Vsd = vreg - x
+   followed vin, and at 125 C, 1.98 V, 0 mA it was 0.2 V, where the lvt device's gds/gm is
+   25e-3 to 54e-3 (psrr_dc -22.8 dB at ff_hot). Moving x down there costs ten times p1's light-load
+   current (failure 7).
+2. **x slewed at Ib / Cx.** The only pull-down of x was n2's 20 uA against 66 pF (Cc + p1's gate):
+   0.3 V/us, while a 0 to 2 mA step in 1 us drains the rail's 50 pF at up to 40 V/us. The rail fell
+   to 0.05..0.28 V (failure 6). The lead's estimate, checked here: 5 % of 1.35 V on 50 pF at
+   2 mA/us leaves sqrt(2 x 50 pF x 67 mV / 2 mA/us) = 58 ns for the loop to answer.
+3. **p1 near triode** at ss, 125 C, 1.62 V, 2 mA with the rail high (R2.4), and the 1 MHz
+   rejection with it.
+
+The third cut changes the loop in three places:
+
+- **p3's current is folded.** p3 (gate vset, source and well on vreg) drains into a vss-referenced
+  NMOS diode MNd at f. f = Vgs(MNd) does not move with vin, so p3's Vsd (0.55..0.75 V at every
+  point) no longer follows the supply and p3 never nears triode. MNd's copy MNm (2:5) drives the
+  PMOS mirror MPy/MPx, which pulls x up from vin; n2 (8 uA from ib) pulls x down. The loop keeps its
+  sign: vreg up, p3 up, MPx up, x up, p1 down. x's window is now Vdsat(n2) to vin - Vdsat(MPx), with
+  no device of the loop between x and vreg.
+- **The slow amplifier's replica follows.** p3r drained into dr, an hvt diode from vin that mimicked
+  x. It now drains into MNdr, the half of MNd (same L, 10 um finger), so p3r's Vsd equals p3's and
+  neither follows vin (xschem/core_sch.py; repl is held at vss in power-down instead of vin, since dr
+  is now a diode to vss). n2 and MNm are the same L and current, so their output conductances cancel
+  at x, where x and y both follow vin.
+- **A dead-band slew boost on x** (the lead's proposal, made proportional): copies of p3's current
+  (MNg, MNh, 4 uA at rest) are compared with fixed sources from the vp bias (MPg 3.75 uA, MPh 6 uA).
+  At rest MNg wins (dn near vss) and MPh wins (up near vin): both boosts are off and the small-signal
+  loop is the one above. When p3's current falls below 94 % (vreg about 4 mV low), the deficit flows
+  into the diode MNgk and MNbd (10:1) pulls x down with up to 37 uA; above 150 % the excess flows out
+  of MPhk and MPbu (15:1) pulls x up. Cd (0.8 pF, vreg to vp) raises MPg's current while vreg falls
+  fast, which brings the boost in earlier. A copy of p1's current (MPs, hvt W=1, through MNs1/MNs2)
+  is taken off dn: at heavy load, where p1's gm is 20 times larger, the boost would turn the
+  bang-bang path into a limit cycle (failure 16), so it fades as the load grows.
+- **p1 is hvt L=0.5, 150 x 10 um** (was L=1, 1500 um): half the gate (x's capacitance) at the same
+  W/L x 2, so the boost slews x faster, and in saturation at ss, 125 C, 1.62 V, 2 mA with the rail at
+  1.4175 V. Its replicas p1b and p1r follow (L=0.5, W=40, 10 um fingers, xschem/core_sch.py).
 
 ## Ports
 
-`.subckt fastloop vin vss pd_v pdb_v ib vset vreg`
+`.subckt fastloop vin vss pd_v pdb_v ib vset vreg` (unchanged)
 
 | pin | behaviour |
 |---|---|
-| vin | 1.62..1.98 V supply; draws Ib + bleeder = 38.8 uA at tt plus the load |
+| vin | 1.62..1.98 V supply |
 | vss | ground |
 | pd_v, pdb_v | vin-level controls; pd_v = vin (pdb_v = 0) powers down |
-| ib | 2 uA sourced into the block, ends in diode MNib (0.62 V at tt); pulled to vss in power-down |
-| vset | gate of p3 only (high-impedance OTA output); 0.344 V for vreg = 1.35 V at tt (see Findings) |
+| ib | 2 uA sourced into the block, ends in diode MNib; pulled to vss in power-down |
+| vset | gate of p3 only |
 | vreg | the rail: vset + Vsg(p3 at 20 uA); 0..2 mA to vss; 50 pF MIM inside; pulled to vss in pd |
 
-Power-down states: x = vin (MPpu), vreg = 0 (MNpd), ib and the gates of MN2/MNbl = 0 (MNgd), p3's
-drain xd = 0 (MNxd), transmission gate MNtg/MPtg open, so p3's drain-to-well junction (well on vreg = 0)
-never sees x = vin.
+Power-down: x to vin (MPpu), vreg, ib and dn to vss (MNpd, MNgd, MNgpd), vp to vin (MPvpd). With vreg
+at 0, p3 (gate vset = 0) and the fold carry nothing; f is a diode to vss, so p3's drain never rises
+above its well and the transmission gate of the second cut is gone.
 
-## Devices (sizes other blocks must match are marked *)
+## Devices
 
 | device | size | why |
 |---|---|---|
-| MP1 * | pfet_01v8_hvt L=1 W=1500 nf=150 | as fixed by the replica (unchanged) |
-| MP3 * | pfet_01v8_lvt L=2 W=200 nf=20 (10 um fingers) | W 20 -> 200 (Vdsat 0.087 V at ff 125 C, x's upper edge); then lvt (vset 0.67..1.14 V, in the OTA's swing); then L=2 (second cut, below): gds/gm 0.008..0.016 for Vsd 0.3..0.8 V; Ib unchanged 20 uA |
-| MN2 | nfet_01v8 L=8 W=160 nf=10 | Ib = 10 x ib = 20 uA; L=8 (gds 1.0 uS; longer gains nothing in this model) |
-| MNib | nfet_01v8 L=8 W=16 nf=1 | terminates ib; one finger of MN2's |
-| MNbl | nfet_01v8 L=8 W=144 nf=9 | minimum load 18 uA on vreg: p1 at 38 uA at 0 mA |
-| Rc | res_high_po W=2.85 L=5 (about 0.71 kohm) | series R from x |
-| Cc | 32 x cap_mim_m3_1 30x30 (58 pF), bottom plates on vin | zero 1/(Rc Cc) = 3.9 MHz, Cc about 7 x Cgg(p1) = 8.2 pF |
-| CL | 28 x cap_mim_m3_1 30x29.5 (50.1 pF) to vss | the rail's own capacitor |
+| MP1 * | pfet_01v8_hvt L=0.5 W=1500 nf=150 | pass device; replicas p1b, p1r at L=0.5, 10 um fingers |
+| MP3 * | pfet_01v8_lvt L=2 W=200 nf=20 | unchanged: vset in the OTA's swing; p3r is its half |
+| MNd | nfet_01v8 L=1 W=20 nf=2 | fold diode, 20 uA; L=1 keeps f's pole far above the crossing (L=4 lost the margin, failure 18) |
+| MNm | nfet_01v8 L=1 W=8 nf=2 | 2:5 copy, 8 uA into y |
+| MPy, MPx | pfet_01v8 L=1 W=32 | mirror into x; wide, so y stays high at 1.62 V (DC rejection at 1.62 V, failure 17) |
+| MN2 (n2) | nfet_01v8 L=1 W=8 nf=2 | 4 x ib = 8 uA; same L and current as MNm (their gds cancel at x) |
+| MNib | nfet_01v8 L=1 W=2 | ib diode; unit of MNv, n2, MNbl |
+| MNbl | nfet_01v8 L=1 W=18 nf=9 | bleeder 18 uA: p1 never below 38 uA |
+| MNv, MPv | nfet L=1 W=2; pfet L=4 W=4 | vp bias, 2 uA |
+| MPg, MNg | pfet L=4 W=7.5; nfet L=1 W=4 | dn comparator: 3.75 uA against a 4 uA copy of p3 |
+| MNgk, MNbd | nfet L=0.15 W=0.5; W=5 | rectifier diode and 10:1 pull-down of x (37 uA at most) |
+| MPh, MNh | pfet L=4 W=12; nfet L=1 W=4 | up comparator: 6 uA against the same 4 uA copy |
+| MPhk, MPbu | pfet L=0.5 W=1; W=15 | rectifier diode and 15:1 pull-up of x |
+| MPs, MNs1, MNs2 | pfet_01v8_hvt L=0.5 W=1; nfet L=1 W=1, W=0.5 | about p1/3000 taken off dn: the boost fades at heavy load |
+| Cd | cap_mim_m3_1 20 x 20 (0.8 pF) | vreg to vp: derivative kick to the dn source |
+| Rc | res_high_po W=2.85 L=12 (about 1.7 kohm) | series R of the compensation |
+| Cc | 20 x cap_mim_m3_1 30 x 30 (36 pF), bottom plates on vin | x's dominant pole, zero 1/(Rc Cc) = 2.6 MHz |
+| CL | 28 x cap_mim_m3_1 30 x 29.5 (50.1 pF) | the rail's own capacitor |
 | Cw_x | 200 fF ideal | estimated wire load on x |
-| MNtg / MPtg | nfet_01v8 4/0.15, pfet_01v8 10/0.15 nf=2 (well on vin) | p3 drain to x; 11 mV drop at ff 125 C |
-| MPpu, MNpd, MNgd, MNxd | 2/0.15, 2/0.15, 1/0.15, 1/0.15 | power-down switches |
+| MPpu, MNpd, MNgd, MNgpd, MPvpd | L=0.15, W=2, 2, 1, 1, 1 | power-down switches |
 
-Why the compensation is sized so: above the output pole (gm3/CL = 1.1 MHz) the 2 mA loop gain is about
-gm1 gm3 Rc / (s CL), with a pole at 1/(Rc Cgg1) and the zero at 1/(Rc Cc). Both the crossing and that
-pole scale with Rc, so phase margin needs Cc / Cgg1 of about 6 or more whatever Rc; Rc = 0.71 kohm
-puts the 2 mA crossing at 11 MHz. A plain Cc of 1.8 pF with the same Rc gave PM 4.5 deg at 2 mA.
+Compensation: x is the dominant node. Above the vreg pole (gm3/CL, about 1 MHz) the 2 mA loop gain is
+about gm1 (gm3/2.5) Rc / (s CL), with a pole at 1/(Rc Cgg1). Rc sets both the crossing and that pole,
+so phase margin at 2 mA falls with Rc, while the 1 MHz rejection (the loop gain at 1 MHz) rises with
+it: Rc 1.7 kohm with Cc 36 pF is where both hold at every corner (failure 18 lists the neighbours).
+The mirror ratio (2:5) is the other lever of the same trade: 1:5 left the 1 MHz row at -16 dB, 1:1
+would cost 32 uA more quiescent current.
 
-## Results at tt (27 C, vin 1.8 V, vset 0.3437 V fixed)
+## Results (schematic, 2026-12-24)
 
-`fastloop_op.sp` (op):
+Sign-off benches on the whole macro, `signoff sim signoff/alnrailref.toml BENCH --corner C -j 2`:
 
-| load | vreg | x | Vsg(p1) | p1 Vsd-Vdsat | p3 Vsd-Vdsat | n2 Vds-Vdsat |
+| row | limit | tt | ss_cold | ff_hot | second cut (worst) |
+|---|---|---|---|---|---|
+| psrr_dc | <= -45 dB | -51.4 dB (-40 C, 1.62 V, 0 mA) | -52.0 dB | -50.3 dB | -22.8 dB |
+| psrr_dc_mismatch | <= -45 dB, 20 samples | -48.2 dB | -48.8 dB (2 of 240 runs gave no figure) | -46.4 dB | -17.3 dB |
+| psrr_1mhz | <= -20 dB at 2 mA | -21.9 dB (125 C, 1.62 V) | -20.2 dB | -23.9 dB | -18.6 dB |
+| pm_fast | >= 45 deg | 47.3 deg (2 mA, -40 C, 1.98 V) | 46.7 deg | 47.4 deg | 43.6 deg |
+| load_step_rail | <= 5 % | 5.86 % (125 C, 1.62 V) | 5.24 % | 5.43 % | 84..97 % |
+| load_step_fast (stretch) | <= 10 % | 31.1 % | 23.8 % | 34.4 % | 95..99 % |
+| load_step_iref (the bandgap's row) | <= 2 % | 2.40 % | 4.03 % | 4.36 % | 100..152 % (tt) |
+| iq | <= 150 uA (tt) | 136.8 uA | | | 109.0 uA |
+| wake_rail | <= 10 us | 5.24 us | | | 4.90 us |
+| ipd_hot / ipd_no_junction | <= 2 uA | 0.13 / 0.0017 uA | | | 0.30 / 0.003 uA |
+
+load_step_rail by point (rise, fall of the 1 us steps, %):
+
+| corner | -40 C 1.62 V | -40 C 1.98 V | 125 C 1.62 V | 125 C 1.98 V |
+|---|---|---|---|---|
+| tt | 3.58, 2.74 | 2.79, 2.75 | **5.86**, 4.59 | 4.35, 4.58 |
+| ss_cold | 3.42, 2.63 | 3.62, 2.63 | **5.24**, 4.55 | 4.14, 4.53 |
+| ff_hot | 3.09, 2.82 | 2.88, 2.84 | **5.43**, 4.55 | 3.74, 4.55 |
+
+Quiescent current: 136.8 uA at tt with 2 mA (135.6 uA at 0 mA), 27.8 uA more than the second cut.
+Where the extra goes, in the fast loop: the y branch (8 uA, new), n2 8 uA (was 20), the vp bias 2 uA,
+the two comparators (3.75 + 4 uA), the ld copy (under 1 uA at 0 mA); in the slow amplifier, MPdr's
+2.8 uA and MNs's sink are gone (p3r's 10 uA now ends in MNdr).
+
+## The x window and p1's headroom
+
+`benches/blocks/fastloop_window_ss.sp` and `fastloop_window_ff.sp` (the fast loop alone, vin through
+0.5 ohm, ib 2 uA, vset from an ideal servo onto the target; lower edge x - Vdsat(n2), upper edge
+vin - Vdsat(MPx) - x, p3's margin vreg - f - Vdsat(p3), p1's vin - vreg - Vdsat(p1)):
+
+| point | vreg | x | lower edge | upper edge | p3 margin | p1 Vsd - Vdsat (Vdsat) |
 |---|---|---|---|---|---|---|
-| 0 | 1.3501 | 0.802 | 0.998 | 0.403 | 0.459 | 0.708 |
-| 0.2 mA | 1.3495 | 0.699 | 1.101 | 0.376 | 0.569 | 0.605 |
-| 1 mA | 1.3489 | 0.594 | 1.205 | 0.320 | 0.676 | 0.501 |
-| 2 mA | 1.3485 | 0.528 | 1.271 | 0.274 | 0.743 | 0.434 |
+| ff, 125 C, 1.98 V, 0 mA | 1.349 | 1.254 | 1.137 | 0.612 | 0.625 | 0.569 (0.062) |
+| ff, -40 C, 1.98 V, 0 mA | 1.350 | 0.951 | 0.877 | 0.949 | 0.577 | 0.592 (0.038) |
+| ss, -40 C, 1.62 V, 2 mA | 1.350 | 0.315 | 0.237 | 1.223 | 0.548 | 0.147 (0.122) |
+| ss, -40 C, 1.62 V, 2 mA, rail 1.4175 V | 1.417 | 0.313 | 0.235 | 1.224 | 0.615 | 0.079 (0.123) |
+| ss, 125 C, 1.62 V, 2 mA, rail 1.4175 V | 1.417 | 0.548 | 0.426 | 0.956 | 0.664 | **0.029** (0.173) |
 
-Supply current 40.8 uA at 0 mA, the bench's 2 uA ib included (the block's own: 38.8 uA).
-gm3 0.336 mS, gds3 0.76 uS, gds(n2) 1.00 uS, gm1 18.4 mS at 2 mA. Power-down: 0.95 nA from vin.
-
-`fastloop_loop.sp` (Tian at p1's gate, x side, in a committed copy `fastloop_tian.sp` of the build
-netlist: op difference 2e-12 V; both since removed, because a committed copy goes stale with every
-change; the sign-off bench `loop_fast` makes the same break in its own copy of the whole macro):
-
-| case | T(100 Hz) | UGF | PM |
-|---|---|---|---|
-| 0 mA, 1.8 V | 57.2 dB | 1.21 MHz | 56.3 deg |
-| 2 mA, 1.8 V | 80.4 dB | 11.2 MHz | 55.5 deg |
-| 2 mA, 1.98 V | 81.7 dB | 11.4 MHz | 54.7 deg |
-
-`fastloop_psrr.sp` (.ac from vin, vset ideal): 2 mA: -45.5 dB at 10 Hz, -32.8 dB at 1 MHz;
-0 mA: -44.6 dB and -35.0 dB.
-
-`fastloop_step.sp` (0 to 2 mA in 1 us and back): vreg 1.3501 V before, **minimum -0.21 V** (the rail
-collapses), 1.3485 V settled at 2 mA; on the 2 to 0 mA edge a peak of 1.424 V (+74 mV).
-
-## The x window (deck 5; vset from an ideal servo onto the target vreg)
-
-`fastloop_window_ff.sp`, `fastloop_window_ss.sp`:
-
-| case | Vsg(p1) | x | Vdsat(n2) | Vdsat(p3) | x - Vdsat(n2) | vreg - Vdsat(p3) - x | same at xd |
-|---|---|---|---|---|---|---|---|
-| ff 125 C 1.98 V 0 mA | 0.800 | 1.180 | 0.122 | 0.087 | 1.058 | **0.082** | 0.071 |
-| ss -40 C 1.62 V 2 mA | 1.378 | 0.240 | 0.074 | 0.058 | 0.167 | 1.052 | 1.046 |
-
-p1's Vsd - Vdsat at 1.62 V, 2 mA, vreg forced to 1.4175 V: ss -40 C +0.048 V; ss 125 C **-0.017 V**
-(p1 in triode). At 1.35 V, ss -40 C: +0.117 V.
-Power-down at ff, 125 C, 1.98 V: 1.29 uA from vin (target under 2 uA).
-
-Exploration runs on a raw copy of the same circuit (Cc 51 to 65 pF, same Rc order) gave PM 47 to
-72 deg at ff/ss, -40/125 C, 1.62/1.98 V, 0 and 2 mA, and 1 MHz PSRR at ss -40 C 1.62 V 2 mA of
--28 dB; these were not rerun on the final netlist.
-
-## Second cut in the macro (2026-12-24)
-
-p3 (MP3) is pfet_01v8_lvt L=2 W=200 nf=20 (was L=1); the slow amplifier's p3r follows (L=2 W=100).
-Nothing else in this block changed. Figures from the sign-off benches on the whole macro
-(`signoff sim signoff/alnrailref.toml BENCH --corner C`, schematic, 2026-12-24, bandgap netlist of
-that day); the block decks were not rerun (the tables above are the first cut's, with p3 a standard pfet at L=1).
-
-Why L=2: DC PSRR at light load. x follows vin, so p3's Vsd = vreg - x moves with vin and p3's Vsg with
-it, by gds3/gm3; the replica p3r moves the same way only if its gds/gm at its drain point (dr) equals
-p3's at x. The lvt's gds/gm at 20 uA in 200 um (deck `benches/blocks/fastloop_p3gds.sp`, one device,
-tt models, run with each L, W and temperature on 2026-12-24), x 1e-3:
-
-| Vsd (V) | 0.2 | 0.25 | 0.3 | 0.4 | 0.6 | 0.8 |
-|---|---|---|---|---|---|---|
-| L=1, 27 C | 43.7 | 30.7 | 25.0 | 20.6 | 17.9 | 16.8 |
-| L=2, 27 C | 33.3 | 18.6 | 13.0 | 9.2 | 7.5 | 7.1 |
-| L=1, 125 C | 54.1 | 34.7 | 26.5 | 20.4 | 17.1 | 16.0 |
-| L=2, 125 C | 49.4 | 24.7 | 15.6 | 9.7 | 7.3 | 6.8 |
-| L=2 W=800, 125 C | 26.5 | 16.7 | 12.7 | 9.9 | 8.5 | 8.1 |
-| L=4 W=800, 125 C | 25.9 | 13.4 | 8.7 | 5.5 | 4.1 | 3.8 |
-
-n2's share, gds(n2)/gm3 = 0.7 uS / 263 uS = 2.7e-3 (-51 dB), is not cancelled by the replica and
-adds to any residue. For -45 dB the residue must stay under about 3e-3, which needs p3's Vsd at
-0.3 V or more (L=2) at every point.
-
-The x window at tt (probe of the reg deck, `op`): x 0.264 V at -40 C, 1.62 V, 2 mA (n2's Vdsat
-0.074 V, 0.19 V to spare); x 1.124 V (xd 1.138 V) at 125 C, 1.98 V, 0 mA, where vreg - xd = 0.20 V.
-p3's Vsd therefore spans 0.20..1.1 V at tt. At 125 C, 1.98 V, 0 mA p3 sits at the steep end of the
-table whatever its L or W, and psrr_dc there is -29.5 dB (tt), -33.8 dB (ss_cold), -20.6 dB
-(ff_hot). Moving x down there by the 0.1..0.15 V needed (p3's Vsd >= 0.3 V) would take about 10x the
-light-load current through p1 (weak inversion: 44 mV per e-fold at 125 C; p1 carries 65 uA at 0 mA),
-or a smaller p1, which the lower edge (0.19 V at tt, 0.17 V at ss) and p1's headroom (R2.4) do not
-allow. This is the R1.4 window: it does not hold at 125 C, 1.98 V, light load.
-
-| row (tt) | first cut in the macro (brief) | second cut |
-|---|---|---|
-| pm_fast, 18 points | 49..67 deg | 46.1..66.1 deg (worst 0 mA, 125 C, 1.8 V) |
-| loop_fast UGF | | 1.2..1.9 MHz at 0 mA, 6.1..11.6 MHz at 2 mA |
-| psrr_dc | 9 of 36 outside, worst -29.3 dB | 2 outside: -29.5 dB (125 C, 1.98 V, 0 mA), -44.4 dB (125 C, 1.8 V, 0 mA) |
-| psrr_1mhz | -21.4 dB | -20.7 dB (125 C, 1.62 V, 2 mA) |
-| wake_rail | 13.0..13.7 us | 4.45..4.90 us |
-| macro vreg_min_v (0 -> 2 mA in 100 ns) | 0.009 V | 0.0086 V |
-
-ss_cold: pm_fast 48.2..70.2 deg. ff_hot: pm_fast 43.5 deg at 0 mA, 125 C, 1.62 V (missed, 2 of 18
-points); not compared with the first cut at ff_hot. Other corner figures: slowamp.md.
+Both edges keep at least 0.23 V at both extremes (the second cut: 0.032 V at the upper edge). p1 is
+in saturation at every point, 29 mV from the edge at ss, 125 C with the rail high (the second cut:
+-17 mV, triode); its Vdsat there is 0.173 V against the 0.15 V that R2.4 proposed (more width costs
+phase margin through 1/(Rc Cgg1), failure 18). Power-down at ff, 125 C, 1.98 V in the same deck:
+3.4 nA.
 
 ## Not met / open
 
-- Second cut: psrr_dc at 125 C, 1.98 V, 0 mA: -29.5 dB tt (x window, above); 125 C, 1.8 V, 0 mA:
-  -44.4 dB tt. pm_fast has 1.1 deg to spare at tt and misses at ff_hot (43.5 deg) with p3 at L=2.
-- The load step dip (vreg_min_v 0.0086 V at tt) is unchanged: x still falls at Ib / (Cc + Cgg1).
-
-- Load step: the rail collapses on a 0 to 2 mA step in 1 us. x can fall only at Ib/(Cc + Cgg1)
-  = 20 uA / 66 pF = 0.3 V/us, and must fall 0.27 V while the load drains CL at up to 40 V/us.
-  With Cc near 0 the dip was 68 mV but the loop was unstable; with 14.5 pF, 310 mV. A fix needs a
-  slew boost on x (a pull-down that turns on when vreg falls, e.g. p3's current compared with a copy
-  of Ib) or more Ib; not done. The same slew sets the wake: x falls from vin to 0.24 V at 2 mA
-  (ss, 1.62 V) in about (58 + 8) pF x 1.38 V / 20 uA = 4.6 us, against 1 us in the wake budget.
-- x window upper edge at ff 125 C 1.98 V 0 mA: 82 mV (71 mV at p3's drain) against the 100 mV asked.
-  The x span (0.24..1.18 V) is 0.94 V against a window of 1.35 - 0.074 - 0.087 = 1.19 V; the lower edge
-  has 167 mV. The bleeder is already at the budget's limit.
-- DC PSRR of the fast loop alone: -45 dB (p3 and n2 together, vset ideal). n2's own share,
-  gds(n2)/gm3 = 1.0 uS / 0.336 mS, is -50.5 dB: short of the -54 dB share; gds of nfet_01v8 at 20 uA
-  stops falling beyond L=8 in this model.
-- p1 in triode (-17 mV) at ss 125 C 1.62 V 2 mA with the rail at 1.4175 V (R2.4: p1 is the replica's).
-- Corners were not run on the final netlist (PM, 1 MHz PSRR); see the exploration figures above.
-
-## Findings for other blocks
-
-- p3 = pfet_01v8 at L=1 has |Vth| about 1.03 V: vset = vreg - Vsg(p3) = 0.344 V at tt with W=200,
-  0.21 V at ss -40 C, 0.52 V at ff 125 C (with W=20 it was 0.18 V at tt, 0.08 V at ss -40 C), not the
-  0.5..0.8 V the slow amplifier's output was planned for. pfet_01v8_lvt at W=20 gives Vsg 0.65 V
-  (vset about 0.70 V at tt). The flavour was kept as the brief fixes it; the slow amplifier (p3r and the
-  OTA's output swing) must match W=200 or the flavour be revisited.
-- The kit's pfet_01v8_hvt bins go to W = 1010 um; MP1 (W=1500, nf=150) simulates because ngspice's
-  binning here uses the finger width, only with `ngbehavior=hsa` (without it: "could not find a valid
-  modelname").
-
-## Failures
-
-- First exploration run: the ib port was left unconnected (diode on an internal net), so n2 carried
-  no current and vreg rose to the rail. Fixed by naming the diode net ib.
-- Runs from a folder without the kit's `.spiceinit` (ngbehavior=hsa) fail on MP1 with "could not find
-  a valid modelname"; the decks say so in their headers.
-- Plain Cc of 1.8 pF: PM 4.5 deg at 2 mA. Cc raised to 58 pF (about 7 x Cgg1) with Rc 0.71 kohm:
-  PM 55 deg.
-- p3 at W=20: x's upper edge -53 mV (p3 in triode) at ff 125 C 1.98 V 0 mA. W=200: +82 mV.
-- Large Cc makes the rail collapse on a 1 us load step (open, above).
-- psrr_dc at 125 C, 1.98 V, 0 mA (second cut), attempts: p3 L=1 with the replica drain diode at
-  0.70, 0.14 and 0.07 uA/um: -29.3, -0.05 (p3 in triode, rail 1.423 V) and not run; p3 L=2 with the
-  diode at 0.70, 0.14, 0.09, 0.07 uA/um: -27.9, -29.0 (then -29.5 with Cs 9.8 pF), -29.9, -30.9 dB.
-  A longer or wider p3 gives at most 26e-3 gds/gm at Vsd 0.2 V (table): not enough. Open.
+- psrr_1mhz at ss_cold, 125 C, 1.62 V, 2 mA: -20.2 dB, 0.2 dB inside the limit.
+- psrr_dc_mismatch at ss_cold: 2 of 240 runs (sample 3, 2 mA, -40 C, 1.62 V and one more) ended with
+  ngspice exit code 1 and gave no figure, so the row reads "not measured" there; their logs were
+  overwritten by the next corner's run before they were read (the earlier runs of this kind were the
+  bandgap's zero-current state, R4.9). The 238 measured samples: -48.8 dB worst.
+- load_step_rail at 125 C, 1.62 V: 5.2..5.9 % against 5 % (the rise; every other point 2.6..4.6 %).
+  The boost's strength at hot is capped by the heavy-load limit cycle at cold (failure 16).
+- load_step_fast (stretch, 100 ns edges): 6..34 %; the boost's 37 uA moves x too slowly for 20 mA/us.
+- load_step_iref (the bandgap's row, R4.2): 1.4..4.4 %; the rail now moves 20 times less.
+- p1's Vdsat at ss, 125 C, 2 mA is 0.173 V (R2.4 proposed 0.15 V); p1 is in saturation there.
+- The boost's thresholds are ratios of L=4 PMOS and L=1 NMOS copies of small devices; their spread
+  under mismatch was run only through psrr_dc_mismatch (a boost stuck on would show as a DC offset
+  there), not through a load step with mismatch.
