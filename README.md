@@ -135,4 +135,4 @@ sign-off: the project writes no check of its own for what it judges, and only it
 | benches/ | the sign-off benches: plain ngspice decks, the command benches' scripts (loop.py for the five loop benches, trim.py) and their measurements (measure.py); benches/blocks/ holds the blocks' own design decks |
 | signoff/ | alnrailref.toml (the configuration), alnrailref.limits.toml (the locked limits, an equal copy), pending |
 | tests/ | the project's own tests; tests/faults/ the planted fault |
-| doc/ | review.md (the design review's findings and their guards), design_review.rst (the second review's cases), failures.md, first-cut.md, blocks/ |
+| doc/ | design_review.rst (the review table: every finding of the design review and the second review, its guard and status), failures.md, first-cut.md, corners.md (the crossings), blocks/ |
