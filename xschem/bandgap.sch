@@ -18,7 +18,7 @@ C {opin.sym} -340 -320 0 0 {name=p7 lab=ib1}
 C {opin.sym} -340 -300 0 0 {name=p8 lab=ib2}
 C {opin.sym} -340 -280 0 0 {name=p9 lab=ib3}
 C {opin.sym} -340 -260 0 0 {name=p10 lab=ib4}
-T {core and output mirrors (pfet_01v8_lvt: at ss, -40 C the plain pfet needs Vsg 1.34 V at 2 uA, no headroom at 1.62 V), cascoded; 2 uA each. M1..M3 W=8 L=20 (four times the area of the ib units at the same W/L): their match sets vbg (R4.3)} 0 -90 0 0 0.2 0.2 {}
+T {core and output mirrors (pfet_01v8_lvt: at ss, -40 C the plain pfet needs Vsg 1.34 V at 2 uA, no headroom at 1.62 V), cascoded; 2 uA each. W=8 L=20, four times the first cuts' area at the same W/L: the match of M1..M3 sets vbg (R4.3), and the ib units share their length so as to copy the core current exactly} 0 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=20 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vin}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=c3}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=pc}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=vbg}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=M4 L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=M4 L=20 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l25 lab=vin}
 C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=pg}
 C {lab_pin.sym} 1580 30 0 1 {name=l27 lab=c4}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l29 lab=c4}
 C {lab_pin.sym} -20 200 0 0 {name=l30 lab=pc}
 C {lab_pin.sym} 20 230 0 1 {name=l31 lab=ib1}
 C {lab_pin.sym} 20 200 0 1 {name=l32 lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 200 0 0 {name=M5 L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 200 0 0 {name=M5 L=20 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 170 0 1 {name=l33 lab=vin}
 C {lab_pin.sym} 240 200 0 0 {name=l34 lab=pg}
 C {lab_pin.sym} 280 230 0 1 {name=l35 lab=c5}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 540 170 0 1 {name=l37 lab=c5}
 C {lab_pin.sym} 500 200 0 0 {name=l38 lab=pc}
 C {lab_pin.sym} 540 230 0 1 {name=l39 lab=ib2}
 C {lab_pin.sym} 540 200 0 1 {name=l40 lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 200 0 0 {name=M6 L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 200 0 0 {name=M6 L=20 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 170 0 1 {name=l41 lab=vin}
 C {lab_pin.sym} 760 200 0 0 {name=l42 lab=pg}
 C {lab_pin.sym} 800 230 0 1 {name=l43 lab=c6}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 1060 170 0 1 {name=l45 lab=c6}
 C {lab_pin.sym} 1020 200 0 0 {name=l46 lab=pc}
 C {lab_pin.sym} 1060 230 0 1 {name=l47 lab=ib3}
 C {lab_pin.sym} 1060 200 0 1 {name=l48 lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 200 0 0 {name=M7 L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 200 0 0 {name=M7 L=20 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 1 {name=l49 lab=vin}
 C {lab_pin.sym} 1280 200 0 0 {name=l50 lab=pg}
 C {lab_pin.sym} 1320 230 0 1 {name=l51 lab=c7}
@@ -89,8 +89,8 @@ C {lab_pin.sym} 1580 170 0 1 {name=l53 lab=c7}
 C {lab_pin.sym} 1540 200 0 0 {name=l54 lab=pc}
 C {lab_pin.sym} 1580 230 0 1 {name=l55 lab=ib4}
 C {lab_pin.sym} 1580 200 0 1 {name=l56 lab=vin}
-T {bias: 1 uA copy into an nmos diode (not cascoded, so that it starts with pg); tail Mt at W/L = 2, low Vdsat at 125 C; cascode bias pc = vin - Vsg(Mcb)} 0 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M8 L=10 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {bias: 1 uA copy (M8, the mirrors' length) into an nmos diode (not cascoded, so that it starts with pg); tail Mt at W/L = 2, low Vdsat at 125 C; cascode bias pc = vin - Vsg(Mcb)} 0 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M8 L=20 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l57 lab=vin}
 C {lab_pin.sym} -20 600 0 0 {name=l58 lab=pg}
 C {lab_pin.sym} 20 630 0 1 {name=l59 lab=nbias}
@@ -207,8 +207,8 @@ C {lab_pin.sym} 1320 1570 0 1 {name=l141 lab=tn}
 C {lab_pin.sym} 1280 1600 0 0 {name=l142 lab=cb}
 C {lab_pin.sym} 1320 1630 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1320 1600 0 1 {name=l144 lab=vss}
-T {compensation on pg to vin (R1.2) and the RC on vbg (R3 || Cf)} 0 1710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=Cc model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
+T {compensation on pg to vin (R1.2): the mirrors' gates (about 4 pF, to vin) and Cc; the RC on vbg (R3 || Cf)} 0 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=Cc model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 1 {name=l145 lab=pg}
 C {lab_pin.sym} 0 1830 0 1 {name=l146 lab=vin}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1800 0 0 {name=Cf model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}

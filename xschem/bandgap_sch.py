@@ -17,14 +17,14 @@ def pnp(name,c,b,e,note=None): devs.append(('pnp','pnp_05v5',name,dict(C=c,Bs=b,
 PL='pfet_01v8_lvt'; NL='nfet_01v8_lvt'; N='nfet_01v8'; PR='pfet_01v8'
 groups=[]
 def group(title): groups.append((title,len(devs)))
-group('core and output mirrors (pfet_01v8_lvt: at ss, -40 C the plain pfet needs Vsg 1.34 V at 2 uA, no headroom at 1.62 V), cascoded; 2 uA each. M1..M3 W=8 L=20 (four times the area of the ib units at the same W/L): their match sets vbg (R4.3)')
+group('core and output mirrors (pfet_01v8_lvt: at ss, -40 C the plain pfet needs Vsg 1.34 V at 2 uA, no headroom at 1.62 V), cascoded; 2 uA each. W=8 L=20, four times the first cuts\' area at the same W/L: the match of M1..M3 sets vbg (R4.3), and the ib units share their length so as to copy the core current exactly')
 mos(PL,'M1','c1','pg','vin','vin',8,20); mos(PL,'M1c','va','pc','c1','vin',6,1)
 mos(PL,'M2','c2','pg','vin','vin',8,20); mos(PL,'M2c','vb','pc','c2','vin',6,1)
 mos(PL,'M3','c3','pg','vin','vin',8,20); mos(PL,'M3c','vbg','pc','c3','vin',6,1)
 for k in range(4):
-    mos(PL,'M%d'%(4+k),'c%d'%(4+k),'pg','vin','vin',4,10); mos(PL,'M%dc'%(4+k),'ib%d'%(1+k),'pc','c%d'%(4+k),'vin',6,1)
-group('bias: 1 uA copy into an nmos diode (not cascoded, so that it starts with pg); tail Mt at W/L = 2, low Vdsat at 125 C; cascode bias pc = vin - Vsg(Mcb)')
-mos(PL,'M8','nbias','pg','vin','vin',2,10)
+    mos(PL,'M%d'%(4+k),'c%d'%(4+k),'pg','vin','vin',8,20); mos(PL,'M%dc'%(4+k),'ib%d'%(1+k),'pc','c%d'%(4+k),'vin',6,1)
+group('bias: 1 uA copy (M8, the mirrors\' length) into an nmos diode (not cascoded, so that it starts with pg); tail Mt at W/L = 2, low Vdsat at 125 C; cascode bias pc = vin - Vsg(Mcb)')
+mos(PL,'M8','nbias','pg','vin','vin',4,20)
 mos(N,'Mnb','nbias','nbias','vss','vss',4,4)
 mos(PL,'Mcb','pc','pc','vin','vin',0.42,5)
 mos(N,'Mnc','pc','nbias','vss','vss',4,4)
@@ -41,8 +41,8 @@ mos(NL,'Mn1','m','vb','tail','vss',20,10); mos(NL,'Mn2','pg','va','tail','vss',2
 mos(PL,'Mp1','m','m','vin','vin',3,15); mos(PL,'Mp2','pg','m','vin','vin',3,15)
 # Mte: the tail is off while the start-up injects, so that the injector alone sets the core current (no fight with the amplifier)
 mos(N,'Mt','tail','nbias','tn','vss',8,4); mos(N,'Mte','tn','cb','vss','vss',4,0.5)
-group('compensation on pg to vin (R1.2) and the RC on vbg (R3 || Cf)')
-cap('Cc','pg','vin',34,34); cap('Cf','vbg','vss',20,20)
+group('compensation on pg to vin (R1.2): the mirrors\' gates (about 4 pF, to vin) and Cc; the RC on vbg (R3 || Cf)')
+cap('Cc','pg','vin',10,10); cap('Cf','vbg','vss',20,20)
 group('power-down: pg to vin, nbias and vbg to vss; injector cut by Mi2; comparator output o held at vin by Mop2, so the start-up injects at once on release')
 # Mpd1 long and narrow: at L=0.15 its off-state leakage (37 nA at ff, 125 C) lands on pg and the amplifier answers with 2 mV of offset
 mos(PR,'Mpd1','pg','pdb_v','vin','vin',0.42,2)

@@ -87,18 +87,20 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     that watches without a latch (a comparator on the pnp current and a zero-current watch, either
     injecting); the benches' harness no longer sets a nodeset, reg, iq and macro solve to the running
     state at tt, ss_cold and ff_hot, and bg_start forces the core off for 1 us and prints its return
-    without pd (vbg_kill_settle_us, 4.25 us worst at ss_cold, 125 C). Two failures on the way: a
+    without pd (vbg_kill_settle_us, 4.69 us worst at ss_cold, 125 C). Two failures on the way: a
     second DC state with pg near vss when the amplifier's load was made weaker than its tail, and a
     pull-up stack longer than the kit's continuous models bin (doc/blocks/bandgap.md).
 18. **Leakage into pg is an offset (finding R4.3).** vbg was 0.583 V at ff, 125 C: the power-down
     pfet on pg (W=1 L=0.15) leaked 37 nA into the amplifier's output, 2.2 mV of offset. Fix: that
-    pfet long (W=0.42 L=2); vbg within -0.49..+0.33% of 0.600 V over tt, ss_cold and ff_hot at -40, 27
+    pfet long (W=0.42 L=2); vbg within -0.54..+0.32% of 0.600 V over tt, ss_cold and ff_hot at -40, 27
     and 125 C. The same leak from bg_start's first forcing device (L=0.15) read as -15 mV at ff_hot,
     125 C; it is L=1 now.
 19. **The amplifier's offset stays over budget (finding R3.5, open).** Monte Carlo on the block
     (`benches/blocks/bandgap_mc.sp`, 50 seeds): sigma 0.67 mV against 0.5 mV. Attempts: pair W=40 L=10
     (0.52 mV, phase margin 43 deg, under the row's 45), W=30 L=15 with Cc 44 x 44 (0.54 mV, 51.6 deg,
-    start 3.77 us against its 3 us share), W=30 L=15 with a 4 uA tail (27.8 deg). The pair's
+    start 3.77 us against its 3 us share), W=30 L=15 with a 4 uA tail (27.8 deg), and, once every
+    mirror was made W=8 L=20 (which lifted the margin to 60.8 deg and let Cc shrink to 10 x 10), W=24
+    L=12 with a W=4 L=20 load (0.54 mV, 51.4 deg, start 3.58 us). The pair's
     capacitance on va and vb is the loop's second pole (doc/blocks/bandgap.md, "Offset").
 
 ## The benches

@@ -14,12 +14,11 @@ Ports: `vin vss pd_v pdb_v vbg vbg_half ib1 ib2 ib3 ib4`.
 |---|---|---|
 | pnps | pnp_05v5_W3p40L3p40, Q1 and Q2a..h (1:8, nine repeated instances) | Q1 is the centre unit of the 3x3 array |
 | resistors | res_high_po W=0.35: R1 L=59 (PTAT, about 58 k), R2 = 190 + 438 on each branch (CTAT, about 616 k), R3 = 2 x 150.55 (output, about 297 k) | vbg_half is the middle of R3 (R1.5); the drop on R1, vb - ve = I(Q2) R1, is what the start-up reads; R3 +0.23% over the second cut centres vbg over corners and temperature (R4.3) |
-| core and output mirrors | pfet_01v8_lvt W=8 L=20 (M1, M2, M3: core A, core B, output into R3), cascodes W=6 L=1, 2 uA each | four times the second cut's area at the same W/L: their match sets vbg (vbg's sigma under mismatch 6.8 mV with W=4 L=10, 4.0 mV now, `bandgap_mc.sp`) |
-| bias mirrors | pfet_01v8_lvt W=4 L=10: ib1..ib4 (cascoded), M8 (W=2, 1 uA, not cascoded) | lvt: the plain pfet_01v8 needs Vsg 1.34 V at ss, -40 C for 2 uA, no headroom at vin = 1.62 V |
+| mirrors | pfet_01v8_lvt W=8 L=20, cascodes W=6 L=1, 2 uA each: M1, M2 (core), M3 (output into R3), M4..M7 (ib1..ib4); M8 W=4 L=20 (1 uA, not cascoded) | four times the second cut's area at the same W/L: the match of M1..M3 sets vbg (its sigma under mismatch 6.8 mV with W=4 L=10, 5.0 mV now, `bandgap_mc.sp`); every unit has the same length, so the ib outputs copy the core current (2.041 uA); lvt because the plain pfet_01v8 needs Vsg 1.34 V at ss, -40 C, no headroom at vin = 1.62 V |
 | cascode bias | Mcb (lvt diode W=0.42 L=5) fed 1 uA by Mnc (W=4 L=4); pc = vin - Vsg(Mcb) | pc rides on vin |
 | bias | M8 into the nfet diode Mnb (W=4 L=4); Mnb sets the amplifier tail Mt (W=8 L=4, 2 uA), Mnc, and the start-up's Mct and Mq (W=2 L=4, 0.5 uA each) | M8 is not cascoded so that the bias branch has no zero-current state of its own; Mt at W/L = 2 leaves the tail saturated at 125 C (tail node 0.095 V at ff, 125 C) |
 | amplifier | nfet_01v8_lvt pair W=20 L=10 (Mn1 on vb, Mn2 on va), pfet_01v8_lvt mirror load W=3 L=15 from vin, tail Mt switched by Mte (W=4 L=0.5, gate cb: off while the start-up injects) | the output pg drives the vin-sourced mirror gates and rides on vin (R1.1); a larger pair costs phase margin and wake time, see "Offset" |
-| compensation | cap_mim_m3_1 34 x 34 from pg to vin | capacitance on the mirror gates goes to vin (R1.2) |
+| compensation | the mirrors' gates (about 4 pF, to vin) and cap_mim_m3_1 10 x 10 from pg to vin | capacitance on the mirror gates goes to vin (R1.2); with the larger mirrors a 34 x 34 Cc only slowed the start |
 | vbg filter | cap_mim_m3_1 20 x 20 from vbg to vss, across R3 | the RC on vbg |
 | power-down | pg to vin (Mpd1, pfet W=0.42 L=2, gate pdb_v), nbias (Mpd2, W=0.42 L=1) and vbg (Mpd3) to vss (gate pd_v), injector cut by Mi2 (gate pdb_v), comparator output o held at vin by Mop2 | no current path in power-down; on release the start-up injects at once (R2.3). Mpd1 long: pg is the amplifier's output, and any leakage into it is an offset (see "Failures") |
 | start-up comparator | nfet_01v8_lvt 1:2 pair, W=20 L=4 units (Mc1 on vb; Mc2a, b on ve), pfet_01v8_lvt mirror load W=2 L=8, tail Mct (0.5 uA copy of the core current) | o high (inject) whenever Q2 carries under about half its running current |
@@ -58,20 +57,20 @@ netlists`, with a `.spiceinit` holding `set ngbehavior=hsa`, `set ng_nomodcheck`
 
 | figure | value | run | target |
 |---|---|---|---|
-| vbg, 1.8 V 27 C | 0.60143 V | `_op` | 0.6 V +-1% |
-| vbg at -40 / 27 / 125 C (1.8 V) | 0.59819 / 0.60143 / 0.59945 V | `_op` | |
-| vbg at vin 1.62 / 1.98 V (27 C) | 0.60141 / 0.60144 V | `_op` | |
-| bandgap's own supply current (total 19.43 uA less the four outputs) | 11.15 uA (10.41 uA in the second cut: the comparator's tail and q now stay on) | `_op` | <= 14 uA |
-| ib1..ib4 into nfet W=2 L=2 diodes | 2.069 uA each | `_op` | 2 uA |
-| vbg_half | 0.30071 V | `_op` | 0.3 V |
-| start, 100 us ramp with pd low: vbg at 149 us | 0.60143 V | `_start` | |
-| start after 1 us pd: vbg; time to 1% | 0.60142 V; 2.84 us | `_start` | 3 us |
-| start after 20 us pd: vbg; time to 1% | 0.60143 V; 2.92 us | `_start` | 3 us |
-| loop (Tian), 27 C: DC gain, UGF, PM | 39.1 dB, 257 kHz, 63.1 deg | `_loop` | PM >= 45 deg |
-| vin to vbg at DC (PSRR) | -81.3 dB | `_psrr` | <= -71 dB |
-| vin to vbg at 1 MHz | -38.8 dB (11.5 uV per mV of ripple) | `_psrr` | printed |
-| amplifier offset (va - vb) under mismatch, 50 seeded samples | sigma 0.670 mV, mean 0.057 mV | `_mc` | sigma <= 0.5 mV (R3.5): missed |
-| vbg under mismatch, same samples | sigma 4.03 mV, mean 0.6003 V; 0 of 50 samples outside the running state | `_mc` | |
+| vbg, 1.8 V 27 C | 0.60122 V | `_op` | 0.6 V +-1% |
+| vbg at -40 / 27 / 125 C (1.8 V) | 0.59805 / 0.60122 / 0.59927 V | `_op` | |
+| vbg at vin 1.62 / 1.98 V (27 C) | 0.60120 / 0.60124 V | `_op` | |
+| bandgap's own supply current (total 19.17 uA less the four outputs) | 11.00 uA (10.41 uA in the second cut: the comparator's tail and q now stay on) | `_op` | <= 14 uA |
+| ib1..ib4 into nfet W=2 L=2 diodes | 2.041 uA each | `_op` | 2 uA |
+| vbg_half | 0.30061 V | `_op` | 0.3 V |
+| start, 100 us ramp with pd low: vbg at 149 us | 0.60122 V | `_start` | |
+| start after 1 us pd: vbg; time to 1% | 0.60122 V; 2.46 us | `_start` | 3 us |
+| start after 20 us pd: vbg; time to 1% | 0.60122 V; 2.50 us | `_start` | 3 us |
+| loop (Tian), 27 C: DC gain, UGF, PM | 39.1 dB, 218 kHz, 66.9 deg | `_loop` | PM >= 45 deg |
+| vin to vbg at DC (PSRR) | -80.3 dB | `_psrr` | <= -71 dB |
+| vin to vbg at 1 MHz | -40.0 dB (10.0 uV per mV of ripple) | `_psrr` | printed |
+| amplifier offset (va - vb) under mismatch, 50 seeded samples | sigma 0.673 mV, mean 0.092 mV | `_mc` | sigma <= 0.5 mV (R3.5): missed |
+| vbg under mismatch, same samples | sigma 4.99 mV, mean 0.6001 V; 0 of 50 samples outside the running state | `_mc` | |
 
 vbg over the corners and temperature (finding R4.3), from the operating points that loop_bandgap
 prints (`signoff sim signoff/alnrailref.toml loop_bandgap --corner C -j 2`, vbg_op_v, at vin 1.62 /
@@ -79,27 +78,27 @@ prints (`signoff sim signoff/alnrailref.toml loop_bandgap --corner C -j 2`, vbg_
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.59793 / 0.59791 / 0.59791 | 0.60102 / 0.60104 / 0.60105 | 0.59913 / 0.59921 / 0.59928 |
-| ss_cold | 0.59881 / 0.59879 / 0.59878 | 0.60196 / 0.60197 / 0.60199 | 0.60011 / 0.60019 / 0.60025 |
-| ff_hot | 0.59707 / 0.59705 / 0.59704 | 0.60010 / 0.60012 / 0.60014 | 0.59804 / 0.59812 / 0.59819 |
+| tt | 0.59779 / 0.59778 / 0.59777 | 0.60081 / 0.60083 / 0.60085 | 0.59894 / 0.59903 / 0.59909 |
+| ss_cold | 0.59881 / 0.59879 / 0.59878 | 0.60189 / 0.60191 / 0.60192 | 0.60002 / 0.60010 / 0.60017 |
+| ff_hot | 0.59679 / 0.59677 / 0.59678 | 0.59975 / 0.59977 / 0.59979 | 0.59771 / 0.59780 / 0.59787 |
 
-All within -0.49..+0.33% of 0.600 V (target 1.5%); the second cut had 0.586 V at ff_hot, 125 C.
+All within -0.54..+0.32% of 0.600 V (target 1.5%); the second cut had 0.586 V at ff_hot, 125 C.
 
 Signoff benches on the same netlist (`make netlists`, then `signoff sim signoff/alnrailref.toml
 BENCH --corner C -j 2`, one at a time, 2026-12-24):
 
 | bench, corner | result |
 |---|---|
-| bg_start, tt (10 mismatch samples at -40 and 125 C) | 20 of 20 in 0.57..0.63 V; worst 0.59046 V (125 C, sample 7); vbg_kill_settle_us 2.52..3.51 us |
-| bg_start, ss_cold | 20 of 20; worst 0.59125 V (125 C, sample 7); vbg_kill_settle_us 3.12..4.25 us |
-| bg_start, ff_hot | 20 of 20; worst 0.58955 V (125 C, sample 7; 0.57094 V in the second cut); vbg_kill_settle_us 2.15..2.96 us |
-| loop_bandgap, tt / ss_cold / ff_hot (-40/27/125 C x 1.62/1.8/1.98 V) | 9 of 9 each; lowest PM 56.25 / 56.29 / 56.76 deg, at -40 C |
-| reg, iq, macro at tt, ss_cold, ff_hot (harness without the bandgap's nodeset) | every operating point in the running state (reg's vbg_op_v 0.5878..0.6106 V over its mismatch samples at tt); iq 110.85 uA at tt; startup_bandgap 0.60104 / 0.59880 / 0.59819 V |
-| wake, tt / ss_cold / ff_hot | wake_rail 5.59 / 7.50 / 6.35 us, wake_iref 4.39 / 8.84 / 5.72 us (<= 10 us) |
+| bg_start, tt (10 mismatch samples at -40 and 125 C) | 20 of 20 in 0.57..0.63 V; worst 0.59022 V (125 C, sample 7); vbg_kill_settle_us 2.61..4.29 us |
+| bg_start, ss_cold | 20 of 20; worst 0.59115 V (125 C, sample 7); vbg_kill_settle_us 3.11..4.69 us |
+| bg_start, ff_hot | 20 of 20; worst 0.58916 V (125 C, sample 7; 0.57094 V in the second cut); vbg_kill_settle_us 2.31..4.04 us |
+| loop_bandgap, tt / ss_cold / ff_hot (-40/27/125 C x 1.62/1.8/1.98 V) | 9 of 9 each; lowest PM 60.81 / 59.04 / 62.84 deg, at -40 C (54.6 deg in the second cut) |
+| reg, iq, macro at tt, ss_cold, ff_hot (harness without the bandgap's nodeset) | every operating point in the running state (reg's vbg_op_v, mismatch samples included: 0.58768..0.61043 / 0.58770..0.61191 / 0.58758..0.60895 V); iq 109.65 uA at tt (108.98 uA on the commit before this work); startup_bandgap 0.60083 / 0.59881 / 0.59787 V |
+| wake, tt / ss_cold / ff_hot | wake_rail 5.79 / 7.44 / 6.70 us, wake_iref 4.48 / 8.73 / 6.11 us (<= 10 us) |
 
 vbg_kill_settle_us is bg_start's figure for finding R4.9: a bench pfet pulls pg to vin for 1 us
-(core off, vbg down to 7..49 mV) with pd low, and vbg comes back within 1% of its value in at most
-4.25 us (ss_cold, 125 C), against the 10 us wake.
+(core off, vbg down to 7..54 mV) with pd low, and vbg comes back within 1% of its value in at most
+4.69 us (ss_cold, 125 C), against the 10 us wake.
 
 ## Offset (finding R3.5)
 
@@ -110,7 +109,10 @@ Attempts, each run with loop_bandgap at tt and `bandgap_start.sp`:
 
 | pair | Cc | offset sigma | PM at tt, -40 C, 1.62 V | start after 1 us pd |
 |---|---|---|---|---|
-| W=20 L=10 (kept) | 34 x 34 | 0.67 mV | 56.3 deg | 2.84 us |
+| W=20 L=10, ib units W=4 L=10 | 34 x 34 | 0.67 mV | 56.3 deg | 2.84 us |
+| W=20 L=10, all mirrors W=8 L=20 (kept) | 10 x 10 | 0.67 mV | 60.8 deg | 2.46 us |
+| W=24 L=12, load W=4 L=20, all mirrors L=20 | 10 x 10 | 0.54 mV | 51.4 deg | 3.58 us |
+| W=30 L=15, all mirrors L=20 | 10 x 10 | not run | 49.2 deg | 3.63 us |
 | W=40 L=10 | 34 x 34 | 0.52 mV | 43.2 deg (row pm_bandgap missed) | not run |
 | W=40 L=5 | 34 x 34 | not run (same area as W=20 L=10) | 52.4 deg | not run |
 | W=30 L=15 | 44 x 44 | 0.54 mV | 51.6 deg | 3.77 us (over the 3 us share) |
@@ -118,7 +120,8 @@ Attempts, each run with loop_bandgap at tt and `bandgap_start.sp`:
 
 The pair's gate capacitance sits on va and vb, whose resistance is the pnps' VT/I (about 26 k), and
 makes the loop's second pole: a larger pair costs phase, which only a larger Cc (and a slower start)
-buys back. A longer load (W=3 L=30) at the same current left a second DC solution with pg near vss
+buys back. A longer load (W=3 L=30 or W=6 L=30) is past the kit's last length bin (20.2 um) in the continuous
+models that signoff loads, and at the same current left a second DC solution with pg near vss
 (the tail, a copy of the core current, then outgrows what the load can carry) and was dropped. Still
 open: a larger N, or a pair and load sized against a second pole moved by other means.
 
@@ -126,11 +129,11 @@ open: a larger N, or a pair and load sized against a second pole moved by other 
 
 - sigma(Vos) <= 0.5 mV (R3.5): 0.67 mV by Monte Carlo (see "Offset"); larger pairs were tried and cost
   the loop's phase margin or the start's 3 us share.
-- vbg's own spread under mismatch, sigma 4.0 mV (0.67%), is over the rail budget's 2-sigma 0.8% for
+- vbg's own spread under mismatch, sigma 5.0 mV (0.83%), is over the rail budget's 2-sigma 0.8% for
   vbg; it is mostly M1..M3's match now, with the offset's share (about 5 x 0.67 mV) next.
-- After a pd pulse the injector drives the core to about 1.8x (vbg 1.06 V at 1.2 us) before the
-  comparator lets go, and the amplifier then settles with one undershoot: 2.84 us at tt against the
-  3 us share, 4.25 us worst for the forced collapse (ss_cold, 125 C). A faster release would shorten it.
+- After a pd pulse the injector drives the core to about 1.8x (vbg about 1.0 V) before the
+  comparator lets go, and the amplifier then settles with one undershoot: 2.46 us at tt against the
+  3 us share, 4.69 us worst for the forced collapse (ss_cold, 125 C). A faster release would shorten it.
 - In `bandgap_start.sp` the supply current 19 us into the 20 us power-down reads 0.25 uA and is still
   falling (0.03 uA in the second cut); an operating point in power-down draws 0.7 nA and the pd bench's
   rows hold (0.003 uA at tt, 27 C). The slow tail was not traced to a device.
@@ -139,11 +142,6 @@ open: a larger N, or a pair and load sized against a second pole moved by other 
 - bg_start's forcing device reaches the core by the hierarchical name xbg.pg: on an extracted netlist
   the name must follow the extraction (finding R4.10).
 - The schematic is still a grid of labelled devices (finding R4.7).
-- ib1..ib4 read 2.069 uA (2.041 uA in the second cut): the ib units (W=4 L=10) no longer share
-  the core mirrors' length (W=8 L=20), and copy the core current 1.4% high (1.7% at ff, 125 C). The
-  blocks that the ib outputs bias scale with it: iq 110.69 uA at tt with this bandgap and the
-  second cut's idac, 108.98 uA before (`signoff sim signoff/alnrailref.toml iq --corner tt -j 2`, the
-  latter two in a scratch clone); the bandgap's own share of that is 0.74 uA.
 - No res/cap corner run outside the signoff corners; junction areas are xschem's defaults; no wire loads.
 
 ## Failures
@@ -168,7 +166,7 @@ open: a larger N, or a pair and load sized against a second pole moved by other 
   Mpd1 W=0.42 L=2 (and Mpd2 W=0.42 L=1); 0.5968 V there (plain ff section, 1.62 and 1.98 V).
 - bg_start's own forcing pfet, first W=2 L=0.15, leaked into pg the same way: at ff_hot, 125 C the
   samples read 0.5769..0.5881 V before the forcing began (0.5983 V without the device). Fix: L=1
-  (0.5982 V); bg_start's worst sample there is 0.58955 V.
+  (0.5982 V); bg_start's worst sample there is 0.58916 V.
 - A larger input pair for the offset (R3.5) cost phase margin (43 deg at W=40 L=10) and start time;
   see "Offset".
 - Restart after a 1 us pd pulse fell into the zero-current state at -40 C under mismatch (bg_start, tt,
@@ -196,7 +194,7 @@ open: a larger N, or a pair and load sized against a second pole moved by other 
   as in pdctl.sch); edit the script and rerun it. `xschem/bandgap.sym` is hand-written in the style of pdctl.sym.
 - `bandgap_loop.sp` makes `build/bandgap_loop_brk.spice`, a copy of the netlist in which Mn2 and Mp2
   drive `pga` (sed, from inside ngspice), then sources `bandgap_loop_ac.sp`, which holds the Tian probe.
-- `bandgap_psrr.sp` solves its operating point without a nodeset and prints vbg_op_v (0.60143 V);
+- `bandgap_psrr.sp` solves its operating point without a nodeset and prints vbg_op_v (0.60122 V);
   `bandgap_loop_ac.sp` (the loop broken at pg, which has other DC solutions) keeps a nodeset on the
   running state; `bandgap_op.sp` and `bandgap_start.sp` start the block from a supply ramp.
 - `bandgap_mc.sp` loads the kit's continuous models with MC_MM_SWITCH=1, as signoff's mismatch runs

@@ -90,7 +90,7 @@ the harness's diode load. Figures over each step's 30 us window:
 | iref, largest deviation from its settled value, 5% step down / up | 0.77% / 0.73% | 0.33% / 0.29% |
 | vbg, peak to peak through the 5% steps | 3.59 mV | 0.031 mV |
 | vbg_half, peak to peak through the 5% steps | 3.62 mV | 0.050 mV |
-| vbg, peak to peak through the collapse to 0.2 V | 85.9 mV | 12.4 mV |
+| vbg, peak to peak through the collapse to 0.2 V | 85.9 mV | 12.3 mV |
 
 The path was found by reading the nodes: in the first cut ib4, the bandgap's pg and its core did
 not move; vbg_half and vbg moved together (a current into vbg_half moves both equally, since the
@@ -104,9 +104,9 @@ capacitance. Through the collapse to 0.2 V, vr falls to 0, MPb takes the tail an
 
 In the whole macro (`signoff sim signoff/alnrailref.toml load_step --corner tt -j 2`, with the
 rail still collapsing to 0.01..0.25 V under the step), vbg_swing_mv fell from 147..218 mV to
-19.3..43.2 mV over -40/125 C and 1.62/1.98 V; load_step_iref stays missed (99.99..169%) because
+19.5..42.7 mV over -40/125 C and 1.62/1.98 V; load_step_iref stays missed (99.99..169%) because
 the rail itself collapses (finding R4.1, the fast loop's); iref through the 2 to 0 mA step, where the
-rail rises 5.1..8.8%, moves 1.15..1.64% (1.67..2.19% before).
+rail rises 5.1..8.9%, moves 1.16..1.65% (1.67..2.19% before).
 
 ## Not met / open
 
@@ -118,7 +118,7 @@ rail rises 5.1..8.8%, moves 1.15..1.64% (1.67..2.19% before).
 - The 12 mV that a rail collapse to 0.2 V still puts on vbg (MPa's coupling to cs when vr falls) is
   not cut; an RC between vbg_half and MPa's gate would, at the cost of the wake.
 - The rail lost 4 uA of standing load (the amplifier's tail and tail bias now come from vin), and
-  the fast loop's margin at 0 mA fell with it: pm_fast 44.72 deg at tt, 125 C, 1.8 V, 0 mA against
+  the fast loop's margin at 0 mA fell with it: pm_fast 44.54 deg at tt, 125 C, 1.8 V, 0 mA against
   46.11 deg on the commit before this cut and 46.34 deg with this cut's bandgap and the first cut's
   idac (`signoff sim signoff/alnrailref.toml loop_fast --corner tt -j 2`, the first in a scratch
   clone). The row is missed at tt; the fast loop's own minimum load (its owner's) is where the 4 uA
