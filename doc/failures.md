@@ -81,7 +81,9 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     whole macro's load steps. Cause: the idac's input pair had its tail and wells on the rail, so its
     gate capacitance to its source node and wells (about 0.9 pF) put the rail's slope into vbg_half and,
     through the bandgap's output resistor, into vbg. Fix: the idac's amplifier (tail, tail bias, wells)
-    on vin: 0.05 mV and 0.33% (doc/blocks/idac.md).
+    on vin: 0.05 mV and 0.33% (doc/blocks/idac.md). Open: the move costs the fast loop pm_fast at tt
+    (44.5 against 46.1 deg, 125 C, 1.8 V, 0 mA) and psrr_1mhz at ff_hot (-19.6 against -23.2 dB, -40 C,
+    1.62 V, 2 mA); a 4 uA bleed on the rail did not restore them, the cause is not traced.
 17. **The zero-current state stayed a DC solution (finding R4.9).** The latched start-up released once
     and only pd re-armed it, so an operating point could land with the core off (15). Fix: a start-up
     that watches without a latch (a comparator on the pnp current and a zero-current watch, either

@@ -117,12 +117,13 @@ rail rises 5.1..8.9%, moves 1.16..1.65% (1.67..2.19% before).
   load_step_iref cannot be met by this block alone; the block deck above is its measure here.
 - The 12 mV that a rail collapse to 0.2 V still puts on vbg (MPa's coupling to cs when vr falls) is
   not cut; an RC between vbg_half and MPa's gate would, at the cost of the wake.
-- The rail lost 4 uA of standing load (the amplifier's tail and tail bias now come from vin), and
-  the fast loop's margin at 0 mA fell with it: pm_fast 44.54 deg at tt, 125 C, 1.8 V, 0 mA against
-  46.11 deg on the commit before this cut and 46.34 deg with this cut's bandgap and the first cut's
-  idac (`signoff sim signoff/alnrailref.toml loop_fast --corner tt -j 2`, the first in a scratch
-  clone). The row is missed at tt; the fast loop's own minimum load (its owner's) is where the 4 uA
-  belongs, not a bleed in this block.
+- Moving the amplifier to vin cost two of the fast loop's rows (runs of 2026-12-24, `signoff sim
+  signoff/alnrailref.toml BENCH --corner C -j 2`, the comparisons in a scratch clone of the commit
+  before this work): pm_fast at tt, 125 C, 1.8 V, 0 mA 44.54 deg (46.11 deg before; 46.34 deg with
+  this cut's bandgap and the first cut's idac), and psrr_1mhz at ff_hot, -40 C, 1.62 V, 2 mA -19.62 dB
+  (-23.19 dB before; -18.87 dB with the first cut's bandgap and this idac). Both rows miss. The cause is
+  not traced: a 4 uA bleed from vreg in the idac (to keep the rail's standing load as before) left
+  both unchanged (44.27 deg, -19.62 dB) and was removed.
 - The design deck `benches/blocks/iq_split.sp` still instantiates the idac with the first cut's
   ports (no vin) and needs its owner's edit.
 - Corners other than the crossing (ff, 125 C; ss at 125 C) and mismatch were not run; LSB steps
