@@ -90,7 +90,7 @@ the harness's diode load. Figures over each step's 30 us window:
 | iref, largest deviation from its settled value, 5% step down / up | 0.77% / 0.73% | 0.33% / 0.29% |
 | vbg, peak to peak through the 5% steps | 3.59 mV | 0.031 mV |
 | vbg_half, peak to peak through the 5% steps | 3.62 mV | 0.050 mV |
-| vbg, peak to peak through the collapse to 0.2 V | 85.9 mV | 12.4 mV |
+| vbg, peak to peak through the collapse to 0.2 V | 85.9 mV | 12.3 mV |
 
 The path was found by reading the nodes: in the first cut ib4, the bandgap's pg and its core did
 not move; vbg_half and vbg moved together (a current into vbg_half moves both equally, since the
@@ -104,9 +104,9 @@ capacitance. Through the collapse to 0.2 V, vr falls to 0, MPb takes the tail an
 
 In the whole macro (`signoff sim signoff/alnrailref.toml load_step --corner tt -j 2`, with the
 rail still collapsing to 0.01..0.25 V under the step), vbg_swing_mv fell from 147..218 mV to
-19.3..43.2 mV over -40/125 C and 1.62/1.98 V; load_step_iref stays missed (99.99..169%) because
+19.5..42.7 mV over -40/125 C and 1.62/1.98 V; load_step_iref stays missed (99.99..169%) because
 the rail itself collapses (finding R4.1, the fast loop's); iref through the 2 to 0 mA step, where the
-rail rises 5.1..8.8%, moves 1.15..1.64% (1.67..2.19% before).
+rail rises 5.1..8.9%, moves 1.16..1.65% (1.67..2.19% before).
 
 ## Not met / open
 
@@ -117,12 +117,13 @@ rail rises 5.1..8.8%, moves 1.15..1.64% (1.67..2.19% before).
   load_step_iref cannot be met by this block alone; the block deck above is its measure here.
 - The 12 mV that a rail collapse to 0.2 V still puts on vbg (MPa's coupling to cs when vr falls) is
   not cut; an RC between vbg_half and MPa's gate would, at the cost of the wake.
-- The rail lost 4 uA of standing load (the amplifier's tail and tail bias now come from vin), and
-  the fast loop's margin at 0 mA fell with it: pm_fast 44.72 deg at tt, 125 C, 1.8 V, 0 mA against
-  46.11 deg on the commit before this cut and 46.34 deg with this cut's bandgap and the first cut's
-  idac (`signoff sim signoff/alnrailref.toml loop_fast --corner tt -j 2`, the first in a scratch
-  clone). The row is missed at tt; the fast loop's own minimum load (its owner's) is where the 4 uA
-  belongs, not a bleed in this block.
+- Moving the amplifier to vin cost two of the fast loop's rows (runs of 2026-12-24, `signoff sim
+  signoff/alnrailref.toml BENCH --corner C -j 2`, the comparisons in a scratch clone of the commit
+  before this work): pm_fast at tt, 125 C, 1.8 V, 0 mA 44.54 deg (46.11 deg before; 46.34 deg with
+  this cut's bandgap and the first cut's idac), and psrr_1mhz at ff_hot, -40 C, 1.62 V, 2 mA -19.62 dB
+  (-23.19 dB before; -18.87 dB with the first cut's bandgap and this idac). Both rows miss. The cause is
+  not traced: a 4 uA bleed from vreg in the idac (to keep the rail's standing load as before) left
+  both unchanged (44.27 deg, -19.62 dB) and was removed.
 - The design deck `benches/blocks/iq_split.sp` still instantiates the idac with the first cut's
   ports (no vin) and needs its owner's edit.
 - Corners other than the crossing (ff, 125 C; ss at 125 C) and mismatch were not run; LSB steps
