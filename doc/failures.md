@@ -106,11 +106,32 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     | 2 | mirror 1:5, p1 1000/0.5, Cc 25 pF, Rc 3.1 k, load copy p1/2000 | 6.4 % | 29.4 % (cycles, -40 C, 1.98 V) | 5.8 % |
     | 3 | as 2, load copy p1/1000 | 14.7 % | 17.5 % | 10.5 % |
     | 4 (kept) | mirror 2:5, n2 8 uA, p1 1500/0.5, Cc 36 pF, Rc 1.7 k, p1/3000, MPbu 15:1 | 5.86 % | 5.24 % | 5.43 % |
+    | 5 | as 4, MNbd 20:1 (W=10) | 4.21 %, iref 6.40 % (1) | | |
+    | 6 | as 4, MNbd 15:1 (W=7.5) | 4.16 %, iref 4.03 % (1) | | |
+    | 7 | as 4, Cd 1.6 / 3.2 / 4.8 pF | 5.01 / 4.44 / 4.23 % (1) | 4.04 % (Cd 3.2 pF, 1) | 4.05 % (Cd 3.2 pF, 1) |
+    | 8 | as 4, Cd 2.4 pF (2 x 24 x 24) | 4.66 % | 4.24 % | 4.25 % |
+
+    (1) at 125 C, 1.62 V only: the load_step deck that signoff wrote for that point, with the fast loop's
+    subcircuit replaced and the run cut at 80 us, ngspice-45 in a scratch folder, 2026-12-24.
+    Attempts 5 and 6 move the dip but the dn boost chatters through the 1 us ramp (the rail bounces
+    by 30 to 60 mV, -40 C, 1.98 V: rise 3.54 %, iref 5.24 %). Attempt 8 met the row at all twelve
+    points (sign-off runs, 2026-12-24) and cut the stretch row at 125 C (tt 30.6 to 18.4 %), but
+    raised the 100 ns steps at -40 C, 1.98 V (ss_cold 7.4 to 26.0 %) and lost rows that were met:
+    pm_fast 42.2 deg (tt, 2 mA, -40 C, 1.8 V), rail 1.447 V (ff_hot, 2 mA, -40 C, 1.98 V),
+    psrr_dc_mismatch -34.1 dB (tt) and +24.1 dB (ff_hot), both at 2 mA, -40 C, 1.98 V: the larger
+    derivative kick brings back the heavy-load limit cycle of 16 at cold. Runs:
+    `signoff sim signoff/alnrailref.toml load_step|reg|loop_fast --corner tt|ss_cold|ff_hot -j 2`.
+    Attempt 4 is kept (Cd 0.8 pF).
 
     Analysis: at 125 C p1's gm at light load is lowest and x must move furthest, while the boost's
     strength is capped by the heavy-load limit cycle at -40 C (16): a boost whose gain fades with
     gm1 rather than with p1's current, or a dead band narrower than 6 % (3 % was not run, its
     spread under mismatch would set whether the boost stays off at rest), are the next steps.
+    The waveforms of attempt 4 (tt, 125 C, 1.62 V) show that the dip is not the dead band: the rail
+    is 28 mV low before dn rises (40 ns into the ramp) and bottoms 100 ns in, when x has moved the
+    86 mV that p1's weak-inversion slope at 125 C asks for 0.2 mA. The 3 % dead band would save
+    about 1 mV of that. What is missed is speed at light load without more gain at heavy load:
+    the derivative kick (Cd) helps both ways and its safe size lies between 0.8 and 2.4 pF, not run.
 
 ## The bandgap
 
