@@ -150,15 +150,18 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     (`signoff sim signoff/alnrailref.toml loop_fast --corner C -j 2`); the trade with the 1 MHz row
     is entry 18.
 
-16. **The reference followed the rail (finding R4.2).** Through a 5% rail step in 1 us, vbg moved
+20. **The reference followed the rail (finding R4.2).** Through a 5% rail step in 1 us, vbg moved
     3.6 mV and iref 0.77% (block deck `benches/blocks/idac_railstep.sp`, tt), and 147..218 mV in the
     whole macro's load steps. Cause: the idac's input pair had its tail and wells on the rail, so its
     gate capacitance to its source node and wells (about 0.9 pF) put the rail's slope into vbg_half and,
     through the bandgap's output resistor, into vbg. Fix: the idac's amplifier (tail, tail bias, wells)
     on vin: 0.05 mV and 0.33% (doc/blocks/idac.md). Open: the move costs the fast loop pm_fast at tt
     (44.5 against 46.1 deg, 125 C, 1.8 V, 0 mA) and psrr_1mhz at ff_hot (-19.6 against -23.2 dB, -40 C,
-    1.62 V, 2 mA); a 4 uA bleed on the rail did not restore them, the cause is not traced.
-17. **The zero-current state stayed a DC solution (finding R4.9).** The latched start-up released once
+    1.62 V, 2 mA) with the second cut of the fast loop; a 4 uA bleed on the rail did not restore them.
+    With the third cut both are met again at every corner: pm_fast 46.7 deg worst (ss_cold, 2 mA,
+    -40 C, 1.98 V), psrr_1mhz -21.7 dB worst (ff_hot, -40 C, 1.62 V) (`signoff sim
+    signoff/alnrailref.toml reg loop_fast --corner C --samples 0 -j 4`, each corner, 2026-12-24).
+21. **The zero-current state stayed a DC solution (finding R4.9).** The latched start-up released once
     and only pd re-armed it, so an operating point could land with the core off (15). Fix: a start-up
     that watches without a latch (a comparator on the pnp current and a zero-current watch, either
     injecting); the benches' harness no longer sets a nodeset, reg, iq and macro solve to the running
@@ -166,12 +169,12 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     without pd (vbg_kill_settle_us, 4.69 us worst at ss_cold, 125 C). Two failures on the way: a
     second DC state with pg near vss when the amplifier's load was made weaker than its tail, and a
     pull-up stack longer than the kit's continuous models bin (doc/blocks/bandgap.md).
-18. **Leakage into pg is an offset (finding R4.3).** vbg was 0.583 V at ff, 125 C: the power-down
+22. **Leakage into pg is an offset (finding R4.3).** vbg was 0.583 V at ff, 125 C: the power-down
     pfet on pg (W=1 L=0.15) leaked 37 nA into the amplifier's output, 2.2 mV of offset. Fix: that
     pfet long (W=0.42 L=2); vbg within -0.54..+0.32% of 0.600 V over tt, ss_cold and ff_hot at -40, 27
     and 125 C. The same leak from bg_start's first forcing device (L=0.15) read as -15 mV at ff_hot,
     125 C; it is L=1 now.
-19. **The amplifier's offset stays over budget (finding R3.5, open).** Monte Carlo on the block
+23. **The amplifier's offset stays over budget (finding R3.5, open).** Monte Carlo on the block
     (`benches/blocks/bandgap_mc.sp`, 50 seeds): sigma 0.67 mV against 0.5 mV. Attempts: pair W=40 L=10
     (0.52 mV, phase margin 43 deg, under the row's 45), W=30 L=15 with Cc 44 x 44 (0.54 mV, 51.6 deg,
     start 3.77 us against its 3 us share), W=30 L=15 with a 4 uA tail (27.8 deg), and, once every
@@ -200,3 +203,4 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     self-biased reference; which one the solver finds followed small netlist changes. Fix: the
     op-based benches' harness sets .nodeset on the bandgap's running state (benches/harness.cir);
     the transient benches (bg_start, macro, wake) show that the ramp and every release get there.
+    That fix hid the fault (finding R4.9); it is replaced by entry 21, and the nodeset is gone.
