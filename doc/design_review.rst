@@ -1,55 +1,231 @@
-Second review of the plan
-=========================
+ALNRAILREF design review table
+==============================
 
-Cases found by a second reading of the plan and the specification (the issue "Cases from a second
-review of the plan"); nothing was simulated for them. Each case that held is entered here in the
-project's words, with what now guards it. The first review's findings (R1.1 to R3.5) and their
-guards are in the project's review table (doc/review.md).
+The project's one review table: each finding of the design review (R1.1 to R3.5, the review of the
+plan; R4.1 to R4.7, the review of milestone 1; R4.8 to R4.12, the review of the plan for
+milestones 2 and 3: the design review document, its tables) and each case of the second review of
+the plan (S1 to S4), with its failing case, its severity, the fix or the reason for none, what
+guards it in this project and its status now. Row names are the locked limits' rows or the
+project's own rows in the sign-off configuration; benches are in benches/. Status figures are
+from the whole ``signoff run signoff/alnrailref.toml`` on the schematics named in the README's
+results table (2026-12-24) unless the row names another run.
 
-1. p3's drain-to-well junction in power-down
---------------------------------------------
+Severity: **high**, a row of the specification fails or the silicon could stay dead; **medium**,
+a margin or a corner that a row does not yet reach; **low**, how the project is read or run.
 
-In power-down the plan pulls x to vin and vreg to vss. p3's drain is x and its n-well is vreg, so
-that junction would be forward biased from the full supply, and only the two switches would limit
-the current. The only row that sees power-down current, ``ipd_hot``, is a stretch row.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
 
-Held. The fast loop puts a transmission gate between p3's drain and x (its PMOS well at vin), open
-in power-down; the slow amplifier holds repl at vin in power-down so that p3r's junction stays off
-too. Guarded by the project's own row ``ipd_no_junction`` in ``signoff/alnrailref.toml`` (the
-``pd`` bench: at most 2 uA in power-down at tt and ss_cold, where leakage is small, so that a
-forward junction's milliamps would fail it; 0.003 uA at tt) and by the stretch row ``ipd_hot``.
-
-2. The bias loop's dominant pole
---------------------------------
-
-With the divider taking 10 of the bias block's 17 uA, a dominant capacitor on vref would need
-about 1 nF for the bias loop to be stable, which the wake budget cannot charge.
-
-Held. pbias is the dominant node, with a series R-C from pbias to vin whose zero sits on vref's
-pole; vref keeps 1 pF; a wake boost pulls pbias down while vref is low. Guarded by ``pm_bias``
-(``loop_bias``: 58 deg worst), ``wake_rail`` (met at every corner) and ``psrr_1mhz``.
-
-3. The on-chip trim search has nothing accurate to compare with
----------------------------------------------------------------
-
-Every current on the chip is a bandgap voltage over res_high_po, as iref is, so an on-chip
-comparison current moves with the resistor corner and the search would settle near code 128
-whatever the resistors; the trim rows would still pass, since their bench picks the code.
-
-Held, and not built yet: the search logic and its comparator are milestone 3. The rule for them:
-the search mode takes an accurate 15 uA sunk from iref by the user, and the comparator senses
-the iref pin's voltage; the pins and polarity of that mode are to be added, and one search on
-transistors is to run at each resistor corner. Listed in ``signoff/pending`` under
-``trim_search``.
-
-4. Several results under one locked name
-----------------------------------------
-
-``wake`` releases pd three times and ``bg_start`` starts the bandgap twice, but each locked row
-reads one figure; if the last value were judged, a failed start followed by a good one would pass.
-
-Held. Each bench prints each case under its own name (``t_rail_long_us`` ... ,
-``vbg_ramp_v``, ``vbg_repd_v``) and under the locked name only the worst: the longest time, or the
-vbg furthest from 0.6 V. A case that is missing fails the run: a failed measure voids the deck,
-and ``benches/wake_post.py`` exits non-zero when a window has not settled or its data is missing.
-``macro`` does the same for vbg (after the ramp and after the wake).
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - guarded by
+     - status
+   * - R1.1
+     - psrr_dc at every corner: amplifiers driving vin-sourced PMOS gates from ground-referenced
+       outputs cap it at 1/(A1 beta)
+     - high
+     - NMOS input pairs with PMOS mirror loads from vin in the bandgap and the bias block
+     - ``reg`` prints vbg_dc_db, vref_dc_db, pbias_dc_db; rows psrr_dc, psrr_dc_mismatch
+     - met: psrr_dc -50.7 dB worst at every corner (ff_hot, -40 C, 1.62 V, 0 mA); vbg -80 dB at DC at tt
+   * - R1.2
+     - psrr_1mhz at 2 mA: nothing held vbg, pbias and vref quiet at 1 MHz
+     - high
+     - pbias's Rz-Cc and the bandgap's mirror-gate capacitor to vin; vref's capacitor to vss; a
+       capacitor on vbg; p3 and p3r wells on their sources; vset held by Cs
+     - ``reg`` prints the 1 MHz transfers; row psrr_1mhz
+     - met: psrr_1mhz -21.7 dB worst (ff_hot, -40 C, 1.62 V); vbg -40 dB at 1 MHz at tt
+   * - R1.3
+     - pm_fast at 0 and 2 mA: a plain capacitor at x can't be dominant
+     - high
+     - series Rc-Cc from x to vin in the fast loop
+     - rows pm_fast, psrr_1mhz
+     - met: pm_fast 46.7 deg worst (ss_cold, 2 mA, -40 C, 1.98 V)
+   * - R1.4
+     - ff, 125 C, 1.98 V, 0 mA (p3 at its edge); ss, -40 C, 1.62 V, 2 mA (n2 at its edge): the x
+       window is 0.99 V less two Vdsat
+     - medium
+     - n2 long and single; p3r's drain on a node that follows vin as x does; the x-window table
+     - the x-window table in the first cut's notes (re-run); rows rail, psrr_dc at the window's ends
+     - met: the fold puts p3 at 0.55..0.75 V of Vsd; both x-window edges keep at least 0.23 V at both extremes (table re-run, 2026-12-24)
+   * - R1.5
+     - rail at every corner: a divider on vbg for the idac would load the bandgap
+     - medium
+     - the bandgap exports vbg_half, a tap of its own output resistor, into the idac's gate only
+     - rows rail, function, function_iref
+     - met at every corner
+   * - R2.1
+     - a ramp or pd release at ss and ff, -40 and 125 C with an offset of the wrong sign: Banba's
+       zero-current state
+     - high
+     - first a start-up released on the pnp branch current and re-armed by pd; replaced under R4.9
+     - ``bg_start``; rows startup_bandgap, startup_bandgap_mismatch
+     - met: startup_bandgap_mismatch 0.589 V worst (ff_hot, 125 C), 60 of 60 samples in
+   * - R2.2
+     - wake_rail at 2 mA, ss_cold; a 0 to 2 mA step: x falls only at Ib/Cx
+     - high
+     - Rc-Cc sized with pm_fast; the load step taken up under R4.1
+     - ``wake`` at 0 and 2 mA; ``load_step``; rows wake_rail, load_step_rail, load_step_fast
+     - wake met at every corner; the step: see R4.1
+   * - R2.3
+     - pd high for 1 us then released; pd re-asserted during a start (ss_cold, ff_hot)
+     - high
+     - every node has a pd state; pd clamps vset and repl
+     - ``wake`` releases three times and prints the worst; rows wake_rail, wake_iref
+     - met at every corner
+   * - R2.4
+     - ss, 1.62 V, 2 mA, -40 and 125 C with the rail at 1.4175 V: p1 in triode
+     - medium
+     - p1 pfet_01v8_hvt L=0.5, 150 fingers of 10 um (half the gate of L=1), replicas p1b and p1r at the same L
+     - p1's Vsd - Vdsat with vreg at 1.4175 V in the first cut's notes (re-run); rows rail_mismatch,
+       psrr_dc_mismatch, psrr_1mhz
+     - met in saturation: p1 Vsd - Vdsat +29 mV at ss, 125 C, 1.62 V, 2 mA, rail 1.4175 V (was -17 mV); Vdsat 0.173 V against the 0.15 V the review proposed
+   * - R2.5
+     - ss, -40 C, vreg 1.2825 V, code 255, iref at its compliance limit: the idac at its low limits
+     - medium
+     - amplifier input from vbg_half with a PMOS lvt pair; PMOS steering switches
+     - the crossings (doc/corners.md); row iref_trimmed_mismatch
+     - open at a crossing: at ff, 125 C the amplifier's input pair leaves saturation (doc/corners.md); iref's drift stays met (pending: corners)
+   * - R3.1
+     - psrr_dc at ss_cold 1.62 V 2 mA and ff_hot 1.98 V 0 mA: the fast loop's share needs
+       gm3 ro >= 500
+     - high
+     - p3's current folded into a vss-referenced diode and mirrored to x from vin; p3r drains into half of that diode; n2 and the mirror's nfet at the same L and current
+     - row psrr_dc at those points
+     - met: psrr_dc at both points (-52.0 dB worst at ss_cold, -50.3 dB at ff_hot)
+   * - R3.2
+     - wake_rail at ss_cold: a 300 kHz slow loop settles too slowly
+     - medium
+     - the OTA's tail sized for slew; the slow loop's bandwidth held near 0.3 MHz for psrr_1mhz
+       (failures 5 and 8)
+     - ``loop_slow`` prints ugf_hz; row wake_rail
+     - met: wake_rail 7.4 us worst (ss_cold)
+   * - R3.3
+     - psrr_dc_mismatch: replica mismatch had no share of the budget
+     - high
+     - p1b and p1r identical (sigma(dVth) about 1 mV); drawn common-centroid in milestone 2, part 2
+     - row psrr_dc_mismatch (schematic now, the extracted core in part 2)
+     - met on the schematic: psrr_dc_mismatch at every corner (see R4.5); the drawn replicas in part 2
+   * - R3.4
+     - every landing: CI's time
+     - low
+     - signoff inlines the corner's model sections (0.3 s a load, not 12 s); the fault aimed at a
+       short row
+     - CI prints its own time at its end
+     - met: see the README (CI time, 2026-12-24)
+   * - R3.5
+     - rail_mismatch: the bandgap amplifier's offset reaches vbg with a gain of about 5
+     - medium
+     - the bandgap amplifier resized (pair and every mirror unit W=8 L=20); four attempts at 0.5 mV (doc/failures.md 23)
+     - benches/blocks/bandgap_mc.sp (50 seeds on the block); row rail_mismatch
+     - open: sigma 0.67 mV against 0.5 mV (pending: bandgap_offset); rail_mismatch met
+   * - R4.1
+     - 0 to 2 mA with 1 us edges: the rail to 65 mV at tt, 340 mV at ff_hot; 2 to 0 mA: 1.44 V
+     - high
+     - a dead-band slew boost on x (pulls x down while p3 carries under 94 % of its rest current, up over 150 %), fading with p1's current; p1 at L=0.5; Cc 36 pF
+     - ``load_step``; rows load_step_rail (5 %), load_step_fast (stretch, 10 %)
+     - missed at 125 C, 1.62 V only: 5.84 % at tt, 5.28 % ss_cold, 5.27 % ff_hot against 5 % (was 84..97 %); eight attempts (doc/failures.md 19); pending
+   * - R4.2
+     - the same steps: vbg moves 117 to 133 mV, iref 0 to 2.7 times its value
+     - high
+     - the path was the idac's input pair, tail and wells on the rail (gate capacitance into vbg_half and vbg); they run from vin now
+     - ``load_step`` (prints vbg_swing_mv); row load_step_iref (2 %)
+     - vbg moves under 0.3 mV through the steps (was 117..218 mV); load_step_iref missed where the rail dips: 2.88 % at tt, 3.73 % worst (ff_hot) against 2 %; pending
+   * - R4.3
+     - vbg 0.586 V at ff_hot 125 C; 0.5709 V against 0.57 V under mismatch
+     - medium
+     - the power-down pfet on the mirror gate made long (its leakage was a 2 mV offset); the amplifier resized
+     - rows startup_bandgap, startup_bandgap_mismatch, rail; the bandgap's own corner table
+     - met: vbg within -0.54..+0.32 % of 0.600 V at every corner and temperature (loop_bandgap operating points); bg_start 0.589 V worst under mismatch
+   * - R4.4
+     - psrr_dc at ff_hot 125 C 1.98 V 0 mA, psrr_1mhz at ss_cold 125 C 1.62 V 2 mA, pm_fast at
+       ff_hot 125 C 0 mA
+     - high
+     - the fold of p3 (R3.1) and p1 at L=0.5 (R2.4)
+     - rows psrr_dc, psrr_1mhz, pm_fast at every corner
+     - met: psrr_dc -50.3 dB, psrr_1mhz -21.7 dB, pm_fast 46.7 deg worst over the three corners
+   * - R4.5
+     - ff_hot, 125 C, 1.98 V, 0 mA under mismatch was never run
+     - high
+     - the locked row psrr_dc_mismatch now runs its 20 samples at every corner, both supply ends
+       and both temperature ends; copied into the project
+     - row psrr_dc_mismatch
+     - run at every corner; see the README for its worst figure
+   * - R4.6
+     - a search clocked at 1 MHz decides the low bits on noise: the search had no pins
+     - high
+     - search pins and the clock rule in the plan; built in milestone 3, part 2
+     - the ``search`` bench and logic_bench (milestone 3)
+     - open: milestone 3 (pending: trim_search, comparator)
+   * - R4.7
+     - any reading of a schematic: grids of devices joined only by labels
+     - low
+     - redraw as wired diagrams, signal left to right, supplies at top and bottom
+     - reading the schematics
+     - the fast loop redrawn as a wired diagram; biasblk and slowamp in part 2, bandgap, idac and pdctl in milestone 3
+   * - R4.8
+     - a search threshold at 0.4 V ends 2.7 LSB high at ff_hot: the consumer's diode stays on the pin
+     - high
+     - threshold at 0.25 V or below, the user's sink compliant down to it, the diode kept in the
+       bench (milestone 3, part 2)
+     - ``search`` at ff_hot, 125 C; rows search_iref, search_code (milestone 3)
+     - open: milestone 3 (pending: trim_search)
+   * - R4.9
+     - operating points that landed in the bandgap's zero-current state; on silicon a collapse
+       stays dead until pd
+     - high
+     - a start-up without a latch: a comparator on the pnp current and a zero-current watch, either injecting; the benches' nodeset removed
+     - every op-based bench without the bandgap's nodeset refuses vbg outside 0.57..0.63 V
+       (reg, loop benches, trim, load_step); ``bg_start`` forces the core off for 1 us
+     - met: every operating point at the three corners lands running without a nodeset; bg_collapse_recovery 4.7 us worst (ss_cold, 125 C) against 10 us
+   * - R4.10
+     - pm_slow and pm_bias on the extracted core: the loop benches break loops by device name
+     - high
+     - find the break device by model and terminal nets in a flat netlist (milestone 2, part 2)
+     - pm_slow, pm_bias on the extracted core (part 2)
+     - open: milestone 2, part 2 (pending: core_layout)
+   * - R4.11
+     - at ss_cold iref settles last: a model of the rail alone is 17 % fast
+     - high
+     - model iref's own wake, release by release (milestone 3, part 1)
+     - row model_wake at every corner (milestone 3)
+     - open: milestone 3 (pending: model)
+   * - R4.12
+     - a fast clock, and a pd pulse in mid-search, end the search wrong
+     - high
+     - the shortest clock period in the datasheet; the logic reset while pd is 1 and waiting out
+       the wake; a half-LSB offset (milestone 3, part 2)
+     - ``search`` with a pd pulse, logic_bench, logic_reset (milestone 3)
+     - open: milestone 3 (pending: trim_search)
+   * - S1
+     - power-down with x at vin and vreg at vss: p3's drain-to-well junction conducts from vin
+     - high
+     - a transmission gate between p3's drain and x (its PMOS well at vin), open in power-down;
+       repl held at vin in power-down
+     - the project's row ipd_no_junction (``pd``, 2 uA at tt and ss_cold) and the stretch row
+       ipd_hot
+     - met (0.003 uA at tt)
+   * - S2
+     - the bias loop with a dominant capacitor on vref would need about 1 nF
+     - medium
+     - pbias is the dominant node, a series R-C from pbias to vin; vref keeps 1 pF; a wake boost
+       pulls pbias down while vref is low
+     - rows pm_bias, wake_rail, psrr_1mhz
+     - met (pm_bias 58 deg worst)
+   * - S3
+     - an on-chip comparison current moves with the resistor corner, so a search settles near 128
+     - high
+     - the search takes an accurate 15 uA sunk from iref by the user; the comparator senses the
+       iref pin (milestone 3)
+     - the ``search`` bench at each resistor corner (milestone 3)
+     - open: milestone 3 (pending: trim_search)
+   * - S4
+     - a failed start followed by a good one would pass if the last value of a bench were judged
+     - medium
+     - each case printed under its own name and the worst under the locked name; a missing case
+       fails the run
+     - ``wake`` (benches/wake_post.py exits non-zero on an unsettled window), ``bg_start``,
+       ``macro``
+     - met

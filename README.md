@@ -13,12 +13,15 @@ second, identical copy p1b at the same drain-source voltage: when vin moves, pbi
 p1r's current stays put and vset stays clean. The technique is from V.A. Sahakyan and
 R.M. Soghomonyan, "High precision, voltage and temperature compensated current source with digital
 postcorrection for process variations" (figures 2 to 6). Planting the standard SSF bias on p1r
-(tests/faults/standard_ssf_bias.patch) turns the rail's DC transfer from vin at tt, 27 C, 1.8 V
-from -47.5 dB to +0.5 dB (`signoff sim signoff/alnrailref.toml reg --corner tt` on a patched copy,
-2026-12-24).
+(tests/faults/standard_ssf_bias.patch) turns the rail's transfer from vin at tt and 2 mA to
+-17.0..+3.0 dB at DC and -17.0..-0.1 dB at 1 MHz, against -51.6 dB and -24.6 dB worst without it
+(`signoff sim signoff/alnrailref.toml reg --corner tt --samples 0 --at iload=0.002` on a patched
+copy, 2026-12-24).
 
-This is milestone 1 of the plan: every block as first-cut transistors, the whole macro working at
-typical. It is not signed off: see the results below and `signoff/pending`.
+This is milestone 2, part 1 of the plan: every block on transistors, closed at the three locked
+corners on the schematics, with the fast loop's third cut (p3's current folded, a slew boost on x)
+and a bandgap start-up without a latch. It is not signed off: see the results below and
+`signoff/pending`.
 
 ## Block diagram
 
@@ -29,7 +32,7 @@ typical. It is not signed off: see the results below and `signoff/pending`.
       │  0.6 V        x2.25, p1b   pbias─►  p1r, p3r, OTA          p1, p3, n2,    │
       │                                                            50 pF MIM      │
       ├─ ib1..ib4 (2 uA each) to the blocks   └─── core (netlist/core.spice) ───┘ │
-      └─vbg_half (0.3 V)──► [idac] ◄── supplied from vreg ──────────────────────────┘──► iref 15 uA
+      └─vbg_half (0.3 V)──► [idac] ◄── output from vreg, amplifier from vin ──────────┘──► iref 15 uA
   pd ──► [pdctl] ──► pd_v / pdb_v (vin levels) to every block      trim0..7 ──► [idac]
 ```
 
@@ -50,17 +53,18 @@ Pins (`netlist/alnrailref.spice`):
 Leaf blocks are xschem schematics in `xschem/`, one block a file, each with a symbol; the levels
 above them are hand-written SPICE in `netlist/`. Four schematics are typed out by three short scripts
 beside them from their size tables (`xschem/bandgap_sch.py`, `xschem/core_sch.py` for biasblk and
-slowamp, `xschem/idac_sch.py`, the last for its eight regular bit cells); `pdctl` and `fastloop`
-are written directly. Each block's design note, with its sizes, reasons and figures, is in
+slowamp, `xschem/idac_sch.py`, the last for its eight regular bit cells); `pdctl` is written directly,
+and `fastloop` is drawn by hand as a wired diagram, signal left to right, vin at the top and vss at
+the bottom (finding R4.7; the other leaves follow in part 2 and milestone 3). Each block's design note, with its sizes, reasons and figures, is in
 `doc/blocks/`.
 
 | block | what it is |
 |---|---|
-| bandgap | Banba current-mode reference, pnp_05v5 1:8, res_high_po, lvt NMOS pair with a PMOS mirror load from vin, start-up re-armed by pd; vbg 0.6 V, vbg_half 0.3 V, four 2 uA bias currents |
+| bandgap | Banba current-mode reference, pnp_05v5 1:8, res_high_po, lvt NMOS pair with a PMOS mirror load from vin, a start-up without a latch (it injects whenever the core carries under about half its current); vbg 0.6 V, vbg_half 0.3 V, four 2 uA bias currents |
 | biasblk | non-inverting amplifier of gain 2.25 whose second stage is p1b; pbias is its dominant node (series R-C to vin) |
-| slowamp | folded-cascode OTA around the replica p1r (on pbias) and p3r (drain on a node that follows vin as x does); output vset |
-| fastloop | p1 (pfet_01v8_hvt, 1500/1), p3, n2; series R-C from x to vin; 50 pF MIM on vreg; transmission gate that opens p3's drain in power-down |
-| idac | V-to-I on res_high_po, PMOS cascode mirror, fixed 80% and eight binary-weighted branches steered by the trim pins |
+| slowamp | folded-cascode OTA around the replica p1r (on pbias) and p3r (its drain into half of the fast loop's fold diode, so that its Vsd doesn't follow vin); output vset |
+| fastloop | p1 (pfet_01v8_hvt, 1500/0.5, 150 fingers of 10 um), p3 folded into a vss-referenced diode and mirrored to x from vin, n2; a dead-band slew boost on x; series R-C from x to vin; 50 pF MIM on vreg |
+| idac | V-to-I on res_high_po (its amplifier from vin), PMOS cascode mirror from vreg, fixed 80% and eight binary-weighted branches steered by the trim pins |
 | pdctl | pd to pd_v and pdb_v at vin levels, with no static current whether vdig is above or below vin |
 
 ## Results
@@ -124,6 +128,9 @@ sign-off: the project writes no check of its own for what it judges, and only it
   measurements and the generated schematics), `signoff run` on every configuration in
   `signoff/`, then the pending list.
 
+- `make crossings`: the crossings that the locked corners don't pair, once, outside CI
+  (`benches/crossings.tcl`); it writes the table in doc/corners.md.
+
 `.ci/run` installs what it needs and runs `make test`.
 
 ## Files
@@ -132,7 +139,7 @@ sign-off: the project writes no check of its own for what it judges, and only it
 |---|---|
 | xschem/ | the leaf blocks' schematics and symbols (and the scripts that type out three of them) |
 | netlist/ | core.spice (biasblk + slowamp) and alnrailref.spice (the macro), hand-written |
-| benches/ | the sign-off benches: plain ngspice decks, the command benches' scripts (loop.py for the five loop benches, trim.py) and their measurements (measure.py); benches/blocks/ holds the blocks' own design decks |
+| benches/ | the sign-off benches: plain ngspice decks, the command benches' scripts (loop.py for the five loop benches, trim.py) and their measurements (measure.py); load_step.sp (the load steps); crossings.tcl (the crossings, outside CI); benches/blocks/ holds the blocks' own design decks |
 | signoff/ | alnrailref.toml (the configuration), alnrailref.limits.toml (the locked limits, an equal copy), pending |
 | tests/ | the project's own tests; tests/faults/ the planted fault |
 | doc/ | design_review.rst (the review table: every finding of the design review and the second review, its guard and status), failures.md, first-cut.md, corners.md (the crossings), blocks/ |
