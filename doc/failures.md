@@ -133,6 +133,22 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     about 1 mV of that. What is missed is speed at light load without more gain at heavy load:
     the derivative kick (Cd) helps both ways and its safe size lies between 0.8 and 2.4 pF, not run.
 
+24. **The slew boost's limit cycle at heavy load, cold, high supply (open).** At 2 mA, -40 C,
+    1.98 V the rail can sit in a cycle of 1.11 to 1.51 V: in `wake` at ss_cold through every window
+    (wake_rail and wake_iref give no figure there), at the crossing ss with res and cap low the
+    same, and at ff (res and cap high), -40 C and ss, 27 C, 1.98 V through the first window only
+    (doc/corners.md, finding 1). The same point, under mismatch, is where psrr_dc_mismatch misses
+    (4 of 720 samples, +4.6 dB worst at ff_hot): the dead band's thresholds move with mismatch, and
+    the operating point finds one half of the boost conducting. Cause: two bang-bang paths on x
+    (MNbd pulls down below 94 % of p3's rest current, MPbu pulls up above 150 %) whose gain grows
+    with gm1; at 2 mA and -40 C each overshoots into the other's band. With either half made a
+    minimum device in a scratch copy the crossing case wakes in 2.6 to 3.9 us with no cycle (`tclsh
+    benches/crossings.tcl -only ss_res-low_cap-low_-40C_vin1.98`, 2026-12-24), but the load step
+    then loses that half (entry 19). Fix, open: the next step named in 19 (a boost whose gain fades
+    with gm1, so that it has the same strength at every load), with the mismatch spread of its
+    thresholds checked. Runs: `.ci/run` on a clean clone, 2026-12-24 (`signoff run
+    signoff/alnrailref.toml`, its values in spec/values.csv).
+
 ## The bandgap
 
 9. **Restart lost under mismatch.** After a 1 us power-down at -40 C, 5 of 20 mismatch samples
