@@ -69,48 +69,55 @@ the bottom (finding R4.7; the other leaves follow in part 2 and milestone 3). Ea
 
 ## Results
 
-Figures from `signoff run signoff/alnrailref.toml` on the schematic netlists (no layout yet),
-2026-12-24, in the units of the limits. "At tt" is the worst over the row's points at the typical
-corner; "every corner" adds ss_cold and ff_hot. Rows marked pending stand in `signoff/pending`.
+Figures from `.ci/run` on a clean clone (`signoff run signoff/alnrailref.toml`, its
+spec/values.csv) on the schematic netlists (no layout yet), 2026-12-24, in the units of the limits:
+the worst point of each row at each corner (the range for a two-sided row), with where it falls;
+mismatch rows run their samples. Rows marked pending stand in `signoff/pending`.
 
-| row | limit | at tt (worst) | tt | every corner (worst) | status |
+| row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| rail | 1.2825..1.4175 V | 1.334 V | met | 1.314 V (ff_hot, 125 C, 1.62 V, 2 mA) | met |
-| rail_mismatch | 1.2825..1.4175 V, 20 samples | 1.313 V | met | (tt only) | met |
-| psrr_dc | <= -45 dB | -29.5 dB (125 C, 1.98 V, 0 mA) | missed | -22.8 dB (ff_hot, 125 C, 1.98 V, 0 mA) | missed, pending |
-| psrr_dc_mismatch | <= -45 dB, 20 samples | -46.4 dB | met | (tt only) | met |
-| psrr_dc_stretch | <= -55 dB (stretch) | -29.5 dB | missed | -22.8 dB | stretch, missed |
-| psrr_1mhz | <= -20 dB at 2 mA | -20.7 dB | met | -18.6 dB (ss_cold, 125 C, 1.62 V) | missed, pending |
-| pm_fast | >= 45 deg | 46.1 deg | met | 43.6 deg (ff_hot, 125 C, 1.8 V, 0 mA) | missed, pending |
-| pm_slow | >= 45 deg | 85.2 deg | met | 84.5 deg | met |
-| pm_bias | >= 45 deg | 59.7 deg | met | 58.2 deg | met |
-| pm_bandgap | >= 45 deg | 54.6 deg | met | 54.6 deg | met |
-| pm_iref | >= 45 deg | 80.0 deg | met | 78.3 deg | met |
-| wake_rail | <= 10 us | 4.90 us | met | 7.23 us (ss_cold) | met |
-| wake_iref | <= 10 us | 4.63 us | met | 8.75 us (ss_cold) | met |
-| startup_bandgap | 0.57..0.63 V | 0.5996 V | met | 0.586 V (ff_hot) | met |
-| startup_bandgap_mismatch | 0.57..0.63 V, 10 samples | (ss_cold and ff_hot only) | - | 0.571 V (ff_hot, 125 C) | met |
-| function_tt | <= 5 % | 0.18 % | met | (tt only) | met |
-| function | <= 5 % | 0.18 % | met | 2.62 % (ff_hot) | met |
-| function_iref_tt | 12.5..18.75 uA | 14.91 uA | met | (tt only) | met |
-| function_iref | 12.5..18.75 uA | 14.91 uA | met | 17.96 uA (ff_hot) | met |
-| iref_trimmed | 14.7..15.3 uA | 15.004 uA | met | 15.009 uA | met |
-| iref_trimmed_mismatch | 14.7..15.3 uA, 10 samples | 15.015 uA | met | (tt only) | met |
-| iref_drift | -10..10 % | -2.8 % | met | -5.3 % (ss_cold) | met |
-| iq | <= 150 uA (tt) | 109.0 uA | met | (tt only) | met |
-| ipd_hot | <= 2 uA at 125 C (stretch) | 0.30 uA | met | 2.05 uA (ff_hot, 1.98 V) | stretch, missed at ff_hot |
-| ipd_no_junction (the project's own row) | <= 2 uA at tt and ss_cold | 0.003 uA | met | 0.0004 uA (ss_cold) | met |
-| model_wake | -15..15 % | - | not built | - | not built (milestone 3), pending |
-| logic_bench | 0 failures | - | not built | - | not built (milestone 3), pending |
-| logic_reset | 0 unknown outputs | - | not built | - | not built (milestone 3), pending |
-| flow_route | 0 violations | - | not built | - | not built (milestone 3), pending |
-| flow_slack_slow | >= 0 ns | - | not built | - | not built (milestone 3), pending |
-| flow_slack_fast | >= 0 ns | - | not built | - | not built (milestone 3), pending |
+| rail | >= 1.2825 and <= 1.4175 V | 1.354..1.361 | 1.361..1.369 | 1.345..1.354 | met |
+| rail_mismatch | >= 1.2825 and <= 1.4175 V, 20 samples | 1.333..1.382 | - | - | met |
+| psrr_dc | <= -45 dB | -51.36 (iload=0, temp=-40, vdd=1.62) | -51.84 (iload=0, temp=-40, vdd=1.62) | -50.68 (iload=0, temp=-40, vdd=1.62) | met |
+| psrr_dc_mismatch | <= -45 dB, 20 samples | -40.96 (iload=0.002, temp=-40, vdd=1.98, sample 12) | -48.98 (iload=0, temp=-40, vdd=1.62, sample 20) | 4.649 (iload=0.002, temp=-40, vdd=1.98, sample 19) | missed at 2 mA, -40 C, 1.98 V (4 of 720), pending |
+| psrr_dc_stretch | <= -55 dB (stretch) | -51.36 (iload=0, temp=-40, vdd=1.62) | -51.84 (iload=0, temp=-40, vdd=1.62) | -50.68 (iload=0, temp=-40, vdd=1.62) | stretch, missed |
+| psrr_1mhz | <= -20 dB | -24.83 (iload=0.002, temp=125, vdd=1.62) | -22.67 (iload=0.002, temp=125, vdd=1.62) | -21.67 (iload=0.002, temp=-40, vdd=1.62) | met |
+| pm_fast | >= 45 deg | 47.31 (iload=0.002, temp=-40, vdd=1.98) | 46.7 (iload=0.002, temp=-40, vdd=1.98) | 47.53 (iload=0.002, temp=-40, vdd=1.98) | met |
+| pm_slow | >= 45 deg | 89.4 (iload=0, temp=125, vdd=1.62) | 89.52 (iload=0, temp=125, vdd=1.62) | 89.26 (iload=0, temp=125, vdd=1.62) | met |
+| pm_bias | >= 45 deg | 62.87 (temp=-40, vdd=1.98) | 64.29 (temp=-40, vdd=1.98) | 61.3 (temp=-40, vdd=1.98) | met |
+| pm_bandgap | >= 45 deg | 60.81 (temp=-40, vdd=1.98) | 59.04 (temp=-40, vdd=1.62) | 62.76 (temp=-40, vdd=1.98) | met |
+| pm_iref | >= 45 deg | 78.64 (temp=27, vdd=1.98) | 80.06 (temp=27, vdd=1.8) | 76.89 (temp=-40, vdd=1.8) | met |
+| wake_rail | <= 10 us | 5.308 (0 mA, 1.62 V) | 6.601 (0 mA, 1.62 V); none at 2 mA, 1.98 V | 5.146 (2 mA, 1.62 V) | no figure at ss_cold 2 mA 1.98 V (limit cycle), pending |
+| wake_iref | <= 10 us | 5.48 (2 mA, 1.62 V) | 6.87 (2 mA, 1.62 V); none at 2 mA, 1.98 V | 4.311 (2 mA, 1.62 V) | no figure at ss_cold 2 mA 1.98 V (limit cycle), pending |
+| startup_bandgap | >= 0.57 and <= 0.63 V | 0.6008..0.6008 | 0.5988..0.5988 | 0.5979..0.5979 | met |
+| startup_bandgap_mismatch | >= 0.57 and <= 0.63 V, 10 samples | - | 0.5911..0.6051 | 0.5892..0.6029 | met |
+| function_tt | <= 5 % | 0.8321 | - | - | met |
+| function | <= 5 % | 0.8321 | 1.061 | 0.3347 | met |
+| function_iref_tt | >= 12.5 and <= 18.75 uA | 14.94..14.94 | - | - | met |
+| function_iref | >= 12.5 and <= 18.75 uA | 14.94..14.94 | 13.59..13.59 | 16.98..16.98 | met |
+| iref_trimmed | >= 14.7 and <= 15.3 uA | 15.01..15.01 | 15..15 | 15..15 | met |
+| iref_trimmed_mismatch | >= 14.7 and <= 15.3 uA, 10 samples | 14.99..15.01 | - | - | met |
+| iref_drift | >= -10 and <= 10 % | -4.856..-4.856 | -5.663..-5.663 | 2.174..2.174 | met |
+| iq | <= 150 uA | 137.5 (iload=0.002) | - | - | met (budget 109 uA; 136 uA by block: fast loop 68.2, bandgap 18.7, slowamp 18.5, biasblk 15.6, idac 15.4) |
+| ipd_hot | <= 2 uA (stretch) | 0.1278 (temp=125, vdd=1.98) | 0.03689 (temp=125, vdd=1.98) | 0.7613 (temp=125, vdd=1.98) | stretch, met |
+| model_wake | >= -15 and <= 15 % | - | - | - | not built (milestone 3), pending |
+| logic_bench | <= 0 | - | - | - | not built (milestone 3), pending |
+| logic_reset | <= 0 | - | - | - | not built (milestone 3), pending |
+| flow_route | <= 0 | - | - | - | not built (milestone 3), pending |
+| flow_slack_slow | >= 0 ns | - | - | - | not built (milestone 3), pending |
+| flow_slack_fast | >= 0 ns | - | - | - | not built (milestone 3), pending |
+| ipd_no_junction | <= 2 uA | 0.001693 (vdd=1.98) | 0.0003791 (vdd=1.98) | - | met (project row) |
+| bg_collapse_recovery | <= 10 us | 4.184 (temp=125) | 4.577 (temp=125) | 3.937 (temp=125) | met (project row) |
+| load_step_rail | <= 5 % | 5.947 (temp=125, vdd=1.62) | 5.334 (temp=125, vdd=1.62) | 5.409 (temp=125, vdd=1.62) | missed at 125 C, 1.62 V, pending (project row) |
+| load_step_iref | <= 2 % | 2.924 (temp=125, vdd=1.62) | 3.202 (temp=125, vdd=1.98) | 3.758 (temp=125, vdd=1.62) | missed, pending (project row) |
+| load_step_fast | <= 10 % (stretch) | 31.18 (temp=125, vdd=1.62) | 24.01 (temp=125, vdd=1.62) | 33.86 (temp=125, vdd=1.62) | stretch, missed (project row) |
 
 The planted fault (`tests/faults/standard_ssf_bias.patch`, the standard SSF bias on p1r) is
-caught by psrr_dc_mismatch. The verdict of that run is SIGNOFF OPEN: every failed item stands in
-`signoff/pending`. What the first cut measured besides the rows (the x window, p1's headroom, the
-quiescent current by block, the supply transfers node by node) is in doc/first-cut.md.
+caught by psrr_1mhz (its shortest row). The verdict of that run is SIGNOFF OPEN: every failed item
+stands in `signoff/pending`; `.ci/run` took 381 s on 8 cores. The quiescent current by block is from
+`ngspice -b benches/blocks/iq_split.sp` (tt, 27 C, 1.8 V, 0 mA, 2026-12-24). The x window and p1's
+headroom are in doc/first-cut.md, the crossings in doc/corners.md, the review's findings and their
+status in doc/design_review.rst.
 
 ## Tools
 
