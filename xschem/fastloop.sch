@@ -257,7 +257,7 @@ N 920 -730 920 -800 {lab=vin}
 N 920 -700 920 -730 {lab=vin}
 N 880 -700 880 -200 {lab=x}
 N 920 -670 920 -450 {lab=vreg}
-T {p1: hvt L=0.5, 150 x 10 um:
+T {p1: hvt L=0.5, 150 x 10 um, settled (p1b, p1r match):
 half the gate of 1500/1 (x slews);
 in saturation at 2 mA, ss 125 C,
 1.62 V, rail 1.4175 V (+29 mV)} 940 -660 0 0 0.2 0.2 {}
