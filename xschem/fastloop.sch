@@ -7,10 +7,11 @@ E {}
 T {fastloop: folded flipped source follower with a dead-band slew boost on x (sizes and figures: the fastloop block note)
 Signal: vreg -> p3 (common gate, gate vset) -> f (fold diode MNd, vss-referenced) -> mirror MNm -> y -> MPx pulls x up, n2 pulls x down
 -> x drives p1, vin to vreg. p3's drain sits at Vgs(MNd), so p3's Vsd no longer follows vin (DC PSRR) and x is pulled up from vin.
-Boost (off in steady state): copies of p3's current on f against fixed sources from vp. dn rises when p3's current falls under 94 %
-(MNbd pulls x down, p1 on); up falls when it passes 150 % (MPbu pulls x up). ld, a copy of p1's current, starves dn at high load.
-Compensation: Rc + Cc from x to vin (x dominant, zero under the crossing, x held on vin at 1 MHz). Cd: vreg's slope into vp.
-Power-down (pd_v = vin): x to vin, vreg, ib and dn to vss, vp to vin; p3 (vreg = 0) and the fold carry nothing.} -1160 -1020 0 0 0.3 0.3 {}
+Boost (off in steady state): copies of p3's current on f against fixed sources. dn rises when p3's current falls under 94 % of the
+dn source (gate vp; MNbd pulls x down, p1 on); up falls when it passes 150 % of the up source (gate vq; MPbu pulls x up). ld, a copy
+of p1's current, starves dn at high load. Cd puts vreg's slope into vp only: the dn half gets a derivative kick, the up half none.
+Compensation: Rc + Cc from x to vin (x dominant, zero under the crossing, x held on vin at 1 MHz).
+Power-down (pd_v = vin): x to vin, vreg, ib and dn to vss, vp to vin (vq floats a |Vtp| under vin, MNvq off); p3 (vreg = 0) and the fold carry nothing.} -1160 -1020 0 0 0.3 0.3 {}
 C {iopin.sym} -1160 -800 0 1 {name=p1 lab=vin}
 C {iopin.sym} -1160 420 0 1 {name=p2 lab=vss}
 C {ipin.sym} -1160 -140 0 0 {name=p3 lab=pd_v}
@@ -56,17 +57,17 @@ N -920 -640 -880 -640 {lab=vp}
 N -880 -640 -800 -640 {lab=vp}
 N -800 -640 -740 -640 {lab=vp}
 N -740 -640 -120 -640 {lab=vp}
-N -120 -640 280 -640 {lab=vp}
+N 280 -640 360 -640 {lab=vq}
 C {lab_pin.sym} -920 -640 0 0 {name=l2 lab=vp}
 T {vp: 2 uA diode (MNv, MPv);
-the boost's fixed sources
-are its L=4 copies} -1140 -620 0 0 0.2 0.2 {}
+the dn source MPg is its
+L=4 copy; Cd kicks it} -1140 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -820 -700 0 0 {name=MPvpd L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N -800 -730 -800 -800 {lab=vin}
 N -800 -700 -800 -730 {lab=vin}
 N -800 -670 -800 -640 {lab=vp}
 C {lab_pin.sym} -840 -700 0 0 {name=l3 lab=pdb_v}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -740 -520 0 0 {name=Cd W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -740 -520 0 0 {name=Cd W=23.5 L=23.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N -740 -550 -740 -640 {lab=vp}
 N -740 -490 -740 -450 {lab=vreg}
 T {Cd 0.8 pF: a falling vreg
@@ -171,7 +172,7 @@ N 100 60 200 60 {lab=dn}
 T {copy (4 uA) against
 the dn source: a deficit
 goes into the diode MNgk} -150 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 150 0 0 {name=MNbd L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 150 0 0 {name=MNbd L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 100 60 100 150 {lab=dn}
 N 140 150 140 180 {lab=vss}
 N 140 180 140 420 {lab=vss}
@@ -209,12 +210,29 @@ grows (gm1 large)} 300 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MPh L=4 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 320 -730 320 -800 {lab=vin}
 N 320 -700 320 -730 {lab=vin}
-N 280 -640 280 -700 {lab=vp}
+N 280 -640 280 -700 {lab=vq}
 N 320 -670 320 -560 {lab=up}
 N 320 -560 320 120 {lab=up}
 C {lab_pin.sym} 320 -560 0 0 {name=l9 lab=up}
-T {up source 6 uA
+T {up source 6 uA from vq
 (1.5 x the copy)} 330 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -700 0 0 {name=MPvq L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 400 -730 400 -800 {lab=vin}
+N 400 -700 400 -730 {lab=vin}
+N 360 -700 360 -640 {lab=vq}
+N 360 -640 400 -640 {lab=vq}
+N 400 -670 400 -640 {lab=vq}
+N 400 -640 400 270 {lab=vq}
+C {sky130_fd_pr/nfet_01v8.sym} 380 300 0 0 {name=MNvq L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 360 370 360 300 {lab=ib}
+N 400 300 400 330 {lab=vss}
+N 400 330 400 420 {lab=vss}
+C {lab_pin.sym} 400 -620 0 1 {name=l30 lab=vq}
+T {vq: a second 2 uA diode
+(MNvq, MPvq), the up source's
+gate; Cd does not reach it,
+so the up half has no
+derivative kick (failures, 24)} 410 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MNh L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 280 80 280 150 {lab=f}
 N 320 150 320 180 {lab=vss}
@@ -228,7 +246,7 @@ N 320 -560 420 -560 {lab=up}
 N 460 -700 460 -600 {lab=up}
 N 420 -600 460 -600 {lab=up}
 N 460 -600 540 -600 {lab=up}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -700 0 0 {name=MPbu L=0.5 W=15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -700 0 0 {name=MPbu L=0.5 W=7.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 580 -730 580 -800 {lab=vin}
 N 580 -700 580 -730 {lab=vin}
 N 540 -600 540 -700 {lab=up}
