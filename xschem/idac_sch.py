@@ -8,6 +8,10 @@ import os
 import sys
 P = dict(
  wu=2, lu=4,            # unit PMOS mirror finger (lvt): 93.75 nA
+ wcu=0.5, lcu=1,        # unit cascode (lvt): the mirror unit's W/L at a quarter of its width. At 2/4 the
+                        # cascodes' drain junctions and overlaps on iref (MPfixc, MPc7 through its switch)
+                        # took 0.7 % of iref in a rail dip of 0.675 V/us; a quarter of the width, a quarter
+                        # of that. Same W/L as before: the mirrors' Vsd, and so iref, are unchanged.
  nm=80,                 # master: 7.5 uA = 80 units
  nfix=128,              # fixed part 12 uA = 128 units
  r0l=122.7,             # R0 res_high_po W=1: 40 kohm
@@ -15,6 +19,9 @@ P = dict(
  wtail=4, ltail=2,
  wl=1.5, ll=8,          # NMOS load mirror
 wf=200, lf=0.5,         # follower MNf (lvt)
+ wfc=10, lfc=0.5,       # MNf's cascode MNfc (lvt), gate on cs: holds MNf's drain still when pg follows
+                        # a rail dip (MNf's drain-induced shift and its 200 um of drain and overlap on pg
+                        # moved the master's current by 1 %); MNf's drain 0.38..0.54 V over the corners
  wcb=1, lcb=4,          # cascode bias diode
  wtb=4, ltb=2,          # tail bias diode
  cao=22,                # MIM side of the amplifier's output capacitor
@@ -54,7 +61,7 @@ E {}
 T {idac: 8-bit trimmed reference current, supplied from vreg; its V-to-I amplifier from vin. Typed out by xschem/idac_sch.py from its size table.
  V-to-I: the amplifier (PMOS lvt pair MPa/MPb,
 NMOS mirror load) forces vbg_half = 0.3 V on R0 through the follower MNf; MNf's drain current I_R = 0.3 V / R0
-= 7.5 uA feeds the cascoded PMOS master MPm/MPmc (80 units). Copies: fixed MPfix/MPfixc (128 units, 12 uA, 0.8 I0)
+= 7.5 uA, through its cascode MNfc (gate on cs), feeds the cascoded PMOS master MPm/MPmc (80 units). Copies: fixed MPfix/MPfixc (128 units, 12 uA, 0.8 I0)
 and eight binary branches (bit k: 2^(k-2) units, bits 1 and 0 as stacks of 2 and 4 units), each steered by two
 PMOS lvt switches: MPsK to iref (gate: the local vreg inverter's output, low when trimK is high) and MPdK to vss
 (gate: trimK itself). I = I0 (0.8 + 0.4 code/256), I0 = 15 uA at code 128, LSB 23.4 nA.
@@ -81,17 +88,25 @@ y = 0
 mos('nfet_01v8', 1600, y, 'MNla', 'nfet_01v8', P['wl'], P['ll'], 1, 'da', 'da', 'vss', 'vss', 'load 1.5/8: v(da) near v(ao),\nsystematic offset under 1 mV')
 mos('nfet_01v8', 2000, y, 'MNlb', 'nfet_01v8', P['wl'], P['ll'], 1, 'ao', 'da', 'vss', 'vss', 'output ao')
 mim(2400, y, 'Cao', P['cao'], P['cao'], 'ao', 'vss', 'dominant pole of loop_iref')
-mos('nfet_01v8_lvt', 0, y, 'MNf', 'nfet_01v8_lvt', P['wf'], P['lf'], 20, 'pg', 'ao', 'vr', 'vss',
+mos('nfet_01v8_lvt', 0, y, 'MNf', 'nfet_01v8_lvt', P['wf'], P['lf'], 20, 'fd', 'ao', 'vr', 'vss',
     'follower 200/0.5 lvt (20 fingers): Vgs 0.44 V at 7.5 uA,\nso ao stays under the pair\'s source node')
+mos('nfet_01v8_lvt', 2800, y, 'MNfc', 'nfet_01v8_lvt', P['wfc'], P['lfc'], 1, 'pg', 'cs', 'fd', 'vss',
+    'MNf\'s cascode 10/0.5 lvt, gate on cs (vin side):\nMNf\'s drain stays still when pg follows the rail')
 res(400, y, 'R0', 1, P['r0l'], 'vr', 'vss', 'vss', 'R0 = 40 kohm: I_R = 0.3 V / R0 = 7.5 uA')
 mos('nfet_01v8', 800, y, 'MNc', 'nfet_01v8', 2, 4, 1, 'vbc', 'ib', 'vss', 'vss', '1 uA for the cascode bias')
 mos('pfet_01v8_lvt', 1200, y, 'MPcb', 'pfet_01v8_lvt', P['wcb'], P['lcb'], 1, 'vbc', 'vbc', 'vreg', 'vreg', 'cascode bias diode')
 # row 2: master and fixed
 y = 250
 mos('pfet_01v8_lvt', 0, y, 'MPm', 'pfet_01v8_lvt', wu*P['nm'], lu, P['nm'], 'nm', 'pg', 'vreg', 'vreg', 'master, 80 units of %g/%g'%(wu,lu))
-mos('pfet_01v8_lvt', 0, y+150, 'MPmc', 'pfet_01v8_lvt', wu*P['nm'], lu, P['nm'], 'pg', 'vbc', 'nm', 'vreg', 'master cascode; pg = its drain')
+wcu, lcu = P['wcu'], P['lcu']
+def cnf(units):
+    # a cascode's fingers: at least 8 um wide where the total reaches the kit's widest bin (W >= 7 um),
+    # one finger below it, so that every finger lies in its total's model bin
+    w = wcu*units
+    return max(1, int(w // 8)) if w >= 7 else 1
+mos('pfet_01v8_lvt', 0, y+150, 'MPmc', 'pfet_01v8_lvt', wcu*P['nm'], lcu, cnf(P['nm']), 'pg', 'vbc', 'nm', 'vreg', 'master cascode 40/1 (80 units of 0.5/1); pg = its drain')
 mos('pfet_01v8_lvt', 400, y, 'MPfix', 'pfet_01v8_lvt', wu*P['nfix'], lu, P['nfix'], 'nfx', 'pg', 'vreg', 'vreg', 'fixed 0.8 I0: 128 units')
-mos('pfet_01v8_lvt', 400, y+150, 'MPfixc', 'pfet_01v8_lvt', wu*P['nfix'], lu, P['nfix'], 'iref', 'vbc', 'nfx', 'vreg', 'its cascode, to iref')
+mos('pfet_01v8_lvt', 400, y+150, 'MPfixc', 'pfet_01v8_lvt', wcu*P['nfix'], lcu, cnf(P['nfix']), 'iref', 'vbc', 'nfx', 'vreg', 'its cascode 64/1, to iref: a quarter of the\nmirror\'s width, so a quarter of the junction on iref')
 # bit cells
 for k in range(8):
     x = 800 + 400*k
@@ -109,7 +124,7 @@ for k in range(8):
                 'bit %d: stack of %d units = 1/%d unit'%(k,stack,stack) if j == 0 else None)
             prev = nxt; y += 100
     y = max(y, 350) + 50
-    mos('pfet_01v8_lvt', x, y, 'MPc%d'%k, 'pfet_01v8_lvt', wu*units, lu, units, 'bb%d'%k, 'vbc', 'nb%d'%k, 'vreg', 'cascode')
+    mos('pfet_01v8_lvt', x, y, 'MPc%d'%k, 'pfet_01v8_lvt', wcu*units, lcu, cnf(units), 'bb%d'%k, 'vbc', 'nb%d'%k, 'vreg', 'cascode')
     ws = 4 if k >= 5 else 1
     mos('pfet_01v8_lvt', x, y+150, 'MPs%d'%k, 'pfet_01v8_lvt', ws, 0.35, 1, 'iref', 'tb%d'%k, 'bb%d'%k, 'vreg', 'to iref when trim%d = 1'%k)
     mos('pfet_01v8_lvt', x, y+300, 'MPd%d'%k, 'pfet_01v8_lvt', ws, 0.35, 1, 'vss', 'trim%d'%k, 'bb%d'%k, 'vreg', 'to vss when trim%d = 0'%k)
