@@ -21,7 +21,7 @@ P = dict(
 wf=200, lf=0.5,         # follower MNf (lvt)
  wfc=10, lfc=0.5,       # MNf's cascode MNfc (lvt), gate on cs: holds MNf's drain still when pg follows
                         # a rail dip (MNf's drain-induced shift and its 200 um of drain and overlap on pg
-                        # moved the master's current by 1 %); MNf's drain 0.38..0.54 V over the corners
+                        # moved the master's current by 1 %); MNf's drain 0.36..0.54 V over the corners
  wcb=1, lcb=4,          # cascode bias diode
  wtb=4, ltb=2,          # tail bias diode
  cao=22,                # MIM side of the amplifier's output capacitor

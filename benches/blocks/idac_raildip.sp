@@ -46,6 +46,8 @@ foreach t -40 27 125
   let over_iref_pct = 100*((i2max-i2end)+(i2end-i2min)+abs((i2max-i2end)-(i2end-i2min)))/2/i2end
   echo "temp $t"
   print iset_ua dip_iref_pct over_iref_pct
+* A failed meas would leave the last run's value in place: drop every plot before the next run.
+  destroy all
 end
 .endc
 .end

@@ -149,6 +149,23 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     thresholds checked. Runs: `.ci/run` on a clean clone, 2026-12-24 (`signoff run
     signoff/alnrailref.toml`, its values in spec/values.csv).
 
+25. **iref followed fast rail dips (row load_step_iref; met).** Through the 1 us load steps the rail
+    dips 3..6 % within about 100 ns, and iref moved 2.92 % (tt), 3.20 % (ss_cold), 3.76 % (ff_hot)
+    against 2 % while vbg held to 0.3 mV. The idac alone through a 5 % dip in 100 ns
+    (`benches/blocks/idac_raildip.sp`) moved 2.0..3.1 %. Causes, in about equal parts: MNf's drain
+    was the mirror's gate pg, so the dip moved it by 67 mV, and MNf's drain-induced threshold shift,
+    its overlap onto ao and its drain junction on pg took about 1 % off the master's current until
+    the loop caught up; and the 2/4 cascodes' drain junctions and overlaps on iref drew 0.7 % of iref
+    as displacement current. Fix: a cascode MNfc (nfet_01v8_lvt 10/0.5, gate on cs, on the vin side)
+    under pg, and cascode units of 0.5/1 (same W/L, a quarter of the width); no extra current.
+    Block deck 0.32..0.66 % over tt/ss/ff and -40/27/125 C; load_step_iref 0.71 % tt, 1.35 %
+    ss_cold, 0.70 % ff_hot (`signoff sim signoff/alnrailref.toml load_step --corner C -j 2`,
+    2026-12-24, with the rail dipping up to 5.95 %). Attempts left (doc/blocks/idac.md, "Rail
+    dips"): a 5 or 20 pF capacitor from pg to the rail (1.79 / 1.41 %), a regular-Vt MNfc (MNf in
+    triode at ff, 125 C), cascode units of 1/2 (1.05..1.12 % at 125 C), MPfixc alone narrowed (iref
+    moved 2.9 %). Open: at the crossing (ss, -40 C, rail at 1.2825 V) MNfc has 71 mV across it and
+    the block deck reads 1.12 %.
+
 ## The bandgap
 
 9. **Restart lost under mismatch.** After a 1 us power-down at -40 C, 5 of 20 mismatch samples

@@ -1,4 +1,4 @@
-# idac: 8-bit trimmed reference current (second cut: the V-to-I amplifier on vin)
+# idac: 8-bit trimmed reference current (second cut: the V-to-I amplifier on vin; MNf cascoded for rail dips)
 
 Schematic `xschem/idac.sch`, typed out by `xschem/idac_sch.py` from its size table (the eight bit
 cells are regular), symbol `xschem/idac.sym`, netlist `build/xschem/idac.spice`. Design decks
@@ -10,7 +10,9 @@ layout), on 2026-12-24.
 The V-to-I amplifier's tail and its input pair's wells are on vin; the mirrors, the switches and
 iref stay on the rail vreg. With the tail and wells on the rail, the pair's gate capacitance (to
 its source node cs, which follows the rail, and to its wells) put every rail step onto vbg_half and,
-through the bandgap's output resistor, onto vbg (finding R4.2); see "Rail steps".
+through the bandgap's output resistor, onto vbg (finding R4.2); see "Rail steps". Fast rail dips
+moved iref itself through the mirror's gate pg and the cascodes' capacitance on iref: MNf has its
+own cascode MNfc and the cascodes are a quarter as wide; see "Rail dips".
 
 ## Ports
 
@@ -38,11 +40,13 @@ the project's bench `loop_iref` (benches/loop.py) moves MNf's gate off ao in its
 | MPtail, MPtb | pfet_01v8_lvt 4/2, sources on vin | 2 uA tail from a diode fed by MNt (nfet 4/4 on ib); on vin so that cs does not follow the rail (R4.2) |
 | MNla, MNlb | nfet_01v8 L=8 W=1.5 | mirror load; v(da) 0.75 V near v(ao) 0.74 V: systematic offset under 1 mV |
 | Cao | cap_mim_m3_1 22x22 (1 pF) ao to vss | dominant pole |
-| MNf | nfet_01v8_lvt L=0.5 W=200 nf=20 | follower: Vgs 0.44 V at 7.5 uA keeps ao under cs |
+| MNf | nfet_01v8_lvt L=0.5 W=200 nf=20 | follower: Vgs 0.44 V at 7.5 uA keeps ao under cs; its drain fd under MNfc |
+| MNfc | nfet_01v8_lvt 10/0.5, gate on cs | MNf's cascode: fd (0.36..0.54 V over the corners) stays still when pg follows a rail dip; no current of its own |
 | R0 | res_high_po W=1 L=122.7 (40 kohm) | I_R = 0.3 V / R0 = 7.5 uA |
-| MPm/MPmc | pfet_01v8_lvt 2/4 x 80 fingers each | master and its cascode; pg = cascode drain (lvt: pg 0.85 V stays above vr) |
-| MPfix/MPfixc | 128 fingers | 0.8 I0 = 12 uA, cascode drain on iref |
-| MPoK/MPcK | 2^(K-2) fingers (K >= 2); bits 1, 0: stacks of 2 and 4 unit fingers | binary 0.4 I0 full scale |
+| MPm/MPmc | MPm pfet_01v8_lvt 2/4 x 80 fingers; MPmc 40/1 (5 fingers) | master and its cascode; pg = cascode drain (lvt: pg 0.85 V stays above vr) |
+| MPfix/MPfixc | MPfix 128 fingers of 2/4; MPfixc 64/1 (8 fingers) | 0.8 I0 = 12 uA, cascode drain on iref |
+| MPoK/MPcK | 2^(K-2) fingers (K >= 2); bits 1, 0: stacks of 2 and 4 unit fingers; MPcK 0.5 x 2^(K-2) / 1 (bits 0..2: 0.5/1) | binary 0.4 I0 full scale |
+| cascode unit | pfet_01v8_lvt 0.5/1 a unit (MPmc, MPfixc, MPcK) | the mirror unit's W/L (2/4) at a quarter of its width: the same Vsd for the mirrors, a quarter of the drain junction and overlap on iref; a cascode of 7 um or more has fingers of at least 8 um (the kit's widest bin), a narrower one a single finger |
 | MPcb, MNc | pfet_01v8_lvt 1/4 diode at 1 uA | cascode bias vbc 0.52 V |
 | MPsK, MPdK | pfet_01v8_lvt L=0.35, W=1 (W=4 for bits 5..7) | steering: to iref / to vss |
 | MPiK, MNiK | pfet_01v8, nfet_01v8 1/0.15 | local inverter on vreg (complement of trimK) |
@@ -50,33 +54,39 @@ the project's bench `loop_iref` (benches/loop.py) moves MNf's gate off ao in its
 
 ## Results
 
-All from the decks named, on the netlist of this cut, 2026-12-24 (ngspice-45, schematic).
+All from the decks named, on the netlist of this cut (MNfc and the 0.5/1 cascodes in), 2026-12-24
+(ngspice-45, schematic); the figures before MNfc and the narrower cascodes are in brackets where
+they differ.
 
 `idac_op.sp` (tt, 27 C, vin 1.8 V, vreg 1.35 V, vbg_half 0.3 V, vdig 1.8 V):
 
 | code | iref into the diode load | v(iref) | iref at vreg - 0.55 V = 0.8 V | vreg current less iref |
 |---|---|---|---|---|
-| 0 | 11.935 uA | 0.804 V | 11.935 uA | 14.29 uA |
-| 128 | 14.918 uA | 0.831 V | 14.919 uA | 11.31 uA |
-| 255 | 17.875 uA | 0.855 V | 17.878 uA | 8.35 uA |
+| 0 | 11.935 uA | 0.804 V | 11.935 uA | 14.30 uA [14.29] |
+| 128 | 14.916 uA [14.918] | 0.831 V | 14.919 uA | 11.32 uA [11.31] |
+| 255 | 17.879 uA [17.875] | 0.855 V | 17.884 uA [17.878] | 8.35 uA |
 
-v(vr) = 0.30011 V, cs 1.062 V, ao 0.744 V. The amplifier's 4 uA (tail and tail bias) now come from
+v(vr) = 0.30006 V [0.30011], cs 1.062 V, ao 0.751 V [0.744], pg 0.851 V. The amplifier's 4 uA (tail and tail bias) now come from
 vin, not the rail: the macro's total is unchanged.
 
-`idac_temp.sp` (code 128, vbg_half ideal 0.3 V): -40 C 15.335 uA (+2.8%), 27 C 14.918 uA,
-125 C 14.301 uA (-4.1%; v(vr) 0.3027 V there, +0.9%). The first cut's vr was +3.6% at 125 C, an
+`idac_temp.sp` (code 128, vbg_half ideal 0.3 V): -40 C 15.327 uA (+2.76%) [15.335], 27 C 14.916 uA,
+125 C 14.287 uA (-4.22%) [14.301, -4.1%]; v(vr) 0.3025 V there, +0.8%. The first cut's vr was +3.6% at 125 C, an
 error of its starved amplifier that cancelled part of R0's -6%; with the tail on vin vr holds to
 0.9% and the drift is R0's.
 
-`idac_pd.sp` (tt, 27 C, pd_v 1.8 V, vreg held at 1.35 V, ib 0): 0.42 nA from vreg at codes 255 and 0,
-iref 0.2 nA.
+`idac_pd.sp` (tt, 27 C, pd_v 1.8 V, vreg held at 1.35 V, ib 0): 0.35 nA [0.42] from vreg at codes 255
+and 0, iref 0.2 nA.
 
 `idac_cross.sp` (ss, -40 C, vin 1.62 V, vreg 1.2825 V, vdig 1.62 V, iref held at 0.7325 V): codes
-0 / 128 / 255: 12.404 / 15.502 / 18.554 uA, vr 0.29981 V; tail Vsd - Vdsat +284 mV (13 mV in the
-first cut, tail on the rail), MPb +250 mV. Into the diode load: 12.401 and 18.544 uA.
+0 / 128 / 255: 12.396 / 15.491 / 18.548 uA [12.404 / 15.502 / 18.554], vr 0.29980 V; tail Vsd - Vdsat
++284 mV (13 mV in the first cut, tail on the rail), MPb +249 mV. Into the diode load: 12.386 and
+18.525 uA [12.401, 18.544]. Here pg is 0.577 V and MNf's drain fd 0.506 V: MNfc has 71 mV across it
+and leaves saturation (its DC current is MNf's, so iref holds; what it loses is rail-dip rejection,
+see "Rail dips").
 
-Loop: `signoff sim signoff/alnrailref.toml loop_iref --corner tt -j 2` (break at MNf's gate, whole
-macro): PM 78.4..80.5 deg over -40/27/125 C and 1.62/1.8/1.98 V (row pm_iref, met).
+Loop: `signoff sim signoff/alnrailref.toml loop_iref --corner C -j 2` (break at MNf's gate, whole
+macro), 2026-12-24, over -40/27/125 C and 1.62/1.8/1.98 V: PM 78.27..82.27 deg at tt [78.4..80.5],
+79.73..80.75 deg at ss_cold, 76.41..95.46 deg at ff_hot (row pm_iref, met).
 
 ## Rail steps (finding R4.2)
 
@@ -85,36 +95,99 @@ is a source stepped by 5% of 1.35 V (67.5 mV, the rail's load-step allowance) in
 collapsed to 0.2 V in 1 us and back, as the whole macro's load step does today. Code 128, iref into
 the harness's diode load. Figures over each step's 30 us window:
 
-| figure | tail and wells on vreg (first cut) | on vin (this cut) |
-|---|---|---|
-| iref, largest deviation from its settled value, 5% step down / up | 0.77% / 0.73% | 0.33% / 0.29% |
-| vbg, peak to peak through the 5% steps | 3.59 mV | 0.031 mV |
-| vbg_half, peak to peak through the 5% steps | 3.62 mV | 0.050 mV |
-| vbg, peak to peak through the collapse to 0.2 V | 85.9 mV | 12.3 mV |
+| figure | tail and wells on vreg (first cut) | on vin | on vin, MNfc and 0.5/1 cascodes (this cut) |
+|---|---|---|---|
+| iref, largest deviation from its settled value, 5% step down / up | 0.77% / 0.73% | 0.33% / 0.29% | 0.048% / 0.048% |
+| vbg, peak to peak through the 5% steps | 3.59 mV | 0.031 mV | 0.0034 mV |
+| vbg_half, peak to peak through the 5% steps | 3.62 mV | 0.050 mV | 0.0081 mV |
+| vbg, peak to peak through the collapse to 0.2 V | 85.9 mV | 12.3 mV | 12.65 mV |
+
+The last column is from a copy of the deck without its waveform file, on the netlists of this
+cut and of the bandgap on the same date (2026-12-24).
 
 The path was found by reading the nodes: in the first cut ib4, the bandgap's pg and its core did
 not move; vbg_half and vbg moved together (a current into vbg_half moves both equally, since the
 output mirror feeds R3 from a current source), by 1.8 mV while cs fell 14 mV in 1 us, which is
 about 0.86 pF of displacement current into the 150 k halves of R3: MPa's gate capacitance to cs and
 to its well (about 0.7 pF for W=16 L=8). With cs and the wells on vin the same step moves vbg by
-31 uV. The "on vin" column is from this cut of both blocks (the bandgap's third cut); with the
-bandgap's second cut it read 0.047 mV, 0.058 mV and 12.3 mV. What is left of iref's 0.3% is the mirror gate pg following the rail through its
-capacitance. Through the collapse to 0.2 V, vr falls to 0, MPb takes the tail and cs falls by about
-0.3 V: MPa's remaining coupling gives the 12 mV.
+31 uV. The "on vin" column is from the idac before MNfc with the bandgap's third cut; with the
+bandgap's second cut it read 0.047 mV, 0.058 mV and 12.3 mV. What was left of iref's 0.3% was the
+mirror gate pg lagging the rail and the cascodes' capacitance on iref, cut since ("Rail dips").
+Through the collapse to 0.2 V, vr falls to 0, MPb takes the tail and cs falls by about 0.3 V:
+MPa's remaining coupling gives the 12 mV.
 
 In the whole macro (`signoff sim signoff/alnrailref.toml load_step --corner tt -j 2`, with the
 rail still collapsing to 0.01..0.25 V under the step), vbg_swing_mv fell from 147..218 mV to
-19.5..42.7 mV over -40/125 C and 1.62/1.98 V; load_step_iref stays missed (99.99..169%) because
+19.5..42.7 mV over -40/125 C and 1.62/1.98 V; load_step_iref stayed missed (99.99..169%; met since, see "Rail dips") because
 the rail itself collapses (finding R4.1, the fast loop's); iref through the 2 to 0 mA step, where the
 rail rises 5.1..8.9%, moves 1.16..1.65% (1.67..2.19% before).
+
+## Rail dips (row load_step_iref)
+
+`idac_raildip.sp`: the idac alone (vin 1.8 V, vbg_half an ideal 0.3 V, ib 2 uA from vin, code 128,
+iref into the harness's diode load, nfet_01v8 W=2 L=1); vreg a source at 1.35 V that dips by 5 %
+(67.5 mV) in 100 ns and ramps back in 1 us, then overshoots the same way. Printed at -40, 27 and
+125 C: iref's largest deviation in percent of its settled value over each 25 us window. The corner
+is the deck's `.lib` line (tt); ss and ff ran from copies with that line changed.
+
+Cause, read from pg, vbc, nfx, ao, vr and iref through the dip (tt, 27 C), two paths of about equal
+size:
+
+1. pg lagged the rail by 1 mV at the dip's bottom. MNf's drain was pg, so the dip moved it by 67 mV:
+   MNf's drain-induced threshold shift (L=0.5) and its drain-to-gate overlap onto ao (ao fell
+   2.1 mV) lowered vr by 2.4 mV (0.8 % of MNf's current), and its 200 um of drain junction on pg
+   drew its displacement current through the master. The master and every copy fell by about 1 %
+   until the loop (unity gain 1.2 MHz at tt, 27 C) caught up. With MNf cascoded (an ideal 1.0 V on the cascode's gate) pg follows the
+   rail to 0.05 mV and the dip's figure falls from 2.14 to 1.09 %.
+2. Displacement current into the pin: the cascodes' drain junctions and gate overlaps on iref
+   (MPfixc, and MPc7 through its closed switch) sit between iref and nodes that follow the rail; at
+   0.675 V/us they took 0.7 % of iref.
+
+What is left (0.3..0.7 %) was not split further; on iref remain the switches' drains and the
+narrower cascodes' capacitance, and vbc lags the rail by 1.2..1.9 mV at the dip's bottom (tt 27 and
+125 C, ss -40 C, ff 125 C). The vreg inverters MPiK/MNiK hold static levels and are no path.
+
+Fix: MNfc (nfet_01v8_lvt 10/0.5) between pg and MNf's drain, its gate on cs, the pair's source node
+on the vin side (1.06 V at tt, 27 C); MNf's drain sits at cs less MNfc's Vgs, 0.36..0.54 V over
+tt, ss and ff at -40 and 125 C (rail 1.35 V with vin 1.8 V, and 1.2825 V with vin 1.62 V). And the
+cascodes from units of 2/4 to units of 0.5/1: the same W/L, so the mirrors' Vsd and iref are
+unchanged (14.916 against 14.918 uA at code 128), at a quarter of the width on iref. Cost: no current (MNfc carries MNf's 7.5 uA); area: MNfc 5 um2 of gate, and the 273
+cascode units shrink from 2184 to 137 um2 of gate.
+
+Tried and left (the same deck, dip figures; tt, 27 C unless named): a capacitor from pg to vreg
+(ideal, 5 pF / 20 pF: 1.79 / 1.41 %, and 20 pF of MIM is
+1e4 um2); MNfc as a regular-Vt nfet_01v8 (MNf's drain at 0.28 V at ff, 125 C, where vr fell to
+0.275 V at the operating point: MNf in triode); cascode units of 1/2 (1.05 % at tt, 125 C, 1.12 % at ss, 125 C); MPfixc
+alone at 16/1 (0.54 %, but iref at code 128 fell 2.9 %: its Vsd no longer matched the master's).
+
+Largest deviation of iref, %, dip / overshoot (`ngspice -b benches/blocks/idac_raildip.sp` and its
+ss and ff copies, 2026-12-24; "before" is the same deck on the netlist of the commit before this
+change):
+
+| corner | -40 C before | -40 C | 27 C before | 27 C | 125 C before | 125 C |
+|---|---|---|---|---|---|---|
+| tt | 2.02 / 1.85 | 0.36 / 0.31 | 2.14 / 1.77 | 0.37 / 0.30 | 2.76 / 1.67 | 0.48 / 0.33 |
+| ss | 2.16 / 1.95 | 0.66 / 0.37 | 2.34 / 1.88 | 0.41 / 0.33 | 3.13 / 1.86 | 0.51 / 0.34 |
+| ff | 1.89 / 1.73 | 0.32 / 0.28 | 1.98 / 1.65 | 0.34 / 0.28 | 2.51 / 1.50 | 0.46 / 0.33 |
+
+At the crossing (ss, -40 C, vin 1.62 V, the rail at 1.2825 V dipping and rising by 5 % of that, a
+copy of the deck): 1.12 / 0.46 % [2.53 / 1.97]; MNfc has 71 mV across it there (above) and
+cascodes only in part.
+
+In the whole macro (`signoff sim signoff/alnrailref.toml load_step --corner C -j 2`, 2026-12-24,
+with the fast loop of this date: the rail dips by up to 5.95 % on the rise), load_step_iref is met
+at every point: 0.714 % at tt (125 C, 1.98 V), 1.352 % at ss_cold (125 C, 1.98 V, the falling
+step), 0.697 % at ff_hot (125 C, 1.62 V); vbg moves 0.06..0.12 mV. Before: 2.92, 3.20 and 3.76 %
+(the clean-clone `.ci/run` of the commit before, 2026-12-24).
 
 ## Not met / open
 
 - Loop gain: a single stage (PMOS pair into an NMOS mirror); the first cut's 34 dB was measured
   with the tail on the rail and not re-measured on the block. A second gain stage would lift it; not
   done.
-- The whole macro's load step still collapses the rail (the fast loop's finding R4.1), so
-  load_step_iref cannot be met by this block alone; the block deck above is its measure here.
+- Rail-dip rejection at the crossing (ss, -40 C, rail at 1.2825 V): MNfc leaves saturation and a
+  5 % dip in 100 ns moves iref 1.12 % ("Rail dips"). A cascode gate that tracks pg's low corner
+  (cs less a smaller Vgs at cold) would widen it; not tried.
 - The 12 mV that a rail collapse to 0.2 V still puts on vbg (MPa's coupling to cs when vr falls) is
   not cut; an RC between vbg_half and MPa's gate would, at the cost of the wake.
 - Moving the amplifier to vin cost two of the fast loop's rows (runs of 2026-12-24, `signoff sim
@@ -132,6 +205,9 @@ rail rises 5.1..8.9%, moves 1.16..1.65% (1.67..2.19% before).
 
 ## Failures
 
+- iref followed fast rail dips (row load_step_iref, doc/failures.md 25): MNf's drain on pg and the
+  2/4 cascodes' capacitance on iref moved iref 2.0..3.1 % for a 5 % dip in 100 ns. Fix: MNfc and
+  cascode units of 0.5/1; 0.32..0.66 % ("Rail dips").
 - The reference followed the rail (R4.2): the amplifier's tail and the pair's wells on vreg put a 5%
   rail step onto vbg (3.6 mV) and vbg_half through MPa's gate capacitance. Fix: tail, tail bias and
   wells on vin (a vin port); 0.05 mV (`idac_railstep.sp`, above).
