@@ -151,7 +151,9 @@ Fix: MNfc (nfet_01v8_lvt 10/0.5) between pg and MNf's drain, its gate on cs, the
 on the vin side (1.06 V at tt, 27 C); MNf's drain sits at cs less MNfc's Vgs, 0.36..0.54 V over
 tt, ss and ff at -40 and 125 C (rail 1.35 V with vin 1.8 V, and 1.2825 V with vin 1.62 V). And the
 cascodes from units of 2/4 to units of 0.5/1: the same W/L, so the mirrors' Vsd and iref are
-unchanged (14.916 against 14.918 uA at code 128), at a quarter of the width on iref. Cost: no current (MNfc carries MNf's 7.5 uA); area: MNfc 5 um2 of gate, and the 273
+unchanged (14.916 against 14.918 uA at code 128), at a quarter of the width on iref. Cost: no current (MNfc carries MNf's 7.5 uA; the idac's own
+current stays 15.41 uA of its 20 uA budget, 11.33 from vreg and 4.09 from vin, `ngspice -b
+benches/blocks/iq_split.sp`, tt, 27 C, 1.8 V, 2026-12-24); area: MNfc 5 um2 of gate, and the 273
 cascode units shrink from 2184 to 137 um2 of gate.
 
 Tried and left (the same deck, dip figures; tt, 27 C unless named): a capacitor from pg to vreg
