@@ -164,7 +164,8 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     dips"): a 5 or 20 pF capacitor from pg to the rail (1.79 / 1.41 %), a regular-Vt MNfc (MNf in
     triode at ff, 125 C), cascode units of 1/2 (1.05..1.12 % at 125 C), MPfixc alone narrowed (iref
     moved 2.9 %). Open: at the crossing (ss, -40 C, rail at 1.2825 V) MNfc has 71 mV across it and
-    the block deck reads 1.12 %.
+    the block deck reads 1.12 %; a weaker MNfc (5/0.5: 0.80 %) puts MNf at the edge of triode at ff,
+    125 C, so 10/0.5 is kept.
 
 ## The bandgap
 

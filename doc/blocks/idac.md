@@ -188,8 +188,12 @@ step), 0.697 % at ff_hot (125 C, 1.62 V); vbg moves 0.06..0.12 mV. Before: 2.92,
   with the tail on the rail and not re-measured on the block. A second gain stage would lift it; not
   done.
 - Rail-dip rejection at the crossing (ss, -40 C, rail at 1.2825 V): MNfc leaves saturation and a
-  5 % dip in 100 ns moves iref 1.12 % ("Rail dips"). A cascode gate that tracks pg's low corner
-  (cs less a smaller Vgs at cold) would widen it; not tried.
+  5 % dip in 100 ns moves iref 1.12 % ("Rail dips"). A weaker MNfc lowers MNf's drain at both
+  ends: 5/0.5 gives 0.80 % at the crossing (fd 0.477 V), but at ff, 125 C (vin 1.62 V, rail
+  1.2825 V) fd falls to 0.323 V against vr 0.306 V, MNf at the edge of triode; 4/1 gives fd 0.298 V
+  there and vr 0.292 V (iref 1 % low); 10/1 gives 1.39 %. Kept 10/0.5 (fd 0.363 V there); a bias for
+  MNfc with less spread over temperature than cs would widen the window. Operating points and the
+  crossing copy of idac_raildip.sp, 2026-12-24.
 - The 12 mV that a rail collapse to 0.2 V still puts on vbg (MPa's coupling to cs when vr falls) is
   not cut; an RC between vbg_half and MPa's gate would, at the cost of the wake.
 - Moving the amplifier to vin cost two of the fast loop's rows (runs of 2026-12-24, `signoff sim
