@@ -191,7 +191,7 @@ step), 0.697 % at ff_hot (125 C, 1.62 V); vbg moves 0.06..0.12 mV. Before: 2.92,
   5 % dip in 100 ns moves iref 1.12 % ("Rail dips"). A weaker MNfc lowers MNf's drain at both
   ends: 5/0.5 gives 0.80 % at the crossing (fd 0.477 V), but at ff, 125 C (vin 1.62 V, rail
   1.2825 V) fd falls to 0.323 V against vr 0.306 V, MNf at the edge of triode; 4/1 gives fd 0.298 V
-  there and vr 0.292 V (iref 1 % low); 10/1 gives 1.39 %. Kept 10/0.5 (fd 0.363 V there); a bias for
+  there and vr 0.292 V (0.311 V with 10/0.5); 10/1 gives 1.39 %. Kept 10/0.5 (fd 0.363 V); a bias for
   MNfc with less spread over temperature than cs would widen the window. Operating points and the
   crossing copy of idac_raildip.sp, 2026-12-24.
 - The 12 mV that a rail collapse to 0.2 V still puts on vbg (MPa's coupling to cs when vr falls) is
