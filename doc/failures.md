@@ -95,8 +95,9 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     figures in doc/blocks/fastloop.md. A boost left on at rest in an early draft (its copies above
     its sources) raised the loop gain and showed -32 dB at 1 MHz: a rejection that the design
     without it does not have.
-19. **Rail step at 125 C, 1.62 V (row load_step_rail, still missed).** The rise of the 1 us step
-    dips 5.24 % (ss_cold), 5.43 % (ff_hot), 5.86 % (tt) against 5 %; every other point holds
+19. **Rail step at 125 C (row load_step_rail, still missed; ten attempts).** Now 5.84 % (tt),
+    5.86 % (ss_cold), 5.73 % (ff_hot), at 125 C only (attempt 10 below). With attempt 4 the rise of the 1 us step
+    dipped 5.24 % (ss_cold), 5.43 % (ff_hot), 5.86 % (tt) against 5 %; every other point holds
     (2.6..4.6 %). Recorded attempts (`signoff sim signoff/alnrailref.toml load_step --corner C
     -j 2`, worst of the four points):
 
@@ -105,7 +106,7 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     | 1 | mirror 1:5, p1 1500/1, Cc 73 pF, Rc 1.4 k, boost K=10, no load copy | 48.8 % | 57.3 % | 38.9 % |
     | 2 | mirror 1:5, p1 1000/0.5, Cc 25 pF, Rc 3.1 k, load copy p1/2000 | 6.4 % | 29.4 % (cycles, -40 C, 1.98 V) | 5.8 % |
     | 3 | as 2, load copy p1/1000 | 14.7 % | 17.5 % | 10.5 % |
-    | 4 (kept) | mirror 2:5, n2 8 uA, p1 1500/0.5, Cc 36 pF, Rc 1.7 k, p1/3000, MPbu 15:1 | 5.86 % | 5.24 % | 5.43 % |
+    | 4 | mirror 2:5, n2 8 uA, p1 1500/0.5, Cc 36 pF, Rc 1.7 k, p1/3000, MPbu 15:1 | 5.86 % | 5.24 % | 5.43 % |
     | 5 | as 4, MNbd 20:1 (W=10) | 4.21 %, iref 6.40 % (1) | | |
     | 6 | as 4, MNbd 15:1 (W=7.5) | 4.16 %, iref 4.03 % (1) | | |
     | 7 | as 4, Cd 1.6 / 3.2 / 4.8 pF | 5.01 / 4.44 / 4.23 % (1) | 4.04 % (Cd 3.2 pF, 1) | 4.05 % (Cd 3.2 pF, 1) |
@@ -121,7 +122,17 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     psrr_dc_mismatch -34.1 dB (tt) and +24.1 dB (ff_hot), both at 2 mA, -40 C, 1.98 V: the larger
     derivative kick brings back the heavy-load limit cycle of 16 at cold. Runs:
     `signoff sim signoff/alnrailref.toml load_step|reg|loop_fast --corner tt|ss_cold|ff_hot -j 2`.
-    Attempt 4 is kept (Cd 0.8 pF).
+    Attempt 4 was kept until the limit cycle's repair (24), which changed the boost again:
+
+    | attempt | loop | tt | ss_cold | ff_hot |
+    |---|---|---|---|---|
+    | 9 | up source on vq, Cd 0.8 pF (24, attempt 5) | 5.21 % (2) | 4.70 % (2) | 4.72 % (2) |
+    | 10 (kept) | as 9, MPbu 7.5:1, MNbd 8:1, Cd 1.1 pF (24, attempt 12) | 5.84 % | 5.86 % | 5.73 % |
+
+    (2) the scratch-folder runs of (1), all four points, 2026-12-24; attempt 9 limit-cycles under
+    mismatch, so it is not kept. Attempt 10: `signoff sim signoff/alnrailref.toml load_step --corner
+    C -j 6`, 2026-12-24; missed at 125 C only, by the rise at 1.62 V (5.82 % tt) and the fall at both
+    supplies (5.86 % ss_cold, 1.62 V), every point at -40 C 2.3..3.6 %.
 
     Analysis: at 125 C p1's gm at light load is lowest and x must move furthest, while the boost's
     strength is capped by the heavy-load limit cycle at -40 C (16): a boost whose gain fades with
@@ -133,21 +144,47 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     about 1 mV of that. What is missed is speed at light load without more gain at heavy load:
     the derivative kick (Cd) helps both ways and its safe size lies between 0.8 and 2.4 pF, not run.
 
-24. **The slew boost's limit cycle at heavy load, cold, high supply (open).** At 2 mA, -40 C,
-    1.98 V the rail can sit in a cycle of 1.11 to 1.51 V: in `wake` at ss_cold through every window
-    (wake_rail and wake_iref give no figure there), at the crossing ss with res and cap low the
-    same, and at ff (res and cap high), -40 C and ss, 27 C, 1.98 V through the first window only
-    (doc/corners.md, finding 1). The same point, under mismatch, is where psrr_dc_mismatch misses
-    (4 of 720 samples, +4.6 dB worst at ff_hot): the dead band's thresholds move with mismatch, and
-    the operating point finds one half of the boost conducting. Cause: two bang-bang paths on x
-    (MNbd pulls down below 94 % of p3's rest current, MPbu pulls up above 150 %) whose gain grows
-    with gm1; at 2 mA and -40 C each overshoots into the other's band. With either half made a
-    minimum device in a scratch copy the crossing case wakes in 2.6 to 3.9 us with no cycle (`tclsh
-    benches/crossings.tcl -only ss_res-low_cap-low_-40C_vin1.98`, 2026-12-24), but the load step
-    then loses that half (entry 19). Fix, open: the next step named in 19 (a boost whose gain fades
-    with gm1, so that it has the same strength at every load), with the mismatch spread of its
-    thresholds checked. Runs: `.ci/run` on a clean clone, 2026-12-24 (`signoff run
-    signoff/alnrailref.toml`, its values in spec/values.csv).
+24. **The slew boost's limit cycle at heavy load, cold, high supply (fixed).** At 2 mA, -40 C,
+    1.98 V the rail sat in a cycle of 1.11 to 1.51 V at about 17 MHz (period 60 ns; p1's current
+    swinging 0.3 to 4.5 mA): in `wake` at ss_cold through every window (wake_rail and wake_iref gave
+    no figure there), at the crossing ss with res and cap low the same, at ff (res and cap high),
+    -40 C and ss, 27 C, 1.98 V through the first window (doc/corners.md), and in 4 of 720
+    psrr_dc_mismatch samples, whose operating point ngspice could only reach by its transient
+    op and then read mid-cycle (vreg 1.09 to 1.55 V, +4.6 dB worst). The cycle is a second state of
+    the loop, not a small-signal instability: pm_fast is met there and small kicks (load pulses of
+    100 ns at 2 mA) ring down; the wake and some mismatch draws reach it. Cause: Cd put vreg's slope
+    on vp, the gate of both fixed sources, so the up half (15:1 pull-up) had a derivative kick as
+    well as the dn half, and both halves' large-signal gain on x grows with gm1, 20 times from 0
+    to 2 mA. Attempts (`wake`, `load_step` and the mismatch samples that cycled, each run as the
+    sign-off deck with the fast loop's subcircuit replaced, ngspice-45 in a scratch folder,
+    2026-12-24; worst of the twelve load_step points):
+
+    | attempt | change from the third cut | cycle | rail rise / fall, worst |
+    |---|---|---|---|
+    | 1 | MPbu W=0.42 (no up half) | none | 5.95 / 9.5 % |
+    | 2 | MNbd W=0.42 (no dn half) | none | 96 % / 4.5 % |
+    | 3 | Cd 0.4 pF; Cd 0.03 pF | none in wake | 7.0 / 4.6 %; 9.5 / 4.7 % |
+    | 4 | MPbu W=5; MPh W=20 (up at 250 %) | none in wake | 5.95 / 6.3 %; 6.1 / 6.9 % |
+    | 5 | up source on its own bias vq (MNvq, MPvq), Cd 0.8 pF | none in wake; 3 of 20 mismatch samples at ff_hot, 2 mA, -40 C, 1.98 V | 5.21 / 4.71 % |
+    | 6 | as 5, Cd 1.1, 1.6, 2.4 pF | the 100 ns step at -40 C, 1.98 V (ss_cold, ff_hot) | 4.88 / 4.71 %, 4.58 / 4.71 %, 4.34 / 4.71 % |
+    | 7 | as 6, 20 k or 50 k in series with Cd | the same | 5.18 / 4.71 % |
+    | 8 | as 5, a load copy on dn with an offset (dn off above about 1 mA) | none | 12..36 % / 4.7 % |
+    | 9 | as 5, MNbd W=6.5 or 7.5; MPg W=7.8 (dn at 97 %) | during the 1 us steps at ss_cold, -40 C, 1.98 V | 4.1 / 4.7 % (cycling); 4.84 / 4.71 % |
+    | 10 | as 5, MPbu W=7.5 | 1 of 20 mismatch samples at tt (sample 12) | 5.21 / 5.86 % |
+    | 11 | as 5, the up pull-up limited to 40 or 20 uA (series PMOS on vq) | none in the samples run | 5.21 / 6.37 %; 5.21 / 7.35 % |
+    | 12 (kept) | as 5, MPbu W=7.5, MNbd W=4, Cd 1.1 pF | none (wake, crossings, 720 mismatch samples) | 5.82 / 5.86 % |
+
+    Fix (attempt 12): the up half's source MPh takes its gate from vq, a second 2 uA diode (MNvq,
+    MPvq; 2 uA more quiescent current) that Cd does not reach, so only the dn half has the derivative
+    kick; both halves weaker (MPbu 7.5:1, MNbd 8:1) and Cd 1.1 pF to win back part of the rise.
+    Checked with `signoff sim signoff/alnrailref.toml reg --corner C --samples 20` at tt, ss_cold
+    and ff_hot (psrr_dc_mismatch met, -46.1 dB worst, no run needing the transient op mid-cycle),
+    `wake` at each corner and `make crossings` (no FAILED case). Cost: load_step_rail's fall at
+    125 C, now the worse of the two steps there (19). What would lift the trade: a boost whose
+    strength at heavy load does not follow gm1 (a dn half starved by a slow, lagging copy of p1's
+    current, so that it keeps its strength through a 1 us ramp but is off at a steady 2 mA; attempt
+    8 without the lag killed the rise), or a PTAT limit on the up half (the cycle is a cold case,
+    the fall a hot one). Not run.
 
 25. **iref followed fast rail dips (row load_step_iref; met).** Through the 1 us load steps the rail
     dips 3..6 % within about 100 ns, and iref moved 2.92 % (tt), 3.20 % (ss_cold), 3.76 % (ff_hot)
