@@ -204,6 +204,20 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     the block deck reads 1.12 %; a weaker MNfc (5/0.5: 0.80 %) puts MNf at the edge of triode at ff,
     125 C, so 10/0.5 is kept.
 
+26. **An operating point that ngspice could not find (row psrr_dc_mismatch).** At ff_hot, 2 mA,
+    -40 C, 1.98 V, mismatch sample 12, Newton, gmin stepping and source stepping all fail, and the
+    transient fallback returns a state that is still moving: vreg 1.162 V with vref at 1.328 V,
+    vp 0.13 V under its twin vq. The .ac around it read +5.1 dB. A transient from the same deck
+    stays at 1.328 V with no cycle, and the deck with a vreg nodeset lands there: -75.5 dB (run by
+    hand, 2026-12-24). 39 of 868 reg runs of one CI run needed the fallback, all at -40 C (28 at
+    ff_hot, 11 at tt); the others returned settled points. Tried on that deck and not kept: 20 or
+    100 gmin and source steps (the second made some runs take over 10 minutes, nominal ones too),
+    itl1 400 and 1000, gmin 1e-11, rshunt, a longer fallback (optran to 50 us): none gave Newton a
+    solution. Fix, partial: benches/reg.sp refuses an operating point whose rail is more than 50 mV
+    off vref (settled points lie within -15..+18 mV over 632 points run), so the row reads "not
+    measured" there instead of a wrong figure. Open: why Newton fails at -40 C (the boost's
+    rectifier nodes and the three nested loops are suspects); pending.
+
 ## The bandgap
 
 9. **Restart lost under mismatch.** After a 1 us power-down at -40 C, 5 of 20 mismatch samples

@@ -39,13 +39,16 @@ The third cut changes the loop in three places:
   is now a diode to vss). n2 and MNm are the same L and current, so their output conductances cancel
   at x, where x and y both follow vin.
 - **A dead-band slew boost on x** (the lead's proposal, made proportional): copies of p3's current
-  (MNg, MNh, 4 uA at rest) are compared with fixed sources from the vp bias (MPg 3.75 uA, MPh 6 uA).
-  At rest MNg wins (dn near vss) and MPh wins (up near vin): both boosts are off and the small-signal
-  loop is the one above. When p3's current falls below 94 % (vreg about 4 mV low), the deficit flows
-  into the diode MNgk and MNbd (10:1) pulls x down with up to 37 uA; above 150 % the excess flows out
-  of MPhk and MPbu (15:1) pulls x up. Cd (0.8 pF, vreg to vp) raises MPg's current while vreg falls
-  fast, which brings the boost in earlier. A copy of p1's current (MPs, hvt W=1, through MNs1/MNs2)
-  is taken off dn: at heavy load, where p1's gm is 20 times larger, the boost would turn the
+  (MNg, MNh, 4 uA at rest) are compared with fixed sources (MPg 3.75 uA from the vp bias, MPh 6 uA
+  from the vq bias). At rest MNg wins (dn near vss) and MPh wins (up near vin): both boosts are off
+  and the small-signal loop is the one above. When p3's current falls below 94 % (vreg about 4 mV
+  low), the deficit flows into the diode MNgk and MNbd (8:1) pulls x down with up to 30 uA; above
+  150 % the excess flows out of MPhk and MPbu (7.5:1) pulls x up. Cd (1.1 pF, vreg to vp) raises
+  MPg's current while vreg falls fast, which brings the dn half in earlier. MPh's gate vq is a
+  second 2 uA diode (MNvq, MPvq) that Cd does not reach: with the up source on vp as well, the up
+  half had the same derivative kick and the two halves held the rail in a 17 MHz limit cycle at
+  2 mA, -40 C, 1.98 V (failure 24). A copy of p1's current (MPs, hvt W=1, through MNs1/MNs2) is
+  taken off dn: at heavy load, where p1's gm is 20 times larger, the boost would turn the
   bang-bang path into a limit cycle (failure 16), so it fades as the load grows.
 - **p1 is hvt L=0.5, 150 x 10 um** (was L=1, 1500 um): half the gate (x's capacitance) at the same
   W/L x 2, so the boost slews x faster, and in saturation at ss, 125 C, 1.62 V, 2 mA with the rail at
@@ -64,7 +67,8 @@ The third cut changes the loop in three places:
 | vset | gate of p3 only |
 | vreg | the rail: vset + Vsg(p3 at 20 uA); 0..2 mA to vss; 50 pF MIM inside; pulled to vss in pd |
 
-Power-down: x to vin (MPpu), vreg, ib and dn to vss (MNpd, MNgd, MNgpd), vp to vin (MPvpd). With vreg
+Power-down: x to vin (MPpu), vreg, ib and dn to vss (MNpd, MNgd, MNgpd), vp to vin (MPvpd); vq floats a
+|Vtp| under vin (MNvq off, ib at vss). With vreg
 at 0, p3 (gate vset = 0) and the fold carry nothing; f is a diode to vss, so p3's drain never rises
 above its well and the transmission gate of the second cut is gone.
 
@@ -80,13 +84,14 @@ above its well and the transmission gate of the second cut is gone.
 | MN2 (n2) | nfet_01v8 L=1 W=8 nf=2 | 4 x ib = 8 uA; same L and current as MNm (their gds cancel at x) |
 | MNib | nfet_01v8 L=1 W=2 | ib diode; unit of MNv, n2, MNbl |
 | MNbl | nfet_01v8 L=1 W=18 nf=9 | bleeder 18 uA: p1 never below 38 uA |
-| MNv, MPv | nfet L=1 W=2; pfet L=4 W=4 | vp bias, 2 uA |
+| MNv, MPv | nfet L=1 W=2; pfet L=4 W=4 | vp bias, 2 uA: the dn source's gate, kicked by Cd |
+| MNvq, MPvq | nfet L=1 W=2; pfet L=4 W=4 | vq bias, 2 uA: the up source's gate, which Cd does not reach (failure 24) |
 | MPg, MNg | pfet L=4 W=7.5; nfet L=1 W=4 | dn comparator: 3.75 uA against a 4 uA copy of p3 |
-| MNgk, MNbd | nfet L=0.15 W=0.5; W=5 | rectifier diode and 10:1 pull-down of x (37 uA at most) |
+| MNgk, MNbd | nfet L=0.15 W=0.5; W=4 | rectifier diode and 8:1 pull-down of x (about 30 uA at most without Cd's kick); 10:1 and more limit-cycled at heavy load (failure 24) |
 | MPh, MNh | pfet L=4 W=12; nfet L=1 W=4 | up comparator: 6 uA against the same 4 uA copy |
-| MPhk, MPbu | pfet L=0.5 W=1; W=15 | rectifier diode and 15:1 pull-up of x |
+| MPhk, MPbu | pfet L=0.5 W=1; W=7.5 | rectifier diode and 7.5:1 pull-up of x; 15:1 limit-cycled under mismatch at 2 mA, -40 C, 1.98 V (failure 24) |
 | MPs, MNs1, MNs2 | pfet_01v8_hvt L=0.5 W=1; nfet L=1 W=1, W=0.5 | about p1/3000 taken off dn: the boost fades at heavy load |
-| Cd | cap_mim_m3_1 20 x 20 (0.8 pF) | vreg to vp: derivative kick to the dn source |
+| Cd | cap_mim_m3_1 23.5 x 23.5 (1.1 pF) | vreg to vp: derivative kick to the dn source; 1.6 pF and more limit-cycle after a 100 ns step at -40 C, 1.98 V |
 | Rc | res_high_po W=2.85 L=12 (about 1.7 kohm) | series R of the compensation |
 | Cc | 20 x cap_mim_m3_1 30 x 30 (36 pF), bottom plates on vin | x's dominant pole, zero 1/(Rc Cc) = 2.6 MHz |
 | CL | 28 x cap_mim_m3_1 30 x 29.5 (50.1 pF) | the rail's own capacitor |
