@@ -3,8 +3,8 @@ ALNRAILREF reg: the rail's level and its rejection of the supply (op, then .ac f
 * {iload} to ground. psrr_dc_db is vreg/vin at 10 Hz, psrr_1mhz_db at 1 MHz, both against the
 * supply pin. The transfers from vin to vbg, vref, pbias - vin, repl and vset are printed too, as
 * diagnostics with no row of their own [R1.1, R1.2]. An operating point whose vbg lies outside
-* 0.57..0.63 V (not the bandgap's running state), or whose rail is more than 50 mV off vref (not
-* settled), prints no figure, so the bench fails.
+* 0.57..0.63 V (not the bandgap's running state), or whose rail is still moving (vp off its twin
+* vq by more than 30 mV), prints no figure, so the bench fails.
 .include harness.cir
 .param vdd=1.8 vdig=1.8 code=128 iload=0
 Vsrc vsup 0 dc {vdd} ac 1
@@ -24,15 +24,17 @@ let vr = v(vreg)
 echo "vreg = $&vr"
 let vdrop = v(vin) - v(vreg)
 echo "dropout_v = $&vdrop"
-* A settled operating point holds the rail on vref: within -15..+18 mV over every corner, load,
-* supply end and mismatch sample run (tt and ff_hot, 20 samples, 632 points, 2026-12-24). Where
+* A settled operating point leaves no current in the fast loop's Cd (vreg to vp), so vp equals its
+* twin vq (the same 2 uA diode, with no capacitor to the rail) within their mismatch. Where
 * ngspice's Newton, gmin and source stepping all fail, its transient fallback can return a state
-* that is still moving (vreg 1.162 V against vref 1.328 V: ff_hot, 2 mA, -40 C, 1.98 V, sample 12),
-* and the .ac would read the gain around a point that is not one: no figure then.
-let vrr = v(vreg) - v(xdut.vref)
-echo "vreg_minus_vref_v = $&vrr"
-if abs(vrr) > 0.05
-  echo "reg: the operating point is not settled (vreg - vref = $&vrr V, more than 50 mV): no figure"
+* in which the rail is still moving (vreg 1.162 V, vp 0.129 V under vq, where the settled rail is
+* 1.328 V: ff_hot, 2 mA, -40 C, 1.98 V, sample 12, 2026-12-24), and the .ac would read the gain
+* around a point that is not one: no figure then. The check says nothing about regulation itself
+* (a rail far from vref but still is a figure, which the rows judge).
+let vpq = v(xdut.xfast.vp) - v(xdut.xfast.vq)
+echo "vp_minus_vq_v = $&vpq"
+if abs(vpq) > 0.03
+  echo "reg: the operating point is not settled (vp - vq = $&vpq V, more than 30 mV): no figure"
   quit 1
 end
 ac dec 20 10 10meg

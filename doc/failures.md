@@ -213,9 +213,13 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     ff_hot, 11 at tt); the others returned settled points. Tried on that deck and not kept: 20 or
     100 gmin and source steps (the second made some runs take over 10 minutes, nominal ones too),
     itl1 400 and 1000, gmin 1e-11, rshunt, a longer fallback (optran to 50 us): none gave Newton a
-    solution. Fix, partial: benches/reg.sp refuses an operating point whose rail is more than 50 mV
-    off vref (settled points lie within -15..+18 mV over 632 points run), so the row reads "not
-    measured" there instead of a wrong figure. Open: why Newton fails at -40 C (the boost's
+    solution. Fix, partial: benches/reg.sp refuses an operating point in which the rail still moves:
+    Cd (vreg to vp) then carries current and vp leaves its twin vq (the same 2 uA diode with no
+    capacitor); settled points hold |vp - vq| under 13 mV over 947 runs (tt, ss_cold, ff_hot, 20
+    samples, 2026-12-24), sample 12 shows 129 mV, and the bench stops above 30 mV, so the row reads
+    "not measured" there instead of a wrong figure. (A first version judged vreg against vref
+    instead; it also refused the planted fault's points, whose rail is still but 241 mV high, and
+    so hid the fault: the check must tell a moving rail from a badly regulated one.) Open: why Newton fails at -40 C (the boost's
     rectifier nodes and the three nested loops are suspects); pending.
 
 ## The bandgap
