@@ -68,7 +68,7 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
      - high
      - Rc-Cc sized with pm_fast; the load step taken up under R4.1
      - ``wake`` at 0 and 2 mA; ``load_step``; rows wake_rail, load_step_rail, load_step_fast
-     - wake met except at ss_cold, 2 mA, 1.98 V, where the slew boost limit-cycles (failure 24, pending); the step: see R4.1
+     - wake met at every corner, 5.15 us worst (ff_hot, 2 mA, 1.62 V); the slew boost's limit cycle at 2 mA, -40 C, 1.98 V repaired (failure 24); the step: see R4.1
    * - R2.3
      - pd high for 1 us then released; pd re-asserted during a start (ss_cold, ff_hot)
      - high
@@ -101,20 +101,20 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
      - the OTA's tail sized for slew; the slow loop's bandwidth held near 0.3 MHz for psrr_1mhz
        (failures 5 and 8)
      - ``loop_slow`` prints ugf_hz; row wake_rail
-     - wake_rail 6.60 us worst where it settles; no figure at ss_cold, 2 mA, 1.98 V (the limit cycle of failure 24, pending)
+     - met: wake_rail 5.15 us worst (ff_hot), wake_iref 3.97 us worst; no limit cycle (failure 24)
    * - R3.3
      - psrr_dc_mismatch: replica mismatch had no share of the budget
      - high
      - p1b and p1r identical (sigma(dVth) about 1 mV); drawn common-centroid in milestone 2, part 2
      - row psrr_dc_mismatch (schematic now, the extracted core in part 2)
-     - psrr_dc_mismatch -46.8 dB or better except 4 samples at 2 mA, -40 C, 1.98 V (R4.5); the drawn replicas in part 2
+     - psrr_dc_mismatch -46.7 dB or better at 719 of 720 runs; one not measured (R4.5); the drawn replicas in part 2
    * - R3.4
      - every landing: CI's time
      - low
      - signoff inlines the corner's model sections (0.3 s a load, not 12 s); the fault aimed at a
        short row
      - CI prints its own time at its end
-     - met: `.ci/run` took 381 s on a clean clone on 8 cores (2026-12-24), against 30 minutes; the fault reruns psrr_dc_mismatch's 720 points no more, but psrr_1mhz's 27
+     - met: `.ci/run` took 370 s on a clean clone on 8 cores (2026-12-24), against 30 minutes; the fault reruns psrr_dc_mismatch's 720 points no more, but psrr_1mhz's 27
    * - R3.5
      - rail_mismatch: the bandgap amplifier's offset reaches vbg with a gain of about 5
      - medium
@@ -124,15 +124,15 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
    * - R4.1
      - 0 to 2 mA with 1 us edges: the rail to 65 mV at tt, 340 mV at ff_hot; 2 to 0 mA: 1.44 V
      - high
-     - a dead-band slew boost on x (pulls x down while p3 carries under 94 % of its rest current, up over 150 %), fading with p1's current; p1 at L=0.5; Cc 36 pF
+     - a dead-band slew boost on x (pulls x down while p3 carries under 94 % of its rest current, up over 150 %), fading with p1's current, the up half on its own bias with no derivative kick (failure 24); p1 at L=0.5; Cc 36 pF
      - ``load_step``; rows load_step_rail (5 %), load_step_fast (stretch, 10 %)
-     - missed at 125 C, 1.62 V only: 5.95 % at tt, 5.33 % ss_cold, 5.41 % ff_hot against 5 % (was 84..97 %); eight attempts (doc/failures.md 19); pending
+     - missed at 125 C only: 5.84 % at tt, 5.86 % ss_cold, 5.73 % ff_hot against 5 % (was 84..97 %); ten attempts (doc/failures.md 19), the boost's strength capped by its heavy-load limit cycle (24); pending
    * - R4.2
      - the same steps: vbg moves 117 to 133 mV, iref 0 to 2.7 times its value
      - high
      - the path was the idac's input pair, tail and wells on the rail (gate capacitance into vbg_half and vbg); they run from vin now
      - ``load_step`` (prints vbg_swing_mv); row load_step_iref (2 %)
-     - vbg moves under 0.3 mV through the steps (was 117..218 mV); load_step_iref missed where the rail dips: 2.92 % at tt, 3.76 % worst (ff_hot) against 2 %; pending
+     - met: vbg moves under 0.3 mV through the steps (was 117..218 mV); load_step_iref 0.61 % tt, 0.90 % ss_cold, 0.66 % ff_hot against 2 % after the idac's follower was cascoded and its cascodes narrowed (failure 25)
    * - R4.3
      - vbg 0.586 V at ff_hot 125 C; 0.5709 V against 0.57 V under mismatch
      - medium
@@ -152,7 +152,7 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
      - the locked row psrr_dc_mismatch now runs its 20 samples at every corner, both supply ends
        and both temperature ends; copied into the project
      - row psrr_dc_mismatch
-     - run at every corner: missed at 2 mA, -40 C, 1.98 V only, 4 of 720 samples (+4.6 dB worst, ff_hot), the slew boost's region (failure 24, pending)
+     - run at every corner: -46.7 dB worst over 719 runs; 1 run (ff_hot, 2 mA, -40 C, 1.98 V, sample 12) not measured: ngspice finds no operating point there and the bench refuses its fallback's moving state (-75.5 dB at the settled point, by hand; failure 26, pending)
    * - R4.6
      - a search clocked at 1 MHz decides the low bits on noise: the search had no pins
      - high

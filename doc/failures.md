@@ -132,7 +132,7 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     (2) the scratch-folder runs of (1), all four points, 2026-12-24; attempt 9 limit-cycles under
     mismatch, so it is not kept. Attempt 10: `signoff sim signoff/alnrailref.toml load_step --corner
     C -j 6`, 2026-12-24; missed at 125 C only, by the rise at 1.62 V (5.82 % tt) and the fall at both
-    supplies (5.86 % ss_cold, 1.62 V), every point at -40 C 2.3..3.6 %.
+    supplies (5.86 % ss_cold, 1.62 V), every point at -40 C 3.4..3.6 %.
 
     Analysis: at 125 C p1's gm at light load is lowest and x must move furthest, while the boost's
     strength is capped by the heavy-load limit cycle at -40 C (16): a boost whose gain fades with

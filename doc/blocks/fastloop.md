@@ -107,33 +107,40 @@ would cost 32 uA more quiescent current.
 
 ## Results (schematic, 2026-12-24)
 
-Sign-off benches on the whole macro, `signoff sim signoff/alnrailref.toml BENCH --corner C -j 2`:
+From `.ci/run` on a clean clone (`signoff run signoff/alnrailref.toml`, its spec/values.csv and
+run logs), 2026-12-24, after the boost's repair (failure 24) and the idac's rail-dip change
+(failure 25); the second cut's worst figures for comparison:
 
 | row | limit | tt | ss_cold | ff_hot | second cut (worst) |
 |---|---|---|---|---|---|
-| psrr_dc | <= -45 dB | -51.4 dB (-40 C, 1.62 V, 0 mA) | -52.0 dB | -50.3 dB | -22.8 dB |
-| psrr_dc_mismatch | <= -45 dB, 20 samples | -48.2 dB | -48.8 dB (2 of 240 runs gave no figure) | -46.4 dB | -17.3 dB |
-| psrr_1mhz | <= -20 dB at 2 mA | -21.9 dB (125 C, 1.62 V) | -20.2 dB | -23.9 dB | -18.6 dB |
-| pm_fast | >= 45 deg | 47.3 deg (2 mA, -40 C, 1.98 V) | 46.7 deg | 47.4 deg | 43.6 deg |
-| load_step_rail | <= 5 % | 5.86 % (125 C, 1.62 V) | 5.24 % | 5.43 % | 84..97 % |
-| load_step_fast (stretch) | <= 10 % | 31.1 % | 23.8 % | 34.4 % | 95..99 % |
-| load_step_iref (the bandgap's row) | <= 2 % | 2.40 % | 4.03 % | 4.36 % | 100..152 % (tt) |
-| iq | <= 150 uA (tt) | 136.8 uA | | | 109.0 uA |
-| wake_rail | <= 10 us | 5.24 us | | | 4.90 us |
-| ipd_hot / ipd_no_junction | <= 2 uA | 0.13 / 0.0017 uA | | | 0.30 / 0.003 uA |
+| psrr_dc | <= -45 dB | -51.4 dB (-40 C, 1.62 V, 0 mA) | -51.8 dB | -50.7 dB | -22.8 dB |
+| psrr_dc_mismatch | <= -45 dB, 20 samples | -46.7 dB | -49.4 dB | -46.2 dB (1 of 240 runs not measured, failure 26) | -17.3 dB |
+| psrr_1mhz | <= -20 dB at 2 mA | -24.8 dB (125 C, 1.62 V) | -22.7 dB | -21.7 dB (-40 C, 1.62 V) | -18.6 dB |
+| pm_fast | >= 45 deg | 47.2 deg (2 mA, -40 C, 1.98 V) | 46.6 deg | 47.5 deg | 43.6 deg |
+| load_step_rail | <= 5 % | 5.84 % (125 C, 1.62 V) | 5.86 % | 5.73 % | 84..97 % |
+| load_step_fast (stretch) | <= 10 % | 27.8 % | 22.2 % | 29.6 % | 95..99 % |
+| load_step_iref | <= 2 % | 0.61 % | 0.90 % | 0.66 % | 100..152 % (tt) |
+| iq | <= 150 uA (tt) | 139.5 uA | | | 109.0 uA |
+| wake_rail | <= 10 us | 3.73 us | 4.40 us | 5.15 us | 4.90 us |
+| ipd_hot / ipd_no_junction | <= 2 uA | 0.13 / 0.0017 uA | | 0.76 uA / - | 0.30 / 0.003 uA |
 
-load_step_rail by point (rise, fall of the 1 us steps, %):
+load_step_rail by point (the larger of the rise and the fall of the 1 us steps, %):
 
 | corner | -40 C 1.62 V | -40 C 1.98 V | 125 C 1.62 V | 125 C 1.98 V |
 |---|---|---|---|---|
-| tt | 3.58, 2.74 | 2.79, 2.75 | **5.86**, 4.59 | 4.35, 4.58 |
-| ss_cold | 3.42, 2.63 | 3.62, 2.63 | **5.24**, 4.55 | 4.14, 4.53 |
-| ff_hot | 3.09, 2.82 | 2.88, 2.84 | **5.43**, 4.55 | 3.74, 4.55 |
+| tt | 3.56 | 3.47 | **5.84** | **5.80** |
+| ss_cold | 3.42 | 3.38 | **5.86** | **5.81** |
+| ff_hot | 3.53 | 3.52 | **5.73** | **5.71** |
 
-Quiescent current: 136.8 uA at tt with 2 mA (135.6 uA at 0 mA), 27.8 uA more than the second cut.
-Where the extra goes, in the fast loop: the y branch (8 uA, new), n2 8 uA (was 20), the vp bias 2 uA,
-the two comparators (3.75 + 4 uA), the ld copy (under 1 uA at 0 mA); in the slow amplifier, MPdr's
-2.8 uA and MNs's sink are gone (p3r's 10 uA now ends in MNdr).
+At 125 C the fall (2 to 0 mA) is now the larger at 1.98 V and about equal to the rise at 1.62 V
+(scratch runs of the same netlist, failure 24, attempt 12: rise 5.82 %, fall 5.84 % at tt, 1.62 V).
+
+Quiescent current: 139.5 uA at tt with 2 mA (138.3 uA at 0 mA). By block (`ngspice -b
+benches/blocks/iq_split.sp`, tt, 27 C, 1.8 V, 0 mA, 2026-12-24): fast loop 70.2 uA, bandgap 18.7,
+slowamp 18.5, biasblk 15.6, idac 15.4 (11.3 from vreg, 4.1 from vin). Where the fast loop's extra
+over the second cut goes: the y branch (8 uA, new), n2 8 uA (was 20), the vp and vq biases 2 uA
+each, the two comparators (3.75 + 4 uA), the ld copy (under 1 uA at 0 mA); in the slow amplifier,
+MPdr's 2.8 uA and MNs's sink are gone (p3r's 10 uA now ends in MNdr).
 
 ## The x window and p1's headroom
 
@@ -157,16 +164,16 @@ phase margin through 1/(Rc Cgg1), failure 18). Power-down at ff, 125 C, 1.98 V i
 
 ## Not met / open
 
-- psrr_1mhz at ss_cold, 125 C, 1.62 V, 2 mA: -20.2 dB, 0.2 dB inside the limit.
-- psrr_dc_mismatch at ss_cold: 2 of 240 runs (sample 3, 2 mA, -40 C, 1.62 V and one more) ended with
-  ngspice exit code 1 and gave no figure, so the row reads "not measured" there; their logs were
-  overwritten by the next corner's run before they were read (the earlier runs of this kind were the
-  bandgap's zero-current state, R4.9). The 238 measured samples: -48.8 dB worst.
-- load_step_rail at 125 C, 1.62 V: 5.2..5.9 % against 5 % (the rise; every other point 2.6..4.6 %).
-  The boost's strength at hot is capped by the heavy-load limit cycle at cold (failure 16).
-- load_step_fast (stretch, 100 ns edges): 6..34 %; the boost's 37 uA moves x too slowly for 20 mA/us.
-- load_step_iref (the bandgap's row, R4.2): 1.4..4.4 %; the rail now moves 20 times less.
+- load_step_rail at 125 C: 5.7..5.9 % against 5 % (the rise at 1.62 V, the fall at both supplies;
+  every point at -40 C 3.4..3.6 %). The boost's strength at hot is capped by its heavy-load limit
+  cycle at cold (failures 16, 19 and 24, ten attempts); the next step named there is a dn half
+  starved by a lagging copy of p1's current, or a PTAT limit on the up half.
+- load_step_fast (stretch, 100 ns edges): 7.6..29.6 %; the boost moves x too slowly for 20 mA/us.
+- psrr_dc_mismatch at ff_hot, 2 mA, -40 C, 1.98 V, sample 12: ngspice finds no operating point
+  (failure 26); the bench refuses the unsettled state its fallback returns; -75.5 dB at the settled
+  point by hand.
+- psrr_1mhz at ff_hot, -40 C, 1.62 V, 2 mA: -21.7 dB, 1.7 dB inside the limit.
 - p1's Vdsat at ss, 125 C, 2 mA is 0.173 V (R2.4 proposed 0.15 V); p1 is in saturation there.
 - The boost's thresholds are ratios of L=4 PMOS and L=1 NMOS copies of small devices; their spread
-  under mismatch was run only through psrr_dc_mismatch (a boost stuck on would show as a DC offset
-  there), not through a load step with mismatch.
+  under mismatch is run through psrr_dc_mismatch (720 operating points, a half stuck on or a limit
+  cycle would show there), not through a load step with mismatch.
