@@ -79,7 +79,7 @@ Cases for the next review of the locked limits, standing in the pending list (it
 
 <!-- BEGIN crossings table: written by benches/crossings.tcl (make crossings); edit the script, not this table -->
 
-Run: `make crossings`, 2026-12-24, on the schematic netlists of build/xschem/ (4.8 min of runs).
+Run: `make crossings`, 2026-12-24, on the schematic netlists of build/xschem/ (3.9 min of runs).
 Each run's folder is build/crossings/CASE/RUN (run.sp, run.log). A case is named
 process_res-X_cap-X_TEMP_vinV(_vdigV); an idac case runs benches/blocks/idac_limits.sp.
 Figures are in the units of the limits; a value is the worst that the run printed.
