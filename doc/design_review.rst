@@ -179,7 +179,7 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
      - a start-up without a latch: a comparator on the pnp current and a zero-current watch, either injecting; the benches' nodeset removed
      - every op-based bench without the bandgap's nodeset refuses vbg outside 0.57..0.63 V
        (reg, loop benches, trim, load_step); ``bg_start`` forces the core off for 1 us
-     - met: every operating point at the three corners lands running without a nodeset; bg_collapse_recovery 4.7 us worst (ss_cold, 125 C) against 10 us
+      - open: every operating point of the sign-off runs at the three corners lands running without a nodeset; bg_collapse_recovery 4.58 us worst (ss_cold, 125 C) against 10 us; but the trim bench at ff_hot under mismatch (not a locked run) finds a converged third state, vbg 0.507 V (sample 3, -40 C, 1.8 V; pending: bandgap_op_mismatch)
    * - R4.10
      - pm_slow and pm_bias on the extracted core: the loop benches break loops by device name
      - high
