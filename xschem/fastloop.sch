@@ -70,9 +70,11 @@ C {lab_pin.sym} -840 -700 0 0 {name=l3 lab=pdb_v}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -740 -520 0 0 {name=Cd W=23.5 L=23.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N -740 -550 -740 -640 {lab=vp}
 N -740 -490 -740 -450 {lab=vreg}
-T {Cd 0.8 pF: a falling vreg
+T {Cd 1.1 pF: a falling vreg
 lowers vp, raising the dn
-source while vreg moves} -720 -600 0 0 0.2 0.2 {}
+source while vreg moves;
+1.6 pF limit-cycles at
+2 mA, -40 C (failure 24)} -720 -600 0 0 0.2 0.2 {}
 N -740 -450 -680 -450 {lab=vreg}
 N -680 -450 920 -450 {lab=vreg}
 N 920 -450 1100 -450 {lab=vreg}
@@ -177,8 +179,9 @@ N 100 60 100 150 {lab=dn}
 N 140 150 140 180 {lab=vss}
 N 140 180 140 420 {lab=vss}
 N 140 120 140 -200 {lab=x}
-T {MNbd: 10 x MNgk,
-up to 37 uA off x} 150 160 0 0 0.2 0.2 {}
+T {MNbd: 8 x MNgk, up to
+30 uA off x; 10 x cycled
+at heavy load (failure 24)} 150 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 300 0 0 {name=MNgpd L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 60 270 60 60 {lab=dn}
 N 60 300 60 330 {lab=vss}
@@ -251,9 +254,10 @@ N 580 -730 580 -800 {lab=vin}
 N 580 -700 580 -730 {lab=vin}
 N 540 -600 540 -700 {lab=up}
 N 580 -670 580 -200 {lab=x}
-T {MPbu: 15 x MPhk, pulls x
+T {MPbu: 7.5 x MPhk, pulls x
 up while p3's current
-exceeds the up source} 600 -640 0 0 0.2 0.2 {}
+exceeds the up source;
+15 x cycled under mismatch} 600 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -560 2 0 {name=Cc[19:0] W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 700 -590 700 -800 {lab=vin}
 N 700 -530 700 -290 {lab=nc}
