@@ -64,6 +64,6 @@ let step_vbg_half_mv = 1000*(h1max-h1min)
 let collapse_vbg_mv = 1000*(b2max-b2min)
 let collapse_back_iref_pct = 100*max(abs(i3max-i3end),abs(i3end-i3min))/i3end
 print vbg_set iref_set_ua step_down_iref_pct step_up_iref_pct step_vbg_mv step_vbg_half_mv collapse_vbg_mv collapse_back_iref_pct b3end
-wrdata /tmp/bg/railstep.txt v(vbg) v(vbg_half) i(vam) v(vreg) v(xidac.cs) v(xidac.ao) v(xidac.vr) v(ib4) v(xbg.pg)
+wrdata railstep.txt v(vbg) v(vbg_half) i(vam) v(vreg) v(xidac.cs) v(xidac.ao) v(xidac.vr) v(ib4) v(xbg.pg)
 .endc
 .end
