@@ -176,10 +176,17 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
      - operating points that landed in the bandgap's zero-current state; on silicon a collapse
        stays dead until pd
      - high
-     - a start-up without a latch: a comparator on the pnp current and a zero-current watch, either injecting; the benches' nodeset removed
+     - a start-up without a latch: a comparator on the pnp current and a zero-current watch, either
+       injecting; the benches' nodeset removed; its hand-over ordered (the diode Md comes off before
+       the injector lets go), which removed a third DC state under mismatch (vbg 0.507 V, ff, -40 C)
      - every op-based bench without the bandgap's nodeset refuses vbg outside 0.57..0.63 V
-       (reg, loop benches, trim, load_step); ``bg_start`` forces the core off for 1 us
-      - open: every operating point of the sign-off runs at the three corners lands running without a nodeset; bg_collapse_recovery 4.58 us worst (ss_cold, 125 C) against 10 us; but the trim bench at ff_hot under mismatch (not a locked run) finds a converged third state, vbg 0.507 V (sample 3, -40 C, 1.8 V; pending: bandgap_op_mismatch)
+       (reg, loop benches, trim, load_step); ``bg_start`` forces the core off for 1 us (row
+       bg_collapse_recovery); ``bg_states`` counts the bandgap's DC solutions with its mirror gates
+       forced and forces the start-up through its hand-over (row bg_single_state, 10 samples at
+       ss_cold and ff_hot, -40 and 125 C)
+     - met: one DC solution, the running state, in every bg_states run; bg_single_state 77.7 nA
+       worst against 1 nA; bg_collapse_recovery 4.57 us worst against 10 us; the trim bench at
+       ff_hot with 30 samples lands every point running (``signoff sim`` runs, 2026-12-24)
    * - R4.10
      - pm_slow and pm_bias on the extracted core: the loop benches break loops by device name
      - high

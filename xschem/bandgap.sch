@@ -313,7 +313,7 @@ C {lab_pin.sym} 800 2570 0 1 {name=l221 lab=cb}
 C {lab_pin.sym} 760 2600 0 0 {name=l222 lab=q}
 C {lab_pin.sym} 800 2630 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 800 2600 0 1 {name=l224 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 2600 0 0 {name=Me1 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2600 0 0 {name=Me1 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2570 0 1 {name=l225 lab=vin}
 C {lab_pin.sym} 1020 2600 0 0 {name=l226 lab=cb}
 C {lab_pin.sym} 1060 2630 0 1 {name=l227 lab=en}
@@ -323,43 +323,64 @@ C {lab_pin.sym} 1320 2570 0 1 {name=l229 lab=en}
 C {lab_pin.sym} 1280 2600 0 0 {name=l230 lab=cb}
 C {lab_pin.sym} 1320 2630 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 1320 2600 0 1 {name=l232 lab=vss}
-T {injector, while o or q is high (en): Ri1 (about 60 k) sinks pg/Ri1 from pg and four core mirror units Md, connected as a diode through Msw, take it, so that the core runs at about (pg/Ri1)/4 (1.2..2.5x its running current) instead of being driven far past it. Mi1 and Msw long: their leakage at 125 C lands on pg} 0 2710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=Mi1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2770 0 1 {name=l233 lab=pg}
-C {lab_pin.sym} -20 2800 0 0 {name=l234 lab=en}
-C {lab_pin.sym} 20 2830 0 1 {name=l235 lab=xi}
-C {lab_pin.sym} 20 2800 0 1 {name=l236 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 260 2800 0 0 {name=Mi2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 2770 0 1 {name=l237 lab=xi}
-C {lab_pin.sym} 240 2800 0 0 {name=l238 lab=pdb_v}
-C {lab_pin.sym} 280 2830 0 1 {name=l239 lab=xr}
+T {the diode Md is switched off before the injector lets go (R4.9): cba = not cb through an inverter whose threshold sits just above the nfet threshold (Ms2 strong, Ms1 weak), sw = not cba; while cb rises, Msw opens at cb of about 0.6 V and Mi1 stops at about 0.9 V (Me1 strong), so the amplifier never meets the diode while the injector is weakening (that left a DC solution at vbg 0.507 V, ff, -40 C, under mismatch)} 0 2710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=Ms1 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=l233 lab=vin}
+C {lab_pin.sym} -20 2800 0 0 {name=l234 lab=cb}
+C {lab_pin.sym} 20 2830 0 1 {name=l235 lab=cba}
+C {lab_pin.sym} 20 2800 0 1 {name=l236 lab=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2800 0 0 {name=Ms2 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2770 0 1 {name=l237 lab=cba}
+C {lab_pin.sym} 240 2800 0 0 {name=l238 lab=cb}
+C {lab_pin.sym} 280 2830 0 1 {name=l239 lab=vss}
 C {lab_pin.sym} 280 2800 0 1 {name=l240 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 520 2800 0 0 {name=Ri1 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 520 2770 0 1 {name=l241 lab=xr}
-C {lab_pin.sym} 520 2830 0 1 {name=l242 lab=vss}
-C {lab_pin.sym} 500 2800 0 0 {name=l243 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 780 2800 0 0 {name=Msw L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 2770 0 1 {name=l244 lab=vin}
-C {lab_pin.sym} 760 2800 0 0 {name=l245 lab=cb}
-C {lab_pin.sym} 800 2830 0 1 {name=l246 lab=xs}
-C {lab_pin.sym} 800 2800 0 1 {name=l247 lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2800 0 0 {name=Mda L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 2770 0 1 {name=l248 lab=xs}
-C {lab_pin.sym} 1020 2800 0 0 {name=l249 lab=pg}
-C {lab_pin.sym} 1060 2830 0 1 {name=l250 lab=pg}
-C {lab_pin.sym} 1060 2800 0 1 {name=l251 lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 2800 0 0 {name=Mdb L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 2770 0 1 {name=l252 lab=xs}
-C {lab_pin.sym} 1280 2800 0 0 {name=l253 lab=pg}
-C {lab_pin.sym} 1320 2830 0 1 {name=l254 lab=pg}
-C {lab_pin.sym} 1320 2800 0 1 {name=l255 lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 2800 0 0 {name=Mdc L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 2770 0 1 {name=l256 lab=xs}
-C {lab_pin.sym} 1540 2800 0 0 {name=l257 lab=pg}
-C {lab_pin.sym} 1580 2830 0 1 {name=l258 lab=pg}
-C {lab_pin.sym} 1580 2800 0 1 {name=l259 lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3000 0 0 {name=Mdd L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2970 0 1 {name=l260 lab=xs}
-C {lab_pin.sym} -20 3000 0 0 {name=l261 lab=pg}
-C {lab_pin.sym} 20 3030 0 1 {name=l262 lab=pg}
-C {lab_pin.sym} 20 3000 0 1 {name=l263 lab=vin}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2800 0 0 {name=Ms3 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2770 0 1 {name=l241 lab=vin}
+C {lab_pin.sym} 500 2800 0 0 {name=l242 lab=cba}
+C {lab_pin.sym} 540 2830 0 1 {name=l243 lab=sw}
+C {lab_pin.sym} 540 2800 0 1 {name=l244 lab=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2800 0 0 {name=Ms4 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 2770 0 1 {name=l245 lab=sw}
+C {lab_pin.sym} 760 2800 0 0 {name=l246 lab=cba}
+C {lab_pin.sym} 800 2830 0 1 {name=l247 lab=vss}
+C {lab_pin.sym} 800 2800 0 1 {name=l248 lab=vss}
+T {injector, while o or q is high (en): Ri1 (about 60 k) sinks pg/Ri1 from pg and four core mirror units Md, connected as a diode through Msw, take it, so that the core runs at about (pg/Ri1)/4 (1.2..2.5x its running current) instead of being driven far past it. Mi1 and Msw long: their leakage at 125 C lands on pg} 0 2910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=Mi1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=l249 lab=pg}
+C {lab_pin.sym} -20 3000 0 0 {name=l250 lab=en}
+C {lab_pin.sym} 20 3030 0 1 {name=l251 lab=xi}
+C {lab_pin.sym} 20 3000 0 1 {name=l252 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 260 3000 0 0 {name=Mi2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2970 0 1 {name=l253 lab=xi}
+C {lab_pin.sym} 240 3000 0 0 {name=l254 lab=pdb_v}
+C {lab_pin.sym} 280 3030 0 1 {name=l255 lab=xr}
+C {lab_pin.sym} 280 3000 0 1 {name=l256 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 520 3000 0 0 {name=Ri1 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 2970 0 1 {name=l257 lab=xr}
+C {lab_pin.sym} 520 3030 0 1 {name=l258 lab=vss}
+C {lab_pin.sym} 500 3000 0 0 {name=l259 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 780 3000 0 0 {name=Msw L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 2970 0 1 {name=l260 lab=vin}
+C {lab_pin.sym} 760 3000 0 0 {name=l261 lab=sw}
+C {lab_pin.sym} 800 3030 0 1 {name=l262 lab=xs}
+C {lab_pin.sym} 800 3000 0 1 {name=l263 lab=vin}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 3000 0 0 {name=Mda L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 2970 0 1 {name=l264 lab=xs}
+C {lab_pin.sym} 1020 3000 0 0 {name=l265 lab=pg}
+C {lab_pin.sym} 1060 3030 0 1 {name=l266 lab=pg}
+C {lab_pin.sym} 1060 3000 0 1 {name=l267 lab=vin}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 3000 0 0 {name=Mdb L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 2970 0 1 {name=l268 lab=xs}
+C {lab_pin.sym} 1280 3000 0 0 {name=l269 lab=pg}
+C {lab_pin.sym} 1320 3030 0 1 {name=l270 lab=pg}
+C {lab_pin.sym} 1320 3000 0 1 {name=l271 lab=vin}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 3000 0 0 {name=Mdc L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 2970 0 1 {name=l272 lab=xs}
+C {lab_pin.sym} 1540 3000 0 0 {name=l273 lab=pg}
+C {lab_pin.sym} 1580 3030 0 1 {name=l274 lab=pg}
+C {lab_pin.sym} 1580 3000 0 1 {name=l275 lab=vin}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3200 0 0 {name=Mdd L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 1 {name=l276 lab=xs}
+C {lab_pin.sym} -20 3200 0 0 {name=l277 lab=pg}
+C {lab_pin.sym} 20 3230 0 1 {name=l278 lab=pg}
+C {lab_pin.sym} 20 3200 0 1 {name=l279 lab=vin}

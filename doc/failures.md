@@ -271,6 +271,28 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     L=12 with a W=4 L=20 load (0.54 mV, 51.4 deg, start 3.58 us). The pair's
     capacitance on va and vb is the loop's second pole (doc/blocks/bandgap.md, "Offset").
 
+27. **A third DC state of the bandgap under mismatch (finding R4.9).** The trim bench at ff_hot
+    with 10 samples (`signoff sim signoff/alnrailref.toml trim --corner ff_hot --samples 10`,
+    2026-12-24) solved sample 3 at -40 C, 1.8 V to vbg 0.507 V, a converged DC solution that was
+    neither the running state nor the zero state. Cause: the start-up's hand-over. With the core at
+    about 60% of its current the comparator sat at its threshold and cb in mid-swing (0.66 V): the
+    injector Mi1 was half on, but the switch Msw (a pfet on cb, open only above about vin - 0.5 V) still
+    hung the four-unit diode Md on pg, and the amplifier, whose tail had just come on, could not pull
+    pg down against it. The start-up then held the core where it stood, a negative-feedback loop of its
+    own. Seen with the loop broken at the mirror gates: pg's drivers, with vsg held at that point,
+    source current back (d(pg) = +0.23 V) only within the 10 mV of cb where the injector weakens.
+    Fix: Msw takes its gate from sw, two inverters from cb whose first has its threshold just above
+    the nfet's (Ms2 W=2 L=0.5 against Ms1 W=0.42 L=4), so the diode comes off at cb of about 0.6 V,
+    before the injector lets go (Me1 made W=2 L=0.5, so en falls at about 0.9 V); in between both
+    the injector and the amplifier pull the core up. Four devices, no static current. The new bench
+    bg_states finds the bandgap's DC solutions with its mirror gates forced, and forces cb through
+    the hand-over; the row bg_single_state holds the least pull there: 77.7 nA worst (ss_cold, -40 C,
+    sample 5) and 304.7 nA at ff_hot, 10 samples each at -40 and 125 C (`signoff sim
+    signoff/alnrailref.toml bg_states --corner C -j 8`, 2026-12-24). The second cut's start-up on
+    the same deck, the block with the ff_hot header of sample 3 at -40 C, reads -20.7 nA there (a
+    state in the hand-over); the repaired one 288.9 nA. The trim bench at ff_hot with 30 samples,
+    and at tt and ss_cold with 10, lands every point in the running state.
+
 ## The benches
 
 11. **Analyses run twice.** A deck with both a `.tran` line and `run` in its `.control` block ran

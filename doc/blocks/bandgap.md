@@ -23,8 +23,8 @@ Ports: `vin vss pd_v pdb_v vbg vbg_half ib1 ib2 ib3 ib4`.
 | power-down | pg to vin (Mpd1, pfet W=0.42 L=2, gate pdb_v), nbias (Mpd2, W=0.42 L=1) and vbg (Mpd3) to vss (gate pd_v), injector cut by Mi2 (gate pdb_v), comparator output o held at vin by Mop2 | no current path in power-down; on release the start-up injects at once (R2.3). Mpd1 long: pg is the amplifier's output, and any leakage into it is an offset (see "Failures") |
 | start-up comparator | nfet_01v8_lvt 1:2 pair, W=20 L=4 units (Mc1 on vb; Mc2a, b on ve), pfet_01v8_lvt mirror load W=2 L=8, tail Mct (0.5 uA copy of the core current) | o high (inject) whenever Q2 carries under about half its running current |
 | zero-current watch | q: four pfet_01v8 W=0.42 L=20 in series from vin (gates at vss, 80..250 nA) against Mq (0.5 uA copy of the core current) | q high when the core carries under a fifth to a half of its current, where the comparator has too little tail to decide |
-| logic | cb = not (o or q) (Mo1, Mo1b, Mo2 W=0.42 L=8, Mo2b), en = not cb (Me1, Me2), all on vin | Mo2 long: o sits at the comparator's tail node (0.15..0.35 V) while running |
-| injector | Mi1 (gate en, W=1 L=2) and Mi2 (gate pdb_v) from pg through Ri1 (res_high_po L=61, about 60 k); four core mirror units Md a..d (W=4 L=10) connected as a diode on pg through Msw (gate cb, W=2 L=2) | sets the core current while injecting, about (pg/Ri1)/4 (1.2..2.5x its running current), instead of driving pg to a rail |
+| logic | cb = not (o or q) (Mo1, Mo1b, Mo2 W=0.42 L=8, Mo2b), en = not cb (Me1 W=2 L=0.5, Me2 W=0.42 L=1: en falls at cb of about 0.9 V), sw = not not cb through Ms1/Ms2 (pfet W=0.42 L=4 against nfet W=2 L=0.5: its threshold just above the nfet's, about 0.6 V) and Ms3/Ms4 (W=0.42 L=1), all on vin | Mo2 long: o sits at the comparator's tail node (0.15..0.35 V) while running; sw opens Msw before en lets the injector go (R4.9, see "Failures") |
+| injector | Mi1 (gate en, W=1 L=2) and Mi2 (gate pdb_v) from pg through Ri1 (res_high_po L=61, about 60 k); four core mirror units Md a..d (W=4 L=10) connected as a diode on pg through Msw (gate sw, W=2 L=2) | sets the core current while injecting, about (pg/Ri1)/4 (1.2..2.5x its running current), instead of driving pg to a rail |
 
 Start-up (finding R4.9). The start-up watches the core and holds no state:
 - the comparator compares vb with ve. Its 1:2 nfet_01v8_lvt pair is in weak inversion, so its input
@@ -36,10 +36,20 @@ Start-up (finding R4.9). The start-up watches the core and holds no state:
 - cb = not (o or q): while either asks, en is high, Mi1 and Msw inject, and Mte holds the amplifier's
   tail off, so that the injector alone sets the core current (1.2..2.5x its running value); once Q2
   carries more than about half, cb rises, the injector and Msw turn off and the amplifier takes over.
+- the hand-over has an order: as cb rises, sw opens Msw first (cb about 0.6 V), then en lets the
+  injector go (about 0.9 V), and Mte brings the amplifier's tail on over the same range. While cb
+  is in between, the injector (no longer loaded by the diode) and the amplifier both pull pg down,
+  so the core is pushed on through the hand-over and the start-up cannot hold it part-way. With
+  Msw on cb itself, the diode stayed on while the injector weakened, and that left a DC solution at
+  vbg 0.507 V under mismatch (ff, -40 C; see "Failures").
   When running the injector draws nothing; the comparator (0.5 uA tail, from the core current) and q's
   pull-up (80..250 nA, through Mq) stay on.
 So the zero-current state is no DC solution: with no core current q is high and the injector pulls pg
-down. Nor is the state with pg near vss (every mirror fully on, the amplifier's tail larger than its
+down. The bench bg_states shows it on the macro's block and loads: with the mirror gates forced it
+counts the DC solutions over vsg (one, the running state, in every run) and, with cb forced through
+its swing at the comparator's edge, reads the least pull of pg's drivers on the core (row
+bg_single_state: 77.7 nA worst, ss_cold, -40 C; 10 samples at ss_cold and ff_hot, -40 and 125 C;
+`signoff sim signoff/alnrailref.toml bg_states --corner C -j 8`, 2026-12-24). Nor is the state with pg near vss (every mirror fully on, the amplifier's tail larger than its
 load can carry): operating points at tt, ss and ff, -40/27/125 C, 1.62/1.98 V, started by .nodeset
 from that state and from the zero state, all solved to the running state (36 points, vbg
 0.5965..0.6034 V; the plain kit sections, decks run outside the project and not kept). A core that
@@ -185,6 +195,12 @@ open: a larger N, or a pair and load sized against a second pole moved by other 
 - With a 400 k injector resistor and one Md unit, pg took about 1 us to fall from vin to the mirror's
   threshold after a pd pulse and the start took 3.3 us at tt, -40 C. Fix: four Md units and 60 k, the
   same armed current with four times the initial pull (2.35 us).
+- A third DC state under mismatch (trim bench, ff_hot, sample 3, -40 C, 1.8 V): vbg 0.507 V, the core
+  at about 60% of its current, the comparator at its threshold, cb at 0.66 V, the injector half on and
+  the diode Md still hung on pg by Msw (gate cb, open only near vin), so the amplifier could not take
+  over. Fix: Msw on sw, which opens at cb of about 0.6 V, before the injector lets go (Me1 stronger,
+  en falls at about 0.9 V). On the block with that header, bg_states' hand-over pull was -20.7 nA
+  before and 288.9 nA after (doc/failures.md 27).
 - With Msw W=4 L=0.15 and Mi1 W=1 L=0.5, their off-state leakage lands on pg at 125 C: bg_start at tt,
   125 C, sample 2 read 0.5769 V, and 0.5810 V once both were made long. Fix: Msw W=2 L=2, Mi1 W=1 L=2.
 
