@@ -124,15 +124,15 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
    * - R4.1
      - 0 to 2 mA with 1 us edges: the rail to 65 mV at tt, 340 mV at ff_hot; 2 to 0 mA: 1.44 V
      - high
-     - a dead-band slew boost on x (pulls x down while p3 carries under 94 % of its rest current, up over 150 %), fading with p1's current, the up half on its own bias with no derivative kick (failure 24); p1 at L=0.5; Cc 36 pF
-     - ``load_step``; rows load_step_rail (5 %), load_step_fast (stretch, 10 %)
-     - missed at 125 C only: 5.84 % at tt, 5.86 % ss_cold, 5.73 % ff_hot against 5 % (was 84..97 %); ten attempts (doc/failures.md 19), the boost's strength capped by its heavy-load limit cycle (24); pending
+     - a dead-band slew boost on x (pulls x down while p3 carries under 94 % of its rest current, up over 150 %), its dn half turned off at a steady heavy load by a copy of p1's current through a 1 us lag (failure 28), the up half on its own bias with no derivative kick (failure 24); p1 at L=0.5; Cc 36 pF
+     - ``load_step``; rows load_step_rail (5 %), load_step_fast (stretch, 10 %); ``load_kick`` (load releases at 2 mA, -40 C, 1.98 V under mismatch), row kick_settled (5 mV)
+     - missed at 125 C only: 6.35 % at tt, 5.86 % ss_cold, 5.93 % ff_hot against 5 % (was 84..97 %); eleven attempts (doc/failures.md 19), the boost's strength capped by its heavy-load limit cycle (24, 28); pending. kick_settled met: the limit cycle that 19 of 60 mismatch samples fell into after a load release is gone (0.004 mV worst)
    * - R4.2
      - the same steps: vbg moves 117 to 133 mV, iref 0 to 2.7 times its value
      - high
      - the path was the idac's input pair, tail and wells on the rail (gate capacitance into vbg_half and vbg); they run from vin now
      - ``load_step`` (prints vbg_swing_mv); row load_step_iref (2 %)
-     - met: vbg moves under 0.3 mV through the steps (was 117..218 mV); load_step_iref 0.61 % tt, 0.90 % ss_cold, 0.66 % ff_hot against 2 % after the idac's follower was cascoded and its cascodes narrowed (failure 25)
+     - met: vbg moves under 0.3 mV through the steps (was 117..218 mV); load_step_iref 0.70 % tt, 1.62 % ss_cold, 0.76 % ff_hot against 2 % after the idac's follower was cascoded and its cascodes narrowed (failure 25; ss_cold was 0.90 % before the lagging fade of failure 28)
    * - R4.3
      - vbg 0.586 V at ff_hot 125 C; 0.5709 V against 0.57 V under mismatch
      - medium

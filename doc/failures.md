@@ -95,8 +95,8 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     figures in doc/blocks/fastloop.md. A boost left on at rest in an early draft (its copies above
     its sources) raised the loop gain and showed -32 dB at 1 MHz: a rejection that the design
     without it does not have.
-19. **Rail step at 125 C (row load_step_rail, still missed; ten attempts).** Now 5.84 % (tt),
-    5.86 % (ss_cold), 5.73 % (ff_hot), at 125 C only (attempt 10 below). With attempt 4 the rise of the 1 us step
+19. **Rail step at 125 C (row load_step_rail, still missed; eleven attempts).** Now 6.35 % (tt),
+    5.86 % (ss_cold), 5.93 % (ff_hot), at 125 C only (attempt 11 below). With attempt 4 the rise of the 1 us step
     dipped 5.24 % (ss_cold), 5.43 % (ff_hot), 5.86 % (tt) against 5 %; every other point holds
     (2.6..4.6 %). Recorded attempts (`signoff sim signoff/alnrailref.toml load_step --corner C
     -j 2`, worst of the four points):
@@ -134,6 +134,15 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     C -j 6`, 2026-12-24; missed at 125 C only, by the rise at 1.62 V (5.82 % tt) and the fall at both
     supplies (5.86 % ss_cold, 1.62 V), every point at -40 C 3.4..3.6 %.
 
+    | attempt | loop | tt | ss_cold | ff_hot |
+    |---|---|---|---|---|
+    | 11 (kept) | as 10, the dn half starved at a steady heavy load through a 1 us lag (28) | 6.35 % | 5.86 % | 5.93 % |
+
+    Attempt 11 is the repair of the limit cycle under mismatch (28), not a try at this row: attempt
+    10 cycled in 19 of 60 samples after a load release. Run: `signoff sim signoff/alnrailref.toml
+    load_step --corner C -j 8`, 2026-12-24; missed at 125 C, 1.62 V by the rise (6.35 % tt) and
+    at both supplies by the fall (5.86 % ss_cold); every point at -40 C 3.5..4.0 %.
+
     Analysis: at 125 C p1's gm at light load is lowest and x must move furthest, while the boost's
     strength is capped by the heavy-load limit cycle at -40 C (16): a boost whose gain fades with
     gm1 rather than with p1's current, or a dead band narrower than 6 % (3 % was not run, its
@@ -144,7 +153,8 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     about 1 mV of that. What is missed is speed at light load without more gain at heavy load:
     the derivative kick (Cd) helps both ways and its safe size lies between 0.8 and 2.4 pF, not run.
 
-24. **The slew boost's limit cycle at heavy load, cold, high supply (fixed).** At 2 mA, -40 C,
+24. **The slew boost's limit cycle at heavy load, cold, high supply (fixed only for the states that
+    were run; under mismatch after a load release it stayed, 28).** At 2 mA, -40 C,
     1.98 V the rail sat in a cycle of 1.11 to 1.51 V at about 17 MHz (period 60 ns; p1's current
     swinging 0.3 to 4.5 mA): in `wake` at ss_cold through every window (wake_rail and wake_iref gave
     no figure there), at the crossing ss with res and cap low the same, at ff (res and cap high),
@@ -204,7 +214,7 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     the block deck reads 1.12 %; a weaker MNfc (5/0.5: 0.80 %) puts MNf at the edge of triode at ff,
     125 C, so 10/0.5 is kept.
 
-26. **An operating point that ngspice could not find (row psrr_dc_mismatch).** At ff_hot, 2 mA,
+26. **An operating point that ngspice could not find (row psrr_dc_mismatch; met since 28).** At ff_hot, 2 mA,
     -40 C, 1.98 V, mismatch sample 12, Newton, gmin stepping and source stepping all fail, and the
     transient fallback returns a state that is still moving: vreg 1.162 V with vref at 1.328 V,
     vp 0.13 V under its twin vq. The .ac around it read +5.1 dB. A transient from the same deck
@@ -219,8 +229,54 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     samples, 2026-12-24), sample 12 shows 129 mV, and the bench stops above 30 mV, so the row reads
     "not measured" there instead of a wrong figure. (A first version judged vreg against vref
     instead; it also refused the planted fault's points, whose rail is still but 241 mV high, and
-    so hid the fault: the check must tell a moving rail from a badly regulated one.) Open: why Newton fails at -40 C (the boost's
-    rectifier nodes and the three nested loops are suspects); pending.
+    so hid the fault: the check must tell a moving rail from a badly regulated one.) Found later
+    (28): the state that the fallback returned was the heavy-load limit cycle, a second state of the
+    loop under that draw, not a solver artefact. Before the repair 1 of 240 reg runs at tt and at ss_cold
+    (2 mA, -40 C, 1.98 V, samples 15 and 7, both cycling samples) had no figure; after it, every
+    reg run at 2 mA at tt, ss_cold and ff_hot solves to a settled point (`signoff sim
+    signoff/alnrailref.toml reg --corner C --at iload=0.002 -j 8`, 2026-12-24), and the row is
+    off the pending list.
+
+28. **The heavy-load limit cycle came back under mismatch after a load release (fixed).** The
+    operating point that ngspice could not find (26) was no solver fault alone: a transient started
+    from the state its fallback returned (tt, 2 mA, -40 C, 1.98 V, sample 15) stayed in a 17 MHz
+    cycle of 1.19 to 1.53 V for 60 us, while the same deck from a supply ramp settled at 1.357 V.
+    The cycle of entry 24 was still a second state of the loop. A load release held for 1 us and then
+    for 5 us, with 100 ns edges, at 2 mA, -40 C, 1.98 V (the new bench load_kick) left the rail
+    cycling (300 to 430 mV peak to peak) in 19 of 60 mismatch samples: 5 at tt, 9 at ss_cold, 5 at
+    ff_hot (samples 7, 11, 12, 13, 15 at every corner), none of the nominal runs. Cause: beyond its
+    dead band the dn half adds four times the small-signal loop's gain on x (8:1 from a 0.2 copy of
+    p3's current, against the fold's 0.4), and at 2 mA, cold, where gm1 is largest, the loop with
+    that gain is unstable; the copy of p1's current (ld) only moved the dn threshold, and vanished
+    whenever x rose and p1 turned off, so in the cycle the dn half came back at full strength on every
+    swing. Attempts (the load_kick deck on the 19 cycling samples, and load_step at the 12 nominal
+    points; fast loop subcircuit replaced in the sign-off run folders, ngspice-45, 2026-12-24):
+
+    | attempt | change from entry 24's cut | cycling samples | load_step rise / fall, worst |
+    |---|---|---|---|
+    | 1 | 5 pF on ld (the copy holds its peaks: fast attack, slow release) | 19 of 19, larger | - |
+    | 2 | as 1, MNs2 W=1 | 19 of 19 | - |
+    | 3 | up pull-up limited to 40 uA / 20 uA (series pfet on vq) | 9 / 5 of 19 | - |
+    | 4 | both halves halved (MNbd 4:1, MPbu 3.75:1) | 0 of 19 | 15.4 / 7.0 % |
+    | 5 | the up half halved only | 6 of 6 run | 5.8 / 7.0 % |
+    | 6 | the dn half halved only | 0 of 6 run | 15.4 / 5.9 % |
+    | 7 | 1 pF on dn and on up | 0 of 6 run | 34.5 / 6.4 % |
+    | 8 | MNs2 W=3, no lag | 0 of 6 run | 32.7 / 5.9 % |
+    | 9 | MNs2 W=1.5 through a 1 us lag (0.4 Mohm, 5 pF) | 6 of 6 run | 6.0 / 5.9 % |
+    | 10 | MNs2 W=2 through a 1 us lag (0.2 Mohm, 5 pF) | 0 of 63 | 6.15 / 5.86 % |
+    | 11 (kept) | MNs2 W=2.5 through the same lag | 0 of 19; 0 of 30 in load_kick | 6.34 / 5.86 % |
+
+    Fix (attempt 11): MNs2 takes its gate from ldf, ld through Rld (res_high_po W=0.35 L=217, about
+    0.2 Mohm) with Cldf (MIM 50 x 50, about 5 pF) to vss, and is five times wider (W=2.5, 2.5x MNs1).
+    A 1 us load ramp from light load finds the lag still low, so the dn half keeps its strength
+    through the rise; at a steady 2 mA the copy (about 3.5 uA) exceeds the dn source (3.46 uA) and the
+    dn half is off, and it stays off through a cycle's swings, which the lag does not follow. What
+    the lag leaves out: the dn half after a release back to heavy load within about 1 us is weaker.
+    The row kick_settled (load_kick, 10 samples at tt, ss_cold and ff_hot, -40 C, 1.98 V) holds it:
+    0.004 mV worst; entry 24's cut reads 417.7 mV there (tt, sample 7). Runs: `signoff sim
+    signoff/alnrailref.toml load_kick --corner C -j 8`, 2026-12-24. Cost: load_step_rail's rise
+    at 125 C, 1.62 V, 5.82 to 6.35 % at tt (19); load_step_iref 1.62 % at ss_cold, -40 C, 1.98 V
+    (was 0.90 %).
 
 ## The bandgap
 

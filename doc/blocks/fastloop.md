@@ -47,9 +47,14 @@ The third cut changes the loop in three places:
   MPg's current while vreg falls fast, which brings the dn half in earlier. MPh's gate vq is a
   second 2 uA diode (MNvq, MPvq) that Cd does not reach: with the up source on vp as well, the up
   half had the same derivative kick and the two halves held the rail in a 17 MHz limit cycle at
-  2 mA, -40 C, 1.98 V (failure 24). A copy of p1's current (MPs, hvt W=1, through MNs1/MNs2) is
-  taken off dn: at heavy load, where p1's gm is 20 times larger, the boost would turn the
-  bang-bang path into a limit cycle (failure 16), so it fades as the load grows.
+  2 mA, -40 C, 1.98 V (failure 24). A copy of p1's current (MPs, hvt W=1, into MNs1) is taken off
+  dn by MNs2 (2.5:1) through a 1 us lag (Rld 0.2 Mohm, Cldf 5 pF): at a steady heavy load, where
+  p1's gm is 20 times larger, the dn half adds four times the small-signal loop's gain on x and the
+  loop with it cycles (failures 16 and 28), so at a steady 2 mA the copy (about 3.5 uA) outweighs the
+  dn source and the dn half is off; the lag keeps it off through a cycle's swings (when x rises and
+  p1 turns off) and leaves it on through a 1 us load ramp from light load, which the lag has not yet
+  followed. Without the lag the copy either vanished on every swing (the cycle stayed, under
+  mismatch) or, made strong, cut the dn half during the ramp (the rise 12..33 %).
 - **p1 is hvt L=0.5, 150 x 10 um** (was L=1, 1500 um): half the gate (x's capacitance) at the same
   W/L x 2, so the boost slews x faster, and in saturation at ss, 125 C, 1.62 V, 2 mA with the rail at
   1.4175 V. Its replicas p1b and p1r follow (L=0.5, W=40, 10 um fingers, xschem/core_sch.py).
@@ -90,7 +95,8 @@ above its well and the transmission gate of the second cut is gone.
 | MNgk, MNbd | nfet L=0.15 W=0.5; W=4 | rectifier diode and 8:1 pull-down of x (about 30 uA at most without Cd's kick); 10:1 and more limit-cycled at heavy load (failure 24) |
 | MPh, MNh | pfet L=4 W=12; nfet L=1 W=4 | up comparator: 6 uA against the same 4 uA copy |
 | MPhk, MPbu | pfet L=0.5 W=1; W=7.5 | rectifier diode and 7.5:1 pull-up of x; 15:1 limit-cycled under mismatch at 2 mA, -40 C, 1.98 V (failure 24) |
-| MPs, MNs1, MNs2 | pfet_01v8_hvt L=0.5 W=1; nfet L=1 W=1, W=0.5 | about p1/3000 taken off dn: the boost fades at heavy load |
+| MPs, MNs1, MNs2 | pfet_01v8_hvt L=0.5 W=1; nfet L=1 W=1, W=2.5 | about p1/600 taken off dn: the dn half is off at a steady heavy load (W=1.5 left 6 of 6 cycling samples cycling; W=2 none of 63, W=2.5 kept for margin) |
+| Rld, Cldf | res_high_po W=0.35 L=217 (about 0.2 Mohm); MIM 50 x 50 (about 5 pF) | the 1 us lag on MNs2's gate: slower than a cycle (60 ns), close to a 1 us load ramp |
 | Cd | cap_mim_m3_1 23.5 x 23.5 (1.1 pF) | vreg to vp: derivative kick to the dn source; 1.6 pF and more limit-cycle after a 100 ns step at -40 C, 1.98 V |
 | Rc | res_high_po W=2.85 L=12 (about 1.7 kohm) | series R of the compensation |
 | Cc | 20 x cap_mim_m3_1 30 x 30 (36 pF), bottom plates on vin | x's dominant pole, zero 1/(Rc Cc) = 2.6 MHz |
@@ -164,16 +170,17 @@ phase margin through 1/(Rc Cgg1), failure 18). Power-down at ff, 125 C, 1.98 V i
 
 ## Not met / open
 
-- load_step_rail at 125 C: 5.7..5.9 % against 5 % (the rise at 1.62 V, the fall at both supplies;
-  every point at -40 C 3.4..3.6 %). The boost's strength at hot is capped by its heavy-load limit
-  cycle at cold (failures 16, 19 and 24, ten attempts); the next step named there is a dn half
-  starved by a lagging copy of p1's current, or a PTAT limit on the up half.
+- load_step_rail at 125 C: 5.9..6.4 % against 5 % (the rise at 1.62 V, the fall at both supplies;
+  every point at -40 C 3.5..4.0 %). The boost's strength at hot is capped by its heavy-load limit
+  cycle at cold (failures 16, 19, 24 and 28, eleven attempts); the lagging fade that repaired the
+  cycle under mismatch cost the rise 0.5 %. A PTAT limit on the up half (the fall) is not run.
+- After a release back to heavy load within about 1 us the dn half is weaker (the lag has not
+  decayed); load_kick holds the rail settled there, load_step does not step that way.
 - load_step_fast (stretch, 100 ns edges): 7.6..29.6 %; the boost moves x too slowly for 20 mA/us.
-- psrr_dc_mismatch at ff_hot, 2 mA, -40 C, 1.98 V, sample 12: ngspice finds no operating point
-  (failure 26); the bench refuses the unsettled state its fallback returns; -75.5 dB at the settled
-  point by hand.
 - psrr_1mhz at ff_hot, -40 C, 1.62 V, 2 mA: -21.7 dB, 1.7 dB inside the limit.
 - p1's Vdsat at ss, 125 C, 2 mA is 0.173 V (R2.4 proposed 0.15 V); p1 is in saturation there.
 - The boost's thresholds are ratios of L=4 PMOS and L=1 NMOS copies of small devices; their spread
-  under mismatch is run through psrr_dc_mismatch (720 operating points, a half stuck on or a limit
-  cycle would show there), not through a load step with mismatch.
+  under mismatch is run through psrr_dc_mismatch (720 operating points) and through load_kick (load
+  releases at 2 mA, -40 C, 1.98 V, 10 samples a corner: row kick_settled). psrr_dc_mismatch alone
+  missed the cycle of failure 28: the cycle is a second state, and an operating point from the
+  supply finds the settled one; a load step under mismatch is run only at that one point.
