@@ -79,7 +79,7 @@ Cases for the next review of the locked limits, standing in the pending list (it
 
 <!-- BEGIN crossings table: written by benches/crossings.tcl (make crossings); edit the script, not this table -->
 
-Run: `make crossings`, 2026-12-24, on the schematic netlists of build/xschem/ (3.9 min of runs).
+Run: `make crossings`, 2026-12-24, on the schematic netlists of build/xschem/ (4.7 min of runs).
 Each run's folder is build/crossings/CASE/RUN (run.sp, run.log). A case is named
 process_res-X_cap-X_TEMP_vinV(_vdigV); an idac case runs benches/blocks/idac_limits.sp.
 Figures are in the units of the limits; a value is the worst that the run printed.
@@ -117,180 +117,180 @@ Every figure:
 | ss_res-low_cap-low_-40C_vin1.62 | bg_start | vbg_v | 0.5982 | 0.57..0.63 (startup_bandgap_mismatch, locked at ss_cold, ff_hot) | met |
 | ss_res-low_cap-low_-40C_vin1.62 | iq_0mA | iq_ua | 173.8 | <= 150 (iq, locked at tt) | missed |
 | ss_res-low_cap-low_-40C_vin1.62 | iq_2mA | iq_ua | 174.2 | <= 150 (iq, locked at tt) | missed |
-| ss_res-low_cap-low_-40C_vin1.62 | wake_0mA | t_rail_us | 2.75 | <= 10 (wake_rail) | met |
-| ss_res-low_cap-low_-40C_vin1.62 | wake_0mA | t_iref_us | 2.972 | <= 10 (wake_iref) | met |
-| ss_res-low_cap-low_-40C_vin1.62 | wake_2mA | t_rail_us | 2.788 | <= 10 (wake_rail) | met |
-| ss_res-low_cap-low_-40C_vin1.62 | wake_2mA | t_iref_us | 2.976 | <= 10 (wake_iref) | met |
+| ss_res-low_cap-low_-40C_vin1.62 | wake_0mA | t_rail_us | 2.709 | <= 10 (wake_rail) | met |
+| ss_res-low_cap-low_-40C_vin1.62 | wake_0mA | t_iref_us | 2.92 | <= 10 (wake_iref) | met |
+| ss_res-low_cap-low_-40C_vin1.62 | wake_2mA | t_rail_us | 2.742 | <= 10 (wake_rail) | met |
+| ss_res-low_cap-low_-40C_vin1.62 | wake_2mA | t_iref_us | 2.923 | <= 10 (wake_iref) | met |
 | ss_res-low_cap-low_-40C_vin1.98 | reg_0mA | vreg | 1.363 | 1.2825..1.4175 (rail) | met |
 | ss_res-low_cap-low_-40C_vin1.98 | reg_0mA | psrr_dc_db | -110.9 | <= -45 (psrr_dc) | met |
 | ss_res-low_cap-low_-40C_vin1.98 | reg_0mA | dropout_v | 0.6165 | - | info |
 | ss_res-low_cap-low_-40C_vin1.98 | reg_2mA | vreg | 1.362 | 1.2825..1.4175 (rail) | met |
 | ss_res-low_cap-low_-40C_vin1.98 | reg_2mA | psrr_dc_db | -64.01 | <= -45 (psrr_dc) | met |
-| ss_res-low_cap-low_-40C_vin1.98 | reg_2mA | psrr_1mhz_db | -21.8 | <= -20 (psrr_1mhz) | met |
+| ss_res-low_cap-low_-40C_vin1.98 | reg_2mA | psrr_1mhz_db | -21.81 | <= -20 (psrr_1mhz) | met |
 | ss_res-low_cap-low_-40C_vin1.98 | reg_2mA | dropout_v | 0.617 | - | info |
 | ss_res-low_cap-low_-40C_vin1.98 | bg_start | vbg_v | 0.5982 | 0.57..0.63 (startup_bandgap_mismatch, locked at ss_cold, ff_hot) | met |
 | ss_res-low_cap-low_-40C_vin1.98 | iq_0mA | iq_ua | 176.4 | <= 150 (iq, locked at tt) | missed |
 | ss_res-low_cap-low_-40C_vin1.98 | iq_2mA | iq_ua | 177.3 | <= 150 (iq, locked at tt) | missed |
-| ss_res-low_cap-low_-40C_vin1.98 | wake_0mA | t_rail_us | 2.617 | <= 10 (wake_rail) | met |
-| ss_res-low_cap-low_-40C_vin1.98 | wake_0mA | t_iref_us | 2.367 | <= 10 (wake_iref) | met |
-| ss_res-low_cap-low_-40C_vin1.98 | wake_2mA | t_rail_us | 2.606 | <= 10 (wake_rail) | met |
-| ss_res-low_cap-low_-40C_vin1.98 | wake_2mA | t_iref_us | 2.37 | <= 10 (wake_iref) | met |
+| ss_res-low_cap-low_-40C_vin1.98 | wake_0mA | t_rail_us | 2.626 | <= 10 (wake_rail) | met |
+| ss_res-low_cap-low_-40C_vin1.98 | wake_0mA | t_iref_us | 2.347 | <= 10 (wake_iref) | met |
+| ss_res-low_cap-low_-40C_vin1.98 | wake_2mA | t_rail_us | 2.625 | <= 10 (wake_rail) | met |
+| ss_res-low_cap-low_-40C_vin1.98 | wake_2mA | t_iref_us | 2.348 | <= 10 (wake_iref) | met |
 | ss_res-low_cap-low_125C_vin1.62 | reg_0mA | vreg | 1.361 | 1.2825..1.4175 (rail) | met |
-| ss_res-low_cap-low_125C_vin1.62 | reg_0mA | psrr_dc_db | -84.37 | <= -45 (psrr_dc) | met |
+| ss_res-low_cap-low_125C_vin1.62 | reg_0mA | psrr_dc_db | -84.78 | <= -45 (psrr_dc) | met |
 | ss_res-low_cap-low_125C_vin1.62 | reg_0mA | dropout_v | 0.2585 | - | info |
 | ss_res-low_cap-low_125C_vin1.62 | reg_2mA | vreg | 1.359 | 1.2825..1.4175 (rail) | met |
-| ss_res-low_cap-low_125C_vin1.62 | reg_2mA | psrr_dc_db | -53.9 | <= -45 (psrr_dc) | met |
+| ss_res-low_cap-low_125C_vin1.62 | reg_2mA | psrr_dc_db | -53.91 | <= -45 (psrr_dc) | met |
 | ss_res-low_cap-low_125C_vin1.62 | reg_2mA | psrr_1mhz_db | -24.05 | <= -20 (psrr_1mhz) | met |
 | ss_res-low_cap-low_125C_vin1.62 | reg_2mA | dropout_v | 0.2601 | - | info |
 | ss_res-low_cap-low_125C_vin1.62 | bg_start | vbg_v | 0.5984 | 0.57..0.63 (startup_bandgap_mismatch, locked at ss_cold, ff_hot) | met |
 | ss_res-low_cap-low_125C_vin1.62 | iq_0mA | iq_ua | 157.5 | <= 150 (iq, locked at tt) | missed |
 | ss_res-low_cap-low_125C_vin1.62 | iq_2mA | iq_ua | 158.5 | <= 150 (iq, locked at tt) | missed |
-| ss_res-low_cap-low_125C_vin1.62 | wake_0mA | t_rail_us | 5.428 | <= 10 (wake_rail) | met |
-| ss_res-low_cap-low_125C_vin1.62 | wake_0mA | t_iref_us | 4.186 | <= 10 (wake_iref) | met |
-| ss_res-low_cap-low_125C_vin1.62 | wake_2mA | t_rail_us | 5.45 | <= 10 (wake_rail) | met |
-| ss_res-low_cap-low_125C_vin1.62 | wake_2mA | t_iref_us | 4.197 | <= 10 (wake_iref) | met |
+| ss_res-low_cap-low_125C_vin1.62 | wake_0mA | t_rail_us | 5.416 | <= 10 (wake_rail) | met |
+| ss_res-low_cap-low_125C_vin1.62 | wake_0mA | t_iref_us | 4.178 | <= 10 (wake_iref) | met |
+| ss_res-low_cap-low_125C_vin1.62 | wake_2mA | t_rail_us | 5.438 | <= 10 (wake_rail) | met |
+| ss_res-low_cap-low_125C_vin1.62 | wake_2mA | t_iref_us | 4.187 | <= 10 (wake_iref) | met |
 | ss_res-low_cap-low_125C_vin1.98 | reg_0mA | vreg | 1.361 | 1.2825..1.4175 (rail) | met |
-| ss_res-low_cap-low_125C_vin1.98 | reg_0mA | psrr_dc_db | -72.13 | <= -45 (psrr_dc) | met |
+| ss_res-low_cap-low_125C_vin1.98 | reg_0mA | psrr_dc_db | -72.3 | <= -45 (psrr_dc) | met |
 | ss_res-low_cap-low_125C_vin1.98 | reg_0mA | dropout_v | 0.6185 | - | info |
 | ss_res-low_cap-low_125C_vin1.98 | reg_2mA | vreg | 1.359 | 1.2825..1.4175 (rail) | met |
-| ss_res-low_cap-low_125C_vin1.98 | reg_2mA | psrr_dc_db | -61.29 | <= -45 (psrr_dc) | met |
-| ss_res-low_cap-low_125C_vin1.98 | reg_2mA | psrr_1mhz_db | -25.9 | <= -20 (psrr_1mhz) | met |
+| ss_res-low_cap-low_125C_vin1.98 | reg_2mA | psrr_dc_db | -61.31 | <= -45 (psrr_dc) | met |
+| ss_res-low_cap-low_125C_vin1.98 | reg_2mA | psrr_1mhz_db | -25.91 | <= -20 (psrr_1mhz) | met |
 | ss_res-low_cap-low_125C_vin1.98 | reg_2mA | dropout_v | 0.6196 | - | info |
 | ss_res-low_cap-low_125C_vin1.98 | bg_start | vbg_v | 0.5986 | 0.57..0.63 (startup_bandgap_mismatch, locked at ss_cold, ff_hot) | met |
 | ss_res-low_cap-low_125C_vin1.98 | iq_0mA | iq_ua | 159.1 | <= 150 (iq, locked at tt) | missed |
 | ss_res-low_cap-low_125C_vin1.98 | iq_2mA | iq_ua | 160.3 | <= 150 (iq, locked at tt) | missed |
-| ss_res-low_cap-low_125C_vin1.98 | wake_0mA | t_rail_us | 5.128 | <= 10 (wake_rail) | met |
+| ss_res-low_cap-low_125C_vin1.98 | wake_0mA | t_rail_us | 5.12 | <= 10 (wake_rail) | met |
 | ss_res-low_cap-low_125C_vin1.98 | wake_0mA | t_iref_us | 4.042 | <= 10 (wake_iref) | met |
-| ss_res-low_cap-low_125C_vin1.98 | wake_2mA | t_rail_us | 5.138 | <= 10 (wake_rail) | met |
-| ss_res-low_cap-low_125C_vin1.98 | wake_2mA | t_iref_us | 4.041 | <= 10 (wake_iref) | met |
+| ss_res-low_cap-low_125C_vin1.98 | wake_2mA | t_rail_us | 5.13 | <= 10 (wake_rail) | met |
+| ss_res-low_cap-low_125C_vin1.98 | wake_2mA | t_iref_us | 4.045 | <= 10 (wake_iref) | met |
 | ff_res-high_cap-high_-40C_vin1.62 | reg_0mA | vreg | 1.351 | 1.2825..1.4175 (rail) | met |
 | ff_res-high_cap-high_-40C_vin1.62 | reg_0mA | psrr_dc_db | -51.45 | <= -45 (psrr_dc) | met |
 | ff_res-high_cap-high_-40C_vin1.62 | reg_0mA | dropout_v | 0.269 | - | info |
 | ff_res-high_cap-high_-40C_vin1.62 | reg_2mA | vreg | 1.349 | 1.2825..1.4175 (rail) | met |
-| ff_res-high_cap-high_-40C_vin1.62 | reg_2mA | psrr_dc_db | -65.13 | <= -45 (psrr_dc) | met |
-| ff_res-high_cap-high_-40C_vin1.62 | reg_2mA | psrr_1mhz_db | -29.02 | <= -20 (psrr_1mhz) | met |
+| ff_res-high_cap-high_-40C_vin1.62 | reg_2mA | psrr_dc_db | -66.19 | <= -45 (psrr_dc) | met |
+| ff_res-high_cap-high_-40C_vin1.62 | reg_2mA | psrr_1mhz_db | -29.06 | <= -20 (psrr_1mhz) | met |
 | ff_res-high_cap-high_-40C_vin1.62 | reg_2mA | dropout_v | 0.2702 | - | info |
 | ff_res-high_cap-high_-40C_vin1.62 | bg_start | vbg_v | 0.5974 | 0.57..0.63 (startup_bandgap_mismatch, locked at ss_cold, ff_hot) | met |
 | ff_res-high_cap-high_-40C_vin1.62 | iq_0mA | iq_ua | 118.5 | <= 150 (iq, locked at tt) | met |
 | ff_res-high_cap-high_-40C_vin1.62 | iq_2mA | iq_ua | 119.8 | <= 150 (iq, locked at tt) | met |
-| ff_res-high_cap-high_-40C_vin1.62 | wake_0mA | t_rail_us | 4.844 | <= 10 (wake_rail) | met |
-| ff_res-high_cap-high_-40C_vin1.62 | wake_0mA | t_iref_us | 2.893 | <= 10 (wake_iref) | met |
-| ff_res-high_cap-high_-40C_vin1.62 | wake_2mA | t_rail_us | 4.9 | <= 10 (wake_rail) | met |
-| ff_res-high_cap-high_-40C_vin1.62 | wake_2mA | t_iref_us | 2.957 | <= 10 (wake_iref) | met |
+| ff_res-high_cap-high_-40C_vin1.62 | wake_0mA | t_rail_us | 4.842 | <= 10 (wake_rail) | met |
+| ff_res-high_cap-high_-40C_vin1.62 | wake_0mA | t_iref_us | 2.892 | <= 10 (wake_iref) | met |
+| ff_res-high_cap-high_-40C_vin1.62 | wake_2mA | t_rail_us | 4.897 | <= 10 (wake_rail) | met |
+| ff_res-high_cap-high_-40C_vin1.62 | wake_2mA | t_iref_us | 3.161 | <= 10 (wake_iref) | met |
 | ff_res-high_cap-high_-40C_vin1.98 | reg_0mA | vreg | 1.35 | 1.2825..1.4175 (rail) | met |
-| ff_res-high_cap-high_-40C_vin1.98 | reg_0mA | psrr_dc_db | -61.45 | <= -45 (psrr_dc) | met |
+| ff_res-high_cap-high_-40C_vin1.98 | reg_0mA | psrr_dc_db | -61.52 | <= -45 (psrr_dc) | met |
 | ff_res-high_cap-high_-40C_vin1.98 | reg_0mA | dropout_v | 0.6295 | - | info |
 | ff_res-high_cap-high_-40C_vin1.98 | reg_2mA | vreg | 1.349 | 1.2825..1.4175 (rail) | met |
-| ff_res-high_cap-high_-40C_vin1.98 | reg_2mA | psrr_dc_db | -70.36 | <= -45 (psrr_dc) | met |
-| ff_res-high_cap-high_-40C_vin1.98 | reg_2mA | psrr_1mhz_db | -30.82 | <= -20 (psrr_1mhz) | met |
+| ff_res-high_cap-high_-40C_vin1.98 | reg_2mA | psrr_dc_db | -71.03 | <= -45 (psrr_dc) | met |
+| ff_res-high_cap-high_-40C_vin1.98 | reg_2mA | psrr_1mhz_db | -30.87 | <= -20 (psrr_1mhz) | met |
 | ff_res-high_cap-high_-40C_vin1.98 | reg_2mA | dropout_v | 0.6303 | - | info |
 | ff_res-high_cap-high_-40C_vin1.98 | bg_start | vbg_v | 0.5974 | 0.57..0.63 (startup_bandgap_mismatch, locked at ss_cold, ff_hot) | met |
 | ff_res-high_cap-high_-40C_vin1.98 | iq_0mA | iq_ua | 120.5 | <= 150 (iq, locked at tt) | met |
 | ff_res-high_cap-high_-40C_vin1.98 | iq_2mA | iq_ua | 121.9 | <= 150 (iq, locked at tt) | met |
-| ff_res-high_cap-high_-40C_vin1.98 | wake_0mA | t_rail_us | 4.408 | <= 10 (wake_rail) | met |
-| ff_res-high_cap-high_-40C_vin1.98 | wake_0mA | t_iref_us | 2.625 | <= 10 (wake_iref) | met |
-| ff_res-high_cap-high_-40C_vin1.98 | wake_2mA | t_rail_us | 4.436 | <= 10 (wake_rail) | met |
-| ff_res-high_cap-high_-40C_vin1.98 | wake_2mA | t_iref_us | 2.602 | <= 10 (wake_iref) | met |
+| ff_res-high_cap-high_-40C_vin1.98 | wake_0mA | t_rail_us | 4.405 | <= 10 (wake_rail) | met |
+| ff_res-high_cap-high_-40C_vin1.98 | wake_0mA | t_iref_us | 2.622 | <= 10 (wake_iref) | met |
+| ff_res-high_cap-high_-40C_vin1.98 | wake_2mA | t_rail_us | 4.452 | <= 10 (wake_rail) | met |
+| ff_res-high_cap-high_-40C_vin1.98 | wake_2mA | t_iref_us | 2.636 | <= 10 (wake_iref) | met |
 | ff_res-high_cap-high_125C_vin1.62 | reg_0mA | vreg | 1.35 | 1.2825..1.4175 (rail) | met |
-| ff_res-high_cap-high_125C_vin1.62 | reg_0mA | psrr_dc_db | -65.7 | <= -45 (psrr_dc) | met |
+| ff_res-high_cap-high_125C_vin1.62 | reg_0mA | psrr_dc_db | -65.36 | <= -45 (psrr_dc) | met |
 | ff_res-high_cap-high_125C_vin1.62 | reg_0mA | dropout_v | 0.2698 | - | info |
 | ff_res-high_cap-high_125C_vin1.62 | reg_2mA | vreg | 1.347 | 1.2825..1.4175 (rail) | met |
-| ff_res-high_cap-high_125C_vin1.62 | reg_2mA | psrr_dc_db | -60.75 | <= -45 (psrr_dc) | met |
+| ff_res-high_cap-high_125C_vin1.62 | reg_2mA | psrr_dc_db | -60.87 | <= -45 (psrr_dc) | met |
 | ff_res-high_cap-high_125C_vin1.62 | reg_2mA | psrr_1mhz_db | -22.65 | <= -20 (psrr_1mhz) | met |
 | ff_res-high_cap-high_125C_vin1.62 | reg_2mA | dropout_v | 0.2719 | - | info |
 | ff_res-high_cap-high_125C_vin1.62 | bg_start | vbg_v | 0.5989 | 0.57..0.63 (startup_bandgap_mismatch, locked at ss_cold, ff_hot) | met |
 | ff_res-high_cap-high_125C_vin1.62 | iq_0mA | iq_ua | 109.4 | <= 150 (iq, locked at tt) | met |
 | ff_res-high_cap-high_125C_vin1.62 | iq_2mA | iq_ua | 110.9 | <= 150 (iq, locked at tt) | met |
-| ff_res-high_cap-high_125C_vin1.62 | wake_0mA | t_rail_us | 5.439 | <= 10 (wake_rail) | met |
-| ff_res-high_cap-high_125C_vin1.62 | wake_0mA | t_iref_us | 4.634 | <= 10 (wake_iref) | met |
-| ff_res-high_cap-high_125C_vin1.62 | wake_2mA | t_rail_us | 5.437 | <= 10 (wake_rail) | met |
-| ff_res-high_cap-high_125C_vin1.62 | wake_2mA | t_iref_us | 4.624 | <= 10 (wake_iref) | met |
+| ff_res-high_cap-high_125C_vin1.62 | wake_0mA | t_rail_us | 5.496 | <= 10 (wake_rail) | met |
+| ff_res-high_cap-high_125C_vin1.62 | wake_0mA | t_iref_us | 4.627 | <= 10 (wake_iref) | met |
+| ff_res-high_cap-high_125C_vin1.62 | wake_2mA | t_rail_us | 5.481 | <= 10 (wake_rail) | met |
+| ff_res-high_cap-high_125C_vin1.62 | wake_2mA | t_iref_us | 4.62 | <= 10 (wake_iref) | met |
 | ff_res-high_cap-high_125C_vin1.98 | reg_0mA | vreg | 1.35 | 1.2825..1.4175 (rail) | met |
-| ff_res-high_cap-high_125C_vin1.98 | reg_0mA | psrr_dc_db | -77.49 | <= -45 (psrr_dc) | met |
+| ff_res-high_cap-high_125C_vin1.98 | reg_0mA | psrr_dc_db | -75.24 | <= -45 (psrr_dc) | met |
 | ff_res-high_cap-high_125C_vin1.98 | reg_0mA | dropout_v | 0.6299 | - | info |
 | ff_res-high_cap-high_125C_vin1.98 | reg_2mA | vreg | 1.347 | 1.2825..1.4175 (rail) | met |
-| ff_res-high_cap-high_125C_vin1.98 | reg_2mA | psrr_dc_db | -69.02 | <= -45 (psrr_dc) | met |
-| ff_res-high_cap-high_125C_vin1.98 | reg_2mA | psrr_1mhz_db | -33.16 | <= -20 (psrr_1mhz) | met |
+| ff_res-high_cap-high_125C_vin1.98 | reg_2mA | psrr_dc_db | -69.43 | <= -45 (psrr_dc) | met |
+| ff_res-high_cap-high_125C_vin1.98 | reg_2mA | psrr_1mhz_db | -33.22 | <= -20 (psrr_1mhz) | met |
 | ff_res-high_cap-high_125C_vin1.98 | reg_2mA | dropout_v | 0.6317 | - | info |
 | ff_res-high_cap-high_125C_vin1.98 | bg_start | vbg_v | 0.5991 | 0.57..0.63 (startup_bandgap_mismatch, locked at ss_cold, ff_hot) | met |
 | ff_res-high_cap-high_125C_vin1.98 | iq_0mA | iq_ua | 110.7 | <= 150 (iq, locked at tt) | met |
 | ff_res-high_cap-high_125C_vin1.98 | iq_2mA | iq_ua | 112.3 | <= 150 (iq, locked at tt) | met |
-| ff_res-high_cap-high_125C_vin1.98 | wake_0mA | t_rail_us | 4.988 | <= 10 (wake_rail) | met |
-| ff_res-high_cap-high_125C_vin1.98 | wake_0mA | t_iref_us | 4.165 | <= 10 (wake_iref) | met |
-| ff_res-high_cap-high_125C_vin1.98 | wake_2mA | t_rail_us | 5.061 | <= 10 (wake_rail) | met |
+| ff_res-high_cap-high_125C_vin1.98 | wake_0mA | t_rail_us | 4.992 | <= 10 (wake_rail) | met |
+| ff_res-high_cap-high_125C_vin1.98 | wake_0mA | t_iref_us | 4.161 | <= 10 (wake_iref) | met |
+| ff_res-high_cap-high_125C_vin1.98 | wake_2mA | t_rail_us | 5.065 | <= 10 (wake_rail) | met |
 | ff_res-high_cap-high_125C_vin1.98 | wake_2mA | t_iref_us | 4.159 | <= 10 (wake_iref) | met |
 | tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | reg_0mA | vreg | 1.361 | 1.2825..1.4175 (rail) | met |
-| tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | reg_0mA | psrr_dc_db | -65.49 | <= -45 (psrr_dc) | met |
+| tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | reg_0mA | psrr_dc_db | -65.71 | <= -45 (psrr_dc) | met |
 | tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | reg_0mA | dropout_v | 0.6188 | - | info |
 | tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | reg_2mA | vreg | 1.359 | 1.2825..1.4175 (rail) | met |
-| tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | reg_2mA | psrr_dc_db | -82.92 | <= -45 (psrr_dc) | met |
-| tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | reg_2mA | psrr_1mhz_db | -27.78 | <= -20 (psrr_1mhz) | met |
+| tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | reg_2mA | psrr_dc_db | -82.93 | <= -45 (psrr_dc) | met |
+| tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | reg_2mA | psrr_1mhz_db | -27.79 | <= -20 (psrr_1mhz) | met |
 | tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | reg_2mA | dropout_v | 0.6198 | - | info |
-| tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | pd | ipd_ua | 0.001933 | <= 2 (ipd_no_junction, locked at tt, ss_cold) | met |
-| tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | wake_0mA | t_rail_us | 3.493 | <= 10 (wake_rail) | met |
-| tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | wake_0mA | t_iref_us | 2.584 | <= 10 (wake_iref) | met |
-| tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | wake_2mA | t_rail_us | 3.512 | <= 10 (wake_rail) | met |
-| tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | wake_2mA | t_iref_us | 2.582 | <= 10 (wake_iref) | met |
+| tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | pd | ipd_ua | 0.00194 | <= 2 (ipd_no_junction, locked at tt, ss_cold) | met |
+| tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | wake_0mA | t_rail_us | 3.511 | <= 10 (wake_rail) | met |
+| tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | wake_0mA | t_iref_us | 2.583 | <= 10 (wake_iref) | met |
+| tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | wake_2mA | t_rail_us | 3.53 | <= 10 (wake_rail) | met |
+| tt_res-nom_cap-nom_27C_vin1.98_vdig1.62 | wake_2mA | t_iref_us | 2.583 | <= 10 (wake_iref) | met |
 | tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | reg_0mA | vreg | 1.361 | 1.2825..1.4175 (rail) | met |
 | tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | reg_0mA | psrr_dc_db | -54.73 | <= -45 (psrr_dc) | met |
 | tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | reg_0mA | dropout_v | 0.2585 | - | info |
 | tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | reg_2mA | vreg | 1.359 | 1.2825..1.4175 (rail) | met |
-| tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | reg_2mA | psrr_dc_db | -70.67 | <= -45 (psrr_dc) | met |
-| tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | reg_2mA | psrr_1mhz_db | -26.29 | <= -20 (psrr_1mhz) | met |
+| tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | reg_2mA | psrr_dc_db | -69.65 | <= -45 (psrr_dc) | met |
+| tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | reg_2mA | psrr_1mhz_db | -26.35 | <= -20 (psrr_1mhz) | met |
 | tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | reg_2mA | dropout_v | 0.2599 | - | info |
-| tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | pd | ipd_ua | 0.0006859 | <= 2 (ipd_no_junction, locked at tt, ss_cold) | met |
-| tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | wake_0mA | t_rail_us | 3.692 | <= 10 (wake_rail) | met |
-| tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | wake_0mA | t_iref_us | 3.048 | <= 10 (wake_iref) | met |
-| tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | wake_2mA | t_rail_us | 3.738 | <= 10 (wake_rail) | met |
-| tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | wake_2mA | t_iref_us | 3.043 | <= 10 (wake_iref) | met |
+| tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | pd | ipd_ua | 0.0006896 | <= 2 (ipd_no_junction, locked at tt, ss_cold) | met |
+| tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | wake_0mA | t_rail_us | 3.764 | <= 10 (wake_rail) | met |
+| tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | wake_0mA | t_iref_us | 3.052 | <= 10 (wake_iref) | met |
+| tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | wake_2mA | t_rail_us | 3.714 | <= 10 (wake_rail) | met |
+| tt_res-nom_cap-nom_27C_vin1.62_vdig1.98 | wake_2mA | t_iref_us | 3.049 | <= 10 (wake_iref) | met |
 | ss_res-high_cap-high_27C_vin1.98_vdig1.62 | reg_0mA | vreg | 1.369 | 1.2825..1.4175 (rail) | met |
 | ss_res-high_cap-high_27C_vin1.98_vdig1.62 | reg_0mA | psrr_dc_db | -67.25 | <= -45 (psrr_dc) | met |
 | ss_res-high_cap-high_27C_vin1.98_vdig1.62 | reg_0mA | dropout_v | 0.6113 | - | info |
 | ss_res-high_cap-high_27C_vin1.98_vdig1.62 | reg_2mA | vreg | 1.367 | 1.2825..1.4175 (rail) | met |
 | ss_res-high_cap-high_27C_vin1.98_vdig1.62 | reg_2mA | psrr_dc_db | -73.7 | <= -45 (psrr_dc) | met |
-| ss_res-high_cap-high_27C_vin1.98_vdig1.62 | reg_2mA | psrr_1mhz_db | -32.35 | <= -20 (psrr_1mhz) | met |
+| ss_res-high_cap-high_27C_vin1.98_vdig1.62 | reg_2mA | psrr_1mhz_db | -32.37 | <= -20 (psrr_1mhz) | met |
 | ss_res-high_cap-high_27C_vin1.98_vdig1.62 | reg_2mA | dropout_v | 0.6123 | - | info |
-| ss_res-high_cap-high_27C_vin1.98_vdig1.62 | pd | ipd_ua | 0.000487 | <= 2 (ipd_no_junction, locked at tt, ss_cold) | met |
-| ss_res-high_cap-high_27C_vin1.98_vdig1.62 | wake_0mA | t_rail_us | 4.202 | <= 10 (wake_rail) | met |
-| ss_res-high_cap-high_27C_vin1.98_vdig1.62 | wake_0mA | t_iref_us | 2.888 | <= 10 (wake_iref) | met |
-| ss_res-high_cap-high_27C_vin1.98_vdig1.62 | wake_2mA | t_rail_us | 4.227 | <= 10 (wake_rail) | met |
-| ss_res-high_cap-high_27C_vin1.98_vdig1.62 | wake_2mA | t_iref_us | 2.885 | <= 10 (wake_iref) | met |
+| ss_res-high_cap-high_27C_vin1.98_vdig1.62 | pd | ipd_ua | 0.0004943 | <= 2 (ipd_no_junction, locked at tt, ss_cold) | met |
+| ss_res-high_cap-high_27C_vin1.98_vdig1.62 | wake_0mA | t_rail_us | 4.212 | <= 10 (wake_rail) | met |
+| ss_res-high_cap-high_27C_vin1.98_vdig1.62 | wake_0mA | t_iref_us | 2.893 | <= 10 (wake_iref) | met |
+| ss_res-high_cap-high_27C_vin1.98_vdig1.62 | wake_2mA | t_rail_us | 4.241 | <= 10 (wake_rail) | met |
+| ss_res-high_cap-high_27C_vin1.98_vdig1.62 | wake_2mA | t_iref_us | 2.893 | <= 10 (wake_iref) | met |
 | ss_res-high_cap-high_27C_vin1.62_vdig1.98 | reg_0mA | vreg | 1.369 | 1.2825..1.4175 (rail) | met |
 | ss_res-high_cap-high_27C_vin1.62_vdig1.98 | reg_0mA | psrr_dc_db | -55.54 | <= -45 (psrr_dc) | met |
 | ss_res-high_cap-high_27C_vin1.62_vdig1.98 | reg_0mA | dropout_v | 0.251 | - | info |
 | ss_res-high_cap-high_27C_vin1.62_vdig1.98 | reg_2mA | vreg | 1.366 | 1.2825..1.4175 (rail) | met |
-| ss_res-high_cap-high_27C_vin1.62_vdig1.98 | reg_2mA | psrr_dc_db | -62.29 | <= -45 (psrr_dc) | met |
-| ss_res-high_cap-high_27C_vin1.62_vdig1.98 | reg_2mA | psrr_1mhz_db | -27.2 | <= -20 (psrr_1mhz) | met |
+| ss_res-high_cap-high_27C_vin1.62_vdig1.98 | reg_2mA | psrr_dc_db | -61.79 | <= -45 (psrr_dc) | met |
+| ss_res-high_cap-high_27C_vin1.62_vdig1.98 | reg_2mA | psrr_1mhz_db | -27.23 | <= -20 (psrr_1mhz) | met |
 | ss_res-high_cap-high_27C_vin1.62_vdig1.98 | reg_2mA | dropout_v | 0.2525 | - | info |
-| ss_res-high_cap-high_27C_vin1.62_vdig1.98 | pd | ipd_ua | 0.0001549 | <= 2 (ipd_no_junction, locked at tt, ss_cold) | met |
-| ss_res-high_cap-high_27C_vin1.62_vdig1.98 | wake_0mA | t_rail_us | 4.565 | <= 10 (wake_rail) | met |
-| ss_res-high_cap-high_27C_vin1.62_vdig1.98 | wake_0mA | t_iref_us | 3.296 | <= 10 (wake_iref) | met |
-| ss_res-high_cap-high_27C_vin1.62_vdig1.98 | wake_2mA | t_rail_us | 4.603 | <= 10 (wake_rail) | met |
-| ss_res-high_cap-high_27C_vin1.62_vdig1.98 | wake_2mA | t_iref_us | 3.299 | <= 10 (wake_iref) | met |
+| ss_res-high_cap-high_27C_vin1.62_vdig1.98 | pd | ipd_ua | 0.0001586 | <= 2 (ipd_no_junction, locked at tt, ss_cold) | met |
+| ss_res-high_cap-high_27C_vin1.62_vdig1.98 | wake_0mA | t_rail_us | 4.571 | <= 10 (wake_rail) | met |
+| ss_res-high_cap-high_27C_vin1.62_vdig1.98 | wake_0mA | t_iref_us | 3.301 | <= 10 (wake_iref) | met |
+| ss_res-high_cap-high_27C_vin1.62_vdig1.98 | wake_2mA | t_rail_us | 4.617 | <= 10 (wake_rail) | met |
+| ss_res-high_cap-high_27C_vin1.62_vdig1.98 | wake_2mA | t_iref_us | 3.304 | <= 10 (wake_iref) | met |
 | ff_res-low_cap-low_27C_vin1.98_vdig1.62 | reg_0mA | vreg | 1.353 | 1.2825..1.4175 (rail) | met |
 | ff_res-low_cap-low_27C_vin1.98_vdig1.62 | reg_0mA | psrr_dc_db | -64.14 | <= -45 (psrr_dc) | met |
 | ff_res-low_cap-low_27C_vin1.98_vdig1.62 | reg_0mA | dropout_v | 0.6264 | - | info |
 | ff_res-low_cap-low_27C_vin1.98_vdig1.62 | reg_2mA | vreg | 1.351 | 1.2825..1.4175 (rail) | met |
-| ff_res-low_cap-low_27C_vin1.98_vdig1.62 | reg_2mA | psrr_dc_db | -86.18 | <= -45 (psrr_dc) | met |
-| ff_res-low_cap-low_27C_vin1.98_vdig1.62 | reg_2mA | psrr_1mhz_db | -23.9 | <= -20 (psrr_1mhz) | met |
+| ff_res-low_cap-low_27C_vin1.98_vdig1.62 | reg_2mA | psrr_dc_db | -86.15 | <= -45 (psrr_dc) | met |
+| ff_res-low_cap-low_27C_vin1.98_vdig1.62 | reg_2mA | psrr_1mhz_db | -23.91 | <= -20 (psrr_1mhz) | met |
 | ff_res-low_cap-low_27C_vin1.98_vdig1.62 | reg_2mA | dropout_v | 0.6274 | - | info |
-| ff_res-low_cap-low_27C_vin1.98_vdig1.62 | pd | ipd_ua | 0.02381 | <= 2 (ipd_no_junction, locked at tt, ss_cold) | met |
-| ff_res-low_cap-low_27C_vin1.98_vdig1.62 | wake_0mA | t_rail_us | 2.98 | <= 10 (wake_rail) | met |
-| ff_res-low_cap-low_27C_vin1.98_vdig1.62 | wake_0mA | t_iref_us | 2.376 | <= 10 (wake_iref) | met |
-| ff_res-low_cap-low_27C_vin1.98_vdig1.62 | wake_2mA | t_rail_us | 3.042 | <= 10 (wake_rail) | met |
-| ff_res-low_cap-low_27C_vin1.98_vdig1.62 | wake_2mA | t_iref_us | 2.377 | <= 10 (wake_iref) | met |
+| ff_res-low_cap-low_27C_vin1.98_vdig1.62 | pd | ipd_ua | 0.02382 | <= 2 (ipd_no_junction, locked at tt, ss_cold) | met |
+| ff_res-low_cap-low_27C_vin1.98_vdig1.62 | wake_0mA | t_rail_us | 2.956 | <= 10 (wake_rail) | met |
+| ff_res-low_cap-low_27C_vin1.98_vdig1.62 | wake_0mA | t_iref_us | 2.372 | <= 10 (wake_iref) | met |
+| ff_res-low_cap-low_27C_vin1.98_vdig1.62 | wake_2mA | t_rail_us | 3.005 | <= 10 (wake_rail) | met |
+| ff_res-low_cap-low_27C_vin1.98_vdig1.62 | wake_2mA | t_iref_us | 2.371 | <= 10 (wake_iref) | met |
 | ff_res-low_cap-low_27C_vin1.62_vdig1.98 | reg_0mA | vreg | 1.354 | 1.2825..1.4175 (rail) | met |
 | ff_res-low_cap-low_27C_vin1.62_vdig1.98 | reg_0mA | psrr_dc_db | -53.84 | <= -45 (psrr_dc) | met |
 | ff_res-low_cap-low_27C_vin1.62_vdig1.98 | reg_0mA | dropout_v | 0.2661 | - | info |
 | ff_res-low_cap-low_27C_vin1.62_vdig1.98 | reg_2mA | vreg | 1.351 | 1.2825..1.4175 (rail) | met |
-| ff_res-low_cap-low_27C_vin1.62_vdig1.98 | reg_2mA | psrr_dc_db | -77.36 | <= -45 (psrr_dc) | met |
+| ff_res-low_cap-low_27C_vin1.62_vdig1.98 | reg_2mA | psrr_dc_db | -77.35 | <= -45 (psrr_dc) | met |
 | ff_res-low_cap-low_27C_vin1.62_vdig1.98 | reg_2mA | psrr_1mhz_db | -23.26 | <= -20 (psrr_1mhz) | met |
 | ff_res-low_cap-low_27C_vin1.62_vdig1.98 | reg_2mA | dropout_v | 0.2674 | - | info |
-| ff_res-low_cap-low_27C_vin1.62_vdig1.98 | pd | ipd_ua | 0.006874 | <= 2 (ipd_no_junction, locked at tt, ss_cold) | met |
-| ff_res-low_cap-low_27C_vin1.62_vdig1.98 | wake_0mA | t_rail_us | 3.404 | <= 10 (wake_rail) | met |
-| ff_res-low_cap-low_27C_vin1.62_vdig1.98 | wake_0mA | t_iref_us | 2.826 | <= 10 (wake_iref) | met |
-| ff_res-low_cap-low_27C_vin1.62_vdig1.98 | wake_2mA | t_rail_us | 3.515 | <= 10 (wake_rail) | met |
-| ff_res-low_cap-low_27C_vin1.62_vdig1.98 | wake_2mA | t_iref_us | 2.823 | <= 10 (wake_iref) | met |
+| ff_res-low_cap-low_27C_vin1.62_vdig1.98 | pd | ipd_ua | 0.006877 | <= 2 (ipd_no_junction, locked at tt, ss_cold) | met |
+| ff_res-low_cap-low_27C_vin1.62_vdig1.98 | wake_0mA | t_rail_us | 3.39 | <= 10 (wake_rail) | met |
+| ff_res-low_cap-low_27C_vin1.62_vdig1.98 | wake_0mA | t_iref_us | 2.829 | <= 10 (wake_iref) | met |
+| ff_res-low_cap-low_27C_vin1.62_vdig1.98 | wake_2mA | t_rail_us | 3.5 | <= 10 (wake_rail) | met |
+| ff_res-low_cap-low_27C_vin1.62_vdig1.98 | wake_2mA | t_iref_us | 2.827 | <= 10 (wake_iref) | met |
 | idac_ss_res-low_cap-low_-40C_vin1.62 | idac_limits_2mA | iref_c0_load_ua | 14.5 | - | info |
 | idac_ss_res-low_cap-low_-40C_vin1.62 | idac_limits_2mA | vout_c0_load_v | 0.8625 | - | info |
 | idac_ss_res-low_cap-low_-40C_vin1.62 | idac_limits_2mA | iref_c0_low_ua | 14.55 | - | info |
@@ -364,23 +364,23 @@ Every figure:
 | idac_ss_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | verr_c255_mv | -0.2061 | - | info |
 | idac_ss_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | sat_c255_out_v | 0.1213 | >= 0 (idac_saturation, this script's own test) | met |
 | idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c0_load_ua | 10.63 | - | info |
-| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | vout_c0_load_v | 0.812 | - | info |
-| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c0_low_ua | 10.66 | - | info |
+| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | vout_c0_load_v | 0.8121 | - | info |
+| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c0_low_ua | 10.6 | - | info |
 | idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c0_high_ua | 10.63 | - | info |
 | idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | vout_c0_high_v | 0.8165 | - | info |
-| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | shift_c0_pct | -0.2696 | -2..2 (idac_compliance, this script's own test) | met |
+| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | shift_c0_pct | 0.2308 | -2..2 (idac_compliance, this script's own test) | met |
 | idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | sat_c0_loop_v | 0.1301 | >= 0 (idac_saturation, this script's own test) | met |
 | idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | verr_c0_mv | -0.0361 | - | info |
 | idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | sat_c0_out_v | 0.1469 | >= 0 (idac_saturation, this script's own test) | met |
-| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c255_load_ua | 15.9 | - | info |
+| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c255_load_ua | 15.89 | - | info |
 | idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | vout_c255_load_v | 0.8612 | - | info |
 | idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c255_low_ua | 15.94 | - | info |
-| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c255_high_ua | 15.91 | - | info |
+| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c255_high_ua | 15.93 | - | info |
 | idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | vout_c255_high_v | 0.8165 | - | info |
-| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | shift_c255_pct | -0.2144 | -2..2 (idac_compliance, this script's own test) | met |
-| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | sat_c255_loop_v | 0.1301 | >= 0 (idac_saturation, this script's own test) | met |
-| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | verr_c255_mv | -0.0361 | - | info |
-| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | sat_c255_out_v | 0.1463 | >= 0 (idac_saturation, this script's own test) | met |
+| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | shift_c255_pct | -0.07806 | -2..2 (idac_compliance, this script's own test) | met |
+| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | sat_c255_loop_v | 0.1296 | >= 0 (idac_saturation, this script's own test) | met |
+| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | verr_c255_mv | -0.02423 | - | info |
+| idac_ss_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | sat_c255_out_v | 0.1462 | >= 0 (idac_saturation, this script's own test) | met |
 | idac_ss_res-high_cap-high_125C_vin1.62 | idac_limits_2mA | iref_c0_load_ua | 10.04 | - | info |
 | idac_ss_res-high_cap-high_125C_vin1.62 | idac_limits_2mA | vout_c0_load_v | 0.7815 | - | info |
 | idac_ss_res-high_cap-high_125C_vin1.62 | idac_limits_2mA | iref_c0_low_ua | 10.06 | - | info |
@@ -426,15 +426,15 @@ Every figure:
 | idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | sat_c0_loop_v | 0.06325 | >= 0 (idac_saturation, this script's own test) | met |
 | idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | verr_c0_mv | 0.3406 | - | info |
 | idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | sat_c0_out_v | 0.1674 | >= 0 (idac_saturation, this script's own test) | met |
-| idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | iref_c255_load_ua | 20.79 | - | info |
-| idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | vout_c255_load_v | 0.8549 | - | info |
+| idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | iref_c255_load_ua | 20.77 | - | info |
+| idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | vout_c255_load_v | 0.8547 | - | info |
 | idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | iref_c255_low_ua | 20.83 | - | info |
-| idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | iref_c255_high_ua | 20.79 | - | info |
+| idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | iref_c255_high_ua | 20.74 | - | info |
 | idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | vout_c255_high_v | 0.8015 | - | info |
-| idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | shift_c255_pct | -0.1711 | -2..2 (idac_compliance, this script's own test) | met |
-| idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | sat_c255_loop_v | 0.06325 | >= 0 (idac_saturation, this script's own test) | met |
-| idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | verr_c255_mv | 0.3406 | - | info |
-| idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | sat_c255_out_v | 0.073 | >= 0 (idac_saturation, this script's own test) | met |
+| idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | shift_c255_pct | -0.3957 | -2..2 (idac_compliance, this script's own test) | met |
+| idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | sat_c255_loop_v | 0.06425 | >= 0 (idac_saturation, this script's own test) | met |
+| idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | verr_c255_mv | 0.3089 | - | info |
+| idac_ff_res-low_cap-low_27C_vin1.62 | idac_limits_2mA | sat_c255_out_v | 0.07295 | >= 0 (idac_saturation, this script's own test) | met |
 | idac_ff_res-low_cap-low_125C_vin1.62 | idac_limits_2mA | iref_c0_load_ua | 13.89 | - | info |
 | idac_ff_res-low_cap-low_125C_vin1.62 | idac_limits_2mA | vout_c0_load_v | 0.7829 | - | info |
 | idac_ff_res-low_cap-low_125C_vin1.62 | idac_limits_2mA | iref_c0_low_ua | 13.91 | - | info |
@@ -453,41 +453,41 @@ Every figure:
 | idac_ff_res-low_cap-low_125C_vin1.62 | idac_limits_2mA | sat_c255_loop_v | -0.05498 | >= 0 (idac_saturation, this script's own test) | missed |
 | idac_ff_res-low_cap-low_125C_vin1.62 | idac_limits_2mA | verr_c255_mv | 12.53 | - | info |
 | idac_ff_res-low_cap-low_125C_vin1.62 | idac_limits_2mA | sat_c255_out_v | 0.01302 | >= 0 (idac_saturation, this script's own test) | met |
-| idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | iref_c0_load_ua | 10.61 | - | info |
-| idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | vout_c0_load_v | 0.7903 | - | info |
+| idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | iref_c0_load_ua | 10.64 | - | info |
+| idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | vout_c0_load_v | 0.7906 | - | info |
 | idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | iref_c0_low_ua | 10.64 | - | info |
 | idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | iref_c0_high_ua | 10.61 | - | info |
 | idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | vout_c0_high_v | 0.7987 | - | info |
-| idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | shift_c0_pct | -0.3242 | -2..2 (idac_compliance, this script's own test) | met |
+| idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | shift_c0_pct | -0.3233 | -2..2 (idac_compliance, this script's own test) | met |
 | idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | sat_c0_loop_v | 0.106 | >= 0 (idac_saturation, this script's own test) | met |
 | idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | verr_c0_mv | -0.2922 | - | info |
 | idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | sat_c0_out_v | 0.1294 | >= 0 (idac_saturation, this script's own test) | met |
-| idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | iref_c255_load_ua | 15.92 | - | info |
+| idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | iref_c255_load_ua | 15.93 | - | info |
 | idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | vout_c255_load_v | 0.8302 | - | info |
 | idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | iref_c255_low_ua | 15.96 | - | info |
 | idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | iref_c255_high_ua | 15.92 | - | info |
 | idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | vout_c255_high_v | 0.7987 | - | info |
-| idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | shift_c255_pct | -0.2632 | -2..2 (idac_compliance, this script's own test) | met |
+| idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | shift_c255_pct | -0.2628 | -2..2 (idac_compliance, this script's own test) | met |
 | idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | sat_c255_loop_v | 0.106 | >= 0 (idac_saturation, this script's own test) | met |
-| idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | verr_c255_mv | -0.2922 | - | info |
+| idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | verr_c255_mv | -0.2925 | - | info |
 | idac_ff_res-high_cap-high_-40C_vin1.62 | idac_limits_2mA | sat_c255_out_v | 0.1294 | >= 0 (idac_saturation, this script's own test) | met |
 | idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c0_load_ua | 10.38 | - | info |
 | idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | vout_c0_load_v | 0.7677 | - | info |
-| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c0_low_ua | 10.4 | - | info |
-| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c0_high_ua | 10.38 | - | info |
+| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c0_low_ua | 10.34 | - | info |
+| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c0_high_ua | 10.39 | - | info |
 | idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | vout_c0_high_v | 0.8018 | - | info |
-| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | shift_c0_pct | -0.2483 | -2..2 (idac_compliance, this script's own test) | met |
-| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | sat_c0_loop_v | 0.0587 | >= 0 (idac_saturation, this script's own test) | met |
-| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | verr_c0_mv | -0.07272 | - | info |
-| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | sat_c0_out_v | 0.1516 | >= 0 (idac_saturation, this script's own test) | met |
+| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | shift_c0_pct | 0.557 | -2..2 (idac_compliance, this script's own test) | met |
+| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | sat_c0_loop_v | 0.05844 | >= 0 (idac_saturation, this script's own test) | met |
+| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | verr_c0_mv | -0.06397 | - | info |
+| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | sat_c0_out_v | 0.1515 | >= 0 (idac_saturation, this script's own test) | met |
 | idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c255_load_ua | 15.57 | - | info |
 | idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | vout_c255_load_v | 0.8149 | - | info |
-| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c255_low_ua | 15.6 | - | info |
-| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c255_high_ua | 15.57 | - | info |
+| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c255_low_ua | 15.53 | - | info |
+| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | iref_c255_high_ua | 15.59 | - | info |
 | idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | vout_c255_high_v | 0.8018 | - | info |
-| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | shift_c255_pct | -0.213 | -2..2 (idac_compliance, this script's own test) | met |
-| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | sat_c255_loop_v | 0.0587 | >= 0 (idac_saturation, this script's own test) | met |
-| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | verr_c255_mv | -0.07272 | - | info |
+| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | shift_c255_pct | 0.3952 | -2..2 (idac_compliance, this script's own test) | met |
+| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | sat_c255_loop_v | 0.05844 | >= 0 (idac_saturation, this script's own test) | met |
+| idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | verr_c255_mv | -0.06398 | - | info |
 | idac_ff_res-high_cap-high_27C_vin1.62 | idac_limits_2mA | sat_c255_out_v | 0.1106 | >= 0 (idac_saturation, this script's own test) | met |
 | idac_ff_res-high_cap-high_125C_vin1.62 | idac_limits_2mA | iref_c0_load_ua | 10.24 | - | info |
 | idac_ff_res-high_cap-high_125C_vin1.62 | idac_limits_2mA | vout_c0_load_v | 0.7415 | - | info |
@@ -502,18 +502,18 @@ Every figure:
 | idac_ff_res-high_cap-high_125C_vin1.62 | idac_limits_2mA | vout_c255_load_v | 0.7979 | - | info |
 | idac_ff_res-high_cap-high_125C_vin1.62 | idac_limits_2mA | iref_c255_low_ua | 15.38 | - | info |
 | idac_ff_res-high_cap-high_125C_vin1.62 | idac_limits_2mA | iref_c255_high_ua | 15.35 | - | info |
-| idac_ff_res-high_cap-high_125C_vin1.62 | idac_limits_2mA | vout_c255_high_v | 0.7971 | - | info |
+| idac_ff_res-high_cap-high_125C_vin1.62 | idac_limits_2mA | vout_c255_high_v | 0.797 | - | info |
 | idac_ff_res-high_cap-high_125C_vin1.62 | idac_limits_2mA | shift_c255_pct | -0.1879 | -2..2 (idac_compliance, this script's own test) | met |
 | idac_ff_res-high_cap-high_125C_vin1.62 | idac_limits_2mA | sat_c255_loop_v | -0.02337 | >= 0 (idac_saturation, this script's own test) | missed |
 | idac_ff_res-high_cap-high_125C_vin1.62 | idac_limits_2mA | verr_c255_mv | 5.894 | - | info |
 | idac_ff_res-high_cap-high_125C_vin1.62 | idac_limits_2mA | sat_c255_out_v | 0.05394 | >= 0 (idac_saturation, this script's own test) | met |
 | idac_ss_res-low_cap-low_vin1.62 | drift of iref_c0_load_ua, -40/27/125 C | drift_c0_pct | -5.315 | -10..10 (iref_drift) | met |
 | idac_ss_res-low_cap-low_vin1.62 | drift of iref_c255_load_ua, -40/27/125 C | drift_c255_pct | -5.333 | -10..10 (iref_drift) | met |
-| idac_ss_res-high_cap-high_vin1.62 | drift of iref_c0_load_ua, -40/27/125 C | drift_c0_pct | -5.508 | -10..10 (iref_drift) | met |
-| idac_ss_res-high_cap-high_vin1.62 | drift of iref_c255_load_ua, -40/27/125 C | drift_c255_pct | -5.502 | -10..10 (iref_drift) | met |
+| idac_ss_res-high_cap-high_vin1.62 | drift of iref_c0_load_ua, -40/27/125 C | drift_c0_pct | -5.494 | -10..10 (iref_drift) | met |
+| idac_ss_res-high_cap-high_vin1.62 | drift of iref_c255_load_ua, -40/27/125 C | drift_c255_pct | -5.423 | -10..10 (iref_drift) | met |
 | idac_ff_res-low_cap-low_vin1.62 | drift of iref_c0_load_ua, -40/27/125 C | drift_c0_pct | 2.109 | -10..10 (iref_drift) | met |
-| idac_ff_res-low_cap-low_vin1.62 | drift of iref_c255_load_ua, -40/27/125 C | drift_c255_pct | 2.134 | -10..10 (iref_drift) | met |
-| idac_ff_res-high_cap-high_vin1.62 | drift of iref_c0_load_ua, -40/27/125 C | drift_c0_pct | 2.225 | -10..10 (iref_drift) | met |
-| idac_ff_res-high_cap-high_vin1.62 | drift of iref_c255_load_ua, -40/27/125 C | drift_c255_pct | 2.229 | -10..10 (iref_drift) | met |
+| idac_ff_res-low_cap-low_vin1.62 | drift of iref_c255_load_ua, -40/27/125 C | drift_c255_pct | 2.194 | -10..10 (iref_drift) | met |
+| idac_ff_res-high_cap-high_vin1.62 | drift of iref_c0_load_ua, -40/27/125 C | drift_c0_pct | 2.492 | -10..10 (iref_drift) | met |
+| idac_ff_res-high_cap-high_vin1.62 | drift of iref_c255_load_ua, -40/27/125 C | drift_c255_pct | 2.304 | -10..10 (iref_drift) | met |
 
 <!-- END crossings table -->

@@ -233,7 +233,8 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     (28): the state that the fallback returned was the heavy-load limit cycle, a second state of the
     loop under that draw, not a solver artefact. Before the repair 1 of 240 reg runs at tt and at ss_cold
     (2 mA, -40 C, 1.98 V, samples 15 and 7, both cycling samples) had no figure; after it, every
-    reg run at 2 mA at tt, ss_cold and ff_hot solves to a settled point (`signoff sim
+    reg run at 2 mA at tt, ss_cold and ff_hot solves to a settled point (some still through
+    ngspice's transient fallback, which signoff notes; each passes the vp - vq check) (`signoff sim
     signoff/alnrailref.toml reg --corner C --at iload=0.002 -j 8`, 2026-12-24), and the row is
     off the pending list.
 
