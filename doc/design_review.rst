@@ -145,14 +145,14 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
      - high
      - the fold of p3 (R3.1) and p1 at L=0.5 (R2.4)
      - rows psrr_dc, psrr_1mhz, pm_fast at every corner
-     - met: psrr_dc -50.3 dB, psrr_1mhz -21.7 dB, pm_fast 46.7 deg worst over the three corners
+     - met: psrr_dc -50.7 dB, psrr_1mhz -21.7 dB, pm_fast 46.7 deg worst over the three corners
    * - R4.5
      - ff_hot, 125 C, 1.98 V, 0 mA under mismatch was never run
      - high
      - the locked row psrr_dc_mismatch now runs its 20 samples at every corner, both supply ends
        and both temperature ends; copied into the project
      - row psrr_dc_mismatch
-     - run at every corner: -46.7 dB worst over 719 runs; 1 run (ff_hot, 2 mA, -40 C, 1.98 V, sample 12) not measured: ngspice finds no operating point there and the bench refuses its fallback's moving state (-75.5 dB at the settled point, by hand; failure 26, pending)
+     - met at every corner: -47.5 dB worst over all 720 runs (ss_cold, 2 mA, -40 C, 1.62 V, sample 13). The runs that had no figure before (failure 26) were the heavy-load limit cycle under mismatch, a second state of the loop (failure 28); with it repaired, each solves to a settled point
    * - R4.6
      - a search clocked at 1 MHz decides the low bits on noise: the search had no pins
      - high

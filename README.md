@@ -60,10 +60,10 @@ the bottom (finding R4.7; the other leaves follow in part 2 and milestone 3). Ea
 
 | block | what it is |
 |---|---|
-| bandgap | Banba current-mode reference, pnp_05v5 1:8, res_high_po, lvt NMOS pair with a PMOS mirror load from vin, a start-up without a latch (it injects whenever the core carries under about half its current); vbg 0.6 V, vbg_half 0.3 V, four 2 uA bias currents |
+| bandgap | Banba current-mode reference, pnp_05v5 1:8, res_high_po, lvt NMOS pair with a PMOS mirror load from vin, a start-up without a latch (it injects whenever the core carries under about half its current, and hands over to the amplifier in a fixed order, so that no state but the running one solves); vbg 0.6 V, vbg_half 0.3 V, four 2 uA bias currents |
 | biasblk | non-inverting amplifier of gain 2.25 whose second stage is p1b; pbias is its dominant node (series R-C to vin) |
 | slowamp | folded-cascode OTA around the replica p1r (on pbias) and p3r (its drain into half of the fast loop's fold diode, so that its Vsd doesn't follow vin); output vset |
-| fastloop | p1 (pfet_01v8_hvt, 1500/0.5, 150 fingers of 10 um), p3 folded into a vss-referenced diode and mirrored to x from vin, n2; a dead-band slew boost on x (its pull-down kicked by vreg's slope, its pull-up on a bias the slope does not reach); series R-C from x to vin; 50 pF MIM on vreg |
+| fastloop | p1 (pfet_01v8_hvt, 1500/0.5, 150 fingers of 10 um), p3 folded into a vss-referenced diode and mirrored to x from vin, n2; a dead-band slew boost on x (its pull-down kicked by vreg's slope and turned off at a steady heavy load through a 1 us lag, its pull-up on a bias the slope does not reach); series R-C from x to vin; 50 pF MIM on vreg |
 | idac | V-to-I on res_high_po (its amplifier from vin, its follower cascoded), PMOS cascode mirror from vreg (narrow cascodes), fixed 80% and eight binary-weighted branches steered by the trim pins |
 | pdctl | pd to pd_v and pdb_v at vin levels, with no static current whether vdig is above or below vin |
 
@@ -77,44 +77,46 @@ mismatch rows run their samples. Rows marked pending stand in `signoff/pending`.
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | rail | >= 1.2825 and <= 1.4175 V | 1.354..1.361 | 1.361..1.369 | 1.345..1.354 | met |
-| rail_mismatch | >= 1.2825 and <= 1.4175 V, 20 samples | 1.333..1.382 | - | - | met |
-| psrr_dc | <= -45 dB | -51.37 (iload=0, temp=-40, vdd=1.62) | -51.84 (iload=0, temp=-40, vdd=1.62) | -50.68 (iload=0, temp=-40, vdd=1.62) | met |
-| psrr_dc_mismatch | <= -45 dB, 20 samples | -46.75 (iload=0, temp=-40, vdd=1.62, sample 15) | -49.39 (iload=0, temp=-40, vdd=1.62, sample 11) | -46.21 (iload=0, temp=-40, vdd=1.62, sample 15); 1 run not measured (iload=0.002, temp=-40, vdd=1.98, sample 12) | not measured at 1 of 720 runs (no operating point found; -75.5 dB there by hand), pending |
-| psrr_dc_stretch | <= -55 dB (stretch) | -51.36 (iload=0, temp=-40, vdd=1.62) | -51.84 (iload=0, temp=-40, vdd=1.62) | -50.68 (iload=0, temp=-40, vdd=1.62) | stretch, missed |
+| rail_mismatch | >= 1.2825 and <= 1.4175 V, 20 samples | 1.339..1.39 | - | - | met |
+| psrr_dc | <= -45 dB | -51.57 (iload=0, temp=-40, vdd=1.62) | -51.84 (iload=0, temp=-40, vdd=1.62) | -50.68 (iload=0, temp=-40, vdd=1.62) | met |
+| psrr_dc_mismatch | <= -45 dB, 20 samples | -49.62 (iload=0, temp=-40, vdd=1.62, sample 7) | -47.51 (iload=0.002, temp=-40, vdd=1.62, sample 13) | -49.06 (iload=0, temp=-40, vdd=1.62, sample 7) | met (all 720 runs) |
+| psrr_dc_stretch | <= -55 dB (stretch) | -51.57 (iload=0, temp=-40, vdd=1.62) | -51.84 (iload=0, temp=-40, vdd=1.62) | -50.68 (iload=0, temp=-40, vdd=1.62) | stretch, missed |
 | psrr_1mhz | <= -20 dB | -24.8 (iload=0.002, temp=125, vdd=1.62) | -22.66 (iload=0.002, temp=125, vdd=1.62) | -21.66 (iload=0.002, temp=-40, vdd=1.62) | met |
-| pm_fast | >= 45 deg | 47.21 (iload=0.002, temp=-40, vdd=1.98) | 46.55 (iload=0.002, temp=-40, vdd=1.98) | 47.47 (iload=0.002, temp=-40, vdd=1.98) | met |
+| pm_fast | >= 45 deg | 47.36 (iload=0.002, temp=-40, vdd=1.98) | 46.7 (iload=0.002, temp=-40, vdd=1.98) | 47.63 (iload=0.002, temp=-40, vdd=1.98) | met |
 | pm_slow | >= 45 deg | 89.37 (iload=0, temp=125, vdd=1.62) | 89.5 (iload=0, temp=125, vdd=1.62) | 89.22 (iload=0, temp=125, vdd=1.62) | met |
-| pm_bias | >= 45 deg | 62.87 (temp=-40, vdd=1.98) | 64.29 (temp=-40, vdd=1.98) | 61.3 (temp=-40, vdd=1.98) | met |
-| pm_bandgap | >= 45 deg | 60.87 (temp=-40, vdd=1.8) | 59.04 (temp=-40, vdd=1.62) | 62.83 (temp=-40, vdd=1.8) | met |
+| pm_bias | >= 45 deg | 62.88 (temp=-40, vdd=1.98) | 64.29 (temp=-40, vdd=1.98) | 61.31 (temp=-40, vdd=1.98) | met |
+| pm_bandgap | >= 45 deg | 60.81 (temp=-40, vdd=1.98) | 59.04 (temp=-40, vdd=1.62) | 62.76 (temp=-40, vdd=1.98) | met |
 | pm_iref | >= 45 deg | 78.27 (temp=27, vdd=1.98) | 79.73 (temp=27, vdd=1.98) | 76.42 (temp=-40, vdd=1.98) | met |
-| wake_rail | <= 10 us | 3.729 (2 mA, 1.62 V) | 4.398 (2 mA, 1.62 V) | 5.149 (2 mA, 1.62 V) | met |
-| wake_iref | <= 10 us | 3.048 (0 mA, 1.62 V) | 3.461 (2 mA, 1.62 V) | 3.97 (0 mA, 1.62 V) | met |
+| wake_rail | <= 10 us | 3.766 (0 mA, 1.62 V) | 4.413 (2 mA, 1.62 V) | 5.142 (2 mA, 1.62 V) | met |
+| wake_iref | <= 10 us | 3.052 (0 mA, 1.62 V) | 3.389 (2 mA, 1.62 V) | 3.967 (0 mA, 1.62 V) | met |
 | startup_bandgap | >= 0.57 and <= 0.63 V | 0.6008..0.6008 | 0.5988..0.5988 | 0.5979..0.5979 | met |
 | startup_bandgap_mismatch | >= 0.57 and <= 0.63 V, 10 samples | - | 0.5911..0.6051 | 0.5892..0.6029 | met |
 | function_tt | <= 5 % | 0.8321 | - | - | met |
-| function | <= 5 % | 0.8321 | 1.061 | 0.3347 | met |
+| function | <= 5 % | 0.8321 | 1.061 | 0.3358 | met |
 | function_iref_tt | >= 12.5 and <= 18.75 uA | 14.94..14.94 | - | - | met |
 | function_iref | >= 12.5 and <= 18.75 uA | 14.94..14.94 | 13.58..13.58 | 16.95..16.95 | met |
-| iref_trimmed | >= 14.7 and <= 15.3 uA | 15.01..15.01 | 15..15 | 15..15 | met |
-| iref_trimmed_mismatch | >= 14.7 and <= 15.3 uA, 10 samples | 14.99..15.02 | - | - | met |
-| iref_drift | >= -10 and <= 10 % | -4.906..-4.906 | -5.633..-5.633 | 2.169..2.169 | met |
+| iref_trimmed | >= 14.7 and <= 15.3 uA | 15..15 | 15..15 | 15.01..15.01 | met |
+| iref_trimmed_mismatch | >= 14.7 and <= 15.3 uA, 10 samples | 14.97..15.02 | - | - | met |
+| iref_drift | >= -10 and <= 10 % | -5.034..-5.034 | -5.633..-5.633 | 2.169..2.169 | met |
 | iq | <= 150 uA | 139.5 (iload=0.002) | - | - | met (budget 109 uA; 138.4 uA by block: fast loop 70.2, bandgap 18.7, slowamp 18.5, biasblk 15.6, idac 15.4) |
-| ipd_hot | <= 2 uA (stretch) | 0.1276 (temp=125, vdd=1.98) | 0.03679 (temp=125, vdd=1.98) | 0.7609 (temp=125, vdd=1.98) | stretch, met |
+| ipd_hot | <= 2 uA (stretch) | 0.1277 (temp=125, vdd=1.98) | 0.03684 (temp=125, vdd=1.98) | 0.761 (temp=125, vdd=1.98) | stretch, met |
 | model_wake | >= -15 and <= 15 % | - | - | - | not built (milestone 3), pending |
 | logic_bench | <= 0 | - | - | - | not built (milestone 3), pending |
 | logic_reset | <= 0 | - | - | - | not built (milestone 3), pending |
 | flow_route | <= 0 | - | - | - | not built (milestone 3), pending |
 | flow_slack_slow | >= 0 ns | - | - | - | not built (milestone 3), pending |
 | flow_slack_fast | >= 0 ns | - | - | - | not built (milestone 3), pending |
-| ipd_no_junction | <= 2 uA | 0.001692 (vdd=1.98) | 0.0003805 (vdd=1.98) | - | met (project row) |
-| bg_collapse_recovery | <= 10 us | 4.184 (temp=125) | 4.577 (temp=125) | 3.937 (temp=125) | met (project row) |
-| load_step_rail | <= 5 % | 5.844 (temp=125, vdd=1.62) | 5.861 (temp=125, vdd=1.62) | 5.729 (temp=125, vdd=1.62) | missed at 125 C (ten attempts), pending (project row) |
-| load_step_iref | <= 2 % | 0.6054 (temp=125, vdd=1.62) | 0.899 (temp=-40, vdd=1.98) | 0.6562 (temp=125, vdd=1.62) | met (project row) |
-| load_step_fast | <= 10 % (stretch) | 27.79 (temp=125, vdd=1.62) | 22.25 (temp=125, vdd=1.62) | 29.58 (temp=125, vdd=1.62) | stretch, missed (project row) |
+| ipd_no_junction | <= 2 uA | 0.001699 (vdd=1.98) | 0.0003879 (vdd=1.98) | - | met (project row) |
+| bg_collapse_recovery | <= 10 us | 4.187 (temp=125) | 4.574 (temp=125) | 3.933 (temp=125) | met (project row) |
+| bg_single_state | >= 1 nA, 10 samples | - | 77.71 (temp=-40, sample 5) | 304.7 (temp=-40, sample 9) | met (project row; one DC solution in every run) |
+| load_step_rail | <= 5 % | 6.347 (temp=125, vdd=1.62) | 5.861 (temp=125, vdd=1.62) | 5.934 (temp=125, vdd=1.62) | missed at 125 C (eleven attempts), pending (project row) |
+| load_step_iref | <= 2 % | 0.7018 (temp=125, vdd=1.62) | 1.616 (temp=-40, vdd=1.98) | 0.7573 (temp=125, vdd=1.62) | met (project row) |
+| load_step_fast | <= 10 % (stretch) | 25.39 (temp=125, vdd=1.62) | 20.16 (temp=125, vdd=1.62) | 27.45 (temp=125, vdd=1.62) | stretch, missed (project row) |
+| kick_settled | <= 5 mV, 10 samples | 0.001 (temp=-40, vdd=1.98, sample 8) | 0.004 (temp=-40, vdd=1.98, sample 8) | 0.001 (temp=-40, vdd=1.98, sample 9) | met (project row) |
 
 The planted fault (`tests/faults/standard_ssf_bias.patch`, the standard SSF bias on p1r) is
 caught by psrr_1mhz (its shortest row). The verdict of that run is SIGNOFF OPEN: every failed item
-stands in `signoff/pending`; `.ci/run` took 370 s on 8 cores. The quiescent current by block is from
+stands in `signoff/pending`; `.ci/run` took 589 s on 8 cores (on commit c557c70). The quiescent current by block is from
 `ngspice -b benches/blocks/iq_split.sp` (tt, 27 C, 1.8 V, 0 mA, 2026-12-24). The x window and p1's
 headroom are in doc/first-cut.md, the crossings in doc/corners.md, the review's findings and their
 status in doc/design_review.rst.

@@ -113,33 +113,35 @@ would cost 32 uA more quiescent current.
 
 ## Results (schematic, 2026-12-24)
 
-From `.ci/run` on a clean clone (`signoff run signoff/alnrailref.toml`, its spec/values.csv and
-run logs), 2026-12-24, after the boost's repair (failure 24) and the idac's rail-dip change
-(failure 25); the second cut's worst figures for comparison:
+From `.ci/run` on a clean clone of commit c557c70 (`signoff run signoff/alnrailref.toml`, its
+spec/values.csv and run logs), 2026-12-24, after the lagging fade of the dn half (failure 28); the
+second cut's worst figures for comparison:
 
 | row | limit | tt | ss_cold | ff_hot | second cut (worst) |
 |---|---|---|---|---|---|
-| psrr_dc | <= -45 dB | -51.4 dB (-40 C, 1.62 V, 0 mA) | -51.8 dB | -50.7 dB | -22.8 dB |
-| psrr_dc_mismatch | <= -45 dB, 20 samples | -46.7 dB | -49.4 dB | -46.2 dB (1 of 240 runs not measured, failure 26) | -17.3 dB |
+| psrr_dc | <= -45 dB | -51.6 dB (-40 C, 1.62 V, 0 mA) | -51.8 dB | -50.7 dB | -22.8 dB |
+| psrr_dc_mismatch | <= -45 dB, 20 samples | -49.6 dB | -47.5 dB | -49.1 dB (all 720 runs measured) | -17.3 dB |
 | psrr_1mhz | <= -20 dB at 2 mA | -24.8 dB (125 C, 1.62 V) | -22.7 dB | -21.7 dB (-40 C, 1.62 V) | -18.6 dB |
-| pm_fast | >= 45 deg | 47.2 deg (2 mA, -40 C, 1.98 V) | 46.6 deg | 47.5 deg | 43.6 deg |
-| load_step_rail | <= 5 % | 5.84 % (125 C, 1.62 V) | 5.86 % | 5.73 % | 84..97 % |
-| load_step_fast (stretch) | <= 10 % | 27.8 % | 22.2 % | 29.6 % | 95..99 % |
-| load_step_iref | <= 2 % | 0.61 % | 0.90 % | 0.66 % | 100..152 % (tt) |
+| pm_fast | >= 45 deg | 47.4 deg (2 mA, -40 C, 1.98 V) | 46.7 deg | 47.6 deg | 43.6 deg |
+| load_step_rail | <= 5 % | 6.35 % (125 C, 1.62 V) | 5.86 % | 5.93 % | 84..97 % |
+| load_step_fast (stretch) | <= 10 % | 25.4 % | 20.2 % | 27.4 % | 95..99 % |
+| load_step_iref | <= 2 % | 0.70 % | 1.62 % (-40 C, 1.98 V) | 0.76 % | 100..152 % (tt) |
+| kick_settled | <= 5 mV, 10 samples, 2 mA, -40 C, 1.98 V | 0.001 mV | 0.004 mV | 0.001 mV | (not run; the third cut before failure 28: 417.7 mV at tt, sample 7) |
 | iq | <= 150 uA (tt) | 139.5 uA | | | 109.0 uA |
-| wake_rail | <= 10 us | 3.73 us | 4.40 us | 5.15 us | 4.90 us |
+| wake_rail | <= 10 us | 3.77 us | 4.41 us | 5.14 us | 4.90 us |
 | ipd_hot / ipd_no_junction | <= 2 uA | 0.13 / 0.0017 uA | | 0.76 uA / - | 0.30 / 0.003 uA |
 
-load_step_rail by point (the larger of the rise and the fall of the 1 us steps, %):
+load_step_rail by point (the larger of the rise and the fall of the 1 us steps, %; the same CI
+run's spec/values.csv):
 
 | corner | -40 C 1.62 V | -40 C 1.98 V | 125 C 1.62 V | 125 C 1.98 V |
 |---|---|---|---|---|
-| tt | 3.56 | 3.47 | **5.84** | **5.80** |
-| ss_cold | 3.42 | 3.38 | **5.86** | **5.81** |
-| ff_hot | 3.53 | 3.52 | **5.73** | **5.71** |
+| tt | 3.92 | 3.47 | **6.35** | **5.80** |
+| ss_cold | 3.58 | 3.56 | **5.86** | **5.81** |
+| ff_hot | 3.65 | 3.52 | **5.93** | **5.71** |
 
-At 125 C the fall (2 to 0 mA) is now the larger at 1.98 V and about equal to the rise at 1.62 V
-(scratch runs of the same netlist, failure 24, attempt 12: rise 5.82 %, fall 5.84 % at tt, 1.62 V).
+At 125 C the fall (2 to 0 mA) is the larger at 1.98 V and the rise the larger at 1.62 V (scratch
+runs of the same netlist, failure 28, attempt 11: rise 6.34 %, fall 5.84 % at tt, 1.62 V).
 
 Quiescent current: 139.5 uA at tt with 2 mA (138.3 uA at 0 mA). By block (`ngspice -b
 benches/blocks/iq_split.sp`, tt, 27 C, 1.8 V, 0 mA, 2026-12-24): fast loop 70.2 uA, bandgap 18.7,
