@@ -1,6 +1,6 @@
 ALNRAILREF bg_states: the bandgap's DC solutions, found by forcing its mirror gates (finding R4.9)
-* The bandgap and the power-down control are the macro's own blocks, with the loads of bg_start
-* (its four 2 uA outputs into nfet diodes, vbg and vbg_half into gates), pd low.
+* The bandgap, the power-down control and the macro's loads on the bandgap (bg_block.cir, shared
+* with bg_start), pd low.
 * A source Vf holds the core's mirror gates pg at vin - vsg. The mirrors' gates draw no current, so
 * the current that Vf delivers into pg, i(Vf), is what the drivers of pg (the amplifier, the
 * start-up's injector and its diode Md) sink from it at that vsg, and the bandgap's DC solutions are
@@ -22,17 +22,7 @@ ALNRAILREF bg_states: the bandgap's DC solutions, found by forcing its mirror ga
 .param vdd=1.8 vdig=1.8
 Vsrc vin 0 {vdd}
 Vpd pd 0 0
-xpd vin 0 pd pd_v pdb_v pdctl
-xbg vin 0 pd_v pdb_v vbg vbg_half ib1 ib2 ib3 ib4 bandgap
-XMl1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMl2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMl3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMl4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMg1 gd vbg gs 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-Rgd vin gd 100k
-Rgs gs 0 100k
-XMg2 0 vbg_half gp vin sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Rgp vin gp 100k
+.include bg_block.cir
 Vf vin xbg.pg dc 0.9
 * The start-up's decision cb: free while Rcb is 1e15 ohm (sweep 1), forced to Vcb while it is 1 ohm.
 Vcb cbv 0 dc 0

@@ -27,9 +27,11 @@ echo "dropout_v = $&vdrop"
 * A settled operating point leaves no current in the fast loop's Cd (vreg to vp), so vp equals its
 * twin vq (the same 2 uA diode, with no capacitor to the rail) within their mismatch. Where
 * ngspice's Newton, gmin and source stepping all fail, its transient fallback can return a state
-* in which the rail is still moving (vreg 1.162 V, vp 0.129 V under vq, where the settled rail is
-* 1.328 V: ff_hot, 2 mA, -40 C, 1.98 V, sample 12, 2026-12-24), and the .ac would read the gain
-* around a point that is not one: no figure then. The check says nothing about regulation itself
+* in which the rail is still moving (vreg 1.162 V, vp 0.129 V under vq: ff_hot, 2 mA, -40 C,
+* 1.98 V, sample 12, 2026-12-24; it was the heavy-load limit cycle of the fast loop before its
+* repair, a second state of the loop, failure notes entry 28), and the .ac would read the gain
+* around a point that is not one: no figure then. Since the repair no run trips this check; it
+* stays as the guard against a moving operating point. The check says nothing about regulation itself
 * (a rail far from vref but still is a figure, which the rows judge).
 let vpq = v(xdut.xfast.vp) - v(xdut.xfast.vq)
 echo "vp_minus_vq_v = $&vpq"
