@@ -116,7 +116,7 @@ mismatch rows run their samples. Rows marked pending stand in `signoff/pending`.
 
 The planted fault (`tests/faults/standard_ssf_bias.patch`, the standard SSF bias on p1r) is
 caught by psrr_1mhz (its shortest row). The verdict of that run is SIGNOFF OPEN: every failed item
-stands in `signoff/pending`; `.ci/run` took 589 s on 8 cores (on commit c557c70). The quiescent current by block is from
+stands in `signoff/pending`; `.ci/run` took 611 s on 8 cores (on commit 84e5e90; the same figures as on c557c70, whose run the fast loop note cites). The quiescent current by block is from
 `ngspice -b benches/blocks/iq_split.sp` (tt, 27 C, 1.8 V, 0 mA, 2026-12-24). The x window and p1's
 headroom are in doc/first-cut.md, the crossings in doc/corners.md, the review's findings and their
 status in doc/design_review.rst.
