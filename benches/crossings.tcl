@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # ALNRAILREF crossings: each block's shortest bench, once, outside sign-off, at the crossings that
-# the specification's ranges allow and the locked corners do not pair (issue 6, item 4).
+# the specification's ranges allow and the locked corners do not pair (the specification, "The
+# check"; the architecture, section 5, "Crossings").
 #
 #   tclsh benches/crossings.tcl ?-j N? ?-only GLOB? ?-table-only?      (make crossings)
 #

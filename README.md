@@ -5,8 +5,10 @@ ALNRAILREF is a duty-cycled reference macro for a SKY130 power-management chip. 
 reference current, within 10 us of wake-up, from -40 to 125 C.
 
 The rail comes from a split source-follower (SSF) regulator: a slow amplifier sets vset on a replica
-of the fast loop, and a three-transistor flipped source follower follows vset at speed. In the
-usual SSF the slow amplifier's replica of the pass device p1 runs with little drain-source voltage,
+of the fast loop, and a flipped source follower follows vset at speed: p1 on the gate node x, p3
+(gate vset, source on the rail) with its current folded into a vss-referenced diode and mirrored
+back to x from vin, and a dead-band slew boost on x. In the usual SSF the slow amplifier's replica
+of the pass device p1 runs with little drain-source voltage,
 so supply ripple reaches the replica, the slow loop writes it into vset and the follower passes it
 to the rail. Here the replica p1r is biased by pbias from a bias block whose own amplifier holds a
 second, identical copy p1b at the same drain-source voltage: when vin moves, pbias moves with it, so

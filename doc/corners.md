@@ -36,7 +36,7 @@ current", section "Not met / open").
 ## Findings
 
 From `make crossings` (`tclsh benches/crossings.tcl -j 2`), 2026-12-24, on the design of
-milestone 2, part 1 as it stands at the end of issue 6 (the fast loop's third cut with the slew
+milestone 2, part 1 as it landed (the fast loop's third cut with the slew
 boost's up half on its own bias, the bandgap without a latch, the idac's amplifier on vin and its
 cascoded follower); the table below names each figure's case and run. Earlier runs of the same day:
 on the second cut, psrr_dc missed at ss with res and cap low, 125 C, 1.62 V, 2 mA (-44.53 dB); on
@@ -67,10 +67,9 @@ cap high and at ss, 27 C, vin 1.98 V, vdig 1.62 V.
    only, and the table's "missed" against 150 uA at ss with res low (157.5 to 177.3 uA) is the
    script's comparison, not a locked row's.
 
-## Closing note (issue 6, item 4)
+## Cases for the next review of the locked limits
 
-Cases for the next review of the locked limits, standing in the pending list (its entry
-`corners`) until then:
+These stand in the pending list (its entry `corners`) until that review:
 - the current DAC at 125 C, ff, either res/cap pairing: the input pair out of saturation (by up to
   55 mV); no locked row holds the DAC's headroom or its loop's error.
 - the quiescent current at ss with res and cap low: 157.5 to 177.3 uA against the 150 uA that the

@@ -131,7 +131,7 @@ What changed, and why:
 - Cs 60 x 60 -> 70 x 70 um (9.8 pF): p3 at L=2 has twice the gate area, and pm_fast at 0 mA had
   fallen to 45.2 deg with the 7.2 pF; 9.8 pF gives 46.1 deg.
 
-| figure (tt, signoff benches) | before (brief) | now |
+| figure (tt, signoff benches) | before (the plan's first sizes) | now |
 |---|---|---|
 | wake_rail, 4 points | 13.0..13.7 us | 4.45..4.90 us |
 | wake_iref, 4 points | 8.8..11.1 us | 4.16..4.63 us |
@@ -189,14 +189,14 @@ checked in those decks.
 ## Findings for other blocks
 
 - p3 (pfet_01v8, |Vth| about 1.03 V at L=1) puts vset at 0.22..0.52 V, not the planned 0.5..0.8 V.
-  With p3 at W=20 (1 uA/um, the first brief) vset was 0.08 V at ss_cold, the OTA's sink left
+  With p3 at W=20 (1 uA/um, the plan's first size) vset was 0.08 V at ss_cold, the OTA's sink left
   saturation and the slow loop's DC gain fell to 25 dB (repl at DC -56 dB). The fast loop now uses
   W=200 (fastloop.md) and MP3r follows at W=100. In an exploration run with MP3r as pfet_01v8_lvt
   (W=10), vset was 0.53 V at ss_cold, the slow loop's DC gain 51 dB and repl at DC -102 dB: if p3's
   flavour is revisited, p3 and MP3r must change together.
-- p3's gate load on vset is about 1.2 pF at W=200 (the brief's 40 fF was for W=20).
-- The 50 fF pbias wire load is in the decks only; neither schematic carries it (the brief names
-  repl and vset for this block).
+- p3's gate load on vset is about 1.2 pF at W=200 (the plan's 40 fF was for W=20).
+- The 50 fF pbias wire load is in the decks only; neither schematic carries it (the plan's wire
+  loads name repl and vset for this block).
 
 ## Failures
 
