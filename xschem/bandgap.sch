@@ -313,17 +313,17 @@ C {lab_pin.sym} 800 2570 0 1 {name=l221 lab=cb}
 C {lab_pin.sym} 760 2600 0 0 {name=l222 lab=q}
 C {lab_pin.sym} 800 2630 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 800 2600 0 1 {name=l224 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 2600 0 0 {name=Me1 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2600 0 0 {name=Me1 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2570 0 1 {name=l225 lab=vin}
 C {lab_pin.sym} 1020 2600 0 0 {name=l226 lab=cb}
 C {lab_pin.sym} 1060 2630 0 1 {name=l227 lab=en}
 C {lab_pin.sym} 1060 2600 0 1 {name=l228 lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 2600 0 0 {name=Me2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2600 0 0 {name=Me2 L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 2570 0 1 {name=l229 lab=en}
 C {lab_pin.sym} 1280 2600 0 0 {name=l230 lab=cb}
 C {lab_pin.sym} 1320 2630 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 1320 2600 0 1 {name=l232 lab=vss}
-T {the diode Md is switched off before the injector lets go (R4.9): cba = not cb through an inverter whose threshold sits just above the nfet threshold (Ms2 strong, Ms1 weak), sw = not cba; while cb rises, Msw opens at cb of about 0.6 V and Mi1 stops at about 0.9 V (Me1 strong), so the amplifier never meets the diode while the injector is weakening (that left a DC solution at vbg 0.507 V, ff, -40 C, under mismatch)} 0 2710 0 0 0.2 0.2 {}
+T {the diode Md is switched off before the injector lets go (R4.9): cba = not cb through an inverter whose threshold sits just above the nfet threshold (Ms2 strong, Ms1 weak), sw = not cba; while cb rises, Msw opens at cb of about 0.6 V and Mi1 stops at about 0.9 V (Me1 0.42/1 ten times Me2 0.42/10), so the amplifier never meets the diode while the injector is weakening (that left a DC solution at vbg 0.507 V, ff, -40 C, under mismatch). en's inverter is weak (Me1 0.42/1, Me2 0.42/10; was 2/0.5 against 0.42/1, the same ratio and threshold): with the strong one, en switched across a few mV of cb and Newton's iterations on the whole macro swung pg through the injector, so a fifth of the reg runs needed ngspice's transient fallback for their operating point (R4.15)} 0 2710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=Ms1 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 1 {name=l233 lab=vin}
 C {lab_pin.sym} -20 2800 0 0 {name=l234 lab=cb}

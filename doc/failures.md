@@ -350,6 +350,31 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     state in the hand-over); the repaired one 288.9 nA. The trim bench at ff_hot with 30 samples,
     and at tt and ss_cold with 10, lands every point in the running state.
 
+41. **Operating points found only through ngspice's transient fallback (finding R4.15; open in
+    part).** Before this fix 65 of the 316 reg runs at tt needed the fallback ("Transient op
+    started" in run.log; `signoff sim signoff/alnrailref.toml reg --corner tt -j 3`, 2026-12-25),
+    and the design review counted 158 of 868 reg runs and 3 of 12 load_step runs over the three
+    corners. The node: the bandgap start-up's injector. With the fallback turned off (`optran 1 1 1
+    0 1u 0` before `op`, in copies of failing runs) the bandgap alone converges by Newton, the
+    macro does not (gmin and source stepping both fail), and with the injector's gate (Mi1) tied
+    to vss every sampled failing case converges to the running state (vbg about 0.598 V): on the
+    way from the initial guess the injector's en swings with the watch comparators and Newton
+    oscillates across that edge. Cause: en's inverter (Me1 pfet 2/0.5, Me2 nfet 0.42/1) was fast
+    and strong, so en switched across a few millivolts of cb. Fix (kept): Me1 0.42/1 and Me2
+    0.42/10, the same ratio of strengths, so the same threshold (en's threshold 0.59..1.09 V
+    against 0.56..1.05 V before, at the five corners, -40 and 125 C, 1.62 and 1.98 V, a DC sweep
+    of the block; always above sw's 0.45..0.68 V, so the hand-over order of finding R4.9 holds)
+    but a softer edge. After it (2026-12-25, `signoff sim signoff/alnrailref.toml BENCH --corner
+    C -j 3`): reg 16 of 316 at tt, 0 of 316 at ss_cold, 15 of 316 at ff_hot, every one at -40 C;
+    load_step 1 of 4 at tt (-40 C), 0 at ss_cold and ff_hot; bg_states, bg_start, wake, pd and
+    iq none. Rows unchanged: reg's at tt (rail 1.36145 V, psrr_dc -51.71 dB, psrr_dc_mismatch
+    -49.62 dB, psrr_1mhz -24.80 dB), bg_single_state 73.9 nA (ss_cold) and 309 nA (ff_hot),
+    bg_collapse_recovery 4.19 / 4.58 / 3.94 us, wake_rail 3.78 us and wake_iref 3.05 us at tt.
+    Further attempts on the 16 tt runs, not kept: Me2 0.42/20, 9 of 16 then converge; Mi1 (the
+    injector) 0.42/2, 0.42/3, 0.42/4 and 0.42/8, 15, 16, 15 and 16 of 16, not monotonic in size,
+    and a smaller Mi1 cuts the injection current that the restart under mismatch (9) rests on.
+    What still needs the fallback stays in the pending list (key fallback_op) with its count.
+
 ## The benches
 
 11. **Analyses run twice.** A deck with both a `.tran` line and `run` in its `.control` block ran

@@ -23,7 +23,7 @@ Ports: `vin vss pd_v pdb_v vbg vbg_half ib1 ib2 ib3 ib4`.
 | power-down | pg to vin (Mpd1, pfet W=0.42 L=2, gate pdb_v), nbias (Mpd2, W=0.42 L=1) and vbg (Mpd3) to vss (gate pd_v), injector cut by Mi2 (gate pdb_v), comparator output o held at vin by Mop2 | no current path in power-down; on release the start-up injects at once (R2.3). Mpd1 long: pg is the amplifier's output, and any leakage into it is an offset (see "Failures") |
 | start-up comparator | nfet_01v8_lvt 1:2 pair, W=20 L=4 units (Mc1 on vb; Mc2a, b on ve), pfet_01v8_lvt mirror load W=2 L=8, tail Mct (0.5 uA copy of the core current) | o high (inject) whenever Q2 carries under about half its running current |
 | zero-current watch | q: four pfet_01v8 W=0.42 L=20 in series from vin (gates at vss, 80..250 nA) against Mq (0.5 uA copy of the core current) | q high when the core carries under a fifth to a half of its current, where the comparator has too little tail to decide |
-| logic | cb = not (o or q) (Mo1, Mo1b, Mo2 W=0.42 L=8, Mo2b), en = not cb (Me1 W=2 L=0.5, Me2 W=0.42 L=1: en falls at cb of about 0.9 V), sw = not not cb through Ms1/Ms2 (pfet W=0.42 L=4 against nfet W=2 L=0.5: its threshold just above the nfet's, about 0.6 V) and Ms3/Ms4 (W=0.42 L=1), all on vin | Mo2 long: o sits at the comparator's tail node (0.15..0.35 V) while running; sw opens Msw before en lets the injector go (R4.9, see "Failures") |
+| logic | cb = not (o or q) (Mo1, Mo1b, Mo2 W=0.42 L=8, Mo2b), en = not cb (Me1 W=0.42 L=1, Me2 W=0.42 L=10: en falls at cb of about 0.9 V; a weak inverter, so that Newton converges on the macro without the transient fallback, failures list, entry 41), sw = not not cb through Ms1/Ms2 (pfet W=0.42 L=4 against nfet W=2 L=0.5: its threshold just above the nfet's, about 0.6 V) and Ms3/Ms4 (W=0.42 L=1), all on vin | Mo2 long: o sits at the comparator's tail node (0.15..0.35 V) while running; sw opens Msw before en lets the injector go (R4.9, see "Failures") |
 | injector | Mi1 (gate en, W=1 L=2) and Mi2 (gate pdb_v) from pg through Ri1 (res_high_po L=61, about 60 k); four core mirror units Md a..d (W=4 L=10) connected as a diode on pg through Msw (gate sw, W=2 L=2) | sets the core current while injecting, about (pg/Ri1)/4 (1.2..2.5x its running current), instead of driving pg to a rail |
 
 Start-up (finding R4.9). The start-up watches the core and holds no state:
