@@ -235,18 +235,18 @@ C {lab_pin.sym} 800 1970 0 1 {name=l161 lab=vin}
 C {lab_pin.sym} 760 2000 0 0 {name=l162 lab=pdb_v}
 C {lab_pin.sym} 800 2030 0 1 {name=l163 lab=o}
 C {lab_pin.sym} 800 2000 0 1 {name=l164 lab=vin}
-T {start-up watch, no latch (R4.9): vb - ve = I(Q2) R1 against the PTAT offset of a 1:2 weak-inversion pair (n VT ln2, about half of VT ln8): o high (inject) whenever Q2 carries under about half its running current; tail a 0.5 uA copy of the core current} 0 2110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2200 0 0 {name=Mc1 L=4 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {start-up watch, no latch (R4.9): vb - ve = I(Q2) R1 against the PTAT offset of a 1:2 pair (n VT ln2 in weak inversion, more in moderate inversion): o high (inject) whenever Q2 carries under about 0.55..0.69 of its running current; tail a 0.5 uA copy of the core current. Pair units W=10 L=16 (W/L 0.625, twice the area of 20/4, so a better match; L under the 20.2 um of the model trap): at 20/4 the watch had so much gain that Newton on the whole macro swung through the injector and found no operating point at -40 C without ngspice's transient fallback (R4.15); in moderate inversion its trip is 0.55..0.69 of the running vb - ve (ss, tt, ff, -40..125 C; 0.48..0.58 at 20/4), still a third below the running value} 0 2110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2200 0 0 {name=Mc1 L=16 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 1 {name=l165 lab=o}
 C {lab_pin.sym} -20 2200 0 0 {name=l166 lab=vb}
 C {lab_pin.sym} 20 2230 0 1 {name=l167 lab=ct}
 C {lab_pin.sym} 20 2200 0 1 {name=l168 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 2200 0 0 {name=Mc2a L=4 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 2200 0 0 {name=Mc2a L=16 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 2170 0 1 {name=l169 lab=dk}
 C {lab_pin.sym} 240 2200 0 0 {name=l170 lab=ve}
 C {lab_pin.sym} 280 2230 0 1 {name=l171 lab=ct}
 C {lab_pin.sym} 280 2200 0 1 {name=l172 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2200 0 0 {name=Mc2b L=4 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2200 0 0 {name=Mc2b L=16 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 2170 0 1 {name=l173 lab=dk}
 C {lab_pin.sym} 500 2200 0 0 {name=l174 lab=ve}
 C {lab_pin.sym} 540 2230 0 1 {name=l175 lab=ct}

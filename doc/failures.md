@@ -350,30 +350,44 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     state in the hand-over); the repaired one 288.9 nA. The trim bench at ff_hot with 30 samples,
     and at tt and ss_cold with 10, lands every point in the running state.
 
-41. **Operating points found only through ngspice's transient fallback (finding R4.15; open in
-    part).** Before this fix 65 of the 316 reg runs at tt needed the fallback ("Transient op
-    started" in run.log; `signoff sim signoff/alnrailref.toml reg --corner tt -j 3`, 2026-12-25),
-    and the design review counted 158 of 868 reg runs and 3 of 12 load_step runs over the three
-    corners. The node: the bandgap start-up's injector. With the fallback turned off (`optran 1 1 1
-    0 1u 0` before `op`, in copies of failing runs) the bandgap alone converges by Newton, the
-    macro does not (gmin and source stepping both fail), and with the injector's gate (Mi1) tied
-    to vss every sampled failing case converges to the running state (vbg about 0.598 V): on the
-    way from the initial guess the injector's en swings with the watch comparators and Newton
-    oscillates across that edge. Cause: en's inverter (Me1 pfet 2/0.5, Me2 nfet 0.42/1) was fast
-    and strong, so en switched across a few millivolts of cb. Fix (kept): Me1 0.42/1 and Me2
-    0.42/10, the same ratio of strengths, so the same threshold (en's threshold 0.59..1.09 V
-    against 0.56..1.05 V before, at the five corners, -40 and 125 C, 1.62 and 1.98 V, a DC sweep
-    of the block; always above sw's 0.45..0.68 V, so the hand-over order of finding R4.9 holds)
-    but a softer edge. After it (2026-12-25, `signoff sim signoff/alnrailref.toml BENCH --corner
-    C -j 3`): reg 16 of 316 at tt, 0 of 316 at ss_cold, 15 of 316 at ff_hot, every one at -40 C;
-    load_step 1 of 4 at tt (-40 C), 0 at ss_cold and ff_hot; bg_states, bg_start, wake, pd and
-    iq none. Rows unchanged: reg's at tt (rail 1.36145 V, psrr_dc -51.71 dB, psrr_dc_mismatch
-    -49.62 dB, psrr_1mhz -24.80 dB), bg_single_state 73.9 nA (ss_cold) and 309 nA (ff_hot),
-    bg_collapse_recovery 4.19 / 4.58 / 3.94 us, wake_rail 3.78 us and wake_iref 3.05 us at tt.
-    Further attempts on the 16 tt runs, not kept: Me2 0.42/20, 9 of 16 then converge; Mi1 (the
-    injector) 0.42/2, 0.42/3, 0.42/4 and 0.42/8, 15, 16, 15 and 16 of 16, not monotonic in size,
-    and a smaller Mi1 cuts the injection current that the restart under mismatch (9) rests on.
-    What still needs the fallback stays in the pending list (key fallback_op) with its count.
+41. **Operating points found only through ngspice's transient fallback (finding R4.15).** Before
+    this fix 65 of the 316 reg runs at tt needed the fallback ("Transient op started" in run.log;
+    `signoff sim signoff/alnrailref.toml reg --corner tt -j 3`, 2026-12-25), and the design review
+    counted 158 of 868 reg runs and 3 of 12 load_step runs over the three corners. The node: the
+    bandgap start-up's injector and the watch that drives it. In copies of the failing runs with
+    the fallback turned off (`optran 1 1 1 0 1u 0` before `op`) the bandgap alone converges by
+    Newton and the macro does not (dynamic gmin, true gmin and source stepping all fail); with the
+    injector's gate (Mi1) tied to vss, or with the comparator's output o taken out of cb, every
+    failing run converges to the running state (vbg about 0.598 V), while with the diode Md cut
+    (Msw off) 3 of 16 still fail and with q taken out of cb 5 of 16. On its way from the initial
+    guess Newton swings pg across the edge of a loop of high gain: o (a 1:2 pair of W/L 5 in deep
+    weak inversion, an output on two L=8 loads), cb, en, the injector, pg, the core's current and
+    vb - ve back to o. Fix, in two steps (runs of the 16 tt failures, ngspice-45 in copies of the
+    sign-off decks, and sign-off runs, 2026-12-25):
+    1. en's inverter weak (Me1 pfet 2/0.5 to 0.42/1, Me2 nfet 0.42/1 to 0.42/10: the same ratio,
+       so the same threshold; a DC sweep of the block at the five corners, -40 and 125 C, 1.62 and
+       1.98 V puts en's threshold at 0.59..1.09 V against 0.56..1.05 V before, always above sw's
+       0.45..0.68 V, so the hand-over order of finding R4.9 holds). reg: 16 of 316 at tt, 0 at
+       ss_cold, 15 at ff_hot, every one at -40 C; load_step 1 of 4 at tt.
+    2. The watch's pair units from W/L 20/4 to 10/16 (W/L 0.625, twice the area, so no worse a
+       match; L under the trap's 20.2 um): in moderate inversion it has a quarter of the
+       transconductance. Its trip, from a DC sweep of the pair alone with a 0.5 uA tail (ss, tt,
+       ff; -40, 27, 125 C), moves from 0.48..0.58 to 0.55..0.69 of the running vb - ve, still a
+       third below the running value. On the 16 tt failures, units of W/L 1.25 (10/8, 5/4) and
+       0.625 (5/8, 10/16) leave none; W/L 2.5 (10/4) 2, 20/4 with L=1 loads 10, 10/2 4. reg with
+       10/8 left 6 of 316 at ff_hot; with 10/16 (kept): **reg 0 of 316 at tt, 0 at ss_cold, 1 at
+       ff_hot** (2 mA, -40 C, under mismatch); load_step, bg_states, bg_start, wake, pd and iq none
+       (`signoff sim signoff/alnrailref.toml BENCH --corner C -j 3`).
+    Rows after both steps: reg's at tt unchanged (rail 1.36145 V, psrr_dc -51.63 dB,
+    psrr_dc_mismatch -49.62 dB, psrr_1mhz -24.82 dB); bg_single_state 47.8 nA at ss_cold (73.9
+    before: the watch lets go a little later in the hand-over) and 202 nA at ff_hot;
+    bg_collapse_recovery 4.34 / 4.96 / 3.95 us (tt / ss_cold / ff_hot, was 4.19 / 4.58 / 3.94);
+    wake_rail 4.875 us and wake_iref 4.187 us at tt (were 3.78 and 3.05 us: the softer watch keeps
+    injecting a little longer before the amplifier takes over); iref_trimmed and its mismatch met.
+    Tried and not kept: Me2 0.42/20 (9 of the 16 tt runs converge); the injector Mi1 0.42/2..0.42/8
+    (15 or 16 of 16, not monotonic in size, and a smaller Mi1 cuts the injection current that the
+    restart under mismatch, 9, rests on). What still needs the fallback is in the pending list
+    (key fallback_op) with its count.
 
 ## The benches
 

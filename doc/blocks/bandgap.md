@@ -21,16 +21,19 @@ Ports: `vin vss pd_v pdb_v vbg vbg_half ib1 ib2 ib3 ib4`.
 | compensation | the mirrors' gates (about 4 pF, to vin) and cap_mim_m3_1 10 x 10 from pg to vin | capacitance on the mirror gates goes to vin (R1.2); with the larger mirrors a 34 x 34 Cc only slowed the start |
 | vbg filter | cap_mim_m3_1 20 x 20 from vbg to vss, across R3 | the RC on vbg |
 | power-down | pg to vin (Mpd1, pfet W=0.42 L=2, gate pdb_v), nbias (Mpd2, W=0.42 L=1) and vbg (Mpd3) to vss (gate pd_v), injector cut by Mi2 (gate pdb_v), comparator output o held at vin by Mop2 | no current path in power-down; on release the start-up injects at once (R2.3). Mpd1 long: pg is the amplifier's output, and any leakage into it is an offset (see "Failures") |
-| start-up comparator | nfet_01v8_lvt 1:2 pair, W=20 L=4 units (Mc1 on vb; Mc2a, b on ve), pfet_01v8_lvt mirror load W=2 L=8, tail Mct (0.5 uA copy of the core current) | o high (inject) whenever Q2 carries under about half its running current |
+| start-up comparator | nfet_01v8_lvt 1:2 pair, W=10 L=16 units (Mc1 on vb; Mc2a, b on ve; W/L 0.625 so that Newton converges on the macro, failures list, entry 41), pfet_01v8_lvt mirror load W=2 L=8, tail Mct (0.5 uA copy of the core current) | o high (inject) whenever Q2 carries under 0.55..0.69 of its running current |
 | zero-current watch | q: four pfet_01v8 W=0.42 L=20 in series from vin (gates at vss, 80..250 nA) against Mq (0.5 uA copy of the core current) | q high when the core carries under a fifth to a half of its current, where the comparator has too little tail to decide |
 | logic | cb = not (o or q) (Mo1, Mo1b, Mo2 W=0.42 L=8, Mo2b), en = not cb (Me1 W=0.42 L=1, Me2 W=0.42 L=10: en falls at cb of about 0.9 V; a weak inverter, so that Newton converges on the macro without the transient fallback, failures list, entry 41), sw = not not cb through Ms1/Ms2 (pfet W=0.42 L=4 against nfet W=2 L=0.5: its threshold just above the nfet's, about 0.6 V) and Ms3/Ms4 (W=0.42 L=1), all on vin | Mo2 long: o sits at the comparator's tail node (0.15..0.35 V) while running; sw opens Msw before en lets the injector go (R4.9, see "Failures") |
 | injector | Mi1 (gate en, W=1 L=2) and Mi2 (gate pdb_v) from pg through Ri1 (res_high_po L=61, about 60 k); four core mirror units Md a..d (W=4 L=10) connected as a diode on pg through Msw (gate sw, W=2 L=2) | sets the core current while injecting, about (pg/Ri1)/4 (1.2..2.5x its running current), instead of driving pg to a rail |
 
 Start-up (finding R4.9). The start-up watches the core and holds no state:
-- the comparator compares vb with ve. Its 1:2 nfet_01v8_lvt pair is in weak inversion, so its input
-  offset is n VT ln 2, PTAT as the running value of vb - ve = I(Q2) R1 = VT ln 8 is: it asks for
-  injection (o high) whenever the pnp branch Q2 carries under about half its running current, at any
-  temperature, and its tail is a 0.5 uA copy of the core current;
+- the comparator compares vb with ve. Its 1:2 nfet_01v8_lvt pair (units W=10 L=16) is in weak to
+  moderate inversion, so its input offset is a little above n VT ln 2 and nearly PTAT, as the running
+  value of vb - ve = I(Q2) R1 = VT ln 8 is: it asks for injection (o high) whenever the pnp branch Q2
+  carries under 0.55..0.69 of its running current (ss, tt, ff, -40..125 C, a DC sweep of the pair
+  alone, 2026-12-25), and its tail is a 0.5 uA copy of the core current. Units of 20/4 (deep weak
+  inversion, trip 0.48..0.58) gave the watch so much gain that ngspice found the macro's operating
+  point only through its transient fallback at -40 C (finding R4.15; failures list, entry 41);
 - with the core near zero current the comparator has no tail and cannot decide: q, a node pulled up by
   80..250 nA (a long pfet stack) and down by a 0.5 uA copy of the core current (Mq), is high there;
 - cb = not (o or q): while either asks, en is high, Mi1 and Msw inject, and Mte holds the amplifier's
