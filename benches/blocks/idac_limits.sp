@@ -17,7 +17,7 @@ ALNRAILREF idac at its limits: iref at codes 0 and 255, into the bench's load an
 *                                      input pair MPa and MPb, their loads MNla and MNlb, follower MNf)
 *   verr_cC_mv                         vr - vbg_half in mV at the high end: the V-to-I loop's error
 *   sat_cC_out_v                       least |vds| - vdsat of the output mirror and its cascodes
-*                                      (MPfix, MPfixc, MPo2..MPo7, MPc0..MPc7) at the high end, where
+*                                      (MPfix[], MPfixc, MPo2..MPo7[], MPc0..MPc7) at the high end, where
 *                                      their headroom is least; the stacked MPo0 and MPo1 legs and the
 *                                      steering switches (in triode by design) are left out
 * Each device's margin is logged as "margin code C DEVICE VALUE", and the loop's nodes as
@@ -97,9 +97,20 @@ foreach cd 0 255
   echo "verr_c{$cd}_mv = $&verr"
   echo "nodes code $cd: vbg_half $&v(xdut.vbg_half) vr $&v(xdut.xidac.vr) cs $&v(xdut.xidac.cs) da $&v(xdut.xidac.da) ao $&v(xdut.xidac.ao) vreg $&v(vreg)"
   let satout = 10
-  foreach dev xmpfix xmpfixc xmpo2 xmpo3 xmpo4 xmpo5 xmpo6 xmpo7 xmpc0 xmpc1 xmpc2 xmpc3 xmpc4 xmpc5 xmpc6 xmpc7
+  foreach dev xmpfixc xmpo2 xmpc0 xmpc1 xmpc2 xmpc3 xmpc4 xmpc5 xmpc6 xmpc7
     let m = abs(@m.xdut.xidac.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xidac.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     echo "margin code $cd $dev $&m"
+    if m < satout
+      let satout = m
+    end
+  end
+* The mirrors of several units (MPfix[127:0], MPo3[1:0] .. MPo7[31:0]) are repeated instances whose
+* bracketed names ngspice's @ cannot reach: each one's vds is its drain node against vreg, and its
+* vdsat is MPo2's, a unit with the same gate, source and well (BSIM4's vdsat does not follow vds).
+  let vdsu = abs(@m.xdut.xidac.xmpo2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  foreach nd nfx nb3 nb4 nb5 nb6 nb7
+    let m = v(vreg) - v(xdut.xidac.{$nd}) - vdsu
+    echo "margin code $cd units on $nd $&m"
     if m < satout
       let satout = m
     end
