@@ -48,22 +48,24 @@ C {lab_pin.sym} 820 -170 0 1 {name=l10 lab=tbias}
 C {lab_pin.sym} 780 -200 0 0 {name=l11 lab=tbias}
 C {lab_pin.sym} 820 -200 0 1 {name=l12 lab=vin}
 T {tail bias diode, on vin} 860 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MPtail L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MPtail L=2 W=1.25 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=l13 lab=vin}
 C {lab_pin.sym} 1220 -170 0 1 {name=l14 lab=cs}
 C {lab_pin.sym} 1180 -200 0 0 {name=l15 lab=tbias}
 C {lab_pin.sym} 1220 -200 0 1 {name=l16 lab=vin}
-T {tail 2 uA (1 uA a side) from vin: the pair's source node
-and wells do not move with the rail (R4.2)} 1260 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=MPa L=8 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {tail 0.63 uA from vin (1.25/2 off MPtb 4/2): the pair's source node
+and wells do not move with the rail (R4.2); less current,
+lower load Vgs: MPa's headroom at ff, 125 C} 1260 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=MPa L=20 W=9 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 1 {name=l17 lab=cs}
 C {lab_pin.sym} 1620 -170 0 1 {name=l18 lab=da}
 C {lab_pin.sym} 1580 -200 0 0 {name=l19 lab=vbg_half}
 C {lab_pin.sym} 1620 -200 0 1 {name=l20 lab=vin}
-T {pair 16/8 lvt (2 fingers), inputs at 0.3 V; wells on vin:
+T {pair 9/20 lvt, inputs at 0.3 V; wells on vin:
 body effect lifts cs above ao; nothing of the rail
-reaches vbg_half through the gates (R4.2)} 1660 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=MPb L=8 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+reaches vbg_half through the gates (R4.2);
+strong inversion: headroom over da and ao at ff, 125 C} 1660 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=MPb L=20 W=9 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 1 {name=l21 lab=cs}
 C {lab_pin.sym} 2020 -170 0 1 {name=l22 lab=ao}
 C {lab_pin.sym} 1980 -200 0 0 {name=l23 lab=vr}

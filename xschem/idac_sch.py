@@ -19,8 +19,12 @@ P = dict(
  nm=80,                 # master: 7.5 uA = 80 units
  nfix=128,              # fixed part 12 uA = 128 units
  r0l=122.7,             # R0 res_high_po W=1: 40 kohm
- wp=16, nfp=2, lp=8, pbody='vin',    # input pair
- wtail=4, ltail=2,
+ wp=9, nfp=1, lp=20, pbody='vin',    # input pair, lvt 9/20: in strong inversion, so that its source node cs keeps
+                        # headroom over both drains at ff, 125 C (MPa's drain da is the load's Vgs, MPb's is ao).
+                        # No lvt size lifts Vsg - vdsat above about 0.38 V at ff, 125 C; a W/L of 0.45 sets
+                        # cs between MNf's need at ff, 125 C (fd = cs - Vgs(MNfc)) and MNfc's at ss, -40 C, 1.98 V
+ wtail=1.25, ltail=2,   # tail 0.63 uA (MPtb 4/2 carries 2 uA): the load's Vgs, and so da, falls with it and gives
+                        # MPa its headroom at ff, 125 C (2 uA left MPa 55 mV out of saturation there)
  wl=1.5, ll=8,          # NMOS load mirror
 wf=200, lf=0.5,         # follower MNf (lvt)
  wfc=10, lfc=0.5,       # MNf's cascode MNfc (lvt), gate on cs: holds MNf's drain still when pg follows
@@ -85,9 +89,9 @@ mos('nfet_01v8', 0, y, 'MNib', 'nfet_01v8', 4, 4, 1, 'ib', 'ib', 'vss', 'vss', '
 mos('nfet_01v8', 400, y, 'MNt', 'nfet_01v8', 4, 4, 1, 'tbias', 'ib', 'vss', 'vss', '2 uA for the tail bias')
 mos('pfet_01v8_lvt', 800, y, 'MPtb', 'pfet_01v8_lvt', P['wtb'], P['ltb'], 1, 'tbias', 'tbias', 'vin', 'vin', 'tail bias diode, on vin')
 mos('pfet_01v8_lvt', 1200, y, 'MPtail', 'pfet_01v8_lvt', P['wtail'], P['ltail'], 1, 'cs', 'tbias', 'vin', 'vin',
-    'tail 2 uA (1 uA a side) from vin: the pair\'s source node\nand wells do not move with the rail (R4.2)')
+    'tail 0.63 uA from vin (1.25/2 off MPtb 4/2): the pair\'s source node\nand wells do not move with the rail (R4.2); less current,\nlower load Vgs: MPa\'s headroom at ff, 125 C')
 mos('pfet_01v8_lvt', 1600, y, 'MPa', 'pfet_01v8_lvt', P['wp'], P['lp'], P['nfp'], 'da', 'vbg_half', 'cs', P['pbody'],
-    'pair 16/8 lvt (2 fingers), inputs at 0.3 V; wells on vin:\nbody effect lifts cs above ao; nothing of the rail\nreaches vbg_half through the gates (R4.2)')
+    'pair 9/20 lvt, inputs at 0.3 V; wells on vin:\nbody effect lifts cs above ao; nothing of the rail\nreaches vbg_half through the gates (R4.2);\nstrong inversion: headroom over da and ao at ff, 125 C')
 mos('pfet_01v8_lvt', 2000, y, 'MPb', 'pfet_01v8_lvt', P['wp'], P['lp'], P['nfp'], 'ao', 'vr', 'cs', P['pbody'], 'feedback input (vr)')
 y = 0
 mos('nfet_01v8', 1600, y, 'MNla', 'nfet_01v8', P['wl'], P['ll'], 1, 'da', 'da', 'vss', 'vss', 'load 1.5/8: v(da) near v(ao),\nsystematic offset under 1 mV')
