@@ -59,15 +59,15 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=MPa L=8 W=16 nf=2 mult=1 
 C {lab_pin.sym} 1620 -230 0 1 {name=l17 lab=cs}
 C {lab_pin.sym} 1620 -170 0 1 {name=l18 lab=da}
 C {lab_pin.sym} 1580 -200 0 0 {name=l19 lab=vbg_half}
-C {lab_pin.sym} 1620 -200 0 1 {name=l20 lab=vin}
-T {pair 16/8 lvt (2 fingers), inputs at 0.3 V; wells on vin:
-body effect lifts cs above ao; nothing of the rail
-reaches vbg_half through the gates (R4.2)} 1660 -240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 -200 0 1 {name=l20 lab=pw}
+T {pair 16/8 lvt (2 fingers), inputs at 0.3 V; wells on pw:
+body effect lifts cs above ao; neither the rail (R4.2)
+nor the supply (R4.14) reaches vbg_half through the gates} 1660 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=MPb L=8 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 1 {name=l21 lab=cs}
 C {lab_pin.sym} 2020 -170 0 1 {name=l22 lab=ao}
 C {lab_pin.sym} 1980 -200 0 0 {name=l23 lab=vr}
-C {lab_pin.sym} 2020 -200 0 1 {name=l24 lab=vin}
+C {lab_pin.sym} 2020 -200 0 1 {name=l24 lab=pw}
 T {feedback input (vr)} 2060 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNla L=8 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l25 lab=da}
@@ -480,3 +480,17 @@ C {lab_pin.sym} 1620 1530 0 1 {name=l295 lab=vss}
 C {lab_pin.sym} 1580 1500 0 0 {name=l296 lab=pd_v}
 C {lab_pin.sym} 1620 1500 0 1 {name=l297 lab=vss}
 T {pd: NMOS sinks off} 1660 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 -200 0 0 {name=Rw1 W=0.35 L=217 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 -230 0 1 {name=l298 lab=vreg}
+C {lab_pin.sym} 2400 -170 0 1 {name=l299 lab=pwm}
+C {lab_pin.sym} 2380 -200 0 0 {name=l300 lab=vss}
+T {well filter: vreg to pw, 2 x 0.2 Mohm} 2440 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 -200 0 0 {name=Rw2 W=0.35 L=217 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 -230 0 1 {name=l301 lab=pwm}
+C {lab_pin.sym} 2800 -170 0 1 {name=l302 lab=pw}
+C {lab_pin.sym} 2780 -200 0 0 {name=l303 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -200 0 0 {name=Cw W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 3200 -230 0 1 {name=l304 lab=pw}
+C {lab_pin.sym} 3200 -170 0 1 {name=l305 lab=vss}
+T {pw to vss, 5 pF: the pair's wells hold vreg's DC
+but neither its dips nor the supply's steps (R4.14)} 3240 -240 0 0 0.2 0.2 {}

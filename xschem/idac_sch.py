@@ -15,7 +15,7 @@ P = dict(
  nm=80,                 # master: 7.5 uA = 80 units
  nfix=128,              # fixed part 12 uA = 128 units
  r0l=122.7,             # R0 res_high_po W=1: 40 kohm
- wp=16, nfp=2, lp=8, pbody='vin',    # input pair
+ wp=16, nfp=2, lp=8, pbody='pw',     # input pair
  wtail=4, ltail=2,
  wl=1.5, ll=8,          # NMOS load mirror
 wf=200, lf=0.5,         # follower MNf (lvt)
@@ -25,6 +25,11 @@ wf=200, lf=0.5,         # follower MNf (lvt)
  wcb=1, lcb=4,          # cascode bias diode
  wtb=4, ltb=2,          # tail bias diode
  cao=22,                # MIM side of the amplifier's output capacitor
+ rwl=217, cw=50,        # the pair's well node pw: vreg through two res_high_po W=0.35 L=217 in series
+                        # (about 0.4 Mohm) and a MIM of cw x cw (about 5 pF) to vss, about 2 us. Wells on
+                        # vin moved cs with vin by the body effect (54 mV for 0.36 V) and MPa's gate
+                        # capacitance put that on vbg_half (9.5 mV in a 1 us supply step, R4.14); wells on
+                        # vreg itself put the rail's load dips there (R4.2). pw holds vreg's DC, quiet.
 )
 for a in sys.argv[1:]:
     k,v = a.split('='); P[k] = v if isinstance(P[k],str) else float(v)
@@ -82,7 +87,7 @@ mos('pfet_01v8_lvt', 800, y, 'MPtb', 'pfet_01v8_lvt', P['wtb'], P['ltb'], 1, 'tb
 mos('pfet_01v8_lvt', 1200, y, 'MPtail', 'pfet_01v8_lvt', P['wtail'], P['ltail'], 1, 'cs', 'tbias', 'vin', 'vin',
     'tail 2 uA (1 uA a side) from vin: the pair\'s source node\nand wells do not move with the rail (R4.2)')
 mos('pfet_01v8_lvt', 1600, y, 'MPa', 'pfet_01v8_lvt', P['wp'], P['lp'], P['nfp'], 'da', 'vbg_half', 'cs', P['pbody'],
-    'pair 16/8 lvt (2 fingers), inputs at 0.3 V; wells on vin:\nbody effect lifts cs above ao; nothing of the rail\nreaches vbg_half through the gates (R4.2)')
+    'pair 16/8 lvt (2 fingers), inputs at 0.3 V; wells on pw:\nbody effect lifts cs above ao; neither the rail (R4.2)\nnor the supply (R4.14) reaches vbg_half through the gates')
 mos('pfet_01v8_lvt', 2000, y, 'MPb', 'pfet_01v8_lvt', P['wp'], P['lp'], P['nfp'], 'ao', 'vr', 'cs', P['pbody'], 'feedback input (vr)')
 y = 0
 mos('nfet_01v8', 1600, y, 'MNla', 'nfet_01v8', P['wl'], P['ll'], 1, 'da', 'da', 'vss', 'vss', 'load 1.5/8: v(da) near v(ao),\nsystematic offset under 1 mV')
@@ -137,4 +142,8 @@ mos('pfet_01v8', 400, y, 'MPpd2', 'pfet_01v8', 1, 0.15, 1, 'pg', 'pdb_v', 'vreg'
 mos('pfet_01v8', 800, y, 'MPpd3', 'pfet_01v8', 1, 0.15, 1, 'vbc', 'pdb_v', 'vreg', 'vreg', 'pd: cascodes off')
 mos('nfet_01v8', 1200, y, 'MNpd1', 'nfet_01v8', 1, 0.15, 1, 'ao', 'pd_v', 'vss', 'vss', 'pd: follower off')
 mos('nfet_01v8', 1600, y, 'MNpd2', 'nfet_01v8', 1, 0.15, 1, 'ib', 'pd_v', 'vss', 'vss', 'pd: NMOS sinks off')
+# the pair's well filter (drawn beside the pair; typed last so that the labels above keep their numbers)
+res(2400, -200, 'Rw1', 0.35, P['rwl'], 'vreg', 'pwm', 'vss', 'well filter: vreg to pw, 2 x 0.2 Mohm')
+res(2800, -200, 'Rw2', 0.35, P['rwl'], 'pwm', 'pw', 'vss')
+mim(3200, -200, 'Cw', P['cw'], P['cw'], 'pw', 'vss', 'pw to vss, 5 pF: the pair\'s wells hold vreg\'s DC\nbut neither its dips nor the supply\'s steps (R4.14)')
 open(os.path.join(os.path.dirname(os.path.abspath(__file__)), 'idac.sch'), 'w').write('\n'.join(out) + '\n')
