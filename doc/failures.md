@@ -279,6 +279,35 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     at 125 C, 1.62 V, 5.82 to 6.35 % at tt (19); load_step_iref 1.62 % at ss_cold, -40 C, 1.98 V
     (was 0.90 %).
 
+40. **The reference followed supply steps (finding R4.14; rows supply_step_iref and
+    supply_step_rail; met).** Through 1.62 to 1.98 to 1.62 V steps with 1 us edges (bench
+    supply_step, 0 and 2 mA, -40 and 125 C) iref moved 2.53..2.92 % (tt), 2.79..3.11 % (ss_cold),
+    2.21..3.61 % (ff_hot) against 1 %, and the rail 1.30..1.44 % (17.5..19.4 mV); vbg swung 8.5..11.2
+    mV and vbg_half 8.0..10.5 mV through the rise (`signoff sim signoff/alnrailref.toml supply_step
+    --corner C -j 2`, 2026-12-24). The path, found in copies of the tt, 125 C, 2 mA run with the
+    idac fed from an ideal quiet copy of one input at a time (its value at the operating point):
+    vbg_half quiet, iref 0.75 % and the rail 0.59 %; the idac's vin quiet, 0.23 % and 0.59 %, vbg's
+    swing 2.1 mV instead of 10.3. The step entered through the idac's vin: with the pair's wells on
+    vin (finding R4.2), the body effect moved the pair's source node cs with vin (0.906 to 0.960 V
+    for 0.36 V), MPa's gate capacitance put cs's slope onto vbg_half and, through the bandgap's
+    output resistor, onto vbg, which moved iref and, through vref, the rail; and the amplifier's
+    offset followed vin at DC (vr 0.30296 to 0.30089 V, iref -0.7 % from 1.62 to 1.98 V at tt,
+    125 C; -2.4 % at ff_hot, 125 C). MNfc's gate on cs was no path of size (its gate held at a fixed
+    0.93 V: 2.64 % against 2.92 %). Attempts:
+    1. The wells on vreg: supply_step_iref 0.30 % (tt, 125 C, 2 mA) and 0.63 % (ff_hot), but the
+       rail's load dips came back onto vbg_half through the body effect (finding R4.2):
+       load_step_iref 2.73 % at ss_cold, -40 C, 1.98 V against 2 % (1.45 % at tt, was 0.71 %).
+    2. (kept) The wells on pw, a copy of vreg through two res_high_po W=0.35 L=217 in series (about
+       0.4 Mohm) and a MIM of 50 x 50 (about 5 pF) to vss, about 2 us: the rail's DC without its
+       dips. supply_step_iref 0.23..0.30 % (tt), 0.24..0.31 % (ss_cold), 0.21..0.63 % (ff_hot);
+       supply_step_rail 0.29..0.61, 0.28..0.64, 0.29..0.58 %; vbg's swing 2.2..2.9 mV, what the
+       bandgap itself lets through; load_step_iref 1.60 % at ss_cold (as before). Cost: no current;
+       2500 um2 of MIM; cs is 27..97 mV lower (less body effect), which narrows the pair's and MNf's
+       headroom at ff, 125 C (cs - ao 0.13 V, MNf's drain 22 mV above vr at 1.62 V; operating
+       points of the same copies). Runs of the kept cut: `signoff sim signoff/alnrailref.toml BENCH
+       --corner C -j 2`, 2026-12-25; the rows it can move are listed in doc/blocks/idac.md,
+       "Supply steps".
+
 ## The bandgap
 
 9. **Restart lost under mismatch.** After a 1 us power-down at -40 C, 5 of 20 mismatch samples

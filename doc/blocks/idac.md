@@ -1,4 +1,4 @@
-# idac: 8-bit trimmed reference current (second cut: the V-to-I amplifier on vin; MNf cascoded for rail dips)
+# idac: 8-bit trimmed reference current (second cut: the V-to-I amplifier on vin, its pair's wells on a filtered copy of the rail; MNf cascoded for rail dips)
 
 Schematic `xschem/idac.sch`, typed out by `xschem/idac_sch.py` from its size table (the eight bit
 cells are regular), symbol `xschem/idac.sym`, netlist `build/xschem/idac.spice`. Design decks
@@ -7,10 +7,13 @@ cells are regular), symbol `xschem/idac.sym`, netlist `build/xschem/idac.spice`.
 `set num_threads=1` (`ngspice -b benches/blocks/idac_op.sp`). Figures are from the schematic (no
 layout), on 2026-12-24.
 
-The V-to-I amplifier's tail and its input pair's wells are on vin; the mirrors, the switches and
-iref stay on the rail vreg. With the tail and wells on the rail, the pair's gate capacitance (to
-its source node cs, which follows the rail, and to its wells) put every rail step onto vbg_half and,
-through the bandgap's output resistor, onto vbg (finding R4.2); see "Rail steps". Fast rail dips
+The V-to-I amplifier's tail is on vin, its input pair's wells on pw, a copy of the rail through
+about 0.4 Mohm and 5 pF; the mirrors, the switches and iref stay on the rail vreg. With the tail and
+wells on the rail, the pair's gate capacitance (to its source node cs, which follows the rail, and
+to its wells) put every rail step onto vbg_half and, through the bandgap's output resistor, onto
+vbg (finding R4.2); see "Rail steps". With the wells on vin, the body effect moved cs with the
+supply, and a supply step reached vbg_half, vbg and the rail the same way (finding R4.14); see
+"Supply steps". Fast rail dips
 moved iref itself through the mirror's gate pg and the cascodes' capacitance on iref: MNf has its
 own cascode MNfc and the cascodes are a quarter as wide; see "Rail dips".
 
@@ -20,11 +23,11 @@ own cascode MNfc and the cascodes are a quarter as wide; see "Rail dips".
 
 | pin | behaviour |
 |---|---|
-| vin | 1.62..1.98 V: the amplifier's tail and tail bias (2 + 2 uA), and the pair's wells |
-| vreg | the rail, 1.2825..1.4175 V: mirrors and steering; 11.3 uA at code 128 besides iref (14.3 uA at code 0, 8.3 at 255) |
+| vin | 1.62..1.98 V: the amplifier's tail and tail bias (2 + 2 uA) |
+| vreg | the rail, 1.2825..1.4175 V: mirrors and steering; 11.3 uA at code 128 besides iref (14.3 uA at code 0, 8.3 at 255); the pair's wells through Rw1, Rw2 (no DC current) |
 | vss | ground |
 | pd_v, pdb_v | vin levels; pd_v high: pg, vbc to vreg and tbias to vin (PMOS, gate pdb_v), ao and ib to vss (NMOS, gate pd_v) |
-| vbg_half | 0.3 V, gate of MPa only; MPa's source node and well do not move with the rail |
+| vbg_half | 0.3 V, gate of MPa only; MPa's source node and well move with neither the rail nor the supply |
 | ib | 2 uA sourced in, ends in diode MNib (nfet_01v8 4/4); pulled to vss in pd |
 | trim0..7 | gates only: MPdK (pfet_01v8_lvt, source on the branch node, under vreg) and the vreg inverter MPiK/MNiK; a high pin (vdig >= 1.62 V > vreg) holds both PMOS firmly off |
 | iref | sourced from vreg, I0 (0.8 + 0.4 code/256), 0 in power-down |
@@ -36,7 +39,8 @@ the project's bench `loop_iref` (benches/loop.py) moves MNf's gate off ao in its
 
 | device | size | why |
 |---|---|---|
-| MPa, MPb | pfet_01v8_lvt L=8 W=16 nf=2, wells on vin | inputs at 0.3 V; body effect lifts cs above ao (cs 1.06 V, ao 0.74 V at tt); the wells on vin, not on the rail (R4.2) |
+| MPa, MPb | pfet_01v8_lvt L=8 W=16 nf=2, wells on pw | inputs at 0.3 V; body effect lifts cs above ao (cs 1.06 V, ao 0.74 V at tt with the wells on vin; see "Supply steps" for pw); the wells neither on the rail (R4.2) nor on vin (R4.14) |
+| Rw1, Rw2, Cw | res_high_po W=0.35 L=217 each (about 0.2 Mohm), in series from vreg to pw; cap_mim_m3_1 50x50 (about 5 pF) pw to vss | the wells' filter, about 2 us: pw holds the rail's DC (which moves about 1 mV over the supply range) without the rail's load dips; no DC current |
 | MPtail, MPtb | pfet_01v8_lvt 4/2, sources on vin | 2 uA tail from a diode fed by MNt (nfet 4/4 on ib); on vin so that cs does not follow the rail (R4.2) |
 | MNla, MNlb | nfet_01v8 L=8 W=1.5 | mirror load; v(da) 0.75 V near v(ao) 0.74 V: systematic offset under 1 mV |
 | Cao | cap_mim_m3_1 22x22 (1 pF) ao to vss | dominant pole |
@@ -211,6 +215,11 @@ step), 0.697 % at ff_hot (125 C, 1.62 V); vbg moves 0.06..0.12 mV. Before: 2.92,
 
 ## Failures
 
+- iref followed supply steps (R4.14, doc/failures.md 40): with the pair's wells on vin the body effect
+  moved cs by 54 mV for a 0.36 V supply step (tt, 125 C), which MPa's gate put onto vbg_half (9.5
+  mV) and the amplifier's offset followed at DC; iref moved 2.2..3.6 % through 1 us steps. Wells on
+  vreg cut it (0.30 %) but brought the rail's load dips back (load_step_iref 2.73 % at ss_cold).
+  Fix: the wells on pw, vreg through 0.4 Mohm and 5 pF; 0.21..0.63 % ("Supply steps").
 - iref followed fast rail dips (row load_step_iref, doc/failures.md 25): MNf's drain on pg and the
   2/4 cascodes' capacitance on iref moved iref 2.0..3.1 % for a 5 % dip in 100 ns. Fix: MNfc and
   cascode units of 0.5/1; 0.32..0.66 % ("Rail dips").
