@@ -14,7 +14,8 @@ ALNRAILREF idac at its limits: iref at codes 0 and 255, into the bench's load an
 *   vout_cC_low_v, vout_cC_high_v      the pin's voltage there (0 V and vreg - 0.55 V)
 *   shift_cC_pct                       (high / low - 1) in %: how far the pin's range moves the current
 *   sat_cC_loop_v                      least |vds| - vdsat of the V-to-I loop's devices (tail MPtail,
-*                                      input pair MPa and MPb, their loads MNla and MNlb, follower MNf)
+*                                      input pair MPa and MPb, their loads MNla and MNlb, follower MNf
+*                                      and its cascode MNfc)
 *   verr_cC_mv                         vr - vbg_half in mV at the high end: the V-to-I loop's error
 *   sat_cC_out_v                       least |vds| - vdsat of the output mirror and its cascodes
 *                                      (MPfix[], MPfixc, MPo2..MPo7[], MPc0..MPc7) at the high end, where
@@ -85,7 +86,7 @@ foreach cd 0 255
   let shift = (ipt / $ilow - 1)*100
   echo "shift_c{$cd}_pct = $&shift"
   let satloop = 10
-  foreach dev xmptail.msky130_fd_pr__pfet_01v8_lvt xmpa.msky130_fd_pr__pfet_01v8_lvt xmpb.msky130_fd_pr__pfet_01v8_lvt xmnla.msky130_fd_pr__nfet_01v8 xmnlb.msky130_fd_pr__nfet_01v8 xmnf.msky130_fd_pr__nfet_01v8_lvt
+  foreach dev xmptail.msky130_fd_pr__pfet_01v8_lvt xmpa.msky130_fd_pr__pfet_01v8_lvt xmpb.msky130_fd_pr__pfet_01v8_lvt xmnla.msky130_fd_pr__nfet_01v8 xmnlb.msky130_fd_pr__nfet_01v8 xmnf.msky130_fd_pr__nfet_01v8_lvt xmnfc.msky130_fd_pr__nfet_01v8_lvt
     let m = abs(@m.xdut.xidac.{$dev}[vds]) - abs(@m.xdut.xidac.{$dev}[vdsat])
     echo "margin code $cd $dev $&m"
     if m < satloop
@@ -95,7 +96,7 @@ foreach cd 0 255
   echo "sat_c{$cd}_loop_v = $&satloop"
   let verr = (v(xdut.xidac.vr) - v(xdut.vbg_half))*1000
   echo "verr_c{$cd}_mv = $&verr"
-  echo "nodes code $cd: vbg_half $&v(xdut.vbg_half) vr $&v(xdut.xidac.vr) cs $&v(xdut.xidac.cs) da $&v(xdut.xidac.da) ao $&v(xdut.xidac.ao) vreg $&v(vreg)"
+  echo "nodes code $cd: vbg_half $&v(xdut.vbg_half) vr $&v(xdut.xidac.vr) cs $&v(xdut.xidac.cs) da $&v(xdut.xidac.da) ao $&v(xdut.xidac.ao) fd $&v(xdut.xidac.fd) pg $&v(xdut.xidac.pg) pw $&v(xdut.xidac.pw) vreg $&v(vreg)"
   let satout = 10
   foreach dev xmpfixc xmpo2 xmpc0 xmpc1 xmpc2 xmpc3 xmpc4 xmpc5 xmpc6 xmpc7
     let m = abs(@m.xdut.xidac.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xidac.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
