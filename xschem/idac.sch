@@ -56,29 +56,29 @@ C {lab_pin.sym} 1220 -200 0 1 {name=l16 lab=vin}
 T {tail 0.63 uA from vin (1.25/2 off MPtb 4/2): the pair's source node
 and wells do not move with the rail (R4.2); less current,
 lower load Vgs: MPa's headroom at ff, 125 C} 1260 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=MPa L=20 W=9 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=MPa L=20 W=5.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 1 {name=l17 lab=cs}
 C {lab_pin.sym} 1620 -170 0 1 {name=l18 lab=da}
 C {lab_pin.sym} 1580 -200 0 0 {name=l19 lab=vbg_half}
 C {lab_pin.sym} 1620 -200 0 1 {name=l20 lab=pw}
-T {pair 9/20 lvt, inputs at 0.3 V; wells on pw:
+T {pair 5.5/20 lvt, inputs at 0.3 V; wells on pw:
 body effect lifts cs above ao; neither the rail (R4.2)
 nor the supply (R4.14) reaches vbg_half through the gates;
-strong inversion: headroom over da and ao at ff, 125 C} 1660 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=MPb L=20 W=9 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+W/L sets cs: MPb and MNf at ff, 125 C, MNfc at ss, -40 C} 1660 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=MPb L=20 W=5.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 1 {name=l21 lab=cs}
 C {lab_pin.sym} 2020 -170 0 1 {name=l22 lab=ao}
 C {lab_pin.sym} 1980 -200 0 0 {name=l23 lab=vr}
 C {lab_pin.sym} 2020 -200 0 1 {name=l24 lab=pw}
 T {feedback input (vr)} 2060 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNla L=8 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNla L=8 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l25 lab=da}
 C {lab_pin.sym} 1620 30 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 1580 0 0 0 {name=l27 lab=da}
 C {lab_pin.sym} 1620 0 0 1 {name=l28 lab=vss}
-T {load 1.5/8: v(da) near v(ao),
-systematic offset under 1 mV} 1660 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNlb L=8 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {load 2.5/8: da low enough for MPa at ff, 125 C,
+near ao: systematic offset about 1 mV} 1660 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNlb L=8 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l29 lab=ao}
 C {lab_pin.sym} 2020 30 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 1980 0 0 0 {name=l31 lab=da}
@@ -88,13 +88,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=Cao W=22 L=22 MF=1 model=cap_
 C {lab_pin.sym} 2400 -30 0 1 {name=l33 lab=ao}
 C {lab_pin.sym} 2400 30 0 1 {name=l34 lab=vss}
 T {dominant pole of loop_iref} 2440 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNf L=0.5 W=200 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNf L=0.5 W=600 nf=60 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l35 lab=fd}
 C {lab_pin.sym} 20 30 0 1 {name=l36 lab=vr}
 C {lab_pin.sym} -20 0 0 0 {name=l37 lab=ao}
 C {lab_pin.sym} 20 0 0 1 {name=l38 lab=vss}
-T {follower 200/0.5 lvt (20 fingers): Vgs 0.44 V at 7.5 uA,
-so ao stays under the pair's source node} 60 -40 0 0 0.2 0.2 {}
+T {follower 600/0.5 lvt (60 fingers of 10 um): weak inversion at 7.5 uA,
+low Vgs keeps ao, MPb's drain, under the pair's source node} 60 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=MNfc L=0.5 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l39 lab=pg}
 C {lab_pin.sym} 2820 30 0 1 {name=l40 lab=fd}

@@ -19,18 +19,24 @@ P = dict(
  nm=80,                 # master: 7.5 uA = 80 units
  nfix=128,              # fixed part 12 uA = 128 units
  r0l=122.7,             # R0 res_high_po W=1: 40 kohm
- wp=9, nfp=1, lp=20, pbody='pw',     # input pair, lvt 9/20, wells on pw (see rwl, cw): in strong inversion, so that its
-                        # source node cs keeps headroom over both drains at ff, 125 C (MPa's drain da is the load's
-                        # Vgs, MPb's is ao). No lvt size lifts Vsg - vdsat above about 0.38 V at ff, 125 C; a W/L
-                        # of 0.45 sets cs between MNf's need at ff, 125 C (fd = cs - Vgs(MNfc)) and MNfc's at ss,
-                        # -40 C, 1.98 V
+ wp=5.5, nfp=1, lp=20, pbody='pw',   # input pair, lvt 5.5/20 one finger (bin W 5..7, L 8..20.2), wells on pw (see rwl,
+                        # cw). Its source node cs sets three margins at once: MPa's (cs - da), MPb's (cs - ao)
+                        # and MNf's (fd = cs - Vgs(MNfc)) at ff, 125 C, against MNfc's (pg - fd) at ss, -40 C.
+                        # With the wells on pw (less body effect than on vin) cs fell 27..97 mV and 9/20 left
+                        # MPb and MNf out of saturation at ff, 125 C; 5.5/20 lifts cs 54 mV there and leaves
+                        # MNfc 55 mV at ss, -40 C (4/20: 32 mV). Vsg - vdsat of the pair hardly moves with its
+                        # W/L: MPa's and MPb's margins come from da and ao (wl, wf), not from here
  wtail=1.25, ltail=2,   # tail 0.63 uA (MPtb 4/2 carries 2 uA): the load's Vgs, and so da, falls with it and gives
                         # MPa its headroom at ff, 125 C (2 uA left MPa 55 mV out of saturation there)
- wl=1.5, ll=8,          # NMOS load mirror
-wf=200, lf=0.5,         # follower MNf (lvt)
+ wl=2.5, ll=8,          # NMOS load mirror: its Vgs is da, MPa's drain. 2.5/8 gives MPa 62 mV at ff, 125 C (1.5/8:
+                        # 15 mV) and keeps da within 30 mV of ao there (MNlb's drain), so the pair's systematic
+                        # offset stays near 1 mV (3/8: 1.9 mV)
+ wf=600, lf=0.5, nff=60,  # follower MNf (lvt), 60 fingers of 10 um (bin W >= 7): ao = vr + Vgs(MNf) is MPb's drain;
+                        # in weak inversion each doubling of W takes about 30 mV off Vgs. 200/0.5 left MPb 19 mV
+                        # out of saturation at ff, 125 C; 600/0.5 gives it 37 mV
  wfc=10, lfc=0.5,       # MNf's cascode MNfc (lvt), gate on cs: holds MNf's drain still when pg follows
                         # a rail dip (MNf's drain-induced shift and its 200 um of drain and overlap on pg
-                        # moved the master's current by 1 %); MNf's drain 0.36..0.54 V over the corners
+                        # moved the master's current by 1 %); MNf's drain fd = cs - Vgs(MNfc)
  wcb=1, lcb=4,          # cascode bias diode
  wtb=4, ltb=2,          # tail bias diode
  cao=22,                # MIM side of the amplifier's output capacitor
@@ -97,14 +103,14 @@ mos('pfet_01v8_lvt', 800, y, 'MPtb', 'pfet_01v8_lvt', P['wtb'], P['ltb'], 1, 'tb
 mos('pfet_01v8_lvt', 1200, y, 'MPtail', 'pfet_01v8_lvt', P['wtail'], P['ltail'], 1, 'cs', 'tbias', 'vin', 'vin',
     'tail 0.63 uA from vin (1.25/2 off MPtb 4/2): the pair\'s source node\nand wells do not move with the rail (R4.2); less current,\nlower load Vgs: MPa\'s headroom at ff, 125 C')
 mos('pfet_01v8_lvt', 1600, y, 'MPa', 'pfet_01v8_lvt', P['wp'], P['lp'], P['nfp'], 'da', 'vbg_half', 'cs', P['pbody'],
-    'pair 9/20 lvt, inputs at 0.3 V; wells on pw:\nbody effect lifts cs above ao; neither the rail (R4.2)\nnor the supply (R4.14) reaches vbg_half through the gates;\nstrong inversion: headroom over da and ao at ff, 125 C')
+    'pair %g/%g lvt, inputs at 0.3 V; wells on pw:\nbody effect lifts cs above ao; neither the rail (R4.2)\nnor the supply (R4.14) reaches vbg_half through the gates;\nW/L sets cs: MPb and MNf at ff, 125 C, MNfc at ss, -40 C' % (P['wp'], P['lp']))
 mos('pfet_01v8_lvt', 2000, y, 'MPb', 'pfet_01v8_lvt', P['wp'], P['lp'], P['nfp'], 'ao', 'vr', 'cs', P['pbody'], 'feedback input (vr)')
 y = 0
-mos('nfet_01v8', 1600, y, 'MNla', 'nfet_01v8', P['wl'], P['ll'], 1, 'da', 'da', 'vss', 'vss', 'load 1.5/8: v(da) near v(ao),\nsystematic offset under 1 mV')
+mos('nfet_01v8', 1600, y, 'MNla', 'nfet_01v8', P['wl'], P['ll'], 1, 'da', 'da', 'vss', 'vss', 'load %g/%g: da low enough for MPa at ff, 125 C,\nnear ao: systematic offset about 1 mV' % (P['wl'], P['ll']))
 mos('nfet_01v8', 2000, y, 'MNlb', 'nfet_01v8', P['wl'], P['ll'], 1, 'ao', 'da', 'vss', 'vss', 'output ao')
 mim(2400, y, 'Cao', P['cao'], P['cao'], 'ao', 'vss', 'dominant pole of loop_iref')
-mos('nfet_01v8_lvt', 0, y, 'MNf', 'nfet_01v8_lvt', P['wf'], P['lf'], 20, 'fd', 'ao', 'vr', 'vss',
-    'follower 200/0.5 lvt (20 fingers): Vgs 0.44 V at 7.5 uA,\nso ao stays under the pair\'s source node')
+mos('nfet_01v8_lvt', 0, y, 'MNf', 'nfet_01v8_lvt', P['wf'], P['lf'], int(P['nff']), 'fd', 'ao', 'vr', 'vss',
+    'follower %g/%g lvt (%d fingers of %g um): weak inversion at 7.5 uA,\nlow Vgs keeps ao, MPb\'s drain, under the pair\'s source node' % (P['wf'], P['lf'], P['nff'], P['wf']/P['nff']))
 mos('nfet_01v8_lvt', 2800, y, 'MNfc', 'nfet_01v8_lvt', P['wfc'], P['lfc'], 1, 'pg', 'cs', 'fd', 'vss',
     'MNf\'s cascode 10/0.5 lvt, gate on cs (vin side):\nMNf\'s drain stays still when pg follows the rail')
 res(400, y, 'R0', 1, P['r0l'], 'vr', 'vss', 'vss', 'R0 = 40 kohm: I_R = 0.3 V / R0 = 7.5 uA')
