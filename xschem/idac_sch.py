@@ -33,7 +33,7 @@ P = dict(
                         # offset stays near 1 mV (3/8: 1.9 mV)
  wf=600, lf=0.5, nff=60,  # follower MNf (lvt), 60 fingers of 10 um (bin W >= 7): ao = vr + Vgs(MNf) is MPb's drain;
                         # in weak inversion each doubling of W takes about 30 mV off Vgs. 200/0.5 left MPb 19 mV
-                        # out of saturation at ff, 125 C; 600/0.5 gives it 37 mV
+                        # out of saturation at ff, 125 C; 600/0.5 gives it 38 mV
  wfc=10, lfc=0.5,       # MNf's cascode MNfc (lvt), gate on cs: holds MNf's drain still when pg follows
                         # a rail dip (MNf's drain-induced shift and its 200 um of drain and overlap on pg
                         # moved the master's current by 1 %); MNf's drain fd = cs - Vgs(MNfc)

@@ -23,7 +23,7 @@ own cascode MNfc and the cascodes are a quarter as wide; see "Rail dips".
 
 | pin | behaviour |
 |---|---|
-| vin | 1.62..1.98 V: the amplifier's tail and tail bias (2 + 2 uA) |
+| vin | 1.62..1.98 V: the amplifier's tail and tail bias (0.63 + 2 uA) |
 | vreg | the rail, 1.2825..1.4175 V: mirrors and steering; 11.3 uA at code 128 besides iref (14.3 uA at code 0, 8.3 at 255); the pair's wells through Rw1, Rw2 (no DC current) |
 | vss | ground |
 | pd_v, pdb_v | vin levels; pd_v high: pg, vbc to vreg and tbias to vin (PMOS, gate pdb_v), ao and ib to vss (NMOS, gate pd_v) |
@@ -39,17 +39,17 @@ the project's bench `loop_iref` (benches/loop.py) moves MNf's gate off ao in its
 
 | device | size | why |
 |---|---|---|
-| MPa, MPb | pfet_01v8_lvt L=8 W=16 nf=2, wells on pw | inputs at 0.3 V; body effect lifts cs above ao (cs 1.06 V, ao 0.74 V at tt with the wells on vin; see "Supply steps" for pw); the wells neither on the rail (R4.2) nor on vin (R4.14) |
+| MPa, MPb | pfet_01v8_lvt L=20 W=5.5 nf=1, wells on pw | inputs at 0.3 V; the body effect lifts cs above ao; the wells neither on the rail (R4.2) nor on vin (R4.14). W/L sets cs, which sets MPb's and MNf's headroom at ff, 125 C against MNfc's at ss, -40 C (see "Headroom at ff, 125 C"); one finger, inside its bin (W 5..7, L 8..20.2) |
 | Rw1, Rw2, Cw | res_high_po W=0.35 L=217 each (about 0.2 Mohm), in series from vreg to pw; cap_mim_m3_1 50x50 (about 5 pF) pw to vss | the wells' filter, about 2 us: pw holds the rail's DC (which moves about 1 mV over the supply range) without the rail's load dips; no DC current |
-| MPtail, MPtb | pfet_01v8_lvt 4/2, sources on vin | 2 uA tail from a diode fed by MNt (nfet 4/4 on ib); on vin so that cs does not follow the rail (R4.2) |
-| MNla, MNlb | nfet_01v8 L=8 W=1.5 | mirror load; v(da) 0.75 V near v(ao) 0.74 V: systematic offset under 1 mV |
+| MPtail, MPtb | MPtail pfet_01v8_lvt 1.25/2, MPtb 4/2, sources on vin | 0.63 uA tail off a 2 uA diode fed by MNt (nfet 4/4 on ib); on vin so that cs does not follow the rail (R4.2); a small tail keeps da (the load's Vgs) low for MPa at ff, 125 C |
+| MNla, MNlb | nfet_01v8 L=8 W=2.5 | mirror load; da, MPa's drain, is MNla's Vgs: 2.5/8 gives MPa 62 mV at ff, 125 C and keeps da 23..125 mV under ao over the idac crossings (systematic offset, vr - vbg_half, -0.6..-1.4 mV) |
 | Cao | cap_mim_m3_1 22x22 (1 pF) ao to vss | dominant pole |
-| MNf | nfet_01v8_lvt L=0.5 W=200 nf=20 | follower: Vgs 0.44 V at 7.5 uA keeps ao under cs; its drain fd under MNfc |
-| MNfc | nfet_01v8_lvt 10/0.5, gate on cs | MNf's cascode: fd (0.36..0.54 V over the corners) stays still when pg follows a rail dip; no current of its own |
+| MNf | nfet_01v8_lvt L=0.5 W=600 nf=60 (fingers of 10 um) | follower in weak inversion at 7.5 uA: ao = vr + Vgs(MNf) is MPb's drain, 0.30..0.41 V under cs over the idac crossings; its drain fd under MNfc |
+| MNfc | nfet_01v8_lvt 10/0.5, gate on cs | MNf's cascode: fd (0.39..0.53 V over the idac crossings) stays still when pg follows a rail dip; no current of its own |
 | R0 | res_high_po W=1 L=122.7 (40 kohm) | I_R = 0.3 V / R0 = 7.5 uA |
-| MPm/MPmc | MPm pfet_01v8_lvt 2/4 x 80 fingers; MPmc 40/1 (5 fingers) | master and its cascode; pg = cascode drain (lvt: pg 0.85 V stays above vr) |
-| MPfix/MPfixc | MPfix 128 fingers of 2/4; MPfixc 64/1 (8 fingers) | 0.8 I0 = 12 uA, cascode drain on iref |
-| MPoK/MPcK | 2^(K-2) fingers (K >= 2); bits 1, 0: stacks of 2 and 4 unit fingers; MPcK 0.5 x 2^(K-2) / 1 (bits 0..2: 0.5/1) | binary 0.4 I0 full scale |
+| MPm/MPmc | MPm 80 instances of pfet_01v8_lvt 2/4 (MPm[79:0]); MPmc 40/1 (5 fingers) | master and its cascode; pg = cascode drain (lvt: pg 0.85 V stays above vr) |
+| MPfix/MPfixc | MPfix 128 instances of 2/4; MPfixc 64/1 (8 fingers) | 0.8 I0 = 12 uA, cascode drain on iref |
+| MPoK/MPcK | 2^(K-2) instances of 2/4 (K >= 2); bits 1, 0: stacks of 2 and 4 units; MPcK 0.5 x 2^(K-2) / 1 (bits 0..2: 0.5/1) | binary 0.4 I0 full scale |
 | cascode unit | pfet_01v8_lvt 0.5/1 a unit (MPmc, MPfixc, MPcK) | the mirror unit's W/L (2/4) at a quarter of its width: the same Vsd for the mirrors, a quarter of the drain junction and overlap on iref; a cascode of 7 um or more has fingers of at least 8 um (the kit's widest bin), a narrower one a single finger |
 | MPcb, MNc | pfet_01v8_lvt 1/4 diode at 1 uA | cascode bias vbc 0.52 V |
 | MPsK, MPdK | pfet_01v8_lvt L=0.35, W=1 (W=4 for bits 5..7) | steering: to iref / to vss |
@@ -58,9 +58,10 @@ the project's bench `loop_iref` (benches/loop.py) moves MNf's gate off ao in its
 
 ## Results
 
-All from the decks named, on the netlist of this cut (MNfc and the 0.5/1 cascodes in), 2026-12-24
-(ngspice-45, schematic); the figures before MNfc and the narrower cascodes are in brackets where
-they differ.
+All from the decks named, on the netlist of the cut with MNfc and the 0.5/1 cascodes (pair 16/8,
+2 uA tail, wells on vin), 2026-12-24 (ngspice-45, schematic); the figures before MNfc and the
+narrower cascodes are in brackets where they differ. The figures of this cut's V-to-I loop (wells
+on pw, pair 5.5/20) are in "Supply steps" and "Headroom at ff, 125 C".
 
 `idac_op.sp` (tt, 27 C, vin 1.8 V, vreg 1.35 V, vbg_half 0.3 V, vdig 1.8 V):
 
@@ -186,11 +187,103 @@ at every point: 0.714 % at tt (125 C, 1.98 V), 1.352 % at ss_cold (125 C, 1.98 V
 step), 0.697 % at ff_hot (125 C, 1.62 V); vbg moves 0.06..0.12 mV. Before: 2.92, 3.20 and 3.76 %
 (the clean-clone `.ci/run` of the commit before, 2026-12-24).
 
+## Supply steps (finding R4.14)
+
+With the pair's wells on vin, the body effect moved cs with the supply (54 mV for 0.36 V at tt,
+125 C), MPa's gate capacitance put cs's slope onto vbg_half and vbg, and the amplifier's offset
+followed vin at DC: iref moved 2.2..3.6 % through 1 us supply steps (doc/failures.md 40). The wells
+are now on pw, vreg through Rw1 and Rw2 (about 0.4 Mohm) and Cw (about 5 pF): the rail's DC, which
+the supply hardly moves, without the rail's load dips (wells on vreg itself brought those back,
+load_step_iref 2.73 % at ss_cold).
+
+On the sizes of this cut (pair 5.5/20, load 2.5/8, MNf 600/0.5; "Headroom at ff, 125 C"),
+`signoff sim signoff/alnrailref.toml supply_step --corner C -j 2`, 2026-12-25, over 0 and 2 mA and
+-40 and 125 C (rows supply_step_iref <= 1 %, supply_step_rail <= 2 %):
+
+| corner | supply_step_iref | worst at | supply_step_rail | worst at | vbg's swing through the rise |
+|---|---|---|---|---|---|
+| tt | 0.247..0.321 % | 2 mA, 125 C | 0.300..0.616 % | 2 mA, 125 C | 2.33..2.80 mV |
+| ss_cold | 0.237..0.300 % | 2 mA, 125 C | 0.291..0.641 % | 2 mA, 125 C | 2.37..2.89 mV |
+| ff_hot | 0.257..0.331 % | 2 mA, 125 C | 0.307..0.583 % | 2 mA, 125 C | 2.23..2.67 mV |
+
+On the first sizes with the wells on pw (pair 16/8, 2 uA tail) the same rows read 0.23..0.30,
+0.24..0.31 and 0.21..0.63 % for iref (doc/failures.md 40): the worst, ff_hot at 125 C, fell from
+0.63 to 0.33 % now that the loop stays in saturation there. ff_hot at -40 C (both loads) needed
+ngspice's transient fallback for its operating point.
+
+## Headroom at ff, 125 C (the crossings' idac_saturation)
+
+With the wells on pw, cs sits 27..97 mV lower than with them on vin, and at ff, 125 C (vin
+1.62 V, 2 mA) MPb and MNf left saturation: the idac crossings read sat_c*_loop_v -19.1 mV (res and
+cap low) and -10.3 mV (high) on the pair 9/20, load 1.5/8, MNf 200/0.5 (`tclsh
+benches/crossings.tcl -j 2 -only 'idac*'`, 2026-12-25: 76 met, 4 missed). Three margins hang on cs
+there: MPa's (cs - da, da the load's Vgs), MPb's (cs - ao, ao = vr + Vgs(MNf)) and MNf's (fd - vr,
+fd = cs - Vgs(MNfc)); MNfc's own (pg - fd) at ss, -40 C, where pg is 0.64 V, caps cs from above.
+The pair's Vsg - vdsat hardly moves with its W/L (4/20 to 9/20 left MPa at 14..15 mV), so MPa and
+MPb get their headroom from a lower da and ao, and the pair's W/L only places cs between MNf's need
+at ff, 125 C and MNfc's at ss, -40 C. The sizes:
+
+- MNf 200/0.5 to 600/0.5 (60 fingers of 10 um, bin W >= 7): in weak inversion each doubling of W
+  takes about 30 mV off Vgs, so ao falls and MPb gains 57 mV.
+- MNla, MNlb 1.5/8 to 2.5/8: da falls with ao, so MPa gains about 45 mV and da stays 23..125 mV
+  under ao (the systematic offset vr - vbg_half -0.6..-1.4 mV over the crossings). A load of 4/8
+  gave MPa 100 mV but put da 77 mV under ao at ff, 125 C and the offset at -4.0 mV.
+- Pair 9/20 to 5.5/20: cs +54 mV at ff, 125 C, for MNf; MNfc keeps 55 mV at ss, -40 C (4/20: 32
+  mV). 5.5 um keeps the single finger inside the bin of W 5..7.
+
+The attempts and their figures are in doc/failures.md 51. The crossings on these sizes (`tclsh
+benches/crossings.tcl -j 2 -only 'idac*'`, 2026-12-25, run twice with the same figures): 80 met, 0
+missed, 0 FAILED. Least margins, codes 0 and 255 alike for the loop:
+
+| case (vin 1.62 V, 2 mA) | sat loop (device) | sat out, code 0 / 255 | vr - vbg_half | shift, code 0 / 255 |
+|---|---|---|---|---|
+| ff, res and cap low, -40 C | 141.5 mV (MNf) | 146.0 / 132.1 mV | -1.20 mV | -0.25 / -0.20 % |
+| ff, res and cap low, 27 C | 101.4 mV (MPb) | 167.3 / 72.1 mV | -1.35 mV | -0.20 / -0.17 % |
+| ff, res and cap low, 125 C | 38.1 mV (MPb) | 103.7 / 11.3 mV | -1.28 mV | -0.17 / -0.16 % |
+| ff, res and cap high, -40 C | 131.6 mV (MNf) | 129.5 / 128.9 mV | -1.18 mV | -0.32 / -1.58 % (*) |
+| ff, res and cap high, 27 C | 95.0 mV (MNf) | 151.8 / 109.6 mV | -1.29 mV | -0.25 / -0.21 % |
+| ff, res and cap high, 125 C | 33.3 mV (MNf) | 149.8 / 52.5 mV | -1.37 mV | -0.20 / -0.19 % |
+| ss, res and cap low, -40 C | 55.3 mV (MNfc) | 139.1 / 138.1 mV | -0.92 mV | -0.28 / -0.21 % |
+| ss, res and cap low, 27 C | 163.9 mV (MNf) | 166.4 / 125.7 mV | -0.83 mV | -0.21 / -0.17 % |
+| ss, res and cap low, 125 C | 101.6 mV (MNf) | 119.8 / 55.5 mV | -0.63 mV | -0.17 / -0.15 % |
+| ss, res and cap high, -40 C | 85.2 mV (MNfc) | 122.4 / 121.5 mV | -0.93 mV | -0.37 / -0.28 % |
+| ss, res and cap high, 27 C | 153.8 mV (MNf) | 147.4 / 146.6 mV | -0.83 mV | -0.27 / -0.21 % |
+| ss, res and cap high, 125 C | 90.5 mV (MNf) | 164.6 / 101.3 mV | -0.64 mV | -0.20 / -0.18 % |
+
+(*) The operating point with the pin at vreg - 0.55 V, code 255, needed ngspice's transient
+fallback (every stepping failed), and landed with vbg 1.1 mV off the other points: its -1.58 % is
+that unsettled point's (the same point on the sizes before read -0.26 %). No other idac crossing
+run needed the fallback.
+
+The rows this cut can move, `signoff sim signoff/alnrailref.toml BENCH --corner C -j 2`,
+2026-12-25 (supply_step above):
+
+| row (limit) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pm_iref (>= 45 deg) | 82.06 deg (-40 C, 1.98 V) | 83.05 deg (-40 C, 1.98 V) | 81.24 deg (-40 C, 1.98 V) |
+| load_step_iref (<= 2 %) | 0.751 % (125 C, 1.62 V) | 1.610 % (-40 C, 1.98 V) | 0.786 % (125 C, 1.62 V) |
+| iref_trimmed (14.7..15.3 uA) | 15.003 uA (code 133) | 15.006 uA (code 213) | 14.977 uA (code 44) |
+| iref_trimmed_mismatch (10 samples) | 14.989..15.027 uA | 14.966..15.015 uA | 14.983..15.015 uA |
+| iref_drift (-10..10 %) | -5.259 % | -5.745 % | -3.527 % |
+| wake_rail, wake_iref (<= 10 us) | 4.892 / 4.224 us (2 mA, 1.62 V) | not run | not run |
+| iq (<= 150 uA) | 138.1 uA (2 mA) | - | - |
+| ipd_no_junction (<= 2 uA) | 0.0017 uA (1.98 V) | not run | - |
+
+loop_iref at tt: unity gain 174..292 kHz, DC loop gain 27.9 dB (125 C) to 37.3 dB (-40 C). Under
+mismatch the trimmed drift reads -5.59..-5.12 % (tt), -6.12..-5.58 % (ss_cold), -3.88..-3.42 %
+(ff_hot). load_step_rail and load_step_fast stay missed as before (6.36 / 5.88 / 5.97 % and 25.4 /
+20.2 / 27.6 %, the fast loop's). Runs that needed the transient fallback for their operating point (counted from their logs):
+loop_iref 1 of 9 at tt, 3 of 9 at ss_cold and at ff_hot; load_step 1 of 4 at each corner (-40 C);
+supply_step 2 of 4 at ff_hot (-40 C); trim all 11 (nominal and 10 samples) at each corner; none of
+wake, iq and pd at tt, nor supply_step at tt and ss_cold.
+
 ## Not met / open
 
-- Loop gain: a single stage (PMOS pair into an NMOS mirror); the first cut's 34 dB was measured
-  with the tail on the rail and not re-measured on the block. A second gain stage would lift it; not
-  done.
+- Loop gain: a single stage (PMOS pair into an NMOS mirror): 27.9 dB at tt, 125 C to 37.3 dB at
+  -40 C in the whole macro (loop_iref, "Headroom at ff, 125 C"). A second gain stage would lift it;
+  not done.
+- Headroom of the V-to-I loop: 33 mV least over the idac crossings (MNf at ff, 125 C), 55 mV for
+  MNfc at ss, -40 C; mismatch was not run on these margins.
 - Rail-dip rejection at the crossing (ss, -40 C, rail at 1.2825 V): MNfc leaves saturation and a
   5 % dip in 100 ns moves iref 1.12 % ("Rail dips"). A weaker MNfc lowers MNf's drain at both
   ends: 5/0.5 gives 0.80 % at the crossing (fd 0.477 V), but at ff, 125 C (vin 1.62 V, rail
@@ -209,12 +302,18 @@ step), 0.697 % at ff_hot (125 C, 1.62 V); vbg moves 0.06..0.12 mV. Before: 2.92,
   both unchanged (44.27 deg, -19.62 dB) and was removed.
 - The design deck `benches/blocks/iq_split.sp` still instantiates the idac with the first cut's
   ports (no vin) and needs its owner's edit.
-- Corners other than the crossing (ff, 125 C; ss at 125 C) and mismatch were not run; LSB steps
-  (DNL) were not measured code by code.
+- The block decks above (idac_op, idac_temp, idac_cross, idac_raildip) were not re-run on this
+  cut; the whole macro's rows and the idac crossings were. LSB steps (DNL) were not measured code
+  by code.
 - Power-down at ff 125 C not run (tt: 0.43 nA).
 
 ## Failures
 
+- The V-to-I loop out of saturation at ff, 125 C with the wells on pw (doc/failures.md 51): MPb
+  19 mV and MNf 5 mV out. Fix: MNf 600/0.5, load 2.5/8, pair 5.5/20 ("Headroom at ff, 125 C").
+- Mirror fingers outside their model bin (doc/failures.md 50): the mirrors were single devices of
+  2 um fingers whose total width selects a bin that does not hold 2 um. Fix: repeated 2/4 instances;
+  `tests/test_bins.py` holds every finger to its bin.
 - iref followed supply steps (R4.14, doc/failures.md 40): with the pair's wells on vin the body effect
   moved cs by 54 mV for a 0.36 V supply step (tt, 125 C), which MPa's gate put onto vbg_half (9.5
   mV) and the amplifier's offset followed at DC; iref moved 2.2..3.6 % through 1 us steps. Wells on
