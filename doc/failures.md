@@ -330,9 +330,9 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     crossing test idac_saturation; fixed).** With the wells on pw (40) the body effect is smaller
     than on vin and the pair's source node cs sat 27..97 mV lower. On the pair of the time (lvt
     9/20, tail 0.63 uA, load 1.5/8, MNf 200/0.5) the idac crossings at ff, 125 C, 1.62 V, 2 mA read
-    sat_c*_loop_v -19.1 mV (res and cap low) and -10.3 mV (high): MPb had cs - ao = 0.21 and 0.20
-    V, that much short of its vdsat, MNf's drain fd = cs - Vgs(MNfc) sat 55..63 mV above vr (MNf 3 and -5
-    mV), MPa 15 and 35 mV, and the loop's error vr - vbg_half was -4.0 and -4.4 mV (-0.7 mV at
+    sat_c*_loop_v -19.1 mV (res and cap low) and -10.3 mV (high): MPb had cs - ao = 0.21 and
+    0.20 V, that much short of its vdsat, MNf's drain fd = cs - Vgs(MNfc) sat 55..63 mV above vr
+    (MNf 3 and -5 mV), MPa 15 and 35 mV, and the loop's error vr - vbg_half was -4.0 and -4.4 mV (-0.7 mV at
     ss, -40 C) (`tclsh benches/crossings.tcl -j 2 -only 'idac*'`, 2026-12-25: 76 met,
     4 missed). Cause: three margins hang on cs at ff, 125 C -- MPa's (cs - da, da the load's Vgs),
     MPb's (cs - ao, ao = vr + Vgs(MNf)) and MNf's (cs - Vgs(MNfc) - vr) -- while MNfc's (pg - fd) at
@@ -341,20 +341,23 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     MNfc's. Attempts, each in copies of the crossing runs (ff, 125 C, res and cap low / high; ss,
     -40 C, res and cap high / low; 1.62 V, 2 mA) with the idac's netlist edited (`ngspice -b
     run.sp`, 2026-12-25); figures in mV, loop margins at code 0:
-    1. Pair 5.5/20 alone (the earlier, unrecorded edit): cs +54 mV; MNf 49 / 36, MPb still -14 / -3,
+    1. Pair 5.5/20 alone (an earlier edit, not recorded before): cs +54 mV; MNf 49 / 36, MPb still -14 / -3,
        MNfc at ss, -40 C 85 / 55 (was 112 / 85).
-    2. MNf 400/0.5 alone: ao 28 mV lower, MPb +12 / +20, error -0.3 / -1.0 mV; MNf unchanged (0 / -8).
+    2. MNf 400/0.5 alone: ao 28 mV lower, MPb +12 / +20, error -0.3 / -1.0 mV; MNf unchanged
+       (0 / -8).
     3. MNfc 20/0.5 alone: fd +33 mV, MNf 36 / 27, MPb -15 / -4.
     4. Tail doubled (2.5/2): MPa -40 / -14 (da rises with the load's current).
     5. Pair 5.5/20 and MNf 400/0.5: every device in saturation, least MPa 15 mV.
-    6. With 5, the load 4/8 (the earlier edit's other half): MPa 100 / 116, but da 77 mV under ao and
+    6. With 5, the load 4/8 (that edit's other half): MPa 100 / 116, but da 77 mV under ao and
        the error -4.0 / -3.6 mV; 2/8: MPa 42 / 61, error -1.7 / -1.9 mV; 2/6: -2.7 / -2.6 mV.
-    7. Pair 4/20 with MNf 400/0.5: MNfc at ss, -40 C 64 / 32; pair 6.5/20 with the rest of 8: MNf 30 /
-       19; MNf 400 at L=0.35: no change; tail 1/2 (0.5 uA) with the rest of 8: MNf 27 / 16, error
+    7. Pair 4/20 with MNf 400/0.5: MNfc at ss, -40 C 64 / 32; pair 6.5/20 with the rest of 8:
+       MNf 30 / 19; MNf 400 at L=0.35: no change; tail 1/2 (0.5 uA) with the rest of 8: MNf 27 / 16, error
        -2.0 mV.
     8. (kept) Pair 5.5/20, load 2.5/8, MNf 600/0.5 in 60 fingers of 10 um: MPa 62 / 79, MPb 38 / 48,
        MNf 46 / 33, MNfc at ss, -40 C 85 / 55; error -1.3 / -1.4 mV.
-    Every finger inside its bin (50). The crossings on the kept sizes: 80 met, 0 missed; least loop
+    Every finger inside its bin (50). The crossings on the kept sizes: 80 met, 0 missed (one
+    operating point, ff, res and cap high, -40 C, code 255 at the compliance limit, needed the
+    transient fallback; doc/blocks/idac.md, "Headroom at ff, 125 C"); least loop
     margin 33.3 mV (MNf, ff, res and cap high, 125 C), 38.1 mV (MPb, res and cap low), 55.3 mV
     (MNfc, ss, res and cap low, -40 C); output margins 11.3 mV least (ff, res low, 125 C, code 255,
     as before). Cost: MNf's gate from 100 to 300 um2; no current. The rows it can move, re-run

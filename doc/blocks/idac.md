@@ -207,9 +207,10 @@ On the sizes of this cut (pair 5.5/20, load 2.5/8, MNf 600/0.5; "Headroom at ff,
 | ff_hot | 0.257..0.331 % | 2 mA, 125 C | 0.307..0.583 % | 2 mA, 125 C | 2.23..2.67 mV |
 
 On the first sizes with the wells on pw (pair 16/8, 2 uA tail) the same rows read 0.23..0.30,
-0.24..0.31 and 0.21..0.63 % for iref (doc/failures.md 40): the worst, ff_hot at 125 C, fell from
-0.63 to 0.33 % now that the loop stays in saturation there. ff_hot at -40 C (both loads) needed
-ngspice's transient fallback for its operating point.
+0.24..0.31 and 0.21..0.63 % for iref (doc/failures.md 40): the worst, at ff_hot, fell from 0.63
+to 0.33 %; not traced, but that pair's loop was out of saturation at ff, 125 C, 1.62 V (the
+crossing above), which the step passes through. ff_hot at -40 C (both loads) needed ngspice's
+transient fallback for its operating point.
 
 ## Headroom at ff, 125 C (the crossings' idac_saturation)
 
@@ -272,10 +273,11 @@ The rows this cut can move, `signoff sim signoff/alnrailref.toml BENCH --corner 
 loop_iref at tt: unity gain 174..292 kHz, DC loop gain 27.9 dB (125 C) to 37.3 dB (-40 C). Under
 mismatch the trimmed drift reads -5.59..-5.12 % (tt), -6.12..-5.58 % (ss_cold), -3.88..-3.42 %
 (ff_hot). load_step_rail and load_step_fast stay missed as before (6.36 / 5.88 / 5.97 % and 25.4 /
-20.2 / 27.6 %, the fast loop's). Runs that needed the transient fallback for their operating point (counted from their logs):
-loop_iref 1 of 9 at tt, 3 of 9 at ss_cold and at ff_hot; load_step 1 of 4 at each corner (-40 C);
-supply_step 2 of 4 at ff_hot (-40 C); trim all 11 (nominal and 10 samples) at each corner; none of
-wake, iq and pd at tt, nor supply_step at tt and ss_cold.
+20.2 / 27.6 %, the fast loop's). Runs that needed the transient fallback for their operating
+point (counted from their logs): loop_iref 1 of 9 at tt, 3 of 9 at ss_cold and at ff_hot;
+load_step 1 of 4 at each corner (-40 C); supply_step 2 of 4 at ff_hot (-40 C); trim all 11
+(nominal and 10 samples) at each corner; none of wake, iq and pd at tt, nor supply_step at tt and
+ss_cold.
 
 ## Not met / open
 
