@@ -269,6 +269,7 @@ The rows this cut can move, `signoff sim signoff/alnrailref.toml BENCH --corner 
 | wake_rail, wake_iref (<= 10 us) | 4.892 / 4.224 us (2 mA, 1.62 V) | not run | not run |
 | iq (<= 150 uA) | 138.1 uA (2 mA) | - | - |
 | ipd_no_junction (<= 2 uA) | 0.0017 uA (1.98 V) | not run | - |
+| pm_fast (>= 45 deg), the fast loop beside the idac on the rail | 47.40 deg (2 mA, -40 C, 1.98 V) | 46.73 deg (same point) | 47.68 deg (same point) |
 
 loop_iref at tt: unity gain 174..292 kHz, DC loop gain 27.9 dB (125 C) to 37.3 dB (-40 C). Under
 mismatch the trimmed drift reads -5.59..-5.12 % (tt), -6.12..-5.58 % (ss_cold), -3.88..-3.42 %
@@ -276,8 +277,8 @@ mismatch the trimmed drift reads -5.59..-5.12 % (tt), -6.12..-5.58 % (ss_cold), 
 20.2 / 27.6 %, the fast loop's). Runs that needed the transient fallback for their operating
 point (counted from their logs): loop_iref 1 of 9 at tt, 3 of 9 at ss_cold and at ff_hot;
 load_step 1 of 4 at each corner (-40 C); supply_step 2 of 4 at ff_hot (-40 C); trim all 11
-(nominal and 10 samples) at each corner; none of wake, iq and pd at tt, nor supply_step at tt and
-ss_cold.
+(nominal and 10 samples) at each corner; loop_fast 4 of 18 at tt and ss_cold, 6 of 18 at ff_hot;
+none of wake, iq and pd at tt, nor supply_step at tt and ss_cold.
 
 ## Not met / open
 
