@@ -7,7 +7,7 @@ E {}
 T {idac: 8-bit trimmed reference current, supplied from vreg; its V-to-I amplifier from vin. Typed out by xschem/idac_sch.py from its size table.
  V-to-I: the amplifier (PMOS lvt pair MPa/MPb,
 NMOS mirror load) forces vbg_half = 0.3 V on R0 through the follower MNf; MNf's drain current I_R = 0.3 V / R0
-= 7.5 uA, through its cascode MNfc (gate on cs), feeds the cascoded PMOS master MPm/MPmc (80 units). Copies: fixed MPfix/MPfixc (128 units, 12 uA, 0.8 I0)
+= 7.5 uA, through its cascode MNfc (gate on cs), feeds the cascoded PMOS master MPm/MPmc (80 units; a unit is one instance of pfet_01v8_lvt 2/4, and MPx[N-1:0] is N of them). Copies: fixed MPfix/MPfixc (128 units, 12 uA, 0.8 I0)
 and eight binary branches (bit k: 2^(k-2) units, bits 1 and 0 as stacks of 2 and 4 units), each steered by two
 PMOS lvt switches: MPsK to iref (gate: the local vreg inverter's output, low when trimK is high) and MPdK to vss
 (gate: trimK itself). I = I0 (0.8 + 0.4 code/256), I0 = 15 uA at code 128, LSB 23.4 nA.
@@ -48,35 +48,37 @@ C {lab_pin.sym} 820 -170 0 1 {name=l10 lab=tbias}
 C {lab_pin.sym} 780 -200 0 0 {name=l11 lab=tbias}
 C {lab_pin.sym} 820 -200 0 1 {name=l12 lab=vin}
 T {tail bias diode, on vin} 860 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MPtail L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MPtail L=2 W=1.25 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=l13 lab=vin}
 C {lab_pin.sym} 1220 -170 0 1 {name=l14 lab=cs}
 C {lab_pin.sym} 1180 -200 0 0 {name=l15 lab=tbias}
 C {lab_pin.sym} 1220 -200 0 1 {name=l16 lab=vin}
-T {tail 2 uA (1 uA a side) from vin: the pair's source node
-and wells do not move with the rail (R4.2)} 1260 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=MPa L=8 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {tail 0.63 uA from vin (1.25/2 off MPtb 4/2): the pair's source node
+and wells do not move with the rail (R4.2); less current,
+lower load Vgs: MPa's headroom at ff, 125 C} 1260 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=MPa L=20 W=5.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 1 {name=l17 lab=cs}
 C {lab_pin.sym} 1620 -170 0 1 {name=l18 lab=da}
 C {lab_pin.sym} 1580 -200 0 0 {name=l19 lab=vbg_half}
-C {lab_pin.sym} 1620 -200 0 1 {name=l20 lab=vin}
-T {pair 16/8 lvt (2 fingers), inputs at 0.3 V; wells on vin:
-body effect lifts cs above ao; nothing of the rail
-reaches vbg_half through the gates (R4.2)} 1660 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=MPb L=8 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 -200 0 1 {name=l20 lab=pw}
+T {pair 5.5/20 lvt, inputs at 0.3 V; wells on pw:
+body effect lifts cs above ao; neither the rail (R4.2)
+nor the supply (R4.14) reaches vbg_half through the gates;
+W/L sets cs: MPb and MNf at ff, 125 C, MNfc at ss, -40 C} 1660 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=MPb L=20 W=5.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 1 {name=l21 lab=cs}
 C {lab_pin.sym} 2020 -170 0 1 {name=l22 lab=ao}
 C {lab_pin.sym} 1980 -200 0 0 {name=l23 lab=vr}
-C {lab_pin.sym} 2020 -200 0 1 {name=l24 lab=vin}
+C {lab_pin.sym} 2020 -200 0 1 {name=l24 lab=pw}
 T {feedback input (vr)} 2060 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNla L=8 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNla L=8 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l25 lab=da}
 C {lab_pin.sym} 1620 30 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 1580 0 0 0 {name=l27 lab=da}
 C {lab_pin.sym} 1620 0 0 1 {name=l28 lab=vss}
-T {load 1.5/8: v(da) near v(ao),
-systematic offset under 1 mV} 1660 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNlb L=8 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {load 2.5/8: da low enough for MPa at ff, 125 C,
+near ao: systematic offset about 1 mV} 1660 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNlb L=8 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l29 lab=ao}
 C {lab_pin.sym} 2020 30 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 1980 0 0 0 {name=l31 lab=da}
@@ -86,13 +88,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=Cao W=22 L=22 MF=1 model=cap_
 C {lab_pin.sym} 2400 -30 0 1 {name=l33 lab=ao}
 C {lab_pin.sym} 2400 30 0 1 {name=l34 lab=vss}
 T {dominant pole of loop_iref} 2440 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNf L=0.5 W=200 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNf L=0.5 W=600 nf=60 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l35 lab=fd}
 C {lab_pin.sym} 20 30 0 1 {name=l36 lab=vr}
 C {lab_pin.sym} -20 0 0 0 {name=l37 lab=ao}
 C {lab_pin.sym} 20 0 0 1 {name=l38 lab=vss}
-T {follower 200/0.5 lvt (20 fingers): Vgs 0.44 V at 7.5 uA,
-so ao stays under the pair's source node} 60 -40 0 0 0.2 0.2 {}
+T {follower 600/0.5 lvt (60 fingers of 10 um): weak inversion at 7.5 uA,
+low Vgs keeps ao, MPb's drain, under the pair's source node} 60 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=MNfc L=0.5 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l39 lab=pg}
 C {lab_pin.sym} 2820 30 0 1 {name=l40 lab=fd}
@@ -117,24 +119,24 @@ C {lab_pin.sym} 1220 30 0 1 {name=l51 lab=vbc}
 C {lab_pin.sym} 1180 0 0 0 {name=l52 lab=vbc}
 C {lab_pin.sym} 1220 0 0 1 {name=l53 lab=vreg}
 T {cascode bias diode} 1260 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 250 0 0 {name=MPm L=4 W=160 nf=80 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 250 0 0 {name=MPm[79:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l54 lab=vreg}
 C {lab_pin.sym} 20 280 0 1 {name=l55 lab=nm}
 C {lab_pin.sym} -20 250 0 0 {name=l56 lab=pg}
 C {lab_pin.sym} 20 250 0 1 {name=l57 lab=vreg}
-T {master, 80 units of 2/4} 60 210 0 0 0.2 0.2 {}
+T {master: 80 instances of 2/4} 60 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPmc L=1 W=40.0 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l58 lab=nm}
 C {lab_pin.sym} 20 430 0 1 {name=l59 lab=pg}
 C {lab_pin.sym} -20 400 0 0 {name=l60 lab=vbc}
 C {lab_pin.sym} 20 400 0 1 {name=l61 lab=vreg}
 T {master cascode 40/1 (80 units of 0.5/1); pg = its drain} 60 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 250 0 0 {name=MPfix L=4 W=256 nf=128 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 250 0 0 {name=MPfix[127:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l62 lab=vreg}
 C {lab_pin.sym} 420 280 0 1 {name=l63 lab=nfx}
 C {lab_pin.sym} 380 250 0 0 {name=l64 lab=pg}
 C {lab_pin.sym} 420 250 0 1 {name=l65 lab=vreg}
-T {fixed 0.8 I0: 128 units} 460 210 0 0 0.2 0.2 {}
+T {fixed 0.8 I0: 128 instances of 2/4} 460 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MPfixc L=1 W=64.0 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l66 lab=nfx}
 C {lab_pin.sym} 420 430 0 1 {name=l67 lab=iref}
@@ -270,12 +272,12 @@ C {lab_pin.sym} 1620 970 0 1 {name=l154 lab=tb2}
 C {lab_pin.sym} 1620 1030 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 1580 1000 0 0 {name=l156 lab=trim2}
 C {lab_pin.sym} 1620 1000 0 1 {name=l157 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 250 0 0 {name=MPo3 L=4 W=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 250 0 0 {name=MPo3[1:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 220 0 1 {name=l158 lab=vreg}
 C {lab_pin.sym} 2020 280 0 1 {name=l159 lab=nb3}
 C {lab_pin.sym} 1980 250 0 0 {name=l160 lab=pg}
 C {lab_pin.sym} 2020 250 0 1 {name=l161 lab=vreg}
-T {bit 3: 2 units} 2060 210 0 0 0.2 0.2 {}
+T {bit 3: 2 unit instances} 2060 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 400 0 0 {name=MPc3 L=1 W=1.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 1 {name=l162 lab=nb3}
 C {lab_pin.sym} 2020 430 0 1 {name=l163 lab=bb3}
@@ -306,12 +308,12 @@ C {lab_pin.sym} 2020 970 0 1 {name=l178 lab=tb3}
 C {lab_pin.sym} 2020 1030 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 1980 1000 0 0 {name=l180 lab=trim3}
 C {lab_pin.sym} 2020 1000 0 1 {name=l181 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 250 0 0 {name=MPo4 L=4 W=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 250 0 0 {name=MPo4[3:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 220 0 1 {name=l182 lab=vreg}
 C {lab_pin.sym} 2420 280 0 1 {name=l183 lab=nb4}
 C {lab_pin.sym} 2380 250 0 0 {name=l184 lab=pg}
 C {lab_pin.sym} 2420 250 0 1 {name=l185 lab=vreg}
-T {bit 4: 4 units} 2460 210 0 0 0.2 0.2 {}
+T {bit 4: 4 unit instances} 2460 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 400 0 0 {name=MPc4 L=1 W=2.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 370 0 1 {name=l186 lab=nb4}
 C {lab_pin.sym} 2420 430 0 1 {name=l187 lab=bb4}
@@ -342,12 +344,12 @@ C {lab_pin.sym} 2420 970 0 1 {name=l202 lab=tb4}
 C {lab_pin.sym} 2420 1030 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 2380 1000 0 0 {name=l204 lab=trim4}
 C {lab_pin.sym} 2420 1000 0 1 {name=l205 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 250 0 0 {name=MPo5 L=4 W=16 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 250 0 0 {name=MPo5[7:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 220 0 1 {name=l206 lab=vreg}
 C {lab_pin.sym} 2820 280 0 1 {name=l207 lab=nb5}
 C {lab_pin.sym} 2780 250 0 0 {name=l208 lab=pg}
 C {lab_pin.sym} 2820 250 0 1 {name=l209 lab=vreg}
-T {bit 5: 8 units} 2860 210 0 0 0.2 0.2 {}
+T {bit 5: 8 unit instances} 2860 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 400 0 0 {name=MPc5 L=1 W=4.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 370 0 1 {name=l210 lab=nb5}
 C {lab_pin.sym} 2820 430 0 1 {name=l211 lab=bb5}
@@ -378,12 +380,12 @@ C {lab_pin.sym} 2820 970 0 1 {name=l226 lab=tb5}
 C {lab_pin.sym} 2820 1030 0 1 {name=l227 lab=vss}
 C {lab_pin.sym} 2780 1000 0 0 {name=l228 lab=trim5}
 C {lab_pin.sym} 2820 1000 0 1 {name=l229 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 250 0 0 {name=MPo6 L=4 W=32 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 250 0 0 {name=MPo6[15:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 220 0 1 {name=l230 lab=vreg}
 C {lab_pin.sym} 3220 280 0 1 {name=l231 lab=nb6}
 C {lab_pin.sym} 3180 250 0 0 {name=l232 lab=pg}
 C {lab_pin.sym} 3220 250 0 1 {name=l233 lab=vreg}
-T {bit 6: 16 units} 3260 210 0 0 0.2 0.2 {}
+T {bit 6: 16 unit instances} 3260 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 400 0 0 {name=MPc6 L=1 W=8.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 370 0 1 {name=l234 lab=nb6}
 C {lab_pin.sym} 3220 430 0 1 {name=l235 lab=bb6}
@@ -414,12 +416,12 @@ C {lab_pin.sym} 3220 970 0 1 {name=l250 lab=tb6}
 C {lab_pin.sym} 3220 1030 0 1 {name=l251 lab=vss}
 C {lab_pin.sym} 3180 1000 0 0 {name=l252 lab=trim6}
 C {lab_pin.sym} 3220 1000 0 1 {name=l253 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 250 0 0 {name=MPo7 L=4 W=64 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 250 0 0 {name=MPo7[31:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 220 0 1 {name=l254 lab=vreg}
 C {lab_pin.sym} 3620 280 0 1 {name=l255 lab=nb7}
 C {lab_pin.sym} 3580 250 0 0 {name=l256 lab=pg}
 C {lab_pin.sym} 3620 250 0 1 {name=l257 lab=vreg}
-T {bit 7: 32 units} 3660 210 0 0 0.2 0.2 {}
+T {bit 7: 32 unit instances} 3660 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 400 0 0 {name=MPc7 L=1 W=16.0 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 370 0 1 {name=l258 lab=nb7}
 C {lab_pin.sym} 3620 430 0 1 {name=l259 lab=bb7}
@@ -480,3 +482,17 @@ C {lab_pin.sym} 1620 1530 0 1 {name=l295 lab=vss}
 C {lab_pin.sym} 1580 1500 0 0 {name=l296 lab=pd_v}
 C {lab_pin.sym} 1620 1500 0 1 {name=l297 lab=vss}
 T {pd: NMOS sinks off} 1660 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 -200 0 0 {name=Rw1 W=0.35 L=217 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 -230 0 1 {name=l298 lab=vreg}
+C {lab_pin.sym} 2400 -170 0 1 {name=l299 lab=pwm}
+C {lab_pin.sym} 2380 -200 0 0 {name=l300 lab=vss}
+T {well filter: vreg to pw, 2 x 0.2 Mohm} 2440 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 -200 0 0 {name=Rw2 W=0.35 L=217 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 -230 0 1 {name=l301 lab=pwm}
+C {lab_pin.sym} 2800 -170 0 1 {name=l302 lab=pw}
+C {lab_pin.sym} 2780 -200 0 0 {name=l303 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -200 0 0 {name=Cw W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 3200 -230 0 1 {name=l304 lab=pw}
+C {lab_pin.sym} 3200 -170 0 1 {name=l305 lab=vss}
+T {pw to vss, 5 pF: the pair's wells hold vreg's DC
+but neither its dips nor the supply's steps (R4.14)} 3240 -240 0 0 0.2 0.2 {}
