@@ -3,7 +3,8 @@ ALNRAILREF design review table
 
 The project's one review table: each finding of the design review (R1.1 to R3.5, the review of the
 plan; R4.1 to R4.7, the review of milestone 1; R4.8 to R4.12, the review of the plan for
-milestones 2 and 3: the design review document, its tables) and each case of the second review of
+milestones 2 and 3; R4.13 to R4.16, the review of milestone 2, part 1: the design review document,
+its tables) and each case of the second review of
 the plan (S1 to S4), with its failing case, its severity, the fix or the reason for none, what
 guards it in this project and its status now. Row names are the locked limits' rows or the
 project's own rows in the sign-off configuration; benches are in benches/. Status figures are
@@ -206,6 +207,56 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
        the wake; a half-LSB offset (milestone 3, part 2)
      - ``search`` with a pd pulse, logic_bench, logic_reset (milestone 3)
      - open: milestone 3 (pending: trim_search)
+   * - R4.13
+     - repeated load pulses charge the slew boost's lag, which discharged only through MNs1 as a
+       diode of megohms: the dn half fired later on each rise (the ninth rise of a 0-2-0 mA train
+       dipped 8.46 % at tt and ss_cold, 125 C, 1.62 V)
+     - high
+     - R413FIX
+     - the project's row load_train_rail (``load_train``: nine 0-2-0 mA pulses, 1 us edges, 2 us on
+       and off; every corner, 1.62 and 1.98 V, -40 and 125 C); load_kick's kick_settled under
+       mismatch re-run; load_step's rows
+     - R413STATUS
+   * - R4.14
+     - iref followed fast supply steps ten times more than milestone 1's circuits did (2.7 to
+       3.4 % through 1.62-1.98-1.62 V steps with 1 us edges at 2 mA)
+     - high
+     - the path, found by feeding the idac from quiet copies of one input at a time: the input
+       pair's wells on vin moved its source node cs with the supply (body effect), and MPa's gate
+       capacitance put cs's slope onto vbg_half and vbg; the wells moved to pw, a copy of vreg
+       through about 0.4 Mohm and 5 pF (wells on vreg itself brought the rail's load dips back
+       into iref); the V-to-I loop resized for its headroom with the lower cs (pair 5.5/20, load
+       2.5/8, MNf 600/0.5)
+     - the project's rows supply_step_iref (<= 1 %) and supply_step_rail (<= 2 %) on the new
+       bench ``supply_step`` (the whole macro, 1 us steps across the supply range at 0 and 2 mA,
+       every corner, -40 and 125 C); the crossings' idac cases (every device of the V-to-I loop
+       in saturation)
+     - R414STATUS
+   * - R4.15
+     - operating points found only through ngspice's transient fallback (158 of 868 reg runs and
+       3 of 12 load_step runs)
+     - medium
+     - the node: the bandgap start-up's watch and injector, a loop of high gain across whose edge
+       Newton swung pg on the whole macro (with the injector's gate or the watch's output held,
+       every failing run converged); en's inverter made weak (Me1 0.42/1, Me2 0.42/10, the same
+       threshold) and the watch's pair units 20/4 to 10/16 (a quarter of the gain, the same or
+       better match; its trip 0.55..0.69 of the running vb - ve); no nodeset
+     - signoff's note on the transient fallback, counted over every run of the CI build; what
+       remains stands in the pending list (key fallback_op) with its count and cause
+     - R415STATUS
+   * - R4.16
+     - notes cited an estimate, a proposal and an item of work by who or what had made them,
+       outside the project's own documents, and the README called the fast loop a
+       three-transistor follower
+     - low
+     - the notes cite the plan's estimate, the design review's finding R4.1 and the
+       specification's ranges by section; the README describes the fast loop as built (folded,
+       with a slew boost); the plan's documents now give the idac its vin port and the trap on L
+       above 20.2 um, so their two keys left the pending list
+     - reading doc/blocks/fastloop.md, doc/blocks/slowamp.md, doc/corners.md,
+       benches/crossings.tcl and the README, and a word search of every tracked file for
+       such names (``git grep``, 2026-12-25)
+     - met
    * - S1
      - power-down with x at vin and vreg at vss: p3's drain-to-well junction conducts from vin
      - high
