@@ -9,7 +9,7 @@ Signal: vreg -> p3 (common gate, gate vset) -> f (fold diode MNd, vss-referenced
 -> x drives p1, vin to vreg. p3's drain sits at Vgs(MNd), so p3's Vsd no longer follows vin (DC PSRR) and x is pulled up from vin.
 Boost (off in steady state): copies of p3's current on f against fixed sources. dn rises when p3's current falls under 94 % of the
 dn source (gate vp; MNbd pulls x down, p1 on); up falls when it passes 150 % of the up source (gate vq; MPbu pulls x up). ld, a copy
-of p1's current, starves dn at a steady high load through a 1 us lag (Rld, Cldf), not during a load ramp. Cd puts vreg's slope into vp only: the dn half gets a derivative kick, the up half none.
+of p1's current less a 0.25 uA sink (MNrel), starves dn at a steady high load through a 0.3 us lag (Rld, Cldf), not early in a load ramp; at light load the sink empties the lag. Cd puts vreg's slope into vp only: the dn half gets a derivative kick, the up half none.
 Compensation: Rc + Cc from x to vin (x dominant, zero under the crossing, x held on vin at 1 MHz).
 Power-down (pd_v = vin): x to vin, vreg, ib and dn to vss, vp to vin (vq floats a |Vtp| under vin, MNvq off); p3 (vreg = 0) and the fold carry nothing.} -1160 -1020 0 0 0.3 0.3 {}
 C {iopin.sym} -1160 -800 0 1 {name=p1 lab=vin}
@@ -193,34 +193,57 @@ N 240 -700 240 -730 {lab=vin}
 N 200 -700 200 -200 {lab=x}
 N 240 -670 240 240 {lab=ld}
 N 240 240 240 270 {lab=ld}
-T {ld: p1 / 1000
-(hvt L=0.5 W=1)} 120 -780 0 0 0.2 0.2 {}
+T {ld: p1/800 at 2 mA, p1/600 at 0.2 mA
+(hvt L=0.5 W=1, Vsd above p1's)} 120 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 300 0 1 {name=MNs1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 240 300 240 330 {lab=vss}
 N 240 330 240 420 {lab=vss}
 N 280 300 280 240 {lab=ld}
 N 280 240 240 240 {lab=ld}
+N 280 240 520 240 {lab=ld}
+N 520 240 600 240 {lab=ld}
+C {sky130_fd_pr/nfet_01v8.sym} 540 300 0 1 {name=MNrel L=2 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 520 240 520 270 {lab=ld}
+N 520 300 520 330 {lab=vss}
+N 520 330 520 420 {lab=vss}
+N 560 300 560 370 {lab=ib}
+C {sky130_fd_pr/nfet_01v8.sym} 620 300 0 1 {name=MNlpd L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 600 240 600 270 {lab=ld}
+N 600 300 600 330 {lab=vss}
+N 600 330 600 420 {lab=vss}
+C {lab_pin.sym} 640 300 0 1 {name=l42 lab=pd_v}
+T {MNrel: ib / 8 by size, 0.32..0.35 uA
+off ld (tt). Under about 0.1 mA the copy
+is smaller: ld falls to vss and ldf
+follows in 0.3 us (as a diode alone,
+MNs1 let go in tens of us, R4.13);
+above it MNs1 takes the excess.
+MNlpd: ld, and ldf through Rld,
+at vss in power-down} 660 130 0 0 0.2 0.2 {}
 N 280 300 280 390 {lab=ld}
 N 280 390 160 390 {lab=ld}
 N 160 390 160 375 {lab=ld}
-C {sky130_fd_pr/res_high_po.sym} 160 345 0 0 {name=Rld W=0.35 L=217 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 345 0 0 {name=Rld W=0.35 L=656 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 140 345 0 0 {name=l40 lab=vss}
 N 160 315 160 300 {lab=ldf}
 N 160 300 110 300 {lab=ldf}
 C {lab_pin.sym} 135 300 3 0 {name=l41 lab=ldf}
 N 110 300 110 315 {lab=ldf}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 110 345 0 0 {name=Cldf W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 110 345 0 0 {name=Cldf W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 110 375 110 420 {lab=vss}
-T {Rld 0.2 Mohm, Cldf 5 pF:
-ldf lags ld by about 1 us} 80 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 180 300 0 0 {name=MNs2 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Rld 0.6 Mohm, Cldf 0.5 pF: ldf lags ld
+by 0.3 us (0.18 us: the 125 C rise 6.3 %;
+0.35 us: the dn half chatters at the
+ramp's end at -40 C, iref 1.6 %)} 80 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 180 300 0 0 {name=MNs2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 200 270 200 60 {lab=dn}
 N 200 300 200 330 {lab=vss}
 N 200 330 200 420 {lab=vss}
-T {MNs2 draws about p1/600 off dn,
-through a 1 us lag: a 1 us load ramp
-keeps the dn half; a steady 2 mA
-(gm1 large) turns it off} 300 250 0 0 0.2 0.2 {}
+T {MNs2 = 4 x MNs1: at a steady 2 mA
+it can draw 8.5 uA off dn, over the
+dn source (3.1 uA): the dn half is
+off where gm1 is large; a 1 us load
+ramp from light load finds ldf low} 330 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MPh L=4 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 320 -730 320 -800 {lab=vin}
 N 320 -700 320 -730 {lab=vin}
