@@ -8,8 +8,8 @@ T {fastloop: folded flipped source follower with a dead-band slew boost on x (si
 Signal: vreg -> p3 (common gate, gate vset) -> f (fold diode MNd, vss-referenced) -> mirror MNm -> y -> MPx pulls x up, n2 pulls x down
 -> x drives p1, vin to vreg. p3's drain sits at Vgs(MNd), so p3's Vsd no longer follows vin (DC PSRR) and x is pulled up from vin.
 Boost (off in steady state): copies of p3's current on f against fixed sources. dn rises when p3's current falls under 94 % of the
-dn source (gate vp; MNbd pulls x down, p1 on); up falls when it passes 150 % of the up source (gate vq; MPbu pulls x up). ld, a copy
-of p1's current less a 0.25 uA sink (MNrel), starves dn at a steady high load through a 0.3 us lag (Rld, Cldf), not early in a load ramp; at light load the sink empties the lag. Cd puts vreg's slope into vp only: the dn half gets a derivative kick, the up half none.
+dn source (gate vp; MNbd pulls x down, p1 on); up falls when it passes 150 % of the up source (gate vq; MPbu pulls x up, MNcl sinks from vreg). ld, a copy
+of p1's current less a 0.5 uA sink (MNrel), starves dn at a steady high load through a 0.15 us lag (Rld, Cldf), not early in a load ramp; at light load the sink empties the lag. Cd puts vreg's slope into vp only: the dn half gets a derivative kick, the up half none.
 Compensation: Rc + Cc from x to vin (x dominant, zero under the crossing, x held on vin at 1 MHz).
 Power-down (pd_v = vin): x to vin, vreg, ib and dn to vss, vp to vin (vq floats a |Vtp| under vin, MNvq off); p3 (vreg = 0) and the fold carry nothing.} -1160 -1020 0 0 0.3 0.3 {}
 C {iopin.sym} -1160 -800 0 1 {name=p1 lab=vin}
@@ -202,7 +202,7 @@ N 280 300 280 240 {lab=ld}
 N 280 240 240 240 {lab=ld}
 N 280 240 520 240 {lab=ld}
 N 520 240 600 240 {lab=ld}
-C {sky130_fd_pr/nfet_01v8.sym} 540 300 0 1 {name=MNrel L=2 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 300 0 1 {name=MNrel L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 520 240 520 270 {lab=ld}
 N 520 300 520 330 {lab=vss}
 N 520 330 520 420 {lab=vss}
@@ -212,18 +212,19 @@ N 600 240 600 270 {lab=ld}
 N 600 300 600 330 {lab=vss}
 N 600 330 600 420 {lab=vss}
 C {lab_pin.sym} 640 300 0 1 {name=l42 lab=pd_v}
-T {MNrel: ib / 8 by size, 0.32..0.35 uA
-off ld (tt). Under about 0.1 mA the copy
+T {MNrel: ib / 4 by size, about 0.5 uA
+off ld. Under about 0.5 mA the copy
 is smaller: ld falls to vss and ldf
-follows in 0.3 us (as a diode alone,
-MNs1 let go in tens of us, R4.13);
+follows (as a diode alone, MNs1 let
+go in tens of us, R4.13; W=0.5 held
+ldf at 0.28 V after 2 us at ss, 125 C);
 above it MNs1 takes the excess.
 MNlpd: ld, and ldf through Rld,
 at vss in power-down} 660 130 0 0 0.2 0.2 {}
 N 280 300 280 390 {lab=ld}
 N 280 390 160 390 {lab=ld}
 N 160 390 160 375 {lab=ld}
-C {sky130_fd_pr/res_high_po.sym} 160 345 0 0 {name=Rld W=0.35 L=656 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 345 0 0 {name=Rld W=0.35 L=328 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 140 345 0 0 {name=l40 lab=vss}
 N 160 315 160 300 {lab=ldf}
 N 160 300 110 300 {lab=ldf}
@@ -231,17 +232,18 @@ C {lab_pin.sym} 135 300 3 0 {name=l41 lab=ldf}
 N 110 300 110 315 {lab=ldf}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 110 345 0 0 {name=Cldf W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 110 375 110 420 {lab=vss}
-T {Rld 0.6 Mohm, Cldf 0.5 pF: ldf lags ld
-by 0.3 us (0.18 us: the 125 C rise 6.3 %;
-0.35 us: the dn half chatters at the
-ramp's end at -40 C, iref 1.6 %)} 80 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 180 300 0 0 {name=MNs2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Rld 0.3 Mohm, Cldf 0.5 pF: ldf lags ld
+by 0.15 us; at 0.2 and 0.3 us the dn half
+cycles late in a 1 us ramp (ss, -40 C,
+1.98 V: 13 %); the 125 C rise pays for
+it (design failure 29)} 80 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 180 300 0 0 {name=MNs2 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 200 270 200 60 {lab=dn}
 N 200 300 200 330 {lab=vss}
 N 200 330 200 420 {lab=vss}
-T {MNs2 = 4 x MNs1: at a steady 2 mA
-it can draw 8.5 uA off dn, over the
-dn source (3.1 uA): the dn half is
+T {MNs2 = 6 x MNs1: at a steady 2 mA
+it draws (copy - 0.5 uA) x 6, several
+times the dn source (3.1 uA): the dn half is
 off where gm1 is large; a 1 us load
 ramp from light load finds ldf low} 330 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MPh L=4 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -335,3 +337,35 @@ N 1340 300 1340 330 {lab=vss}
 N 1340 330 1340 420 {lab=vss}
 C {lab_pin.sym} 1300 300 0 0 {name=l13 lab=pd_v}
 T {pd: vreg to vss} 1350 330 0 0 0.2 0.2 {}
+N 1400 -800 1540 -800 {lab=vin}
+N 1400 420 1660 420 {lab=vss}
+N 1400 -450 1660 -450 {lab=vreg}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -700 0 0 {name=MPcl L=0.5 W=7.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 -700 0 0 {name=l43 lab=up}
+N 1540 -730 1540 -800 {lab=vin}
+N 1540 -700 1540 -730 {lab=vin}
+N 1540 -670 1540 240 {lab=cl}
+N 1540 240 1540 270 {lab=cl}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 300 0 1 {name=MNcd L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1540 300 1540 330 {lab=vss}
+N 1540 330 1540 420 {lab=vss}
+N 1580 300 1580 240 {lab=cl}
+N 1580 240 1540 240 {lab=cl}
+C {lab_pin.sym} 1540 100 0 0 {name=l44 lab=cl}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 300 0 0 {name=MNcl L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1620 300 1580 300 {lab=cl}
+N 1660 270 1660 -450 {lab=vreg}
+N 1660 300 1660 330 {lab=vss}
+N 1660 330 1660 420 {lab=vss}
+T {rail clamp, slaved to the up half:
+MPcl = MPbu (7.5 x MPhk) into the
+diode MNcd, MNcl = 8 x MNcd sinks
+from vreg while p3's current exceeds
+the up source (a falling load). Off
+at rest and in power-down (up near vin):
+no quiescent current, the small-signal
+loop unchanged. It takes the charge
+that p1 still gives after a 2 to 0 mA
+fall at 125 C, where x's travel in
+weak inversion is too slow (x 4:
+fall 5.9 to 4.8 %; x 8: 4.3 %, ss)} 1420 -400 0 0 0.2 0.2 {}
