@@ -3,7 +3,8 @@
 Each failure met while designing, with its cause and its fix (or "open" while it has none). The
 block notes in doc/blocks/ keep the smaller ones of each block under their own "Failures" heading;
 this list holds the ones that crossed blocks or benches, and every recorded attempt at a row that
-stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 2026-12-24.
+stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 2026-12-24 (2026-12-25
+where an entry says so).
 
 ## The regulator
 
@@ -152,6 +153,8 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     86 mV that p1's weak-inversion slope at 125 C asks for 0.2 mA. The 3 % dead band would save
     about 1 mV of that. What is missed is speed at light load without more gain at heavy load:
     the derivative kick (Cd) helps both ways and its safe size lies between 0.8 and 2.4 pF, not run.
+    Later attempts: the lag's release (29), which cut the dn half earlier and cost the rise at
+    125 C, and a rail clamp on the up half (30), which brought the fall at 125 C under 4.4 %.
 
 24. **The slew boost's limit cycle at heavy load, cold, high supply (fixed only for the states that
     were run; under mismatch after a load release it stayed, 28).** At 2 mA, -40 C,
@@ -278,6 +281,83 @@ stays missed. Figures are from ngspice-45 runs of the schematics (no layout), 20
     signoff/alnrailref.toml load_kick --corner C -j 8`, 2026-12-24. Cost: load_step_rail's rise
     at 125 C, 1.62 V, 5.82 to 6.35 % at tt (19); load_step_iref 1.62 % at ss_cold, -40 C, 1.98 V
     (was 0.90 %).
+
+29. **The slew boost's lag did not let go between load pulses (finding R4.13; fixed, at a cost at
+    ss_cold).** The lag of entry 28 (Rld 0.2 Mohm, Cldf 5 pF) charged through MNs1 but gave its
+    charge back only through MNs1 as a diode, whose current at light load is p1's copy of some tens
+    of nA: after 2 us off, ldf still held most of a pulse, so on the next rise MNs2 starved the dn
+    half early. The new bench load_train (nine 0-2-0 mA pulses, 1 us edges, 2 us on and off) and its
+    row load_train_rail show it. Before, that lag on the load_train deck at ss_cold (the deck that
+    signoff wrote for each point, the fast loop's subcircuit replaced by that cut's netlist, ngspice-45
+    in a scratch folder, 2026-12-25): first / ninth rise 3.68 / 5.05 % at -40 C, 1.98 V and
+    5.89 / 8.65 % at 125 C, 1.62 V. Cause of the fix's own failures: the release removed the
+    pre-bias that MNs1's diode had left on ldf (0.51..0.63 V at rest), so the dn half starts each
+    ramp at full strength, and at ss, -40 C, 1.98 V it cycles late in the ramp unless the lag cuts
+    it early; at 125 C the ramp's end needs it. Attempts (load_train, worst point of each corner
+    or the point named; runs marked (s) are scratch runs of the sign-off decks as above, each
+    2026-12-25):
+
+    | attempt | change from entry 28's cut | load_train_rail |
+    |---|---|---|
+    | 1 | release MNrel 0.25 uA (ib / 8) on ld, MNlpd, lag 0.3 us (Rld 0.6 Mohm, Cldf 0.5 pF), MNs2 4 x MNs1 | tt: 3.50 / 3.47 % at -40 C, 5.85 / 5.81 % at 125 C (1.62 / 1.98 V; the fall), ninth rise as the first (5.58 / 5.56 %) (`signoff sim signoff/alnrailref.toml load_train --corner tt -j 4`); ss_cold: **13.47 %** at -40 C, 1.98 V (the first rise: the rail cycles 1.18..1.53 V late in the ramp), 6.52 % at 125 C, 1.62 V (ninth rise; first 4.96 %: the copy at light load is about as large as the sink, ldf still 0.28 V after 2 us); ff_hot: 3.53 % at -40 C, 5.73 % at 125 C (the fall) (`signoff sim signoff/alnrailref.toml load_train --corner ss_cold|ff_hot -j 2`) |
+    | 2 | as 1, MNrel W=1 (0.5 uA), MNs2 6 x | (s) ss 125 C, 1.62 V: first / ninth rise 4.98 / 5.00 % (lets go); ss -40 C, 1.98 V: 14.87 % (cycles) |
+    | 3 | as 1, MNs2 8 x | (s) ss -40 C, 1.98 V: 15.01 % |
+    | 4 | as 1, lag 0.2 us (Rld 0.4 Mohm); as 2 with the same lag | (s) ss -40 C, 1.98 V: 8.32 %; 14.08 % (125 C, 1.62 V: 6.73 %) |
+    | 5 | as 1, MNrel's source on a diode (W=4..16) to keep a pre-bias | (s) MNrel off (its gate is only Vgs(ib)): ld at MNs1's level, 0.63 V; ss -40 C, 1.98 V: 5.80 / 6.17 % (the dn half cut early) |
+    | 6 | as 1, an unlagged draw off dn from ld (W=2) | (s) ss -40 C, 1.98 V: 5.31 %; ss 125 C, 1.62 V: 12.77 % |
+    | 7 | as 1, lag 0.15 us (Rld 0.3 Mohm) | (s) ss -40 C, 1.98 V: 3.90 %; ss 125 C, 1.62 V: 9.39 % (ninth rise); ff 125 C, 1.62 V: 5.98 % |
+    | 8 | entry 28's lag (1 us), no MNrel: a 0.5 uA pedestal into ld (pfet L=4 W=1 on vq) and a matched 1.25 uA source on dn (W=2.5), MNs2 2.5 x | (s) ss -40 C, 1.98 V: 5.76 / 9.40 % (first / ninth rise); ss 125 C, 1.62 V: 7.22 / 10.76 % |
+    | 9 (kept) | as 2, lag 0.15 us (Rld 0.3 Mohm, Cldf 0.5 pF) | tt 6.45 %, ss_cold 7.71 % (the rise), ff_hot 5.73 % (the fall), all at 125 C, 1.62 V; every point at -40 C 3.45..4.03 % (`signoff sim signoff/alnrailref.toml load_train --corner C -j 2`, before the clamp of 30) |
+
+    Fix (attempt 9): MNrel (nfet L=2 W=1, gate ib, about 0.5 uA) sinks from ld, so that under about
+    0.5 mA of p1 current ld falls to vss and ldf follows through Rld; MNs2 = 6 x MNs1 still
+    outweighs the dn source at a steady 2 mA; MNlpd holds ld, and ldf through Rld, at vss in
+    power-down; Rld 0.3 Mohm (res_high_po W=0.35 L=328) with Cldf 0.5 pF (MIM 16 x 16) lag by
+    0.15 us. The ninth rise now dips as the first within 0.2 % at every point of the three corners:
+    -40 C 3.45 / 3.46 % (ss_cold, 1.62 V) to 2.49 / 2.49 % (ff_hot, 1.98 V); 125 C 7.69 / 7.72 %
+    (ss_cold, 1.62 V) (`signoff sim signoff/alnrailref.toml load_train --corner tt|ss_cold|ff_hot -j
+    2`, 2026-12-25, with the clamp of entry 30, which leaves the rises as they were within 0.06 %).
+    Cost, still open: the 125 C rise, where the dn half is cut before x has finished its travel
+    (load_step_rail's rise at 125 C, 1.62 V: 6.26 % tt, 7.51 % ss_cold, 5.20 % ff_hot, against
+    6.35, 5.86 (the fall) and 5.93 % before), and load_step_iref at ss_cold, -40 C, 1.98 V: **3.25 %**
+    against 2 % (1.62 % before): at ss, -40 C the dn half, starting at full strength, pulls x past
+    its mark 0.45 us into the ramp, the rail bounces 3 % above its value and iref follows (entry 25)
+    (`signoff sim signoff/alnrailref.toml load_step --corner C -j 2`, 2026-12-25; the lag alone
+    without the clamp, scratch: 3.05 %). That point is near the edge of a cycle: with Cd 0.8 or
+    1.3 pF in place of 1.1 pF the rail cycles through the ramp there (scratch, iref 6.00 and
+    7.03 %). The trade is one of temperature: at 125 C the dn half is needed to the ramp's end, at
+    -40 C it must fade by mid-ramp; a fade that follows gm1 rather than p1's current, or a lag that
+    is longer at 125 C than at -40 C, is what is left to try.
+
+30. **The rail's overshoot on the 2 to 0 mA fall at 125 C (rows load_step_rail and load_train_rail;
+    the fall met, the rows still missed by the rise, 29).** The fall's overshoot was 5.80 % (tt,
+    125 C, 1.98 V) in load_step (the CI run on commit c557c70, the fast loop note) and 5.85 % (tt),
+    5.87 % (ss_cold), 5.73 % (ff_hot) in load_train at 125 C, 1.62 V (attempt 9 of 29 without a
+    clamp, `signoff sim signoff/alnrailref.toml load_train --corner C -j 2`, 2026-12-25), against
+    3.4..3.5 % at -40 C. Analysis (scratch run of the
+    load_train deck, ff_hot, 125 C, 1.62 V, 2026-12-25): the up half alone acts; the dn half is off
+    (dn 0.02..0.03 V) and MNs2 holds it off. Within 100 ns of the fall's start the rail is about 2.4 %
+    high and the up half fires (up from 1.47 V to 0.91 V); x then climbs at only 0.16 V/us
+    (0.61 to 0.73 V over 0.75 us), the up half's pull balancing a rail held about 2.4 % high,
+    and in the last 0.3 us of the ramp x must move another 0.13 V (to 0.865 V), p1 being in weak
+    inversion at 125 C near zero load, so that p1 keeps giving current the load no longer takes:
+    the rail peaks 5.6 % high at the ramp's end (1.4235 V at 24.0 us) and recovers within 0.2 us.
+    At -40 C the travel is shorter: at ss, x moves 0.19 V between 2 and 0 mA at -40 C, 1.98 V, and
+    0.26 V at 125 C, 1.62 V (the sign-off run of attempt 1 of 29). Attempts (2026-12-25):
+
+    | attempt | change | fall at 125 C, 1.62 V | kept |
+    |---|---|---|---|
+    | 1 | a rail clamp slaved to the up half: MPcl (= MPbu, gate up) into the diode MNcd, MNcl 4 x MNcd from vreg to vss | (s) 4.82 % ff_hot, 4.80 % ss_cold; ss -40 C, 1.98 V fall 2.76 % | no (x 8 below) |
+    | 2 | as 1, MNcl 8 x MNcd | (s) 4.27 % ss_cold; ff -40 C, 1.98 V: settled within 0.08 mV after the fall | yes |
+    | 3 | as 2, a rail injector slaved to the dn half (a pfet from vin, 4 x 8 x MNgk's deficit) for the rise | (s) rise 7.77 % ss_cold (7.69 % without): the dn half is already cut by the lag when the rail dips | no |
+    | 4 | as 2 on attempt 1's lag of 29 (0.3 us) | (s) the cycle of 29 stays: ss -40 C, 1.98 V 14.91 % | no |
+
+    Fix (attempt 2): the clamp sinks from the rail only while p3's current exceeds the up source, 8
+    times MPbu's pull on x, with no quiescent current (up near vin at rest and in power-down) and no
+    change to the small-signal loop. Sign-off runs, 125 C: the fall in load_train 4.34 % (tt),
+    4.27 % (ss_cold), 4.35 % (ff_hot) (vmax 1.4151, 1.4221, 1.4068 V); in load_step 4.33 %, 4.27 %,
+    4.36 % (`signoff sim signoff/alnrailref.toml load_train|load_step --corner C -j 2`,
+    2026-12-25). Both rows still miss at 125 C by the rise (29).
 
 ## The bandgap
 

@@ -2,7 +2,8 @@
 
 Schematic `xschem/fastloop.sch` (a wired diagram, drawn by hand), symbol `xschem/fastloop.sym`,
 netlist `build/xschem/fastloop.spice` (`make build/xschem/fastloop.spice`). Every figure below is from
-the schematic netlists (no layout), ngspice-45, 2026-12-24, and names its run. Sign-off benches run as
+the schematic netlists (no layout), ngspice-45, 2026-12-24 (2026-12-25 where a run says so), and
+names its run. Sign-off benches run as
 `signoff sim signoff/alnrailref.toml BENCH --corner C -j 2`; block decks run as
 `ngspice -b benches/blocks/DECK.sp` from a scratch folder whose `.spiceinit` holds
 `set ngbehavior=hsa`, `set ng_nomodcheck`, `set num_threads=1`, after `make netlists`.
@@ -20,7 +21,7 @@ The second cut had three faults that no size could fix together:
    current (failure 7).
 2. **x slewed at Ib / Cx.** The only pull-down of x was n2's 20 uA against 66 pF (Cc + p1's gate):
    0.3 V/us, while a 0 to 2 mA step in 1 us drains the rail's 50 pF at up to 40 V/us. The rail fell
-   to 0.05..0.28 V (failure 6). The lead's estimate, checked here: 5 % of 1.35 V on 50 pF at
+   to 0.05..0.28 V (failure 6). The plan's estimate, checked here: 5 % of 1.35 V on 50 pF at
    2 mA/us leaves sqrt(2 x 50 pF x 67 mV / 2 mA/us) = 58 ns for the loop to answer.
 3. **p1 near triode** at ss, 125 C, 1.62 V, 2 mA with the rail high (R2.4), and the 1 MHz
    rejection with it.
@@ -38,11 +39,11 @@ The third cut changes the loop in three places:
   neither follows vin (xschem/core_sch.py; repl is held at vss in power-down instead of vin, since dr
   is now a diode to vss). n2 and MNm are the same L and current, so their output conductances cancel
   at x, where x and y both follow vin.
-- **A dead-band slew boost on x** (the lead's proposal, made proportional): copies of p3's current
-  (MNg, MNh, 4 uA at rest) are compared with fixed sources (MPg 3.75 uA from the vp bias, MPh 6 uA
-  from the vq bias). At rest MNg wins (dn near vss) and MPh wins (up near vin): both boosts are off
-  and the small-signal loop is the one above. When p3's current falls below 94 % (vreg about 4 mV
-  low), the deficit flows into the diode MNgk and MNbd (8:1) pulls x down with up to 30 uA; above
+- **A dead-band slew boost on x** (the design review's finding R4.1, made proportional): copies of
+  p3's current (MNg, MNh, 4 uA at rest) are compared with fixed sources (MPg 3.75 uA from the vp
+  bias, MPh 6 uA from the vq bias). At rest MNg wins (dn near vss) and MPh wins (up near vin): both
+  boosts are off and the small-signal loop is the one above. When p3's current falls below 94 %
+  (vreg about 4 mV low), the deficit flows into the diode MNgk and MNbd (8:1) pulls x down with up to 30 uA; above
   150 % the excess flows out of MPhk and MPbu (7.5:1) pulls x up. Cd (1.1 pF, vreg to vp) raises
   MPg's current while vreg falls fast, which brings the dn half in earlier. MPh's gate vq is a
   second 2 uA diode (MNvq, MPvq) that Cd does not reach: with the up source on vp as well, the up
@@ -54,7 +55,9 @@ The third cut changes the loop in three places:
   dn source and the dn half is off; the lag keeps it off through a cycle's swings (when x rises and
   p1 turns off) and leaves it on through a 1 us load ramp from light load, which the lag has not yet
   followed. Without the lag the copy either vanished on every swing (the cycle stayed, under
-  mismatch) or, made strong, cut the dn half during the ramp (the rise 12..33 %).
+  mismatch) or, made strong, cut the dn half during the ramp (the rise 12..33 %). That lag charged
+  but hardly discharged (finding R4.13); it is now 0.15 us with a release and a power-down state,
+  and a rail clamp slaved to the up half takes the fall at 125 C (section "The lag's release").
 - **p1 is hvt L=0.5, 150 x 10 um** (was L=1, 1500 um): half the gate (x's capacitance) at the same
   W/L x 2, so the boost slews x faster, and in saturation at ss, 125 C, 1.62 V, 2 mA with the rail at
   1.4175 V. Its replicas p1b and p1r follow (L=0.5, W=40, 10 um fingers, xschem/core_sch.py).
@@ -72,8 +75,10 @@ The third cut changes the loop in three places:
 | vset | gate of p3 only |
 | vreg | the rail: vset + Vsg(p3 at 20 uA); 0..2 mA to vss; 50 pF MIM inside; pulled to vss in pd |
 
-Power-down: x to vin (MPpu), vreg, ib and dn to vss (MNpd, MNgd, MNgpd), vp to vin (MPvpd); vq floats a
-|Vtp| under vin (MNvq off, ib at vss). With vreg
+Power-down: x to vin (MPpu), vreg, ib and dn to vss (MNpd, MNgd, MNgpd), ld and ldf to vss (MNlpd),
+vp to vin (MPvpd); vq floats a |Vtp| under vin (MNvq off, ib at vss); up stays near vin, so the rail
+clamp is off (pd deck with the nodes saved, tt, 125 C, 1.98 V, 2026-12-25: up 1.916 V, MNcl's gate
+0.077 V, ld and ldf 0 V). With vreg
 at 0, p3 (gate vset = 0) and the fold carry nothing; f is a diode to vss, so p3's drain never rises
 above its well and the transmission gate of the second cut is gone.
 
@@ -95,8 +100,11 @@ above its well and the transmission gate of the second cut is gone.
 | MNgk, MNbd | nfet L=0.15 W=0.5; W=4 | rectifier diode and 8:1 pull-down of x (about 30 uA at most without Cd's kick); 10:1 and more limit-cycled at heavy load (failure 24) |
 | MPh, MNh | pfet L=4 W=12; nfet L=1 W=4 | up comparator: 6 uA against the same 4 uA copy |
 | MPhk, MPbu | pfet L=0.5 W=1; W=7.5 | rectifier diode and 7.5:1 pull-up of x; 15:1 limit-cycled under mismatch at 2 mA, -40 C, 1.98 V (failure 24) |
-| MPs, MNs1, MNs2 | pfet_01v8_hvt L=0.5 W=1; nfet L=1 W=1, W=2.5 | about p1/600 taken off dn: the dn half is off at a steady heavy load (W=1.5 left 6 of 6 cycling samples cycling; W=2 none of 63, W=2.5 kept for margin) |
-| Rld, Cldf | res_high_po W=0.35 L=217 (about 0.2 Mohm); MIM 50 x 50 (about 5 pF) | the 1 us lag on MNs2's gate: slower than a cycle (60 ns), close to a 1 us load ramp |
+| MPs, MNs1, MNs2 | pfet_01v8_hvt L=0.5 W=1; nfet L=1 W=1, W=6 | a copy of p1's current (p1/800 at 2 mA) less MNrel's sink, six times, taken off dn: the dn half is off at a steady heavy load (section "The lag's release") |
+| MNrel | nfet L=2 W=1, gate ib | about 0.5 uA sink on ld (ib / 4 by size): empties the lag at light load; W=0.5 held ldf at 0.28 V after 2 us off at ss, 125 C (failure 29) |
+| MNlpd | nfet L=0.15 W=1, gate pd_v | ld, and ldf through Rld, at vss in power-down |
+| Rld, Cldf | res_high_po W=0.35 L=328 (about 0.3 Mohm); MIM 16 x 16 (about 0.5 pF) | the 0.15 us lag on MNs2's gate: longer than a cycle's swing, shorter than a 1 us load ramp; 0.2 and 0.3 us let the dn half cycle late in the ramp at ss, -40 C, 1.98 V (failure 29) |
+| MPcl, MNcd, MNcl | pfet L=0.5 W=7.5 (gate up); nfet L=0.5 W=1 (diode), W=8 | rail clamp slaved to the up half: 8 x MPbu's current sunk from vreg while the up half fires; off at rest (failure 30) |
 | Cd | cap_mim_m3_1 23.5 x 23.5 (1.1 pF) | vreg to vp: derivative kick to the dn source; 1.6 pF and more limit-cycle after a 100 ns step at -40 C, 1.98 V |
 | Rc | res_high_po W=2.85 L=12 (about 1.7 kohm) | series R of the compensation |
 | Cc | 20 x cap_mim_m3_1 30 x 30 (36 pF), bottom plates on vin | x's dominant pole, zero 1/(Rc Cc) = 2.6 MHz |
@@ -170,15 +178,97 @@ in saturation at every point, 29 mV from the edge at ss, 125 C with the rail hig
 phase margin through 1/(Rc Cgg1), failure 18). Power-down at ff, 125 C, 1.98 V in the same deck:
 3.4 nA.
 
+## The lag's release, its power-down state, the rail clamp and the pulse train (design review, finding R4.13)
+
+The lag of the third cut (Rld 0.2 Mohm, Cldf 5 pF) charged through MNs1 and discharged only through
+MNs1 as a diode, at p1's light-load copy of some tens of nA: a train of load pulses left ldf charged,
+and each later rise found the dn half starved (failure 29). The lag now:
+
+- **releases toward vss**: MNrel (nfet L=2 W=1, gate ib, about 0.5 uA) sinks from ld, so under
+  about 0.5 mA of p1 current ld falls to vss and ldf follows through Rld; above it MNs1 takes the
+  excess, and MNs2 = 6 x MNs1 draws (copy - 0.5 uA) x 6 off dn, over the dn source at a steady
+  2 mA;
+- **is short**: Rld 0.3 Mohm (res_high_po W=0.35 L=328), Cldf 0.5 pF (MIM 16 x 16), 0.15 us. With the
+  release the dn half starts every ramp at full strength, and with a lag of 0.2 or 0.3 us it cycles
+  late in a 1 us ramp at ss, -40 C, 1.98 V (the rail 1.18..1.53 V, load_train 13.5 %);
+- **has a power-down state**: MNlpd (gate pd_v) holds ld, and ldf through Rld, at vss.
+
+A rail clamp takes the 2 to 0 mA fall at 125 C (failure 30): MPcl, a copy of MPbu on the up node,
+feeds the diode MNcd, and MNcl (8 x MNcd) sinks from vreg while p3's current exceeds the up source.
+It is off at rest and in power-down (up near vin), draws no quiescent current and leaves the
+small-signal loop alone. Without it the fall at 125 C overshot 5.73..5.87 %: the up half alone acts
+(the dn half is held off), x climbs at 0.16 V/us while the up half balances a rail about 2.4 % high,
+and in the ramp's last 0.3 us x must travel another 0.13 V, p1 being in weak inversion near zero load
+at 125 C.
+
+load_train (nine 0-2-0 mA pulses, 1 us edges, 2 us on and off), row load_train_rail (5 %), first
+and ninth rise's dip and the worst deviation, % (`signoff sim signoff/alnrailref.toml load_train
+--corner C -j 2`, 2026-12-25):
+
+| corner | -40 C 1.62 V | -40 C 1.98 V | 125 C 1.62 V | 125 C 1.98 V |
+|---|---|---|---|---|
+| tt | 3.50 / 3.51, 3.51 | 2.99 / 2.99, 2.99 | 6.45 / 6.46, **6.46** | 6.15 / 6.16, **6.16** |
+| ss_cold | 3.45 / 3.46, 3.46 | 3.90 / 4.09, 4.09 | 7.69 / 7.72, **7.72** | 7.30 / 7.32, **7.32** |
+| ff_hot | 3.24 / 3.24, 3.24 | 2.49 / 2.49, 2.69 | 5.40 / 5.40, **5.40** | 5.18 / 5.18, **5.18** |
+
+The ninth rise dips as the first within 0.2 % at every point: the lag lets go between pulses (before,
+at ss_cold: 3.68 / 5.05 % at -40 C, 1.98 V, 5.89 / 8.65 % at 125 C, 1.62 V, failure 29). The falls
+at 125 C are 4.34 % (tt), 4.27 % (ss_cold), 4.35 % (ff_hot); the row is missed at 125 C by the rise.
+
+load_step (the single 0-2-0 mA steps; `signoff sim signoff/alnrailref.toml load_step --corner C -j
+2`, 2026-12-25), worst point, against the CI run on c557c70:
+
+| row | limit | tt | ss_cold | ff_hot | before (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|---|
+| load_step_rail | <= 5 % | **6.26 %** (125 C, 1.62 V, rise) | **7.51 %** (125 C, 1.62 V, rise) | **5.20 %** (125 C, 1.62 V, rise) | 6.35 / 5.86 / 5.93 % |
+| load_step_rail, the fall at 125 C | | 4.33 % | 4.27 % | 4.36 % | 5.80 % (tt, 1.98 V) |
+| load_step_rail at -40 C | | 3.36 % | 3.78 % | 3.09 % | 3.92 / 3.58 / 3.65 % |
+| load_step_iref | <= 2 % | 1.41 % (-40 C, 1.98 V) | **3.25 %** (-40 C, 1.98 V) | 1.09 % (-40 C, 1.98 V) | 0.70 / 1.62 / 0.76 % |
+| load_step_fast (stretch) | <= 10 % | 23.1 % | 18.1 % | 25.5 % | 25.4 / 20.2 / 27.4 % |
+
+At ss_cold, -40 C, 1.98 V the dn half, now at full strength from the ramp's start, pulls x past its
+mark 0.45 us into the ramp; the rail bounces 3 % above its value and iref follows (failure 25):
+3.25 % against 2 %, a row met before (failure 29).
+
+The other rows that the fast loop touches, on this circuit (`signoff sim signoff/alnrailref.toml
+BENCH --corner C -j 2`, 2026-12-25), against the CI run on c557c70:
+
+| row | limit | tt | ss_cold | ff_hot | before |
+|---|---|---|---|---|---|
+| kick_settled | <= 5 mV, 10 samples, 2 mA, -40 C, 1.98 V | 0.001 mV | 0.002 mV (sample 6) | 0.001 mV | 0.001 / 0.004 / 0.001 mV |
+| pm_fast | >= 45 deg | 47.41 deg | 46.76 deg | 47.67 deg (all at 2 mA, -40 C, 1.98 V) | 47.4 / 46.7 / 47.6 deg |
+| iq | <= 150 uA (tt) | 139.47 uA at 2 mA, 138.31 uA at 0 mA | | | 139.5 uA |
+| ipd_hot / ipd_no_junction | <= 2 uA | 0.128 / 0.0017 uA | | | 0.13 / 0.0017 uA |
+| wake_rail / wake_iref | <= 10 us | 3.77 / 3.05 us (0 mA, 1.62 V) | | | 3.77 us (wake_rail) |
+| rail / rail_mismatch (reg) | 1.2825..1.4175 V | 1.3536..1.3615 V; 1.3395..1.3896 V (40 samples) | | | |
+| psrr_dc (reg) | <= -45 dB | -51.77 dB (-40 C, 1.62 V, 0 mA) | | | -51.6 dB |
+| psrr_dc_mismatch (reg) | <= -45 dB, 20 samples | -48.95 dB (sample 15, -40 C, 1.62 V, 0 mA; 240 runs) | | | -49.6 dB |
+| psrr_1mhz (reg) | <= -20 dB at 2 mA | -24.80 dB (125 C, 1.62 V) | | | -24.8 dB |
+
+kick_settled, pm_fast and the rows of reg, pd, iq and wake are met as before (the stretch row
+psrr_dc_stretch missed at tt as before, -51.77 dB against -55 dB); load_kick, loop_fast,
+pd, iq and wake needed no transient operating point; 72 of the 316 reg runs at tt did, and 2 of 4
+load_train and load_step runs at tt (-40 C), 1 at ff_hot (-40 C, 1.62 V), none at ss_cold.
+
+The release and the clamp add no bias branch: MNrel's 0.5 uA is p1's copy, which MNs1 carried
+before, and the clamp is off at rest. The fast loop's own current at tt, 27 C, 1.8 V, 0 mA is
+70.21 uA against 70.20 uA with the lag of failure 28 (`ngspice -b benches/blocks/iq_split.sp` on
+each netlist, 2026-12-25).
+
 ## Not met / open
 
-- load_step_rail at 125 C: 5.9..6.4 % against 5 % (the rise at 1.62 V, the fall at both supplies;
-  every point at -40 C 3.5..4.0 %). The boost's strength at hot is capped by its heavy-load limit
-  cycle at cold (failures 16, 19, 24 and 28, eleven attempts); the lagging fade that repaired the
-  cycle under mismatch cost the rise 0.5 %. A PTAT limit on the up half (the fall) is not run.
-- After a release back to heavy load within about 1 us the dn half is weaker (the lag has not
+- load_step_rail and load_train_rail at 125 C, by the rise: 6.26 % (tt), 7.51 % (ss_cold), 5.20 %
+  (ff_hot) and 5.18..7.72 % against 5 % (every point at -40 C 2.7..4.1 %; the falls at 125 C
+  4.3 % since the rail clamp, failure 30). The dn half is needed to the ramp's end at 125 C and
+  must fade by mid-ramp at -40 C, where at full strength it cycles at heavy load (failures 16, 19,
+  24, 28 and 29); the lag that lets go between pulses (29) cuts it earlier, and the rise at ss_cold
+  reached 7.51 % (at most 5.86 % before).
+- load_step_iref at ss_cold, -40 C, 1.98 V: 3.25 % against 2 % (1.62 % before the lag's release,
+  failure 29): the rail's bounce 0.45 us into the ramp.
+- After a release back to heavy load within about 0.15 us the dn half is weaker (the lag has not
   decayed); load_kick holds the rail settled there, load_step does not step that way.
-- load_step_fast (stretch, 100 ns edges): 7.6..29.6 %; the boost moves x too slowly for 20 mA/us.
+- load_step_fast (stretch, 100 ns edges): 7.2..25.5 % (section "The lag's release"); the boost
+  moves x too slowly for 20 mA/us.
 - psrr_1mhz at ff_hot, -40 C, 1.62 V, 2 mA: -21.7 dB, 1.7 dB inside the limit.
 - p1's Vdsat at ss, 125 C, 2 mA is 0.173 V (R2.4 proposed 0.15 V); p1 is in saturation there.
 - The boost's thresholds are ratios of L=4 PMOS and L=1 NMOS copies of small devices; their spread
