@@ -9,7 +9,8 @@ Signal: vreg -> p3 (common gate, gate vset) -> f (fold diode MNd, vss-referenced
 -> x drives p1, vin to vreg. p3's drain sits at Vgs(MNd), so p3's Vsd no longer follows vin (DC PSRR) and x is pulled up from vin.
 Boost (off in steady state): copies of p3's current on f against fixed sources. dn rises when p3's current falls under 94 % of the
 dn source (gate vp; MNbd pulls x down, p1 on); up falls when it passes 150 % of the up source (gate vq; MPbu pulls x up, MNcl sinks from vreg). ld, a copy
-of p1's current less a 0.5 uA sink (MNrel), starves dn at a steady high load through a 0.15 us lag (Rld, Cldf), not early in a load ramp; at light load the sink empties the lag. Cd puts vreg's slope into vp only: the dn half gets a derivative kick, the up half none.
+of p1's current less a 0.5 uA sink (MNrel), starves dn at a steady high load through a 0.15 us lag (Rld, Cldf), not early in a load ramp; at light load the sink empties the lag.
+While ld is low (p1 light) MPsw lets MNbd2 add to MNbd's pull: full strength for a ramp's start, less where gm1 is large. Cd puts vreg's slope into vp only: the dn half gets a derivative kick, the up half none.
 Compensation: Rc + Cc from x to vin (x dominant, zero under the crossing, x held on vin at 1 MHz).
 Power-down (pd_v = vin): x to vin, vreg, ib and dn to vss, vp to vin (vq floats a |Vtp| under vin, MNvq off); p3 (vreg = 0) and the fold carry nothing.} -1160 -1020 0 0 0.3 0.3 {}
 C {iopin.sym} -1160 -800 0 1 {name=p1 lab=vin}
@@ -174,16 +175,15 @@ N 100 60 200 60 {lab=dn}
 T {copy (4 uA) against
 the dn source: a deficit
 goes into the diode MNgk} -150 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 150 0 0 {name=MNbd L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 150 0 0 {name=MNbd L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 100 60 100 150 {lab=dn}
 N 140 150 140 180 {lab=vss}
 N 140 180 140 420 {lab=vss}
 N 140 120 140 -200 {lab=x}
-T {MNbd: 6 x MNgk, up to
-about 20 uA off x; 8 x chattered
-mid-ramp at ss, -40 C, 1.98 V
-(iref 3.25 %), 10 x cycled at
-heavy load (failures 24, 31)} 150 160 0 0 0.2 0.2 {}
+T {MNbd: 5 x MNgk, at every load;
+8 x chattered mid-ramp at ss,
+-40 C, 1.98 V (iref 3.25 %), 10 x
+cycled at heavy load (failures 24, 31)} 150 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 300 0 0 {name=MNgpd L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 60 270 60 60 {lab=dn}
 N 60 300 60 330 {lab=vss}
@@ -371,3 +371,47 @@ that p1 still gives after a 2 to 0 mA
 fall at 125 C, where x's travel in
 weak inversion is too slow (x 4:
 fall 5.9 to 4.8 %; x 8: 4.3 %, ss)} 1420 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -100 0 0 {name=MPsw L=0.35 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 500 -130 500 -200 {lab=x}
+N 500 -100 500 -130 {lab=x}
+C {lab_pin.sym} 460 -100 0 0 {name=l45 lab=ld}
+N 500 -70 500 -35 {lab=xs}
+N 500 -35 500 0 {lab=xs}
+C {lab_pin.sym} 500 -35 0 1 {name=l48 lab=xs}
+C {sky130_fd_pr/nfet_01v8.sym} 480 30 0 0 {name=MNbd2 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 30 0 0 {name=l46 lab=dn}
+N 500 60 500 90 {lab=sd2}
+N 500 90 500 120 {lab=sd2}
+C {lab_pin.sym} 500 90 0 1 {name=l56 lab=sd2}
+N 500 30 530 30 {lab=vss}
+C {lab_pin.sym} 530 30 0 1 {name=l55 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 480 150 0 0 {name=MNsw L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 500 150 500 180 {lab=vss}
+N 500 180 500 210 {lab=vss}
+C {lab_pin.sym} 500 210 0 0 {name=l47 lab=vss}
+N 460 150 440 150 {lab=lt}
+N 440 150 440 60 {lab=lt}
+C {lab_pin.sym} 440 60 0 1 {name=l49 lab=lt}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MPq L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -100 0 0 {name=l50 lab=vq}
+C {lab_pin.sym} 620 -130 0 0 {name=l51 lab=vin}
+N 620 -100 620 -130 {lab=vin}
+N 620 -70 620 60 {lab=lt}
+C {lab_pin.sym} 620 60 0 0 {name=l52 lab=lt}
+C {sky130_fd_pr/nfet_01v8.sym} 600 90 0 0 {name=MNi L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 90 0 0 {name=l53 lab=ld}
+N 620 90 620 120 {lab=vss}
+C {lab_pin.sym} 620 120 0 0 {name=l54 lab=vss}
+T {MPq (0.5 uA from vq) against MNi
+(4 x MNs1): lt high while the copy is
+under the release; it falls once the
+copy passes it, and MNsw opens MNbd2's
+source whatever x is (MPsw alone stayed
+on at 125 C, 1.98 V, x near 1 V: iref
+2.18 %). No current at rest or in pd} 650 -10 0 0 0.2 0.2 {}
+T {MNbd2: 6 x MNgk more while p1 is
+light (ld low: MPsw, lvt, well on x, on);
+off once the copy passes the release
+(p1 over about 0.5 mA): full pull for the
+ramp's first dip at 125 C, 5:1 where gm1
+is large (ss, -40 C, 1.98 V; failure 31)} 520 -60 0 0 0.2 0.2 {}
