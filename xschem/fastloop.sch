@@ -175,13 +175,14 @@ N 100 60 200 60 {lab=dn}
 T {copy (4 uA) against
 the dn source: a deficit
 goes into the diode MNgk} -150 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 150 0 0 {name=MNbd L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 150 0 0 {name=MNbd L=0.15 W=2.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 100 60 100 150 {lab=dn}
 N 140 150 140 180 {lab=vss}
 N 140 180 140 420 {lab=vss}
 N 140 120 140 -200 {lab=x}
-T {MNbd: 5 x MNgk, at every load;
-8 x chattered mid-ramp at ss,
+T {MNbd: 5.5 x MNgk, at every load
+(5 x: first dip 4.96 % at tt, -40 C,
+1.62 V); 8 x chattered mid-ramp at ss,
 -40 C, 1.98 V (iref 3.25 %), 10 x
 cycled at heavy load (failures 24, 31)} 150 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 300 0 0 {name=MNgpd L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
