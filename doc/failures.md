@@ -154,7 +154,8 @@ where an entry says so).
     about 1 mV of that. What is missed is speed at light load without more gain at heavy load:
     the derivative kick (Cd) helps both ways and its safe size lies between 0.8 and 2.4 pF, not run.
     Later attempts: the lag's release (29), which cut the dn half earlier and cost the rise at
-    125 C, and a rail clamp on the up half (30), which brought the fall at 125 C under 4.4 %.
+    125 C, a rail clamp on the up half (30), which brought the fall at 125 C under 4.4 %, and the
+    dn half split by p1's current (31), full strength for the ramp's first dip.
 
 24. **The slew boost's limit cycle at heavy load, cold, high supply (fixed only for the states that
     were run; under mismatch after a load release it stayed, 28).** At 2 mA, -40 C,
@@ -327,7 +328,7 @@ where an entry says so).
     1.3 pF in place of 1.1 pF the rail cycles through the ramp there (scratch, iref 6.00 and
     7.03 %). The trade is one of temperature: at 125 C the dn half is needed to the ramp's end, at
     -40 C it must fade by mid-ramp; a fade that follows gm1 rather than p1's current, or a lag that
-    is longer at 125 C than at -40 C, is what is left to try.
+    is longer at 125 C than at -40 C, is what is left to try. The iref row is met again since 31.
 
 30. **The rail's overshoot on the 2 to 0 mA fall at 125 C (rows load_step_rail and load_train_rail;
     the fall met, the rows still missed by the rise, 29).** The fall's overshoot was 5.80 % (tt,
@@ -358,6 +359,106 @@ where an entry says so).
     4.27 % (ss_cold), 4.35 % (ff_hot) (vmax 1.4151, 1.4221, 1.4068 V); in load_step 4.33 %, 4.27 %,
     4.36 % (`signoff sim signoff/alnrailref.toml load_train|load_step --corner C -j 2`,
     2026-12-25). Both rows still miss at 125 C by the rise (29).
+
+31. **iref followed a chatter of the dn half in the middle of the ramp (row load_step_iref at ss_cold,
+    -40 C, 1.98 V; met again).** With the lag's release (29) the dn half starts every ramp at full
+    strength, and load_step_iref read 3.25 % at ss_cold, -40 C, 1.98 V against 2 % (1.62 % before
+    29; `signoff sim signoff/alnrailref.toml load_step --corner ss_cold -j 2`, 2026-12-25).
+    Analysis (the load_step deck that signoff wrote, set for ss, res and cap high, -40 C, 1.98 V, the
+    run cut at 80 us, ngspice-45 in a scratch folder, 2026-12-25; it reads the same 3.25 %): the
+    ramp's first dip (2.7 % at 50 ns) is not the fault. From 0.3 us into the ramp (p1 at about
+    0.6 mA) to 0.9 us the dn half fires and lets go with a period of about 50 ns: dn swings 0.05 to
+    0.83 V, x steps 20 to 25 mV each time (MNbd's pull across Rc, x's fast path), the rail swings
+    1.311 to 1.407 V around 1.363 V and iref 13.37 to 14.02 uA around 13.58 uA; it ends when ldf
+    passes about 0.65 V and MNs2 holds the dn half off. The up half hardly takes part (up stays
+    above 1.8 V but for one swing), nor does the clamp of 30 (with MNcl cut to W=0.42: 3.06 %). It
+    is a relaxation of the dn half alone, whose gain on the rail is MNbd's ratio times gm1, and gm1
+    at a given current is largest at -40 C. MNs2 only moves the dn half's threshold, not its gain,
+    so a partial cut (a faster lag, a stronger MNs2) leaves the chatter. At 125 C the full strength
+    is needed from the ramp's start: the first dip at ff_hot, 125 C, 1.62 V is 5.1 % at 0.1 us,
+    and the last one, when ldf cuts the dn half at the ramp's end, 5.2 %. Attempts (scratch runs as
+    above, each point's corner set in the deck, 2026-12-25; iref and the rise at ss, -40 C, 1.98 V,
+    the rise at 125 C, 1.62 V; the circuit of 29 and 30 reads 3.25 / 3.78 % and 7.51 % ss,
+    6.26 % tt, 5.20 % ff):
+
+    | attempt | change from the circuit of 29 and 30 | ss -40 C, 1.98 V: iref / rise | rise at 125 C, 1.62 V |
+    |---|---|---|---|
+    | 1 | MNbd W=3.5 (7:1) | 2.26 / 3.31 % | - |
+    | 2 | MNbd W=3 (6:1) | 1.55 / 3.18 % | ss 7.49, tt 7.64, ff 8.45 % |
+    | 3 | MNbd W=2.5 (5:1) | 0.60 / 3.18 % | ss 8.05, tt 9.68, ff 10.78 %; ss -40 C, 1.62 V 4.54 % |
+    | 4 | MNbd W=4..8 over a res_high_po W=0.35 in its source (L=1..22, about 1 to 10 kohm): a pull that grows with the overdrive, so with mobility, weaker cold | 0.69 / 5.49 % (W=4, L=2), 2.31 / 3.66 % (W=8, L=1); L=5 and up 2.1..81 / 10.8..44 % | - |
+    | 5 | MNbd's drain on nc (Cc's plate) instead of x, all of it or half: no step through Rc | 1.41 / 5.85 %; half 0.62 / 3.53 % | ff 10.00 %; half 9.11 % |
+    | 6 | MNgk lvt (an offset of the two thresholds), MNbd W=6..10 | W=6 0.61 %, 7 0.72 %, 8 1.66 / 3.33 %, 9 2.11 %, 10 2.72 % | W=8: ss 7.29, tt 6.26, ff 6.11 %; W=10 ff 5.16 %; but W=8 at ff -40 C, 1.98 V rises 6.05 % |
+    | 7 | MNs2 lvt, W=1.5 / 3 / 6 | 2.67 / 2.34 / 2.71 % | ss 7.49 / 9.32 / - % |
+    | 8 | lag 0.1 us (Rld L=219) | 2.82 % | - |
+    | 9 | no MNs2 (W=0.42) | 25.8 % (the cycle at heavy load, 28) | - |
+    | 10 | up half 5:1 (MPbu W=5); the clamp cut (MNcl W=0.42) | 3.19 %; 3.06 % | - |
+    | 11 | 0.2 pF from dn to vss; MNbd's gate through 300 kohm with 50 fF | 9.45 / 13.2 %; 5.05 / 10.8 % | - |
+    | 12 | Cd 1.0 / 1.2 pF (22.4 / 24.6 um square) | 2.89 / 6.95 % | - |
+    | 13 | the copy MPs a regular-Vt pfet L=4 (W=0.42 to 4) or L=8: at 2 mA it gives 0.38 uA at -40 C and 0.23 uA at 125 C per 0.42 um, where MPs gives 2.35 and 2.61 uA | 14..24 % (the dn half not held off at -40 C: cycles) | ss 4.80 % |
+    | 14 | the copy an lvt pfet L=2 or 4, W=0.42 | the copy at zero load (0.71 uA at -40 C) exceeds the release: ldf high at rest, the rail falls 94 % | ss 24.4 % |
+    | 15 | as 2, Cd 1.3 / 1.6 pF | 1.52 / 1.70 % | ff 8.15 / 7.88 % |
+    | 16 | as 2, a second pull-down nfet L=0.5 (W=1, 2, 4, 8) on dn | 2.41 / 10.7 / 19.7 / 68.7 % | ff 7.39 / 6.50 / 5.20 / 5.17 % |
+    | 17 | as 2, the copy MPs a regular pfet L=4 W=8 | 1.88 / 3.12 % | ss 6.35, tt 7.69, ff 8.50 % |
+    | 18 | as 2, and MNbd2 (W=1) on x through MPsw (pfet lvt L=0.35 W=2, gate ld, well on x): more pull only while p1 is light | 1.77 / 3.21 % | ff 6.84 % |
+    | 19 | as 18, MNbd2 W=2, MPsw W=4 | 1.92 / 3.35 % | ff 5.29 % |
+    | 20 | as 19, MNbd W=2.5 | 0.88 / 3.13 % | ff 6.06 % |
+    | 21 | MNbd W=2.75, MNbd2 W=3, MPsw W=6 | 1.72 / 3.18 %; ss -40 C, 1.62 V 4.07 % | - |
+    | 22 | MNbd W=2.5, MNbd2 W=3, MPsw W=6 | 1.33 / 3.13 %; ss -40 C, 1.62 V 4.54 %; ff / tt -40 C, 1.98 V 2.42 / 2.50 % | ss 7.46, tt 6.18, ff 5.16 % |
+    | 23 | as 22, MPsw replaced by MNsw (nfet L=0.15 W=4) in MNbd2's source, gate lt: MPq (pfet L=4 W=1 on vq, 0.5 uA) against MNi (4 or 16 x MNs1, gate ld) | 3.16 / 4.38 % (MNi 4 x), 3.15 / 4.42 % (16 x) | ss 125 C, 1.98 V: iref 0.58 % |
+    | 24 | as 22 with MNsw of 23 in series (MNi 4 x) | 1.33 / 3.12 %; ss -40 C, 1.62 V 4.54 % | ff 5.07 %; ss 125 C, 1.98 V: iref 0.58 % |
+    | 25 (kept) | as 24, MNbd W=2.75 | 1.65 / 3.18 %; tt -40 C, 1.62 V 4.50 % (24: 4.96 %) | - |
+
+    Attempt 2 was run at sign-off (`signoff sim signoff/alnrailref.toml BENCH --corner C -j 2`,
+    2026-12-25): load_step_iref 1.55 % (ss_cold), 0.73 % (tt), 1.08 % (ff_hot); but load_train_rail
+    at ff_hot, -40 C, 1.62 V 5.14 % against 5 % (a point met before, 3.24 %), and the 125 C rise
+    worse everywhere (load_step_rail 7.49 / 7.64 / 8.45 %, load_train_rail 7.70 / 7.84 / 8.65 %,
+    ss_cold / tt / ff_hot; load_step_fast 45.8 % at ff_hot), all from the first dip: a weaker dn
+    half from the ramp's start leaves x further to travel at 125 C, p1 being in weak inversion.
+    kick_settled (0.001 mV), pm_fast (46.76..47.68 deg), iq (139.47 uA), pd and wake held. Not kept.
+
+    Attempt 22 was run at sign-off as well: load_step_iref 1.37 % at ss_cold, -40 C, 1.98 V, but
+    2.18 % at ss_cold, 125 C, 1.98 V (`signoff sim signoff/alnrailref.toml load_step --corner
+    ss_cold -j 2`, 2026-12-25): there x sits near 1 V (0.91 to 1.17 V through the ramp), above ld
+    (at most 0.7 V) by more than MPsw's threshold, so MPsw never opens and MNbd2 chatters late in
+    the ramp as the whole dn half did at -40 C. MNsw alone (attempt 23) opens too late at -40 C:
+    the pfet's opening, which starts as soon as ld rises, is what ends the cold chatter.
+
+    Attempt 24 at sign-off (`signoff sim signoff/alnrailref.toml load_step|load_train --corner C
+    -j 2`, 2026-12-25): load_step_iref 1.28 % (ss_cold, -40 C, 1.98 V), 0.58 % at ss_cold, 125 C,
+    1.98 V; load_step_rail at 125 C 7.40 % (ss_cold), 6.15 % (tt), 5.07 % (ff_hot); load_train_rail
+    at ff_hot 3.78 % at -40 C, 5.28 % at 125 C; but at tt, -40 C, 1.62 V load_step_rail 4.96 % and
+    load_train_rail **5.11 %** against 5 % (3.51 % before): with vin at 1.62 V, x sits near 0.5 V
+    at -40 C, under MPsw's threshold with ld at vss, so MNbd2 hardly helps there and the 5:1 of
+    MNbd alone sets the ramp's first dip. Not kept.
+
+    Fix (attempt 25): the dn half is split by p1's current. MNbd (W=2.75, 5.5 x MNgk) pulls x at every
+    load; MNbd2 (W=3, 6 x MNgk) adds to it only through MPsw, a pfet_01v8_lvt (L=0.35 W=6) from x
+    whose gate is ld and whose well is on x, and MNsw (nfet L=0.15 W=4) in its source, whose gate lt
+    is MPq's 0.5 uA (pfet L=4 W=1 on vq) against MNi (nfet L=1 W=4, 4 x MNs1, gate ld). While the copy
+    of p1's current is under the release (p1 under about 0.5 mA, ld near vss) both switches are on
+    and the dn half pulls with 11.5 x MNgk (8 x before) for the ramp's first dip; once the copy
+    passes the release, ld rises, MPsw opens where x is low and MNsw (lt falls) wherever x is,
+    leaving 5.5:1 where gm1 is large. ld is not lagged, so MNbd2 is off some 0.15 us before MNs2
+    acts. At rest, at a steady heavy load and in power-down (dn at vss) MNbd2 carries nothing; MPq's
+    0.5 uA flows only while the copy exceeds the release (at heavy load), the small-signal loop is
+    as before. Sign-off runs (`signoff sim signoff/alnrailref.toml BENCH --corner C -j 2`,
+    2026-12-25):
+    load_step_iref 1.65 % at ss_cold, -40 C, 1.98 V (0.84 % tt, 0.64 % ff_hot, worst points);
+    load_step_rail at -40 C at most 4.50 % (tt, 1.62 V), 4.07 % (ss_cold), 3.46 % (ff_hot); at
+    125 C, by the rise, 6.16 % (tt), 7.41 % (ss_cold), 5.09 % (ff_hot), against 6.26, 7.51 and
+    5.20 % before; load_train_rail at -40 C at most 4.65 / 4.23 / 3.61 %, at 125 C 6.36 / 7.62 /
+    5.29 % (6.46 / 7.72 / 5.40 % before), the ninth rise as the first within 0.15 %; the falls at
+    125 C 4.2..4.3 %. kick_settled 0.002 mV at most (ss_cold, sample 8), pm_fast 46.72..47.65 deg,
+    iq 140.22 uA at 2 mA (139.47 before: MPq's 0.5 uA flows at heavy load; 138.31 uA at 0 mA as
+    before), ipd_hot 0.128 uA, wake_rail 3.77 us, all met; no run needed the transient operating
+    point. Cost: the -40 C points have less margin (load_train 4.65 % at tt,
+    1.62 V, 3.51 % before; the first dip there is MNbd's alone, x near 0.5 V leaving MPsw barely
+    on), and load_step_fast (stretch) rose to 29.1..33.6 % (18.1..25.5 % before). The 125 C rise
+    stays missed (19); no attempt found a dn half weaker at -40 C and as strong at 125 C through
+    the ramp: the threshold offsets (6) and the second pull-down (16) moved the trade by process
+    more than by temperature, resistor degeneration (4) cost the first dip at -40 C too, and a
+    copy whose ratio to p1's current falls with temperature (13, 17) helped only at ss.
 
 ## The bandgap
 

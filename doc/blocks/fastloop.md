@@ -43,7 +43,8 @@ The third cut changes the loop in three places:
   p3's current (MNg, MNh, 4 uA at rest) are compared with fixed sources (MPg 3.75 uA from the vp
   bias, MPh 6 uA from the vq bias). At rest MNg wins (dn near vss) and MPh wins (up near vin): both
   boosts are off and the small-signal loop is the one above. When p3's current falls below 94 %
-  (vreg about 4 mV low), the deficit flows into the diode MNgk and MNbd (8:1) pulls x down with up to 30 uA; above
+  (vreg about 4 mV low), the deficit flows into the diode MNgk and MNbd (5.5:1) pulls x down, with MNbd2 (6:1 more) while
+  p1's copy is under the release (section "The dn half split by p1's current"); above
   150 % the excess flows out of MPhk and MPbu (7.5:1) pulls x up. Cd (1.1 pF, vreg to vp) raises
   MPg's current while vreg falls fast, which brings the dn half in earlier. MPh's gate vq is a
   second 2 uA diode (MNvq, MPvq) that Cd does not reach: with the up source on vp as well, the up
@@ -75,7 +76,7 @@ The third cut changes the loop in three places:
 | vset | gate of p3 only |
 | vreg | the rail: vset + Vsg(p3 at 20 uA); 0..2 mA to vss; 50 pF MIM inside; pulled to vss in pd |
 
-Power-down: x to vin (MPpu), vreg, ib and dn to vss (MNpd, MNgd, MNgpd), ld and ldf to vss (MNlpd),
+Power-down: x to vin (MPpu), vreg, ib and dn to vss (MNpd, MNgd, MNgpd; MNbd2 off), ld and ldf to vss (MNlpd),
 vp to vin (MPvpd); vq floats a |Vtp| under vin (MNvq off, ib at vss); up stays near vin, so the rail
 clamp is off (pd deck with the nodes saved, tt, 125 C, 1.98 V, 2026-12-25: up 1.916 V, MNcl's gate
 0.077 V, ld and ldf 0 V). With vreg
@@ -97,7 +98,10 @@ above its well and the transmission gate of the second cut is gone.
 | MNv, MPv | nfet L=1 W=2; pfet L=4 W=4 | vp bias, 2 uA: the dn source's gate, kicked by Cd |
 | MNvq, MPvq | nfet L=1 W=2; pfet L=4 W=4 | vq bias, 2 uA: the up source's gate, which Cd does not reach (failure 24) |
 | MPg, MNg | pfet L=4 W=7.5; nfet L=1 W=4 | dn comparator: 3.75 uA against a 4 uA copy of p3 |
-| MNgk, MNbd | nfet L=0.15 W=0.5; W=4 | rectifier diode and 8:1 pull-down of x (about 30 uA at most without Cd's kick); 10:1 and more limit-cycled at heavy load (failure 24) |
+| MNgk, MNbd | nfet L=0.15 W=0.5; W=2.75 | rectifier diode and 5.5:1 pull-down of x at every load (5:1 let the first dip at tt, -40 C, 1.62 V reach 4.96 %); 8:1 chattered in the middle of a 1 us ramp at ss, -40 C, 1.98 V (iref 3.25 %, failure 31), 10:1 and more limit-cycled at heavy load (failure 24) |
+| MNbd2 | nfet L=0.15 W=3 | 6:1 more pull-down of x, only while p1 is light (both switches on): 11.5:1 for a ramp's first dip, which needs it at 125 C (failure 31) |
+| MPsw | pfet_01v8_lvt L=0.35 W=6, gate ld, well on x | MNbd2's drain switch from x: on while ld is near vss, opens as soon as ld rises where x is low (-40 C) |
+| MNsw; MPq, MNi | nfet L=0.15 W=4, gate lt; pfet L=4 W=1 on vq (0.5 uA), nfet L=1 W=4 (4 x MNs1, gate ld) | MNbd2's source switch: lt falls once the copy passes the release, whatever x is (MPsw alone stayed on at 125 C, 1.98 V, x near 1 V: iref 2.18 %) |
 | MPh, MNh | pfet L=4 W=12; nfet L=1 W=4 | up comparator: 6 uA against the same 4 uA copy |
 | MPhk, MPbu | pfet L=0.5 W=1; W=7.5 | rectifier diode and 7.5:1 pull-up of x; 15:1 limit-cycled under mismatch at 2 mA, -40 C, 1.98 V (failure 24) |
 | MPs, MNs1, MNs2 | pfet_01v8_hvt L=0.5 W=1; nfet L=1 W=1, W=6 | a copy of p1's current (p1/800 at 2 mA) less MNrel's sink, six times, taken off dn: the dn half is off at a steady heavy load (section "The lag's release") |
@@ -180,6 +184,10 @@ phase margin through 1/(Rc Cgg1), failure 18). Power-down at ff, 125 C, 1.98 V i
 
 ## The lag's release, its power-down state, the rail clamp and the pulse train (design review, finding R4.13)
 
+The figures of this section are those of the circuit before the dn half's split (section "The dn
+half split by p1's current", failure 31), which changed MNbd and added MNbd2; that section gives
+the figures of the present circuit.
+
 The lag of the third cut (Rld 0.2 Mohm, Cldf 5 pF) charged through MNs1 and discharged only through
 MNs1 as a diode, at p1's light-load copy of some tens of nA: a train of load pulses left ldf charged,
 and each later rise found the dn half starved (failure 29). The lag now:
@@ -255,16 +263,63 @@ before, and the clamp is off at rest. The fast loop's own current at tt, 27 C, 1
 70.21 uA against 70.20 uA with the lag of failure 28 (`ngspice -b benches/blocks/iq_split.sp` on
 each netlist, 2026-12-25).
 
+## The dn half split by p1's current (failure 31)
+
+With the lag's release the dn half started every ramp at full strength (8:1), and at ss, -40 C,
+1.98 V it chattered from 0.3 to 0.9 us into the 1 us ramp (period about 50 ns, the rail 1.311 to
+1.407 V): its gain on the rail is its ratio times gm1, largest at -40 C, and MNs2 only moves its
+threshold. load_step_iref read 3.25 % there. At 125 C the full strength is needed from the ramp's
+start (the first dip, 0.1 us in). The dn half is now split by p1's current: MNbd (5.5:1) at every
+load, MNbd2 (6:1) only while the copy of p1's current is under the release, through MPsw (lvt, gate
+ld, well on x) and MNsw (gate lt, MPq's 0.5 uA against MNi, 4 x MNs1). ld is not lagged: MNbd2 is off
+0.15 us before MNs2 acts. Neither switch draws at rest or in power-down; MPq's 0.5 uA flows only at
+heavy load. The weaker MNbd alone (6:1) met load_step_iref but lost the train at ff_hot, -40 C,
+1.62 V (5.14 %) and raised the 125 C rise to 7.5..8.7 % (failure 31, attempt 2).
+
+load_step (`signoff sim signoff/alnrailref.toml load_step --corner C -j 2`, 2026-12-25), rise / fall
+of the 1 us steps and load_step_iref, %, against the circuit before the split (3.25 % iref at
+ss_cold):
+
+| corner | -40 C 1.62 V | -40 C 1.98 V | 125 C 1.62 V | 125 C 1.98 V | load_step_iref, worst |
+|---|---|---|---|---|---|
+| tt | 4.50 / 2.54 | 2.68 / 2.53 | **6.16** / 4.28 | **5.91** / 4.28 | 0.84 % (-40 C, 1.98 V) |
+| ss_cold | 4.07 / 2.43 | 3.18 / 2.42 | **7.41** / 4.27 | **7.00** / 4.23 | 1.65 % (-40 C, 1.98 V) |
+| ff_hot | 3.46 / 2.68 | 2.41 / 2.69 | **5.09** / 4.31 | 4.88 / 4.29 | 0.64 % (125 C, 1.62 V) |
+
+Before the split the 125 C rise read 6.26 (tt), 7.51 (ss_cold), 5.20 % (ff_hot) and the -40 C
+points 3.36, 3.78, 3.09 % at most; load_step_fast (stretch) now 33.5, 29.1, 33.6 % (23.1, 18.1,
+25.5 % before).
+
+load_train (`signoff sim signoff/alnrailref.toml load_train --corner C -j 2`, 2026-12-25), first /
+ninth rise's dip and the row (the worst deviation), %:
+
+| corner | -40 C 1.62 V | -40 C 1.98 V | 125 C 1.62 V | 125 C 1.98 V |
+|---|---|---|---|---|
+| tt | 4.65 / 4.65, 4.65 | 2.80 / 2.80, 2.80 | 6.35 / 6.36, **6.36** | 6.08 / 6.08, **6.08** |
+| ss_cold | 4.22 / 4.23, 4.23 | 3.30 / 3.29, 3.30 | 7.59 / 7.62, **7.62** | 7.16 / 7.31, **7.31** |
+| ff_hot | 3.61 / 3.61, 3.61 | 2.53 / 2.54, 2.69 | 5.29 / 5.29, **5.29** | 5.06 / 5.06, **5.06** |
+
+The ninth rise dips as the first within 0.15 % at every point (the lag still lets go); the falls
+at 125 C are 4.23..4.31 %. The -40 C points rose (at most 4.65 %, tt, 1.62 V, against 3.51 %):
+there x sits near 0.5 V, where MPsw barely conducts, so the first dip is MNbd's alone.
+
+The other rows that the fast loop touches, on this circuit (`signoff sim signoff/alnrailref.toml
+BENCH --corner C -j 2`, 2026-12-25): kick_settled 0.001 (tt), 0.002 (ss_cold, sample 8), 0.001 mV
+(ff_hot); pm_fast 47.38, 46.72, 47.65 deg (2 mA, -40 C, 1.98 V); iq 140.22 uA at 2 mA and 138.31 uA
+at 0 mA (139.47 / 138.31 before: MPq's 0.5 uA at heavy load); ipd_hot 0.128 uA, ipd_no_junction
+0.0017 uA; wake_rail 3.77 us, wake_iref 3.05 us (tt). All met; none of these runs, nor the
+load_step and load_train runs above, needed the transient operating point. reg was not re-run.
+
 ## Not met / open
 
-- load_step_rail and load_train_rail at 125 C, by the rise: 6.26 % (tt), 7.51 % (ss_cold), 5.20 %
-  (ff_hot) and 5.18..7.72 % against 5 % (every point at -40 C 2.7..4.1 %; the falls at 125 C
-  4.3 % since the rail clamp, failure 30). The dn half is needed to the ramp's end at 125 C and
-  must fade by mid-ramp at -40 C, where at full strength it cycles at heavy load (failures 16, 19,
-  24, 28 and 29); the lag that lets go between pulses (29) cuts it earlier, and the rise at ss_cold
-  reached 7.51 % (at most 5.86 % before).
-- load_step_iref at ss_cold, -40 C, 1.98 V: 3.25 % against 2 % (1.62 % before the lag's release,
-  failure 29): the rail's bounce 0.45 us into the ramp.
+- load_step_rail and load_train_rail at 125 C, by the rise: 6.16 % (tt), 7.41 % (ss_cold), 5.09 %
+  (ff_hot) and 5.06..7.62 % against 5 % (the falls at 125 C 4.2..4.3 % since the rail clamp,
+  failure 30). The dn half is needed to the ramp's end at 125 C and must fade by mid-ramp at
+  -40 C, where at full strength it chatters (failure 31) and at a steady heavy load cycles
+  (failures 16, 24, 28); the split of failure 31 gives the full strength for the first dip only.
+- The -40 C points of load_step_rail and load_train_rail have less margin than before the split
+  (4.65 % at tt, 1.62 V against 3.51 %), and load_step_iref at ss_cold, -40 C, 1.98 V reads 1.65 %
+  (2 %): the chatter of failure 31 lies between MNbd at 5.5:1 and 7:1.
 - After a release back to heavy load within about 0.15 us the dn half is weaker (the lag has not
   decayed); load_kick holds the rail settled there, load_step does not step that way.
 - load_step_fast (stretch, 100 ns edges): 7.2..25.5 % (section "The lag's release"); the boost
