@@ -8,8 +8,9 @@ T {fastloop: folded flipped source follower with a dead-band slew boost on x (si
 Signal: vreg -> p3 (common gate, gate vset) -> f (fold diode MNd, vss-referenced) -> mirror MNm -> y -> MPx pulls x up, n2 pulls x down
 -> x drives p1, vin to vreg. p3's drain sits at Vgs(MNd), so p3's Vsd no longer follows vin (DC PSRR) and x is pulled up from vin.
 Boost (off in steady state): copies of p3's current on f against fixed sources. dn rises when p3's current falls under 94 % of the
-dn source (gate vp; MNbd pulls x down, p1 on); up falls when it passes 150 % of the up source (gate vq; MPbu pulls x up). ld, a copy
-of p1's current, starves dn at a steady high load through a 1 us lag (Rld, Cldf), not during a load ramp. Cd puts vreg's slope into vp only: the dn half gets a derivative kick, the up half none.
+dn source (gate vp; MNbd pulls x down, p1 on); up falls when it passes 150 % of the up source (gate vq; MPbu pulls x up, MNcl sinks from vreg). ld, a copy
+of p1's current less a 0.5 uA sink (MNrel), starves dn at a steady high load through a 0.15 us lag (Rld, Cldf), not early in a load ramp; at light load the sink empties the lag.
+While ld is low (p1 light) MPsw lets MNbd2 add to MNbd's pull: full strength for a ramp's start, less where gm1 is large. Cd puts vreg's slope into vp only: the dn half gets a derivative kick, the up half none.
 Compensation: Rc + Cc from x to vin (x dominant, zero under the crossing, x held on vin at 1 MHz).
 Power-down (pd_v = vin): x to vin, vreg, ib and dn to vss, vp to vin (vq floats a |Vtp| under vin, MNvq off); p3 (vreg = 0) and the fold carry nothing.} -1160 -1020 0 0 0.3 0.3 {}
 C {iopin.sym} -1160 -800 0 1 {name=p1 lab=vin}
@@ -174,14 +175,16 @@ N 100 60 200 60 {lab=dn}
 T {copy (4 uA) against
 the dn source: a deficit
 goes into the diode MNgk} -150 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 150 0 0 {name=MNbd L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 150 0 0 {name=MNbd L=0.15 W=2.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 100 60 100 150 {lab=dn}
 N 140 150 140 180 {lab=vss}
 N 140 180 140 420 {lab=vss}
 N 140 120 140 -200 {lab=x}
-T {MNbd: 8 x MNgk, up to
-30 uA off x; 10 x cycled
-at heavy load (failure 24)} 150 160 0 0 0.2 0.2 {}
+T {MNbd: 5.5 x MNgk, at every load
+(5 x: first dip 4.96 % at tt, -40 C,
+1.62 V); 8 x chattered mid-ramp at ss,
+-40 C, 1.98 V (iref 3.25 %), 10 x
+cycled at heavy load (failures 24, 31)} 150 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 300 0 0 {name=MNgpd L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 60 270 60 60 {lab=dn}
 N 60 300 60 330 {lab=vss}
@@ -193,34 +196,59 @@ N 240 -700 240 -730 {lab=vin}
 N 200 -700 200 -200 {lab=x}
 N 240 -670 240 240 {lab=ld}
 N 240 240 240 270 {lab=ld}
-T {ld: p1 / 1000
-(hvt L=0.5 W=1)} 120 -780 0 0 0.2 0.2 {}
+T {ld: p1/800 at 2 mA, p1/600 at 0.2 mA
+(hvt L=0.5 W=1, Vsd above p1's)} 120 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 300 0 1 {name=MNs1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 240 300 240 330 {lab=vss}
 N 240 330 240 420 {lab=vss}
 N 280 300 280 240 {lab=ld}
 N 280 240 240 240 {lab=ld}
+N 280 240 520 240 {lab=ld}
+N 520 240 600 240 {lab=ld}
+C {sky130_fd_pr/nfet_01v8.sym} 540 300 0 1 {name=MNrel L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 520 240 520 270 {lab=ld}
+N 520 300 520 330 {lab=vss}
+N 520 330 520 420 {lab=vss}
+N 560 300 560 370 {lab=ib}
+C {sky130_fd_pr/nfet_01v8.sym} 620 300 0 1 {name=MNlpd L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 600 240 600 270 {lab=ld}
+N 600 300 600 330 {lab=vss}
+N 600 330 600 420 {lab=vss}
+C {lab_pin.sym} 640 300 0 1 {name=l42 lab=pd_v}
+T {MNrel: ib / 4 by size, about 0.5 uA
+off ld. Under about 0.5 mA the copy
+is smaller: ld falls to vss and ldf
+follows (as a diode alone, MNs1 let
+go in tens of us, R4.13; W=0.5 held
+ldf at 0.28 V after 2 us at ss, 125 C);
+above it MNs1 takes the excess.
+MNlpd: ld, and ldf through Rld,
+at vss in power-down} 660 130 0 0 0.2 0.2 {}
 N 280 300 280 390 {lab=ld}
 N 280 390 160 390 {lab=ld}
 N 160 390 160 375 {lab=ld}
-C {sky130_fd_pr/res_high_po.sym} 160 345 0 0 {name=Rld W=0.35 L=217 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 345 0 0 {name=Rld W=0.35 L=328 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 140 345 0 0 {name=l40 lab=vss}
 N 160 315 160 300 {lab=ldf}
 N 160 300 110 300 {lab=ldf}
 C {lab_pin.sym} 135 300 3 0 {name=l41 lab=ldf}
 N 110 300 110 315 {lab=ldf}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 110 345 0 0 {name=Cldf W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 110 345 0 0 {name=Cldf W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 110 375 110 420 {lab=vss}
-T {Rld 0.2 Mohm, Cldf 5 pF:
-ldf lags ld by about 1 us} 80 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 180 300 0 0 {name=MNs2 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Rld 0.3 Mohm, Cldf 0.5 pF: ldf lags ld
+by 0.15 us; at 0.2 and 0.3 us the dn half
+cycles late in a 1 us ramp (ss, -40 C,
+1.98 V: 13 %); the 125 C rise pays for
+it (design failure 29)} 80 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 180 300 0 0 {name=MNs2 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 200 270 200 60 {lab=dn}
 N 200 300 200 330 {lab=vss}
 N 200 330 200 420 {lab=vss}
-T {MNs2 draws about p1/600 off dn,
-through a 1 us lag: a 1 us load ramp
-keeps the dn half; a steady 2 mA
-(gm1 large) turns it off} 300 250 0 0 0.2 0.2 {}
+T {MNs2 = 6 x MNs1: at a steady 2 mA
+it draws (copy - 0.5 uA) x 6, several
+times the dn source (3.1 uA): the dn half is
+off where gm1 is large; a 1 us load
+ramp from light load finds ldf low} 330 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MPh L=4 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 320 -730 320 -800 {lab=vin}
 N 320 -700 320 -730 {lab=vin}
@@ -312,3 +340,79 @@ N 1340 300 1340 330 {lab=vss}
 N 1340 330 1340 420 {lab=vss}
 C {lab_pin.sym} 1300 300 0 0 {name=l13 lab=pd_v}
 T {pd: vreg to vss} 1350 330 0 0 0.2 0.2 {}
+N 1400 -800 1540 -800 {lab=vin}
+N 1400 420 1660 420 {lab=vss}
+N 1400 -450 1660 -450 {lab=vreg}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -700 0 0 {name=MPcl L=0.5 W=7.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 -700 0 0 {name=l43 lab=up}
+N 1540 -730 1540 -800 {lab=vin}
+N 1540 -700 1540 -730 {lab=vin}
+N 1540 -670 1540 240 {lab=cl}
+N 1540 240 1540 270 {lab=cl}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 300 0 1 {name=MNcd L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1540 300 1540 330 {lab=vss}
+N 1540 330 1540 420 {lab=vss}
+N 1580 300 1580 240 {lab=cl}
+N 1580 240 1540 240 {lab=cl}
+C {lab_pin.sym} 1540 100 0 0 {name=l44 lab=cl}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 300 0 0 {name=MNcl L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1620 300 1580 300 {lab=cl}
+N 1660 270 1660 -450 {lab=vreg}
+N 1660 300 1660 330 {lab=vss}
+N 1660 330 1660 420 {lab=vss}
+T {rail clamp, slaved to the up half:
+MPcl = MPbu (7.5 x MPhk) into the
+diode MNcd, MNcl = 8 x MNcd sinks
+from vreg while p3's current exceeds
+the up source (a falling load). Off
+at rest and in power-down (up near vin):
+no quiescent current, the small-signal
+loop unchanged. It takes the charge
+that p1 still gives after a 2 to 0 mA
+fall at 125 C, where x's travel in
+weak inversion is too slow (x 4:
+fall 5.9 to 4.8 %; x 8: 4.3 %, ss)} 1420 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -100 0 0 {name=MPsw L=0.35 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 500 -130 500 -200 {lab=x}
+N 500 -100 500 -130 {lab=x}
+C {lab_pin.sym} 460 -100 0 0 {name=l45 lab=ld}
+N 500 -70 500 -35 {lab=xs}
+N 500 -35 500 0 {lab=xs}
+C {lab_pin.sym} 500 -35 0 1 {name=l48 lab=xs}
+C {sky130_fd_pr/nfet_01v8.sym} 480 30 0 0 {name=MNbd2 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 30 0 0 {name=l46 lab=dn}
+N 500 60 500 90 {lab=sd2}
+N 500 90 500 120 {lab=sd2}
+C {lab_pin.sym} 500 90 0 1 {name=l56 lab=sd2}
+N 500 30 530 30 {lab=vss}
+C {lab_pin.sym} 530 30 0 1 {name=l55 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 480 150 0 0 {name=MNsw L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 500 150 500 180 {lab=vss}
+N 500 180 500 210 {lab=vss}
+C {lab_pin.sym} 500 210 0 0 {name=l47 lab=vss}
+N 460 150 440 150 {lab=lt}
+N 440 150 440 60 {lab=lt}
+C {lab_pin.sym} 440 60 0 1 {name=l49 lab=lt}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MPq L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -100 0 0 {name=l50 lab=vq}
+C {lab_pin.sym} 620 -130 0 0 {name=l51 lab=vin}
+N 620 -100 620 -130 {lab=vin}
+N 620 -70 620 60 {lab=lt}
+C {lab_pin.sym} 620 60 0 0 {name=l52 lab=lt}
+C {sky130_fd_pr/nfet_01v8.sym} 600 90 0 0 {name=MNi L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 90 0 0 {name=l53 lab=ld}
+N 620 90 620 120 {lab=vss}
+C {lab_pin.sym} 620 120 0 0 {name=l54 lab=vss}
+T {MPq (0.5 uA from vq) against MNi
+(4 x MNs1): lt high while the copy is
+under the release; it falls once the
+copy passes it, and MNsw opens MNbd2's
+source whatever x is (MPsw alone stayed
+on at 125 C, 1.98 V, x near 1 V: iref
+2.18 %). No current at rest or in pd} 650 -10 0 0 0.2 0.2 {}
+T {MNbd2: 6 x MNgk more while p1 is
+light (ld low: MPsw, lvt, well on x, on);
+off once the copy passes the release
+(p1 over about 0.5 mA): full pull for the
+ramp's first dip at 125 C, 5:1 where gm1
+is large (ss, -40 C, 1.98 V; failure 31)} 520 -60 0 0 0.2 0.2 {}

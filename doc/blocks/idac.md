@@ -191,7 +191,7 @@ step), 0.697 % at ff_hot (125 C, 1.62 V); vbg moves 0.06..0.12 mV. Before: 2.92,
 
 With the pair's wells on vin, the body effect moved cs with the supply (54 mV for 0.36 V at tt,
 125 C), MPa's gate capacitance put cs's slope onto vbg_half and vbg, and the amplifier's offset
-followed vin at DC: iref moved 2.2..3.6 % through 1 us supply steps (doc/failures.md 40). The wells
+followed vin at DC: iref moved 2.2..3.6 % through 1 us supply steps (doc/failures.md 32). The wells
 are now on pw, vreg through Rw1 and Rw2 (about 0.4 Mohm) and Cw (about 5 pF): the rail's DC, which
 the supply hardly moves, without the rail's load dips (wells on vreg itself brought those back,
 load_step_iref 2.73 % at ss_cold).
@@ -207,7 +207,7 @@ On the sizes of this cut (pair 5.5/20, load 2.5/8, MNf 600/0.5; "Headroom at ff,
 | ff_hot | 0.257..0.331 % | 2 mA, 125 C | 0.307..0.583 % | 2 mA, 125 C | 2.23..2.67 mV |
 
 On the first sizes with the wells on pw (pair 16/8, 2 uA tail) the same rows read 0.23..0.30,
-0.24..0.31 and 0.21..0.63 % for iref (doc/failures.md 40): the worst, at ff_hot, fell from 0.63
+0.24..0.31 and 0.21..0.63 % for iref (doc/failures.md 32): the worst, at ff_hot, fell from 0.63
 to 0.33 %; not traced, but that pair's loop was out of saturation at ff, 125 C, 1.62 V (the
 crossing above), which the step passes through. ff_hot at -40 C (both loads) needed ngspice's
 transient fallback for its operating point.
@@ -232,7 +232,7 @@ at ff, 125 C and MNfc's at ss, -40 C. The sizes:
 - Pair 9/20 to 5.5/20: cs +54 mV at ff, 125 C, for MNf; MNfc keeps 55 mV at ss, -40 C (4/20: 32
   mV). 5.5 um keeps the single finger inside the bin of W 5..7.
 
-The attempts and their figures are in doc/failures.md 51. The crossings on these sizes (`tclsh
+The attempts and their figures are in doc/failures.md 34. The crossings on these sizes (`tclsh
 benches/crossings.tcl -j 2 -only 'idac*'`, 2026-12-25, run twice with the same figures): 80 met, 0
 missed, 0 FAILED. Least margins, codes 0 and 255 alike for the loop:
 
@@ -312,12 +312,12 @@ none of wake, iq and pd at tt, nor supply_step at tt and ss_cold.
 
 ## Failures
 
-- The V-to-I loop out of saturation at ff, 125 C with the wells on pw (doc/failures.md 51): MPb
+- The V-to-I loop out of saturation at ff, 125 C with the wells on pw (doc/failures.md 34): MPb
   19 mV and MNf 5 mV out. Fix: MNf 600/0.5, load 2.5/8, pair 5.5/20 ("Headroom at ff, 125 C").
-- Mirror fingers outside their model bin (doc/failures.md 50): the mirrors were single devices of
+- Mirror fingers outside their model bin (doc/failures.md 33): the mirrors were single devices of
   2 um fingers whose total width selects a bin that does not hold 2 um. Fix: repeated 2/4 instances;
   `tests/test_bins.py` holds every finger to its bin.
-- iref followed supply steps (R4.14, doc/failures.md 40): with the pair's wells on vin the body effect
+- iref followed supply steps (R4.14, doc/failures.md 32): with the pair's wells on vin the body effect
   moved cs by 54 mV for a 0.36 V supply step (tt, 125 C), which MPa's gate put onto vbg_half (9.5
   mV) and the amplifier's offset followed at DC; iref moved 2.2..3.6 % through 1 us steps. Wells on
   vreg cut it (0.30 %) but brought the rail's load dips back (load_step_iref 2.73 % at ss_cold).
