@@ -65,7 +65,7 @@ the bottom (finding R4.7; the other leaves follow in part 2 and milestone 3). Ea
 | bandgap | Banba current-mode reference, pnp_05v5 1:8, res_high_po, lvt NMOS pair with a PMOS mirror load from vin, a start-up without a latch (it injects whenever the core carries under 0.55..0.69 of its current, and hands over to the amplifier in a fixed order, so that no state but the running one solves; its watch and injector are soft enough that Newton finds the macro's operating point without ngspice's transient fallback); vbg 0.6 V, vbg_half 0.3 V, four 2 uA bias currents |
 | biasblk | non-inverting amplifier of gain 2.25 whose second stage is p1b; pbias is its dominant node (series R-C to vin) |
 | slowamp | folded-cascode OTA around the replica p1r (on pbias) and p3r (its drain into half of the fast loop's fold diode, so that its Vsd doesn't follow vin); output vset |
-| fastloop | p1 (pfet_01v8_hvt, 1500/0.5, 150 fingers of 10 um), p3 folded into a vss-referenced diode and mirrored to x from vin, n2; a dead-band slew boost on x (its pull-down kicked by vreg's slope and turned off at a steady heavy load through a 1 us lag, its pull-up on a bias the slope does not reach); series R-C from x to vin; 50 pF MIM on vreg |
+| fastloop | p1 (pfet_01v8_hvt, 1500/0.5, 150 fingers of 10 um), p3 folded into a vss-referenced diode and mirrored to x from vin, n2; a dead-band slew boost on x (its pull-down kicked by vreg's slope, split by p1's current so that its full strength acts only near light load, and turned off at a steady heavy load through a 0.15 us lag with a release and a power-down state; its pull-up on a bias the slope does not reach, with a rail clamp slaved to it for the load's fall); series R-C from x to vin; 50 pF MIM on vreg |
 | idac | V-to-I on res_high_po (its amplifier from vin, its input pair's wells on a filtered copy of vreg so that neither supply steps nor rail dips reach vbg_half, its follower cascoded), PMOS cascode mirror from vreg (every unit one repeated 2/4 instance, narrow cascodes), fixed 80% and eight binary-weighted branches steered by the trim pins |
 | pdctl | pd to pd_v and pdb_v at vin levels, with no static current whether vdig is above or below vin |
 
