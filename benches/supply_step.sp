@@ -2,7 +2,9 @@ ALNRAILREF supply_step: iref and the rail through 1.62 to 1.98 to 1.62 V supply 
 * Whole macro through the harness (0.5 ohm from the source, trim code 128, iref into its diode
 * load), the rail loaded by the same sink as in the other benches, set to {iload}. The source steps
 * across the supply range and back; each level is held for 40 us:
-*   1.62 V until 20 us, up to 1.98 V by 21 us, down to 1.62 V from 60 us to 61 us; the run ends at 100 us
+*   the operating point at the corner's supply {vdd}, held to 1 us and taken to 1.62 V by 2 us (not
+*   judged), 1.62 V until 20 us, up to 1.98 V by 21 us, down to 1.62 V from 60 us to 61 us; the run
+*   ends at 100 us
 * Each step is judged over the 40 us window that starts at its edge, against the value that iref
 * (or the rail) holds at the end of that window: its settled value at the new supply.
 * Printed, in percent of that settled value: iref's largest deviation through the two steps
@@ -14,7 +16,7 @@ ALNRAILREF supply_step: iref and the rail through 1.62 to 1.98 to 1.62 V supply 
 * the settled values would be wrong.
 .include harness.cir
 .param vdd=1.8 vdig=1.8 code=128 iload=0
-Vsrc vsup 0 pwl(0 1.62 20u 1.62 21u 1.98 60u 1.98 61u 1.62)
+Vsrc vsup 0 pwl(0 {vdd} 1u {vdd} 2u 1.62 20u 1.62 21u 1.98 60u 1.98 61u 1.62)
 Vpd pd_drv 0 0
 * The load: a current sink of iload, which a real load circuit stops drawing near 0 V.
 Bload vreg 0 I={iload}*tanh(v(vreg)/0.1)

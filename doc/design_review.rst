@@ -212,11 +212,19 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
        diode of megohms: the dn half fired later on each rise (the ninth rise of a 0-2-0 mA train
        dipped 8.46 % at tt and ss_cold, 125 C, 1.62 V)
      - high
-     - R413FIX
+     - the lag (Rld 0.3 Mohm, Cldf 0.5 pF, 0.15 us) gets a release toward vss (MNrel, about 0.5
+       uA from ib) and a power-down state (MNlpd); MNs2 6 x MNs1; the dn half split by p1's
+       current (MNbd always, MNbd2 only while p1's copy is under the release), so that it does not
+       chatter mid-ramp at ss, -40 C; a rail clamp slaved to the up half (MPcl, MNcd, MNcl 8:1)
+       for the load's fall at 125 C
      - the project's row load_train_rail (``load_train``: nine 0-2-0 mA pulses, 1 us edges, 2 us on
        and off; every corner, 1.62 and 1.98 V, -40 and 125 C); load_kick's kick_settled under
        mismatch re-run; load_step's rows
-     - R413STATUS
+     - met for the lag: the ninth rise dips as the first within 0.15 % at every point; at -40 C
+       load_train_rail 4.66 % worst (tt, 1.62 V); missed at 125 C by the rise, 6.39 / 7.64 /
+       5.33 % (tt / ss_cold / ff_hot), load_step_rail's miss (pending, attempts in the failures
+       list, 19 to 31); kick_settled 0.053 mV worst; load_step_iref 1.72 % (ss_cold) (``.ci/run``,
+       commit 482adfc, 2026-12-25)
    * - R4.14
      - iref followed fast supply steps ten times more than milestone 1's circuits did (2.7 to
        3.4 % through 1.62-1.98-1.62 V steps with 1 us edges at 2 mA)
@@ -231,7 +239,10 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
        bench ``supply_step`` (the whole macro, 1 us steps across the supply range at 0 and 2 mA,
        every corner, -40 and 125 C); the crossings' idac cases (every device of the V-to-I loop
        in saturation)
-     - R414STATUS
+     - met: supply_step_iref 0.30..0.33 % and supply_step_rail 0.60..0.76 % worst over the three
+       corners (``signoff sim``, 2026-12-25); crossings' idac cases all met (33 mV least loop
+       margin); cost: psrr_1mhz misses by 0.29 dB at ss_cold, 2 mA, 125 C, 1.62 V (pending; the
+       failures list, 36)
    * - R4.15
      - operating points found only through ngspice's transient fallback (158 of 868 reg runs and
        3 of 12 load_step runs)
@@ -243,7 +254,9 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
        better match; its trip 0.55..0.69 of the running vb - ve); no nodeset
      - signoff's note on the transient fallback, counted over every run of the CI build; what
        remains stands in the pending list (key fallback_op) with its count and cause
-     - R415STATUS
+     - met in part: reg 2 of 868 runs (ff_hot, -40 C, mismatch) and one trim search's operating
+       point of 26 still need the fallback, every other bench none (``.ci/run``, commit 482adfc,
+       2026-12-25; pending: fallback_op)
    * - R4.16
      - notes cited an estimate, a proposal and an item of work by who or what had made them,
        outside the project's own documents, and the README called the fast loop a

@@ -72,7 +72,10 @@ the bottom (finding R4.7; the other leaves follow in part 2 and milestone 3). Ea
 ## Results
 
 Figures from `.ci/run` on a clean clone (`signoff run signoff/alnrailref.toml`, its
-spec/values.csv) on the schematic netlists (no layout yet), 2026-12-24, in the units of the limits:
+spec/values.csv) on the schematic netlists (no layout yet), commit 482adfc, 2026-12-25, in the units
+of the limits (the rows supply_step_iref and supply_step_rail from `signoff sim
+signoff/alnrailref.toml supply_step --corner C -j 4`, 2026-12-25, on the bench as committed, since
+that CI run refused the bench's earlier deck, which did not use {vdd}):
 the worst point of each row at each corner (the range for a two-sided row), with where it falls;
 mismatch rows run their samples. Rows marked pending stand in `signoff/pending`.
 
@@ -80,46 +83,51 @@ mismatch rows run their samples. Rows marked pending stand in `signoff/pending`.
 |---|---|---|---|---|---|
 | rail | >= 1.2825 and <= 1.4175 V | 1.354..1.361 | 1.361..1.369 | 1.345..1.354 | met |
 | rail_mismatch | >= 1.2825 and <= 1.4175 V, 20 samples | 1.339..1.39 | - | - | met |
-| psrr_dc | <= -45 dB | -51.57 (iload=0, temp=-40, vdd=1.62) | -51.84 (iload=0, temp=-40, vdd=1.62) | -50.68 (iload=0, temp=-40, vdd=1.62) | met |
-| psrr_dc_mismatch | <= -45 dB, 20 samples | -49.62 (iload=0, temp=-40, vdd=1.62, sample 7) | -47.51 (iload=0.002, temp=-40, vdd=1.62, sample 13) | -49.06 (iload=0, temp=-40, vdd=1.62, sample 7) | met (all 720 runs) |
-| psrr_dc_stretch | <= -55 dB (stretch) | -51.57 (iload=0, temp=-40, vdd=1.62) | -51.84 (iload=0, temp=-40, vdd=1.62) | -50.68 (iload=0, temp=-40, vdd=1.62) | stretch, missed |
-| psrr_1mhz | <= -20 dB | -24.8 (iload=0.002, temp=125, vdd=1.62) | -22.66 (iload=0.002, temp=125, vdd=1.62) | -21.66 (iload=0.002, temp=-40, vdd=1.62) | met |
-| pm_fast | >= 45 deg | 47.36 (iload=0.002, temp=-40, vdd=1.98) | 46.7 (iload=0.002, temp=-40, vdd=1.98) | 47.63 (iload=0.002, temp=-40, vdd=1.98) | met |
-| pm_slow | >= 45 deg | 89.37 (iload=0, temp=125, vdd=1.62) | 89.5 (iload=0, temp=125, vdd=1.62) | 89.22 (iload=0, temp=125, vdd=1.62) | met |
-| pm_bias | >= 45 deg | 62.88 (temp=-40, vdd=1.98) | 64.29 (temp=-40, vdd=1.98) | 61.31 (temp=-40, vdd=1.98) | met |
-| pm_bandgap | >= 45 deg | 60.81 (temp=-40, vdd=1.98) | 59.04 (temp=-40, vdd=1.62) | 62.76 (temp=-40, vdd=1.98) | met |
-| pm_iref | >= 45 deg | 78.27 (temp=27, vdd=1.98) | 79.73 (temp=27, vdd=1.98) | 76.42 (temp=-40, vdd=1.98) | met |
-| wake_rail | <= 10 us | 3.766 (0 mA, 1.62 V) | 4.413 (2 mA, 1.62 V) | 5.142 (2 mA, 1.62 V) | met |
-| wake_iref | <= 10 us | 3.052 (0 mA, 1.62 V) | 3.389 (2 mA, 1.62 V) | 3.967 (0 mA, 1.62 V) | met |
+| psrr_dc | <= -45 dB | -51.63 (iload=0, temp=-40, vdd=1.62) | -51.84 (iload=0, temp=-40, vdd=1.62) | -50.68 (iload=0, temp=-40, vdd=1.62) | met |
+| psrr_dc_mismatch | <= -45 dB, 20 samples | -48.95 (iload=0, temp=-40, vdd=1.62, sample 15) | -49.28 (iload=0, temp=-40, vdd=1.62, sample 15) | -47.12 (iload=0, temp=125, vdd=1.98, sample 10) | met (all 720 runs) |
+| psrr_dc_stretch | <= -55 dB (stretch) | -51.63 (iload=0, temp=-40, vdd=1.62) | -51.84 (iload=0, temp=-40, vdd=1.62) | -50.68 (iload=0, temp=-40, vdd=1.62) | stretch, missed |
+| psrr_1mhz | <= -20 dB | -21.21 (iload=0.002, temp=125, vdd=1.62) | -19.71 (iload=0.002, temp=125, vdd=1.62) | -22.87 (iload=0.002, temp=125, vdd=1.62) | missed at ss_cold, 2 mA, 125 C, 1.62 V by 0.29 dB (met there before the idac's wells moved to pw), pending |
+| pm_fast | >= 45 deg | 47.42 (iload=0.002, temp=-40, vdd=1.98) | 46.76 (iload=0.002, temp=-40, vdd=1.98) | 47.69 (iload=0.002, temp=-40, vdd=1.98) | met |
+| pm_slow | >= 45 deg | 88.44 (iload=0, temp=125, vdd=1.62) | 88.63 (iload=0, temp=125, vdd=1.62) | 88.21 (iload=0, temp=125, vdd=1.62) | met |
+| pm_bias | >= 45 deg | 62.83 (temp=-40, vdd=1.98) | 64.25 (temp=-40, vdd=1.98) | 61.26 (temp=-40, vdd=1.98) | met |
+| pm_bandgap | >= 45 deg | 53.01 (temp=-40, vdd=1.98) | 51.38 (temp=-40, vdd=1.62) | 54.99 (temp=-40, vdd=1.98) | met |
+| pm_iref | >= 45 deg | 82.06 (temp=-40, vdd=1.98) | 83.05 (temp=-40, vdd=1.98) | 81.24 (temp=-40, vdd=1.98) | met |
+| wake_rail | <= 10 us | 5.377 (iload=0.002, vdd=1.98) | 6.292 (iload=0.002, vdd=1.62) | 5.359 (iload=0.002, vdd=1.62) | met |
+| wake_iref | <= 10 us | 3.797 (iload=0.002, vdd=1.62) | 6.12 (iload=0.002, vdd=1.62) | 5.952 (iload=0.002, vdd=1.62) | met |
 | startup_bandgap | >= 0.57 and <= 0.63 V | 0.6008..0.6008 | 0.5988..0.5988 | 0.5979..0.5979 | met |
 | startup_bandgap_mismatch | >= 0.57 and <= 0.63 V, 10 samples | - | 0.5911..0.6051 | 0.5892..0.6029 | met |
-| function_tt | <= 5 % | 0.8321 | - | - | met |
-| function | <= 5 % | 0.8321 | 1.061 | 0.3358 | met |
-| function_iref_tt | >= 12.5 and <= 18.75 uA | 14.94..14.94 | - | - | met |
-| function_iref | >= 12.5 and <= 18.75 uA | 14.94..14.94 | 13.58..13.58 | 16.95..16.95 | met |
-| iref_trimmed | >= 14.7 and <= 15.3 uA | 15..15 | 15..15 | 15.01..15.01 | met |
-| iref_trimmed_mismatch | >= 14.7 and <= 15.3 uA, 10 samples | 14.97..15.02 | - | - | met |
-| iref_drift | >= -10 and <= 10 % | -5.034..-5.034 | -5.633..-5.633 | 2.169..2.169 | met |
-| iq | <= 150 uA | 139.5 (iload=0.002) | - | - | met (budget 109 uA; 138.4 uA by block: fast loop 70.2, bandgap 18.7, slowamp 18.5, biasblk 15.6, idac 15.4) |
-| ipd_hot | <= 2 uA (stretch) | 0.1277 (temp=125, vdd=1.98) | 0.03684 (temp=125, vdd=1.98) | 0.761 (temp=125, vdd=1.98) | stretch, met |
+| function_tt | <= 5 % | 0.833 | - | - | met |
+| function | <= 5 % | 0.833 | 1.067 | 0.3362 | met |
+| function_iref_tt | >= 12.5 and <= 18.75 uA | 14.89..14.89 | - | - | met |
+| function_iref | >= 12.5 and <= 18.75 uA | 14.89..14.89 | 13.55..13.55 | 16.64..16.64 | met |
+| iref_trimmed | >= 14.7 and <= 15.3 uA | 15..15 | 15.01..15.01 | 15..15 | met |
+| iref_trimmed_mismatch | >= 14.7 and <= 15.3 uA, 10 samples | 14.99..15.01 | - | - | met |
+| iref_drift | >= -10 and <= 10 % | -5.259..-5.259 | -5.745..-5.745 | -3.528..-3.528 | met |
+| iq | <= 150 uA | 138.9 (iload=0.002) | - | - | met (budget 109 uA; 137.0 uA by block at 0 mA: fast loop 70.2, bandgap 18.7, slowamp 18.5, biasblk 15.6, idac 14.1 of which 2.8 from vin) |
+| ipd_hot | <= 2 uA (stretch) | 0.1258 (temp=125, vdd=1.98) | 0.03603 (temp=125, vdd=1.98) | 0.7545 (temp=125, vdd=1.98) | stretch, met |
 | model_wake | >= -15 and <= 15 % | - | - | - | not built (milestone 3), pending |
 | logic_bench | <= 0 | - | - | - | not built (milestone 3), pending |
 | logic_reset | <= 0 | - | - | - | not built (milestone 3), pending |
 | flow_route | <= 0 | - | - | - | not built (milestone 3), pending |
 | flow_slack_slow | >= 0 ns | - | - | - | not built (milestone 3), pending |
 | flow_slack_fast | >= 0 ns | - | - | - | not built (milestone 3), pending |
-| ipd_no_junction | <= 2 uA | 0.001699 (vdd=1.98) | 0.0003879 (vdd=1.98) | - | met (project row) |
-| bg_collapse_recovery | <= 10 us | 4.187 (temp=125) | 4.574 (temp=125) | 3.933 (temp=125) | met (project row) |
-| bg_single_state | >= 1 nA, 10 samples | - | 77.71 (temp=-40, sample 5) | 304.7 (temp=-40, sample 9) | met (project row; one DC solution in every run) |
-| load_step_rail | <= 5 % | 6.347 (temp=125, vdd=1.62) | 5.861 (temp=125, vdd=1.62) | 5.934 (temp=125, vdd=1.62) | missed at 125 C (eleven attempts), pending (project row) |
-| load_step_iref | <= 2 % | 0.7018 (temp=125, vdd=1.62) | 1.616 (temp=-40, vdd=1.98) | 0.7573 (temp=125, vdd=1.62) | met (project row) |
-| load_step_fast | <= 10 % (stretch) | 25.39 (temp=125, vdd=1.62) | 20.16 (temp=125, vdd=1.62) | 27.45 (temp=125, vdd=1.62) | stretch, missed (project row) |
-| kick_settled | <= 5 mV, 10 samples | 0.001 (temp=-40, vdd=1.98, sample 8) | 0.004 (temp=-40, vdd=1.98, sample 8) | 0.001 (temp=-40, vdd=1.98, sample 9) | met (project row) |
+| ipd_no_junction | <= 2 uA | 0.001695 (vdd=1.98) | 0.0003885 (vdd=1.98) | - | met (project row) |
+| bg_collapse_recovery | <= 10 us | 4.34 (temp=-40) | 4.962 (temp=-40) | 3.954 (temp=-40) | met (project row) |
+| bg_single_state | >= 1 nA, 10 samples | - | 47.85 (temp=-40, sample 5) | 202.5 (temp=-40, sample 5) | met (project row; one DC solution in every run) |
+| load_step_rail | <= 5 % | 6.183 (temp=125, vdd=1.62) | 7.423 (temp=125, vdd=1.62) | 5.108 (temp=125, vdd=1.62) | missed at 125 C by the rise (attempts in doc/failures.md 19, 24, 28 to 31), pending (project row) |
+| load_step_iref | <= 2 % | 0.8434 (temp=-40, vdd=1.98) | 1.721 (temp=-40, vdd=1.98) | 0.6659 (temp=125, vdd=1.62) | met (project row) |
+| load_step_fast | <= 10 % (stretch) | 33.52 (temp=125, vdd=1.62) | 29.06 (temp=125, vdd=1.62) | 33.79 (temp=125, vdd=1.62) | stretch, missed (project row) |
+| kick_settled | <= 5 mV, 10 samples | 0.051 (temp=-40, vdd=1.98, sample 8) | 0.053 (temp=-40, vdd=1.98, sample 8) | 0.034 (temp=-40, vdd=1.98, sample 8) | met (project row) |
+| load_train_rail | <= 5 % | 6.387 (temp=125, vdd=1.62) | 7.638 (temp=125, vdd=1.62) | 5.325 (temp=125, vdd=1.62) | missed at 125 C by the rise (at -40 C at most 4.66, 4.23, 3.62 %; the ninth rise dips as the first), pending (project row) |
+| supply_step_iref | <= 1 % | 0.3208 (iload=0.002, temp=125) | 0.3011 (iload=0.002, temp=125) | 0.329 (iload=0.002, temp=125) | met (project row; `signoff sim` runs, see below) |
+| supply_step_rail | <= 2 % | 0.6967 (iload=0, temp=125) | 0.7573 (iload=0, temp=125) | 0.6017 (iload=0, temp=125) | met (project row; `signoff sim` runs, see below) |
 
 The planted fault (`tests/faults/standard_ssf_bias.patch`, the standard SSF bias on p1r) is
-caught by psrr_1mhz (its shortest row). The verdict of that run is SIGNOFF OPEN: every failed item
-stands in `signoff/pending`; `.ci/run` took 611 s on 8 cores (on commit 84e5e90; the same figures as on c557c70, whose run the fast loop note cites). The quiescent current by block is from
-`ngspice -b benches/blocks/iq_split.sp` (tt, 27 C, 1.8 V, 0 mA, 2026-12-24). The x window and p1's
+aimed at psrr_1mhz (its shortest row); while that row misses at ss_cold without the fault, signoff
+cannot judge the fault, and it stands in `signoff/pending`. The verdict is SIGNOFF OPEN: every
+failed item stands in `signoff/pending`; `.ci/run` took CITIME on 8 cores (on commit FINALCOMMIT,
+2026-12-25). The quiescent current by block is from `ngspice -b benches/blocks/iq_split.sp` (tt,
+27 C, 1.8 V, 0 mA, 2026-12-25). The x window and p1's
 headroom are in doc/first-cut.md, the crossings in doc/corners.md, the review's findings and their
 status in doc/design_review.rst.
 

@@ -547,6 +547,30 @@ where an entry says so).
     (`signoff sim signoff/alnrailref.toml BENCH --corner C -j 2`, 2026-12-25): see
     doc/blocks/idac.md, "Headroom at ff, 125 C".
 
+36. **The rail's 1 MHz rejection at ss_cold, 125 C, 1.62 V, 2 mA after the supply-step repair (row
+    psrr_1mhz; missed by 0.29 dB, open).** With the idac's pair wells on pw (32) psrr_1mhz there is
+    -19.71 dB against -20 dB (-22.66 dB before; `.ci/run` on a clean clone, commit 482adfc,
+    2026-12-25); every other point meets it. Found by swapping one block at a time into a copy of
+    that run's deck (ngspice-45, 2026-12-25): the old idac gives -22.63 dB, the old bandgap or the
+    fast loop before the lag's repairs (29 to 31) no change. The figures of that run: vbg's 1 MHz
+    ripple -34.4 dB of vin (-20.7 dB with the wells on vin), vref's -23.5 dB (-12.8), vset's
+    -43.2 dB (-29.1): with its wells on vin the pair put a vin-correlated ripple on vbg_half and vbg
+    through its gates, and the rail's rejection at this point had leaned on that ripple reaching
+    vset; without it the fast loop's own rejection there is what the row reads. Attempts, in copies
+    of that deck (2026-12-25):
+    1. the wells back on vin: -22.03 dB, but that is the path of 32 (iref 2.5..3.6 % through supply
+       steps);
+    2. Cw from pw to vin instead of vss (pw follows vin at 1 MHz, vreg at DC): -21.89 dB; the
+       sign-off runs of supply_step then read supply_step_iref 2.63 % (ss_cold), 2.85 % (ff_hot),
+       2.75 % (tt) against 1 % (`signoff sim signoff/alnrailref.toml supply_step --corner C -j 8`):
+       not kept;
+    3. an RC on MPa's gate (res_high_po L=100, about 0.3 Mohm, and a 20 x 20 MIM): -19.60 dB;
+    4. the pair's wells on cs (no body effect): -19.73 dB;
+    5. a feedforward capacitor from vin to vref at the macro (0.2, 0.5, 1 pF): -19.11, -18.26,
+       -16.95 dB (the wrong phase).
+    Left: the fast loop's own rejection at 1 MHz at ss, 125 C, 1.62 V, 2 mA; a change there is a
+    change to the fast loop's compensation (pm_fast holds 46.8 deg at ss_cold), not tried here.
+
 ## The bandgap
 
 9. **Restart lost under mismatch.** After a 1 us power-down at -40 C, 5 of 20 mismatch samples
