@@ -224,7 +224,7 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
        load_train_rail 4.66 % worst (tt, 1.62 V); missed at 125 C by the rise, 6.39 / 7.64 /
        5.33 % (tt / ss_cold / ff_hot), load_step_rail's miss (pending, attempts in the failures
        list, 19 to 31); kick_settled 0.053 mV worst; load_step_iref 1.72 % (ss_cold) (``.ci/run``,
-       commit 482adfc, 2026-12-25)
+       commits 482adfc and 5a9b03b, 2026-12-25)
    * - R4.14
      - iref followed fast supply steps ten times more than milestone 1's circuits did (2.7 to
        3.4 % through 1.62-1.98-1.62 V steps with 1 us edges at 2 mA)
@@ -255,7 +255,7 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
      - signoff's note on the transient fallback, counted over every run of the CI build; what
        remains stands in the pending list (key fallback_op) with its count and cause
      - met in part: reg 2 of 868 runs (ff_hot, -40 C, mismatch) and one trim search's operating
-       point of 26 still need the fallback, every other bench none (``.ci/run``, commit 482adfc,
+       point of 26 still need the fallback, every other bench none (``.ci/run``, commits 482adfc and 5a9b03b,
        2026-12-25; pending: fallback_op)
    * - R4.16
      - notes cited an estimate, a proposal and an item of work by who or what had made them,

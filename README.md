@@ -72,10 +72,9 @@ the bottom (finding R4.7; the other leaves follow in part 2 and milestone 3). Ea
 ## Results
 
 Figures from `.ci/run` on a clean clone (`signoff run signoff/alnrailref.toml`, its
-spec/values.csv) on the schematic netlists (no layout yet), commit 482adfc, 2026-12-25, in the units
-of the limits (the rows supply_step_iref and supply_step_rail from `signoff sim
-signoff/alnrailref.toml supply_step --corner C -j 4`, 2026-12-25, on the bench as committed, since
-that CI run refused the bench's earlier deck, which did not use {vdd}):
+spec/values.csv) on the schematic netlists (no layout yet), commit 5a9b03b, 2026-12-25, in the units
+of the limits (every figure but the supply_step rows' the same as the run on 482adfc, which refused
+that bench's earlier deck):
 the worst point of each row at each corner (the range for a two-sided row), with where it falls;
 mismatch rows run their samples. Rows marked pending stand in `signoff/pending`.
 
@@ -119,13 +118,13 @@ mismatch rows run their samples. Rows marked pending stand in `signoff/pending`.
 | load_step_fast | <= 10 % (stretch) | 33.52 (temp=125, vdd=1.62) | 29.06 (temp=125, vdd=1.62) | 33.79 (temp=125, vdd=1.62) | stretch, missed (project row) |
 | kick_settled | <= 5 mV, 10 samples | 0.051 (temp=-40, vdd=1.98, sample 8) | 0.053 (temp=-40, vdd=1.98, sample 8) | 0.034 (temp=-40, vdd=1.98, sample 8) | met (project row) |
 | load_train_rail | <= 5 % | 6.387 (temp=125, vdd=1.62) | 7.638 (temp=125, vdd=1.62) | 5.325 (temp=125, vdd=1.62) | missed at 125 C by the rise (at -40 C at most 4.66, 4.23, 3.62 %; the ninth rise dips as the first), pending (project row) |
-| supply_step_iref | <= 1 % | 0.3208 (iload=0.002, temp=125) | 0.3011 (iload=0.002, temp=125) | 0.329 (iload=0.002, temp=125) | met (project row; `signoff sim` runs, see below) |
-| supply_step_rail | <= 2 % | 0.6967 (iload=0, temp=125) | 0.7573 (iload=0, temp=125) | 0.6017 (iload=0, temp=125) | met (project row; `signoff sim` runs, see below) |
+| supply_step_iref | <= 1 % | 0.3208 (iload=0.002, temp=125) | 0.3011 (iload=0.002, temp=125) | 0.329 (iload=0.002, temp=125) | met (project row) |
+| supply_step_rail | <= 2 % | 0.6967 (iload=0, temp=125) | 0.7573 (iload=0, temp=125) | 0.6017 (iload=0, temp=125) | met (project row) |
 
 The planted fault (`tests/faults/standard_ssf_bias.patch`, the standard SSF bias on p1r) is
 aimed at psrr_1mhz (its shortest row); while that row misses at ss_cold without the fault, signoff
 cannot judge the fault, and it stands in `signoff/pending`. The verdict is SIGNOFF OPEN: every
-failed item stands in `signoff/pending`; `.ci/run` took CITIME on 8 cores (on commit FINALCOMMIT,
+failed item stands in `signoff/pending`; `.ci/run` took 1417 s on 8 cores (on commit 5a9b03b,
 2026-12-25). The quiescent current by block is from `ngspice -b benches/blocks/iq_split.sp` (tt,
 27 C, 1.8 V, 0 mA, 2026-12-25). The x window and p1's
 headroom are in doc/first-cut.md, the crossings in doc/corners.md, the review's findings and their
