@@ -112,22 +112,23 @@ N -480 -620 -480 -670 {lab=y}
 T {2:5 of MNd: 8 uA to y;
 L=1 as n2, so that their
 gds cancel at x (DC PSRR)} -470 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -460 -700 0 1 {name=MPy L=1 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -460 -700 0 1 {name=MPy L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N -480 -730 -480 -800 {lab=vin}
 N -480 -700 -480 -730 {lab=vin}
 N -440 -700 -440 -620 {lab=y}
 N -440 -620 -480 -620 {lab=y}
 N -440 -620 -320 -620 {lab=y}
 C {lab_pin.sym} -440 -620 0 1 {name=l5 lab=y}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -700 0 0 {name=MPx L=1 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -700 0 0 {name=MPx L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N -280 -730 -280 -800 {lab=vin}
 N -280 -700 -280 -730 {lab=vin}
 N -320 -620 -320 -700 {lab=y}
 N -280 -670 -280 -200 {lab=x}
 N -280 -200 -280 270 {lab=x}
 T {y, MPx: p3's current / 2.5
-into x from vin; W=32 L=1
-keeps y high at 1.62 V} -270 -600 0 0 0.2 0.2 {}
+into x from vin; W/L=32 keeps y
+high at 1.62 V; L=0.5 puts the
+mirror pole past 2x the crossing} -270 -600 0 0 0.2 0.2 {}
 N -280 -200 -200 -200 {lab=x}
 N -200 -200 140 -200 {lab=x}
 N 140 -200 200 -200 {lab=x}
@@ -190,14 +191,14 @@ N 60 270 60 60 {lab=dn}
 N 60 300 60 330 {lab=vss}
 N 60 330 60 420 {lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l8 lab=pd_v}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 220 -700 0 0 {name=MPs L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 220 -700 0 0 {name=MPs L=0.5 W=1.2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 N 240 -730 240 -800 {lab=vin}
 N 240 -700 240 -730 {lab=vin}
 N 200 -700 200 -200 {lab=x}
 N 240 -670 240 240 {lab=ld}
 N 240 240 240 270 {lab=ld}
 T {ld: p1/800 at 2 mA, p1/600 at 0.2 mA
-(hvt L=0.5 W=1, Vsd above p1's)} 120 -780 0 0 0.2 0.2 {}
+(hvt L=0.5 W=1.2 = p1/1500, Vsd above p1's)} 120 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 300 0 1 {name=MNs1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 240 300 240 330 {lab=vss}
 N 240 330 240 420 {lab=vss}
@@ -313,13 +314,13 @@ N 800 -730 800 -800 {lab=vin}
 N 800 -700 800 -730 {lab=vin}
 N 800 -670 800 -200 {lab=x}
 C {lab_pin.sym} 760 -700 0 0 {name=l12 lab=pdb_v}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -700 0 0 {name=MP1 L=0.5 W=1500 nf=150 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -700 0 0 {name=MP1 L=0.5 W=1800 nf=180 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 N 920 -730 920 -800 {lab=vin}
 N 920 -700 920 -730 {lab=vin}
 N 880 -700 880 -200 {lab=x}
 N 920 -670 920 -450 {lab=vreg}
-T {p1: hvt L=0.5, 150 x 10 um, settled (p1b, p1r match):
-half the gate of 1500/1 (x slews);
+T {p1: hvt L=0.5, 180 x 10 um (p1b, p1r match the finger):
+gm/gds at 2 mA, ss 125 C, 1.62 V sets the 1 MHz PSRR;
 in saturation at 2 mA, ss 125 C,
 1.62 V, rail 1.4175 V (+29 mV)} 940 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=CL[27:0] W=30 L=29.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -379,7 +380,7 @@ C {lab_pin.sym} 460 -100 0 0 {name=l45 lab=ld}
 N 500 -70 500 -35 {lab=xs}
 N 500 -35 500 0 {lab=xs}
 C {lab_pin.sym} 500 -35 0 1 {name=l48 lab=xs}
-C {sky130_fd_pr/nfet_01v8.sym} 480 30 0 0 {name=MNbd2 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 30 0 0 {name=MNbd2 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 30 0 0 {name=l46 lab=dn}
 N 500 60 500 90 {lab=sd2}
 N 500 90 500 120 {lab=sd2}
@@ -410,7 +411,7 @@ copy passes it, and MNsw opens MNbd2's
 source whatever x is (MPsw alone stayed
 on at 125 C, 1.98 V, x near 1 V: iref
 2.18 %). No current at rest or in pd} 650 -10 0 0 0.2 0.2 {}
-T {MNbd2: 6 x MNgk more while p1 is
+T {MNbd2: 5 x MNgk more while p1 is
 light (ld low: MPsw, lvt, well on x, on);
 off once the copy passes the release
 (p1 over about 0.5 mA): full pull for the
