@@ -79,7 +79,7 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
    * - R2.4
      - ss, 1.62 V, 2 mA, -40 and 125 C with the rail at 1.4175 V: p1 in triode
      - medium
-     - p1 pfet_01v8_hvt L=0.5, 150 fingers of 10 um (half the gate of L=1), replicas p1b and p1r at the same L
+     - p1 pfet_01v8_hvt L=0.5, 150 fingers of 10 um (half the gate of L=1; 180 fingers since the 1 MHz repair, failures list 36, which lowers its Vdsat), replicas p1b and p1r at the same L
      - p1's Vsd - Vdsat with vreg at 1.4175 V in the first cut's notes (re-run); rows rail_mismatch,
        psrr_dc_mismatch, psrr_1mhz
      - met in saturation: p1 Vsd - Vdsat +29 mV at ss, 125 C, 1.62 V, 2 mA, rail 1.4175 V (was -17 mV); Vdsat 0.173 V against the 0.15 V the review proposed
@@ -221,10 +221,10 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
        and off; every corner, 1.62 and 1.98 V, -40 and 125 C); load_kick's kick_settled under
        mismatch re-run; load_step's rows
      - met for the lag: the ninth rise dips as the first within 0.15 % at every point; at -40 C
-       load_train_rail 4.66 % worst (tt, 1.62 V); missed at 125 C by the rise, 6.39 / 7.64 /
-       5.33 % (tt / ss_cold / ff_hot), load_step_rail's miss (pending, attempts in the failures
-       list, 19 to 31); kick_settled 0.053 mV worst; load_step_iref 1.72 % (ss_cold) (``.ci/run``,
-       commits 482adfc and 5a9b03b, 2026-12-25)
+       load_train_rail 4.55 % worst (tt, 1.62 V); missed at 125 C by the rise, 5.56 / 6.40 /
+       5.45 % (tt / ss_cold / ff_hot), load_step_rail's miss (pending, attempts in the failures
+       list, 19 to 31 and 36); kick_settled 0.047 mV worst; load_step_iref 1.69 % (ss_cold)
+       (``.ci/run``, commit e4d7cfe, 2026-12-25)
    * - R4.14
      - iref followed fast supply steps ten times more than milestone 1's circuits did (2.7 to
        3.4 % through 1.62-1.98-1.62 V steps with 1 us edges at 2 mA)
@@ -241,8 +241,9 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
        in saturation)
      - met: supply_step_iref 0.30..0.33 % and supply_step_rail 0.60..0.76 % worst over the three
        corners (``signoff sim``, 2026-12-25); crossings' idac cases all met (33 mV least loop
-       margin); cost: psrr_1mhz misses by 0.29 dB at ss_cold, 2 mA, 125 C, 1.62 V (pending; the
-       failures list, 36)
+       margin); its cost, psrr_1mhz at -19.71 dB at ss_cold, 2 mA, 125 C, 1.62 V, mended in the
+       fast loop (p1 180 fingers, mirror 16/0.5; the failures list, 36): -20.65 dB there, the
+       supply_step rows unchanged (``.ci/run``, commit e4d7cfe, 2026-12-25)
    * - R4.15
      - operating points found only through ngspice's transient fallback (158 of 868 reg runs and
        3 of 12 load_step runs)
@@ -254,9 +255,9 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
        better match; its trip 0.55..0.69 of the running vb - ve); no nodeset
      - signoff's note on the transient fallback, counted over every run of the CI build; what
        remains stands in the pending list (key fallback_op) with its count and cause
-     - met in part: reg 2 of 868 runs (ff_hot, -40 C, mismatch) and one trim search's operating
-       point of 26 still need the fallback, every other bench none (``.ci/run``, commits 482adfc and 5a9b03b,
-       2026-12-25; pending: fallback_op)
+     - met in part: reg 3 of 868 runs (ff_hot, -40 C, 1.62 V, mismatch) and three trim searches'
+       operating points of 26 (tt, mismatch) still need the fallback, every other bench none
+       (``.ci/run``, commit e4d7cfe, 2026-12-25; pending: fallback_op)
    * - R4.16
      - notes cited an estimate, a proposal and an item of work by who or what had made them,
        outside the project's own documents, and the README called the fast loop a

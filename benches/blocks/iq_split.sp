@@ -4,7 +4,7 @@
 * (they leave its vin); the idac's amplifier runs from vin (i(vi_idacin)) and its output mirror
 * from vreg, whose current shows up in the fast loop's p1 and is given apart as i(vi_idac).
 * Run from the project root after `make netlists`, with a .spiceinit (in the folder, or in
-* $SPICE_USERINIT_DIR) holding `set ngbehavior=hsa`, which p1's 150 fingers need:
+* $SPICE_USERINIT_DIR) holding `set ngbehavior=hsa`, which p1's 180 fingers need:
 *   ngspice -b benches/blocks/iq_split.sp
 * It copies the top level's wiring of the blocks (less the shared supply wires and vset's wire
 * load): after a change to netlist/alnrailref.spice, check it still matches.

@@ -65,66 +65,64 @@ the bottom (finding R4.7; the other leaves follow in part 2 and milestone 3). Ea
 | bandgap | Banba current-mode reference, pnp_05v5 1:8, res_high_po, lvt NMOS pair with a PMOS mirror load from vin, a start-up without a latch (it injects whenever the core carries under 0.55..0.69 of its current, and hands over to the amplifier in a fixed order, so that no state but the running one solves; its watch and injector are soft enough that Newton finds the macro's operating point without ngspice's transient fallback); vbg 0.6 V, vbg_half 0.3 V, four 2 uA bias currents |
 | biasblk | non-inverting amplifier of gain 2.25 whose second stage is p1b; pbias is its dominant node (series R-C to vin) |
 | slowamp | folded-cascode OTA around the replica p1r (on pbias) and p3r (its drain into half of the fast loop's fold diode, so that its Vsd doesn't follow vin); output vset |
-| fastloop | p1 (pfet_01v8_hvt, 1500/0.5, 150 fingers of 10 um), p3 folded into a vss-referenced diode and mirrored to x from vin, n2; a dead-band slew boost on x (its pull-down kicked by vreg's slope, split by p1's current so that its full strength acts only near light load, and turned off at a steady heavy load through a 0.15 us lag with a release and a power-down state; its pull-up on a bias the slope does not reach, with a rail clamp slaved to it for the load's fall); series R-C from x to vin; 50 pF MIM on vreg |
+| fastloop | p1 (pfet_01v8_hvt, 1800/0.5, 180 fingers of 10 um), p3 folded into a vss-referenced diode and mirrored to x from vin, n2; a dead-band slew boost on x (its pull-down kicked by vreg's slope, split by p1's current so that its full strength acts only near light load, and turned off at a steady heavy load through a 0.15 us lag with a release and a power-down state; its pull-up on a bias the slope does not reach, with a rail clamp slaved to it for the load's fall); series R-C from x to vin; 50 pF MIM on vreg |
 | idac | V-to-I on res_high_po (its amplifier from vin, its input pair's wells on a filtered copy of vreg so that neither supply steps nor rail dips reach vbg_half, its follower cascoded), PMOS cascode mirror from vreg (every unit one repeated 2/4 instance, narrow cascodes), fixed 80% and eight binary-weighted branches steered by the trim pins |
 | pdctl | pd to pd_v and pdb_v at vin levels, with no static current whether vdig is above or below vin |
 
 ## Results
 
 Figures from `.ci/run` on a clean clone (`signoff run signoff/alnrailref.toml`, its
-spec/values.csv) on the schematic netlists (no layout yet), commit 5a9b03b, 2026-12-25, in the units
-of the limits (every figure but the supply_step rows' the same as the run on 482adfc, which refused
-that bench's earlier deck):
+spec/values.csv) on the schematic netlists (no layout yet), commit e4d7cfe, 2026-12-25, in the units
+of the limits:
 the worst point of each row at each corner (the range for a two-sided row), with where it falls;
 mismatch rows run their samples. Rows marked pending stand in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| rail | >= 1.2825 and <= 1.4175 V | 1.354..1.361 | 1.361..1.369 | 1.345..1.354 | met |
-| rail_mismatch | >= 1.2825 and <= 1.4175 V, 20 samples | 1.339..1.39 | - | - | met |
-| psrr_dc | <= -45 dB | -51.63 (iload=0, temp=-40, vdd=1.62) | -51.84 (iload=0, temp=-40, vdd=1.62) | -50.68 (iload=0, temp=-40, vdd=1.62) | met |
-| psrr_dc_mismatch | <= -45 dB, 20 samples | -48.95 (iload=0, temp=-40, vdd=1.62, sample 15) | -49.28 (iload=0, temp=-40, vdd=1.62, sample 15) | -47.12 (iload=0, temp=125, vdd=1.98, sample 10) | met (all 720 runs) |
-| psrr_dc_stretch | <= -55 dB (stretch) | -51.63 (iload=0, temp=-40, vdd=1.62) | -51.84 (iload=0, temp=-40, vdd=1.62) | -50.68 (iload=0, temp=-40, vdd=1.62) | stretch, missed |
-| psrr_1mhz | <= -20 dB | -21.21 (iload=0.002, temp=125, vdd=1.62) | -19.71 (iload=0.002, temp=125, vdd=1.62) | -22.87 (iload=0.002, temp=125, vdd=1.62) | missed at ss_cold, 2 mA, 125 C, 1.62 V by 0.29 dB (met there before the idac's wells moved to pw), pending |
-| pm_fast | >= 45 deg | 47.42 (iload=0.002, temp=-40, vdd=1.98) | 46.76 (iload=0.002, temp=-40, vdd=1.98) | 47.69 (iload=0.002, temp=-40, vdd=1.98) | met |
-| pm_slow | >= 45 deg | 88.44 (iload=0, temp=125, vdd=1.62) | 88.63 (iload=0, temp=125, vdd=1.62) | 88.21 (iload=0, temp=125, vdd=1.62) | met |
+| rail | >= 1.2825 and <= 1.4175 V | 1.352..1.362 | 1.36..1.369 | 1.344..1.354 | met |
+| rail_mismatch | >= 1.2825 and <= 1.4175 V, 20 samples | 1.338..1.387 | - | - | met |
+| psrr_dc | <= -45 dB | -52.84 (iload=0, temp=-40, vdd=1.62) | -52.92 (iload=0, temp=-40, vdd=1.62) | -51.93 (iload=0, temp=-40, vdd=1.62) | met |
+| psrr_dc_mismatch | <= -45 dB, 20 samples | -48.95 (iload=0, temp=125, vdd=1.98, sample, 10) | -50.28 (iload=0.002, temp=-40, vdd=1.62, sample, 6) | -46.35 (iload=0, temp=125, vdd=1.98, sample, 10) | met (all 720 runs) |
+| psrr_dc_stretch | <= -55 dB (stretch) | -52.84 (iload=0, temp=-40, vdd=1.62) | -52.92 (iload=0, temp=-40, vdd=1.62) | -51.93 (iload=0, temp=-40, vdd=1.62) | stretch, missed |
+| psrr_1mhz | <= -20 dB | -21.98 (iload=0.002, temp=125, vdd=1.62) | -20.65 (iload=0.002, temp=125, vdd=1.62) | -23.43 (iload=0.002, temp=125, vdd=1.62) | met (0.65 dB inside at ss_cold, 2 mA, 125 C, 1.62 V; doc/failures.md 36) |
+| pm_fast | >= 45 deg | 51.28 (iload=0.002, temp=-40, vdd=1.98) | 50.5 (iload=0.002, temp=-40, vdd=1.98) | 49.67 (iload=0, temp=125, vdd=1.98) | met |
+| pm_slow | >= 45 deg | 88.43 (iload=0, temp=125, vdd=1.62) | 88.62 (iload=0, temp=125, vdd=1.62) | 88.19 (iload=0, temp=125, vdd=1.62) | met |
 | pm_bias | >= 45 deg | 62.83 (temp=-40, vdd=1.98) | 64.25 (temp=-40, vdd=1.98) | 61.26 (temp=-40, vdd=1.98) | met |
 | pm_bandgap | >= 45 deg | 53.01 (temp=-40, vdd=1.98) | 51.38 (temp=-40, vdd=1.62) | 54.99 (temp=-40, vdd=1.98) | met |
 | pm_iref | >= 45 deg | 82.06 (temp=-40, vdd=1.98) | 83.05 (temp=-40, vdd=1.98) | 81.24 (temp=-40, vdd=1.98) | met |
-| wake_rail | <= 10 us | 5.377 (iload=0.002, vdd=1.98) | 6.292 (iload=0.002, vdd=1.62) | 5.359 (iload=0.002, vdd=1.62) | met |
-| wake_iref | <= 10 us | 3.797 (iload=0.002, vdd=1.62) | 6.12 (iload=0.002, vdd=1.62) | 5.952 (iload=0.002, vdd=1.62) | met |
+| wake_rail | <= 10 us | 5.383 (iload=0, vdd=1.98) | 6.292 (iload=0.002, vdd=1.62) | 5.36 (iload=0.002, vdd=1.62) | met |
+| wake_iref | <= 10 us | 3.804 (iload=0.002, vdd=1.62) | 6.121 (iload=0.002, vdd=1.62) | 5.954 (iload=0.002, vdd=1.62) | met |
 | startup_bandgap | >= 0.57 and <= 0.63 V | 0.6008..0.6008 | 0.5988..0.5988 | 0.5979..0.5979 | met |
 | startup_bandgap_mismatch | >= 0.57 and <= 0.63 V, 10 samples | - | 0.5911..0.6051 | 0.5892..0.6029 | met |
-| function_tt | <= 5 % | 0.833 | - | - | met |
-| function | <= 5 % | 0.833 | 1.067 | 0.3362 | met |
+| function_tt | <= 5 % | 0.8405 | - | - | met |
+| function | <= 5 % | 0.8405 | 1.071 | 0.4283 | met |
 | function_iref_tt | >= 12.5 and <= 18.75 uA | 14.89..14.89 | - | - | met |
 | function_iref | >= 12.5 and <= 18.75 uA | 14.89..14.89 | 13.55..13.55 | 16.64..16.64 | met |
 | iref_trimmed | >= 14.7 and <= 15.3 uA | 15..15 | 15.01..15.01 | 15..15 | met |
 | iref_trimmed_mismatch | >= 14.7 and <= 15.3 uA, 10 samples | 14.99..15.01 | - | - | met |
-| iref_drift | >= -10 and <= 10 % | -5.259..-5.259 | -5.745..-5.745 | -3.528..-3.528 | met |
-| iq | <= 150 uA | 138.9 (iload=0.002) | - | - | met (budget 109 uA; 137.0 uA by block at 0 mA: fast loop 70.2, bandgap 18.7, slowamp 18.5, biasblk 15.6, idac 14.1 of which 2.8 from vin) |
-| ipd_hot | <= 2 uA (stretch) | 0.1258 (temp=125, vdd=1.98) | 0.03603 (temp=125, vdd=1.98) | 0.7545 (temp=125, vdd=1.98) | stretch, met |
+| iref_drift | >= -10 and <= 10 % | -5.259..-5.259 | -5.746..-5.746 | -3.528..-3.528 | met |
+| iq | <= 150 uA | 138.3 (iload=0.002) | - | - | met (budget 109 uA; 137.0 uA by block at 0 mA: fast loop 70.2, bandgap 18.7, slowamp 18.5, biasblk 15.6, idac 14.1 of which 2.8 from vin) |
+| ipd_hot | <= 2 uA (stretch) | 0.1259 (temp=125, vdd=1.98) | 0.03614 (temp=125, vdd=1.98) | 0.7546 (temp=125, vdd=1.98) | stretch, met |
 | model_wake | >= -15 and <= 15 % | - | - | - | not built (milestone 3), pending |
 | logic_bench | <= 0 | - | - | - | not built (milestone 3), pending |
 | logic_reset | <= 0 | - | - | - | not built (milestone 3), pending |
 | flow_route | <= 0 | - | - | - | not built (milestone 3), pending |
 | flow_slack_slow | >= 0 ns | - | - | - | not built (milestone 3), pending |
 | flow_slack_fast | >= 0 ns | - | - | - | not built (milestone 3), pending |
-| ipd_no_junction | <= 2 uA | 0.001695 (vdd=1.98) | 0.0003885 (vdd=1.98) | - | met (project row) |
+| ipd_no_junction | <= 2 uA | 0.001736 (vdd=1.98) | 0.0004307 (vdd=1.98) | - | met (project row) |
 | bg_collapse_recovery | <= 10 us | 4.34 (temp=-40) | 4.962 (temp=-40) | 3.954 (temp=-40) | met (project row) |
-| bg_single_state | >= 1 nA, 10 samples | - | 47.85 (temp=-40, sample 5) | 202.5 (temp=-40, sample 5) | met (project row; one DC solution in every run) |
-| load_step_rail | <= 5 % | 6.183 (temp=125, vdd=1.62) | 7.423 (temp=125, vdd=1.62) | 5.108 (temp=125, vdd=1.62) | missed at 125 C by the rise (attempts in doc/failures.md 19, 24, 28 to 31), pending (project row) |
-| load_step_iref | <= 2 % | 0.8434 (temp=-40, vdd=1.98) | 1.721 (temp=-40, vdd=1.98) | 0.6659 (temp=125, vdd=1.62) | met (project row) |
-| load_step_fast | <= 10 % (stretch) | 33.52 (temp=125, vdd=1.62) | 29.06 (temp=125, vdd=1.62) | 33.79 (temp=125, vdd=1.62) | stretch, missed (project row) |
-| kick_settled | <= 5 mV, 10 samples | 0.051 (temp=-40, vdd=1.98, sample 8) | 0.053 (temp=-40, vdd=1.98, sample 8) | 0.034 (temp=-40, vdd=1.98, sample 8) | met (project row) |
-| load_train_rail | <= 5 % | 6.387 (temp=125, vdd=1.62) | 7.638 (temp=125, vdd=1.62) | 5.325 (temp=125, vdd=1.62) | missed at 125 C by the rise (at -40 C at most 4.66, 4.23, 3.62 %; the ninth rise dips as the first), pending (project row) |
-| supply_step_iref | <= 1 % | 0.3208 (iload=0.002, temp=125) | 0.3011 (iload=0.002, temp=125) | 0.329 (iload=0.002, temp=125) | met (project row) |
-| supply_step_rail | <= 2 % | 0.6967 (iload=0, temp=125) | 0.7573 (iload=0, temp=125) | 0.6017 (iload=0, temp=125) | met (project row) |
+| bg_single_state | >= 1 nA, 10 samples | - | 47.85 (temp=-40, sample, 5) | 202.5 (temp=-40, sample, 5) | met (project row; one DC solution in every run) |
+| load_step_rail | <= 5 % | 5.273 (temp=125, vdd=1.62) | 6.111 (temp=125, vdd=1.62) | 5.136 (temp=125, vdd=1.62) | missed at 125 C by the rise (attempts in doc/failures.md 19, 24, 28 to 31, 36), pending (project row) |
+| load_step_iref | <= 2 % | 0.8357 (temp=-40, vdd=1.98) | 1.694 (temp=125, vdd=1.98) | 0.6798 (temp=125, vdd=1.62) | met (project row) |
+| load_step_fast | <= 10 % (stretch) | 30.96 (temp=125, vdd=1.62) | 27.5 (temp=125, vdd=1.62) | 30.29 (temp=125, vdd=1.62) | stretch, missed (project row) |
+| kick_settled | <= 5 mV, 10 samples | 0.045 (temp=-40, vdd=1.98, sample, 8) | 0.047 (temp=-40, vdd=1.98, sample, 8) | 0.032 (temp=-40, vdd=1.98, sample, 8) | met (project row) |
+| load_train_rail | <= 5 % | 5.561 (temp=125, vdd=1.62) | 6.395 (temp=125, vdd=1.62) | 5.453 (temp=125, vdd=1.62) | missed at 125 C by the rise (at -40 C at most 4.55, 4.25, 3.77 %; the ninth rise dips as the first), pending (project row) |
+| supply_step_iref | <= 1 % | 0.321 (iload=0.002, temp=125) | 0.3013 (iload=0.002, temp=125) | 0.3293 (iload=0.002, temp=125) | met (project row) |
+| supply_step_rail | <= 2 % | 0.6923 (iload=0, temp=125) | 0.7548 (iload=0, temp=125) | 0.5957 (iload=0, temp=125) | met (project row) |
 
 The planted fault (`tests/faults/standard_ssf_bias.patch`, the standard SSF bias on p1r) is
-aimed at psrr_1mhz (its shortest row); while that row misses at ss_cold without the fault, signoff
-cannot judge the fault, and it stands in `signoff/pending`. The verdict is SIGNOFF OPEN: every
-failed item stands in `signoff/pending`; `.ci/run` took 1417 s on 8 cores (on commit 5a9b03b,
+aimed at psrr_1mhz (its shortest row) and is caught there. The verdict is SIGNOFF OPEN: every
+failed item stands in `signoff/pending`; `.ci/run` took 1415 s on 8 cores (on commit e4d7cfe,
 2026-12-25). The quiescent current by block is from `ngspice -b benches/blocks/iq_split.sp` (tt,
 27 C, 1.8 V, 0 mA, 2026-12-25). The x window and p1's
 headroom are in doc/first-cut.md, the crossings in doc/corners.md, the review's findings and their

@@ -548,7 +548,7 @@ where an entry says so).
     doc/blocks/idac.md, "Headroom at ff, 125 C".
 
 36. **The rail's 1 MHz rejection at ss_cold, 125 C, 1.62 V, 2 mA after the supply-step repair (row
-    psrr_1mhz; missed by 0.29 dB, open).** With the idac's pair wells on pw (32) psrr_1mhz there is
+    psrr_1mhz; missed by 0.29 dB; fixed in the fast loop).** With the idac's pair wells on pw (32) psrr_1mhz there is
     -19.71 dB against -20 dB (-22.66 dB before; `.ci/run` on a clean clone, commit 482adfc,
     2026-12-25); every other point meets it. Found by swapping one block at a time into a copy of
     that run's deck (ngspice-45, 2026-12-25): the old idac gives -22.63 dB, the old bandgap or the
@@ -568,8 +568,32 @@ where an entry says so).
     4. the pair's wells on cs (no body effect): -19.73 dB;
     5. a feedforward capacitor from vin to vref at the macro (0.2, 0.5, 1 pF): -19.11, -18.26,
        -16.95 dB (the wrong phase).
-    Left: the fast loop's own rejection at 1 MHz at ss, 125 C, 1.62 V, 2 mA; a change there is a
-    change to the fast loop's compensation (pm_fast holds 46.8 deg at ss_cold), not tried here.
+    Then the fast loop's own rejection (fixed). At that point p1 (150 x 10 um) has gm 20.2 mS and
+    gds 0.49 mS (Vsd 0.258 V, Vdsat 0.172 V) and the loop gain at 1 MHz is 16.8 dB; x carries 1.0245
+    of vin's ripple, the excess that cancels p1's gds current to about 10 %, so the row reads
+    gds1 / (gm1 x the loop's gain from vreg to x), and CL does not help (it lowers both). Points run
+    on copies of the CI run's reg and loop_fast decks with the fast loop swapped (ngspice-45,
+    2026-12-25; psrr_1mhz at ss_cold, 125 C, 1.62 V, 2 mA / pm_fast worst of tt, ss_cold, ff_hot at
+    2 mA, -40 C, 1.98 V and ff_hot, 0 mA, 125 C, 1.98 V):
+    | point | psrr_1mhz | pm_fast |
+    |---|---|---|
+    | as built (p1 1500/0.5, mirror 32/1, Rc 1.7 k, CL 28 units) | -19.71 dB | 46.76 deg |
+    | CL 32 units | -19.65 | 46.10 (0 mA, 125 C) |
+    | Rc 14 um (about 2 k) | -19.94 | 42.37 |
+    | p1 1800/0.5 | -20.56 | 43.98 |
+    | mirror MPy/MPx 24/0.75 | -19.74 | 49.37 |
+    | mirror 16/0.5, Rc 15 um | -20.18 | 47.48 |
+    | p1 1800/0.5, mirror 16/0.5 (kept) | -20.65 | 49.67 |
+    | p1 2000/0.5, mirror 16/0.5 | -20.97 | 49.01 |
+    The wider p1 raises gm1/gds1 at that point; the shorter mirror (same W/L, so y stays high at
+    1.62 V) moves its pole from about 40 MHz out and buys the phase back. The wider p1 also raised the
+    dn half's gain on the rail: with MNbd2 at 6:1 it chattered in the middle of the 1 us ramp at ss,
+    125 C, 1.98 V (iref 2.54 % against 2 %; MNbd 5.5:1 cut to 4.6:1 cured it but lost the -40 C,
+    1.62 V rise, 5.20 % at tt). Kept: p1 1800/0.5, MPy/MPx 16/0.5, MPs 1.2 (the copy stays p1/1500 by
+    size) and MNbd2 2.5 (5:1). On the load_step decks the 125 C rise fell with it: 6.11 % (ss_cold,
+    was 7.42), 5.27 % (tt, was 6.18), 5.14 % (ff_hot, was 5.11), iref 1.69 % worst (ss_cold, 125 C,
+    1.98 V). Sign-off figures of the kept circuit are in doc/blocks/fastloop.md, section "The 1 MHz
+    rejection at 1.62 V, 125 C".
 
 ## The bandgap
 

@@ -43,7 +43,7 @@ The third cut changes the loop in three places:
   p3's current (MNg, MNh, 4 uA at rest) are compared with fixed sources (MPg 3.75 uA from the vp
   bias, MPh 6 uA from the vq bias). At rest MNg wins (dn near vss) and MPh wins (up near vin): both
   boosts are off and the small-signal loop is the one above. When p3's current falls below 94 %
-  (vreg about 4 mV low), the deficit flows into the diode MNgk and MNbd (5.5:1) pulls x down, with MNbd2 (6:1 more) while
+  (vreg about 4 mV low), the deficit flows into the diode MNgk and MNbd (5.5:1) pulls x down, with MNbd2 (5:1 more) while
   p1's copy is under the release (section "The dn half split by p1's current"); above
   150 % the excess flows out of MPhk and MPbu (7.5:1) pulls x up. Cd (1.1 pF, vreg to vp) raises
   MPg's current while vreg falls fast, which brings the dn half in earlier. MPh's gate vq is a
@@ -59,9 +59,11 @@ The third cut changes the loop in three places:
   mismatch) or, made strong, cut the dn half during the ramp (the rise 12..33 %). That lag charged
   but hardly discharged (finding R4.13); it is now 0.15 us with a release and a power-down state,
   and a rail clamp slaved to the up half takes the fall at 125 C (section "The lag's release").
-- **p1 is hvt L=0.5, 150 x 10 um** (was L=1, 1500 um): half the gate (x's capacitance) at the same
-  W/L x 2, so the boost slews x faster, and in saturation at ss, 125 C, 1.62 V, 2 mA with the rail at
-  1.4175 V. Its replicas p1b and p1r follow (L=0.5, W=40, 10 um fingers, xschem/core_sch.py).
+- **p1 is hvt L=0.5, 180 x 10 um** (was L=1, 1500 um, then L=0.5, 150 x 10 um): a shorter gate (x's
+  capacitance) so the boost slews x faster, and in saturation at ss, 125 C, 1.62 V, 2 mA with the rail
+  at 1.4175 V. Its replicas p1b and p1r follow its flavour, L and 10 um finger (L=0.5, W=40,
+  xschem/core_sch.py); the replicas carry a fixed 10 uA, so p1's finger count is free. The 180th finger
+  came with the 1 MHz repair (section "The 1 MHz rejection at 1.62 V, 125 C").
 
 ## Ports
 
@@ -87,11 +89,11 @@ above its well and the transmission gate of the second cut is gone.
 
 | device | size | why |
 |---|---|---|
-| MP1 * | pfet_01v8_hvt L=0.5 W=1500 nf=150 | pass device; replicas p1b, p1r at L=0.5, 10 um fingers |
+| MP1 * | pfet_01v8_hvt L=0.5 W=1800 nf=180 | pass device; replicas p1b, p1r at L=0.5, 10 um fingers; its gm/gds at 2 mA, ss, 125 C, 1.62 V sets the 1 MHz rejection (150 fingers: -19.71 dB, failure 36) |
 | MP3 * | pfet_01v8_lvt L=2 W=200 nf=20 | unchanged: vset in the OTA's swing; p3r is its half |
 | MNd | nfet_01v8 L=1 W=20 nf=2 | fold diode, 20 uA; L=1 keeps f's pole far above the crossing (L=4 lost the margin, failure 18) |
 | MNm | nfet_01v8 L=1 W=8 nf=2 | 2:5 copy, 8 uA into y |
-| MPy, MPx | pfet_01v8 L=1 W=32 | mirror into x; wide, so y stays high at 1.62 V (DC rejection at 1.62 V, failure 17) |
+| MPy, MPx | pfet_01v8 L=0.5 W=16 | mirror into x; W/L = 32, so y stays high at 1.62 V (DC rejection at 1.62 V, failure 17); L=0.5 puts the mirror pole past twice the crossing (L=1, W=32: pm_fast 3.7 deg less, failure 36) |
 | MN2 (n2) | nfet_01v8 L=1 W=8 nf=2 | 4 x ib = 8 uA; same L and current as MNm (their gds cancel at x) |
 | MNib | nfet_01v8 L=1 W=2 | ib diode; unit of MNv, n2, MNbl |
 | MNbl | nfet_01v8 L=1 W=18 nf=9 | bleeder 18 uA: p1 never below 38 uA |
@@ -99,12 +101,12 @@ above its well and the transmission gate of the second cut is gone.
 | MNvq, MPvq | nfet L=1 W=2; pfet L=4 W=4 | vq bias, 2 uA: the up source's gate, which Cd does not reach (failure 24) |
 | MPg, MNg | pfet L=4 W=7.5; nfet L=1 W=4 | dn comparator: 3.75 uA against a 4 uA copy of p3 |
 | MNgk, MNbd | nfet L=0.15 W=0.5; W=2.75 | rectifier diode and 5.5:1 pull-down of x at every load (5:1 let the first dip at tt, -40 C, 1.62 V reach 4.96 %); 8:1 chattered in the middle of a 1 us ramp at ss, -40 C, 1.98 V (iref 3.25 %, failure 31), 10:1 and more limit-cycled at heavy load (failure 24) |
-| MNbd2 | nfet L=0.15 W=3 | 6:1 more pull-down of x, only while p1 is light (both switches on): 11.5:1 for a ramp's first dip, which needs it at 125 C (failure 31) |
+| MNbd2 | nfet L=0.15 W=2.5 | 5:1 more pull-down of x, only while p1 is light (both switches on): 10.5:1 for a ramp's first dip, which needs it at 125 C (failure 31); 6:1 with p1 at 180 fingers chattered in the ramp at ss, 125 C, 1.98 V (iref 2.54 %, failure 36) |
 | MPsw | pfet_01v8_lvt L=0.35 W=6, gate ld, well on x | MNbd2's drain switch from x: on while ld is near vss, opens as soon as ld rises where x is low (-40 C) |
 | MNsw; MPq, MNi | nfet L=0.15 W=4, gate lt; pfet L=4 W=1 on vq (0.5 uA), nfet L=1 W=4 (4 x MNs1, gate ld) | MNbd2's source switch: lt falls once the copy passes the release, whatever x is (MPsw alone stayed on at 125 C, 1.98 V, x near 1 V: iref 2.18 %) |
 | MPh, MNh | pfet L=4 W=12; nfet L=1 W=4 | up comparator: 6 uA against the same 4 uA copy |
 | MPhk, MPbu | pfet L=0.5 W=1; W=7.5 | rectifier diode and 7.5:1 pull-up of x; 15:1 limit-cycled under mismatch at 2 mA, -40 C, 1.98 V (failure 24) |
-| MPs, MNs1, MNs2 | pfet_01v8_hvt L=0.5 W=1; nfet L=1 W=1, W=6 | a copy of p1's current (p1/800 at 2 mA) less MNrel's sink, six times, taken off dn: the dn half is off at a steady heavy load (section "The lag's release") |
+| MPs, MNs1, MNs2 | pfet_01v8_hvt L=0.5 W=1.2 (p1/1500 by size); nfet L=1 W=1, W=6 | a copy of p1's current (p1/800 at 2 mA) less MNrel's sink, six times, taken off dn: the dn half is off at a steady heavy load (section "The lag's release") |
 | MNrel | nfet L=2 W=1, gate ib | about 0.5 uA sink on ld (ib / 4 by size): empties the lag at light load; W=0.5 held ldf at 0.28 V after 2 us off at ss, 125 C (failure 29) |
 | MNlpd | nfet L=0.15 W=1, gate pd_v | ld, and ldf through Rld, at vss in power-down |
 | Rld, Cldf | res_high_po W=0.35 L=328 (about 0.3 Mohm); MIM 16 x 16 (about 0.5 pF) | the 0.15 us lag on MNs2's gate: longer than a cycle's swing, shorter than a 1 us load ramp; 0.2 and 0.3 us let the dn half cycle late in the ramp at ss, -40 C, 1.98 V (failure 29) |
@@ -310,10 +312,46 @@ at 0 mA (139.47 / 138.31 before: MPq's 0.5 uA at heavy load); ipd_hot 0.128 uA, 
 0.0017 uA; wake_rail 3.77 us, wake_iref 3.05 us (tt). All met; none of these runs, nor the
 load_step and load_train runs above, needed the transient operating point. reg was not re-run.
 
+## The 1 MHz rejection at 1.62 V, 125 C (failure 36)
+
+With the idac's pair wells moved off vin (finding R4.14) the rail's 1 MHz rejection at ss, 125 C,
+1.62 V, 2 mA read -19.71 dB: there p1 (then 150 x 10 um) runs with Vsd 0.258 V against Vdsat
+0.172 V, gm 20.2 mS and gds 0.49 mS, and the row is about gds1 over gm1 times the loop's gain from
+vreg to x (16.8 dB at 1 MHz); CL lowers both and does not help. p1 went to 180 fingers (gm1/gds1 up
+at that point), and the mirror MPy/MPx to 16/0.5 (the same W/L, so y stays high at 1.62 V) to move
+its pole out and buy the phase back. The wider p1 raised the dn half's gain on the rail, which
+chattered in the ramp at ss, 125 C, 1.98 V (iref 2.54 %) until MNbd2 went from 6:1 to 5:1; MPs went
+to W=1.2 so that the copy stays p1/1500 by size. The points run on the way are in failure 36.
+
+From `.ci/run` on a clean clone of commit e4d7cfe (`signoff run signoff/alnrailref.toml`, its
+spec/values.csv), 2026-12-25, against the CI run on commit 5a9b03b:
+
+| row | limit | tt | ss_cold | ff_hot | before (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|---|
+| psrr_1mhz | <= -20 dB at 2 mA | -21.98 dB | -20.65 dB | -23.43 dB (all 125 C, 1.62 V) | -21.21 / -19.71 / -22.87 dB |
+| pm_fast | >= 45 deg | 51.28 deg (2 mA, -40 C, 1.98 V) | 50.50 deg (the same) | 49.67 deg (0 mA, 125 C, 1.98 V) | 47.42 / 46.76 / 47.69 deg |
+| psrr_dc | <= -45 dB | -52.84 dB | -52.92 dB | -51.93 dB (all 0 mA, -40 C, 1.62 V) | -50.68 dB worst |
+| psrr_dc_mismatch | <= -45 dB, 20 samples | -48.95 dB | -50.28 dB | -46.35 dB (sample 10, 0 mA, 125 C, 1.98 V) | -47.12 dB worst |
+| load_step_rail | <= 5 % | **5.27 %** | **6.11 %** | **5.14 %** (all 125 C, 1.62 V) | 6.18 / 7.42 / 5.11 % |
+| load_step_iref | <= 2 % | 0.84 % | 1.69 % (125 C, 1.98 V) | 0.68 % | 1.72 % worst |
+| load_train_rail | <= 5 % | **5.56 %** | **6.40 %** | **5.45 %** (all 125 C, 1.62 V) | 6.39 / 7.64 / 5.33 % |
+| load_step_fast (stretch) | <= 10 % | 30.96 % | 27.50 % | 30.29 % | 33.5 / 29.1 / 33.8 % |
+| kick_settled | <= 5 mV | 0.045 mV | 0.047 mV | 0.032 mV (sample 8) | 0.053 mV worst |
+| supply_step_iref / _rail | <= 1 % / 2 % | 0.32 / 0.69 % | 0.30 / 0.75 % | 0.33 / 0.60 % | 0.33 / 0.76 % worst |
+| wake_rail / wake_iref | <= 10 us | 5.38 / 3.80 us | 6.29 / 6.12 us | 5.36 / 5.95 us | 6.29 / 6.12 us worst |
+| iq | <= 150 uA (tt) | 138.25 uA (2 mA) | | | 138.9 uA |
+
+load_step_rail by point (rise or fall, the larger, %; the same run): -40 C 4.34 / 2.57 (tt, 1.62 /
+1.98 V), 4.03 / 3.24 (ss_cold), 3.56 / 2.71 (ff_hot); 125 C 5.27 / 5.05 (tt), 6.11 / 5.89
+(ss_cold), 5.14 / 4.36 (ff_hot). The 125 C rise fell by 0.9 to 1.3 % at tt and ss_cold; it still
+misses (section "Not met / open"). The reg runs that needed the transient operating point: 3 of
+868 (ff_hot, -40 C, 1.62 V, mismatch samples 9, 12, 18), the bandgap start-up's (failure 35).
+
 ## Not met / open
 
-- load_step_rail and load_train_rail at 125 C, by the rise: 6.16 % (tt), 7.41 % (ss_cold), 5.09 %
-  (ff_hot) and 5.06..7.62 % against 5 % (the falls at 125 C 4.2..4.3 % since the rail clamp,
+- load_step_rail and load_train_rail at 125 C, by the rise: 5.27 % (tt), 6.11 % (ss_cold), 5.14 %
+  (ff_hot) and 5.45..6.40 % against 5 % (CI on commit e4d7cfe, section "The 1 MHz rejection at 1.62 V,
+  125 C") (the falls at 125 C 4.2..4.3 % since the rail clamp,
   failure 30). The dn half is needed to the ramp's end at 125 C and must fade by mid-ramp at
   -40 C, where at full strength it chatters (failure 31) and at a steady heavy load cycles
   (failures 16, 24, 28); the split of failure 31 gives the full strength for the first dip only.
@@ -324,7 +362,7 @@ load_step and load_train runs above, needed the transient operating point. reg w
   decayed); load_kick holds the rail settled there, load_step does not step that way.
 - load_step_fast (stretch, 100 ns edges): 7.2..25.5 % (section "The lag's release"); the boost
   moves x too slowly for 20 mA/us.
-- psrr_1mhz at ff_hot, -40 C, 1.62 V, 2 mA: -21.7 dB, 1.7 dB inside the limit.
+- psrr_1mhz at ss_cold, 125 C, 1.62 V, 2 mA: -20.65 dB, 0.65 dB inside the limit (CI on commit e4d7cfe).
 - p1's Vdsat at ss, 125 C, 2 mA is 0.173 V (R2.4 proposed 0.15 V); p1 is in saturation there.
 - The boost's thresholds are ratios of L=4 PMOS and L=1 NMOS copies of small devices; their spread
   under mismatch is run through psrr_dc_mismatch (720 operating points) and through load_kick (load
