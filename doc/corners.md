@@ -63,7 +63,7 @@ low.
    compliance limit vreg - 0.55 V at most cases: every bench runs the DAC at or beyond its stated
    range, where it still holds.
 5. Met at every crossing: rail 1.346 to 1.369 V; psrr_dc -50.21 dB worst (ss, res low, -40 C,
-   1.62 V, 0 mA); with vdig 0.36 V below or above vin the power-down current at most 0.024 uA. The
+   1.62 V, 0 mA); the bandgap's start-up 0.5974 to 0.5991 V; with vdig 0.36 V below or above vin the power-down current at most 0.024 uA. The
    quiescent current reads 108.1 to 175.8 uA; the row iq holds at tt only, and the table's
    "missed" against 150 uA at ss with res low (155.7 to 175.8 uA) is the script's comparison, not
    a locked row's.
