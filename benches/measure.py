@@ -1,12 +1,12 @@
-"""Measurements that the ALNRAILREF benches make from ngspice's output, and the one runner of
-the whole macro that the command benches (loop.py, trim.py) share.
+"""Measurements that the ALNRAILREF benches in Python make from ngspice's output, and the one
+runner of the whole macro for the Python command bench (trim.py). The loop-gain bench is Tcl
+(benches/loop.tcl) and takes the same measurements from benches/measure.tcl.
 
 Each function takes plain numbers and raises MeasureError where its input can't give an answer:
 a missing or garbled file, a loop with no unity-gain crossing, a signal that never settles.
 A measurement that can't be made is never returned as a figure.
 """
 
-import cmath
 import math
 import os
 import re
@@ -37,63 +37,6 @@ def read_columns(path, count):
     if not rows:
         raise MeasureError(f"{path} holds no data")
     return rows
-
-
-def tian_loop_gain(vd1, vl1, ip2):
-    """Loop gain T from Tian's two-injection break (Middlebrook's general formula).
-
-    Run 1 injects a series voltage between the driver side d and the load side l of the break:
-    vd1 and vl1 are the two sides' voltages. Run 2 injects a unit current into the load side with
-    the series source at 0: ip2 is the current through the series source from d to l.
-    Tv = -vd1/vl1, Ti = -ip2/(1 + ip2), T = (Tv Ti - 1)/(Tv + Ti + 2), written so that a break at a
-    gate (no current into the load side, 1 + ip2 = 0) divides by nothing.
-    """
-    if vl1 == 0:
-        raise MeasureError("the load side of the break did not move under voltage injection")
-    tv = -vd1 / vl1
-    return (-tv * ip2 - 1 - ip2) / (tv * (1 + ip2) + 2 + ip2)
-
-
-def phase_margin(freqs, gains):
-    """(phase margin in degrees, unity-gain frequency in Hz) of a loop gain T(f).
-
-    T is positive and real at low frequency for negative feedback. Where |T| falls through 1 more
-    than once, the worst (smallest) margin is returned with its frequency. The phase is unwrapped
-    from the lowest frequency, so a lag beyond 180 degrees gives a negative margin.
-    """
-    if len(freqs) != len(gains) or len(freqs) < 2:
-        raise MeasureError("the loop gain needs at least two frequencies, one gain each")
-    if any(b <= a for a, b in zip(freqs, freqs[1:])):
-        raise MeasureError("frequencies must rise")
-    if any(not cmath.isfinite(g) for g in gains):
-        raise MeasureError("the loop gain holds a value that is not finite")
-    phases, last = [], None
-    for gain in gains:
-        angle = math.degrees(cmath.phase(gain))
-        if last is not None:
-            angle += 360 * round((last - angle) / 360)
-        phases.append(angle)
-        last = angle
-    if abs(phases[0]) > 90:
-        raise MeasureError(f"the loop gain's phase at {freqs[0]:g} Hz is {phases[0]:.0f} deg: not negative feedback")
-    if abs(gains[0]) <= 1:
-        raise MeasureError(f"the loop gain is {abs(gains[0]):.3g} at {freqs[0]:g} Hz: no unity-gain crossing")
-    found = []
-    for i in range(len(freqs) - 1):
-        a, b = abs(gains[i]), abs(gains[i + 1])
-        if a >= 1 > b:
-            share = math.log(a) / (math.log(a) - math.log(b))
-            f = math.exp(math.log(freqs[i]) + share * (math.log(freqs[i + 1]) - math.log(freqs[i])))
-            phase = phases[i] + share * (phases[i + 1] - phases[i])
-            found.append((180 + phase, f))
-    if not found:
-        raise MeasureError(f"|T| is still {abs(gains[-1]):.3g} at {freqs[-1]:g} Hz: no unity-gain crossing in the sweep")
-    pm, f = min(found)
-    if not -180 <= pm <= 180:
-        # The phase jumped by more than half a turn between two points (a sharp resonance), so the
-        # unwrapped margin is ambiguous: no figure rather than a wrong one.
-        raise MeasureError(f"the unwrapped margin at {f:.4g} Hz is {pm:.0f} deg: the phase turned past a full circle")
-    return pm, f
 
 
 def settle_time(times, values, start, end, tolerance, tail=0.2e-6):

@@ -33,7 +33,8 @@ own cascode MNfc and the cascodes are a quarter as wide; see "Rail dips".
 | iref | sourced from vreg, I0 (0.8 + 0.4 code/256), 0 in power-down |
 
 Loop `loop_iref`: break it at **MNf's gate** (the amplifier's output ao drives it; copy
-the project's bench `loop_iref` (benches/loop.py) moves MNf's gate off ao in its own copy of the netlist).
+the project's bench `loop_iref` (benches/loop.tcl) moves MNf's gate off ao in its own copy of the netlist,
+picking MNf out as the nfet_01v8_lvt with its gate on ao and its source on vr).
 
 ## Devices
 
