@@ -2,13 +2,14 @@
 #   make        netlist every leaf block from its xschem schematic, then run the whole macro at tt
 #   make test   everything CI runs: netlists, the project's own tests, signoff on every configuration
 #   make crossings  the crossings, once, outside CI: benches/crossings.tcl writes doc/corners.md
+#   make layout     the drawn core (biasblk + slowamp): build/layout/core.mag and core.gds
 SHELL := /bin/bash
 BLOCKS := bandgap biasblk slowamp fastloop idac pdctl
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all netlists macro test unit signoff pending clean crossings
+.PHONY: all netlists macro test unit signoff pending clean crossings layout
 all: netlists macro
 
 netlists: $(NETLISTS)
@@ -20,6 +21,20 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -iq 'symbol not found\|not found' build/xschem/$*.log || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# The core's schematic netlist, for LVS against the drawn core and for its own row: the two leaf
+# blocks and the hand-written level above them. It holds kit devices only (no ideal wire loads).
+build/xschem/core.spice: build/xschem/biasblk.spice build/xschem/slowamp.spice netlist/core.spice
+	cat $^ > $@
+
+# The drawn core: one Magic Tcl script places and wires the kit's generated devices.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/core.gds build/xschem/core.spice
+
+build/layout/core.gds build/layout/core.mag &: layout/core.tcl
+	@mkdir -p build/layout; rm -f build/layout/core.gds build/layout/core.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 < /dev/null || { tail -30 build/layout/core.log; exit 1; }
+	@test -s build/layout/core.gds || { tail -30 build/layout/core.log; echo "no build/layout/core.gds"; exit 1; }
 
 macro: netlists
 	signoff sim signoff/alnrailref.toml macro --corner tt

@@ -12,8 +12,6 @@
 .subckt core vin vss pd_v pdb_v vbg ib1 ib2 vref pbias vset
 xbias vin vss pd_v pdb_v vbg ib1 vref pbias biasblk
 xslow vin vss pd_v pdb_v ib2 vref pbias vset slowamp
-* Estimated wire load of pbias between the two blocks (p1b to p1r, side by side, about 60 um of
-* metal 2): 50 fF, referenced to vin as every capacitance on pbias is [R1.2]. It goes when the core
-* is drawn and extracted.
-Cw_pbias pbias vin 50f
+* pbias carries no estimated wire load here: the core is drawn (layout/core.tcl), and its
+* extracted netlist holds the wiring of pbias, repl and vset.
 .ends core

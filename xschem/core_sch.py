@@ -177,8 +177,6 @@ s.append(mos('MNdr', 'nfet_01v8', S['dr_l'], S['dr_w'], S['dr_nf'], 'dr', 'dr', 
              'dr diode: the copy of the fast loop fold diode MNd (same L, 10 um fingers, half the width for p3r 10 uA): dr = Vgs at p3 density, as p3 drain f, so p3r Vsd = repl - dr equals p3 Vsd and neither follows vin'))
 if S['cs_w'] > 0:
     s.append(mim('Cs', 'vset', 'vss', S['cs_w'], S['cs_w'], 'vset to vss, %.2f pF: holds p3 gate against its Cgs to vreg (fast loop PM); slow loop UGF 0.38..0.50 MHz at tt' % (2e-3*(S['cs_w']+0.15)**2)))
-s.append(capa('Cw_repl', 'repl', 'vss', '50f', 'estimated wire load on repl (ideal C, lost to extraction once drawn)'))
-s.append(capa('Cw_vset', 'vset', 'vss', '100f', 'estimated wire load on vset (ideal C, lost to extraction once drawn)'))
 s.append(mos('MNpd1', 'nfet_01v8', 0.5, 1, 1, 'vset', 'pd_v', 'vss', 'vss', 'pd: vset clamped to vss'))
 s.append(mos('MNpd6', 'nfet_01v8', 0.5, 1, 1, 'repl', 'pd_v', 'vss', 'vss', 'pd: repl to vss: p3r (gate vset = 0) carries nothing, its drain dr falls to vss with it'))
 s.append(mos('MPpd3', 'pfet_01v8', 0.5, 1, 1, 'vbp', 'pdb_v', 'vin', 'vin', 'pd: vbp to vin, fold sources and cascodes off'))

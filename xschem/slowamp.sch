@@ -151,57 +151,47 @@ C {lab_pin.sym} 1280 810 0 1 {name=l68 lab=vss}
 T {vset to vss, 9.84 pF: holds p3 gate against
 its Cgs to vreg (fast loop PM); slow loop
 UGF 0.38..0.50 MHz at tt} 1410 740 0 0 0.18 0.18 {}
-C {capa.sym} 1920 780 0 0 {name=Cw_repl value=50f}
-C {lab_pin.sym} 1920 750 0 1 {name=l69 lab=repl}
-C {lab_pin.sym} 1920 810 0 1 {name=l70 lab=vss}
-T {estimated wire load on repl (ideal C, lost
-to extraction once drawn)} 2050 740 0 0 0.18 0.18 {}
-C {capa.sym} 2560 780 0 0 {name=Cw_vset value=100f}
-C {lab_pin.sym} 2560 750 0 1 {name=l71 lab=vset}
-C {lab_pin.sym} 2560 810 0 1 {name=l72 lab=vss}
-T {estimated wire load on vset (ideal C, lost
-to extraction once drawn)} 2690 740 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MNpd1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l73 lab=vset}
-C {lab_pin.sym} 20 1070 0 1 {name=l74 lab=vss}
-C {lab_pin.sym} -20 1040 0 0 {name=l75 lab=pd_v}
-C {lab_pin.sym} 20 1040 0 1 {name=l76 lab=vss}
-T {pd: vset clamped to vss} 130 1000 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1040 0 0 {name=MNpd6 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 1010 0 1 {name=l77 lab=repl}
-C {lab_pin.sym} 660 1070 0 1 {name=l78 lab=vss}
-C {lab_pin.sym} 620 1040 0 0 {name=l79 lab=pd_v}
-C {lab_pin.sym} 660 1040 0 1 {name=l80 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 780 0 0 {name=MNpd1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 750 0 1 {name=l69 lab=vset}
+C {lab_pin.sym} 1940 810 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 1900 780 0 0 {name=l71 lab=pd_v}
+C {lab_pin.sym} 1940 780 0 1 {name=l72 lab=vss}
+T {pd: vset clamped to vss} 2050 740 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 780 0 0 {name=MNpd6 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 750 0 1 {name=l73 lab=repl}
+C {lab_pin.sym} 2580 810 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} 2540 780 0 0 {name=l75 lab=pd_v}
+C {lab_pin.sym} 2580 780 0 1 {name=l76 lab=vss}
 T {pd: repl to vss: p3r (gate vset = 0) carries
-nothing, its drain dr falls to vss with it} 770 1000 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 1040 0 0 {name=MPpd3 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 1010 0 1 {name=l81 lab=vin}
-C {lab_pin.sym} 1300 1070 0 1 {name=l82 lab=vbp}
-C {lab_pin.sym} 1260 1040 0 0 {name=l83 lab=pdb_v}
-C {lab_pin.sym} 1300 1040 0 1 {name=l84 lab=vin}
+nothing, its drain dr falls to vss with it} 2690 740 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MPpd3 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 1 {name=l77 lab=vin}
+C {lab_pin.sym} 20 1070 0 1 {name=l78 lab=vbp}
+C {lab_pin.sym} -20 1040 0 0 {name=l79 lab=pdb_v}
+C {lab_pin.sym} 20 1040 0 1 {name=l80 lab=vin}
 T {pd: vbp to vin, fold sources and cascodes
-off} 1410 1000 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1040 0 0 {name=MNpd2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 1010 0 1 {name=l85 lab=ib}
-C {lab_pin.sym} 1940 1070 0 1 {name=l86 lab=vss}
-C {lab_pin.sym} 1900 1040 0 0 {name=l87 lab=pd_v}
-C {lab_pin.sym} 1940 1040 0 1 {name=l88 lab=vss}
-T {pd: mirror gates to vss} 2050 1000 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2560 1040 0 0 {name=MNpd3 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2580 1010 0 1 {name=l89 lab=fa}
-C {lab_pin.sym} 2580 1070 0 1 {name=l90 lab=vss}
-C {lab_pin.sym} 2540 1040 0 0 {name=l91 lab=pd_v}
-C {lab_pin.sym} 2580 1040 0 1 {name=l92 lab=vss}
-T {pd: fold a to vss} 2690 1000 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MNpd4 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l93 lab=fb}
-C {lab_pin.sym} 20 1330 0 1 {name=l94 lab=vss}
-C {lab_pin.sym} -20 1300 0 0 {name=l95 lab=pd_v}
-C {lab_pin.sym} 20 1300 0 1 {name=l96 lab=vss}
-T {pd: fold b to vss (st follows through MNinb)} 130 1260 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1300 0 0 {name=MNpd5 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 1270 0 1 {name=l97 lab=nm}
-C {lab_pin.sym} 660 1330 0 1 {name=l98 lab=vss}
-C {lab_pin.sym} 620 1300 0 0 {name=l99 lab=pd_v}
-C {lab_pin.sym} 660 1300 0 1 {name=l100 lab=vss}
-T {pd: mirror node to vss} 770 1260 0 0 0.18 0.18 {}
+off} 130 1000 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1040 0 0 {name=MNpd2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 1010 0 1 {name=l81 lab=ib}
+C {lab_pin.sym} 660 1070 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 620 1040 0 0 {name=l83 lab=pd_v}
+C {lab_pin.sym} 660 1040 0 1 {name=l84 lab=vss}
+T {pd: mirror gates to vss} 770 1000 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1040 0 0 {name=MNpd3 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 1010 0 1 {name=l85 lab=fa}
+C {lab_pin.sym} 1300 1070 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 1260 1040 0 0 {name=l87 lab=pd_v}
+C {lab_pin.sym} 1300 1040 0 1 {name=l88 lab=vss}
+T {pd: fold a to vss} 1410 1000 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1040 0 0 {name=MNpd4 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 1010 0 1 {name=l89 lab=fb}
+C {lab_pin.sym} 1940 1070 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 1900 1040 0 0 {name=l91 lab=pd_v}
+C {lab_pin.sym} 1940 1040 0 1 {name=l92 lab=vss}
+T {pd: fold b to vss (st follows through MNinb)} 2050 1000 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 1040 0 0 {name=MNpd5 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 1010 0 1 {name=l93 lab=nm}
+C {lab_pin.sym} 2580 1070 0 1 {name=l94 lab=vss}
+C {lab_pin.sym} 2540 1040 0 0 {name=l95 lab=pd_v}
+C {lab_pin.sym} 2580 1040 0 1 {name=l96 lab=vss}
+T {pd: mirror node to vss} 2690 1000 0 0 0.18 0.18 {}
