@@ -268,9 +268,9 @@ foreach key [array names land] {
 }
 
 # ---------------------------------------------------------------- the MIM capacitors
-# Columns of units drawn by the generator (nx 1, ny n: it joins the units of a column), placed
-# side by side so that the bottom plates (metal 3) of each row of units abut and merge; the top plates are joined on metal 4
-# above the array, the bottom plate is taken out on metal 4 under it, both on to the spine.
+# Columns of units drawn by the generator (nx 1, ny n: it joins the units of a column), side by
+# side at its own spacing; the top plates are joined on metal 4 above the array, the bottom
+# plates on metal 4 under it, and both go on to the spine.
 proc mimcol {inst w ny x y} {
     box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst w $w l $w nx 1 ny $ny
@@ -286,10 +286,10 @@ set caps {{b_Cc 30 3 3 cz vin} {s_Cs 28.58 3 2 vset vss} {b_Cv 22 1 1 vref vss}}
 foreach cp $caps {
     lassign $cp name w nx ny tn bn
     # one column drawn at x = 0 gives the offset of its outline from the generator's anchor;
-    # then every column is drawn so that the outlines abut, right to left up to capx
+    # then the columns are drawn left to right, the last one ending at capx
     set b [mimcol ${name}_probe $w $ny 0 0]
     select cell ${name}_probe; delete; select clear
-    set cw [expr {[lindex $b 2] - [lindex $b 0]}]
+    set cw [expr {[lindex $b 2] - [lindex $b 0] + 1.2}]   ;# the generator's own spacing of units
     set hh [expr {[lindex $b 3] - [lindex $b 1]}]
     set xl [expr {$capx - $cw * $nx}]
     for {set i 0} {$i < $nx} {incr i} { mimcol ${name}_$i $w $ny [expr {$xl + $cw * $i - [lindex $b 0]}] [expr {$capy - [lindex $b 1]}] }
