@@ -15,8 +15,8 @@
 # channel above its row; every gate and resistor bottom end falls to the channel below. A channel
 # holds one metal-2 track per net (rising nets in its lower half, falling nets in its upper half,
 # so that no two drops meet). A net seen in more than one channel half, or a port, reaches its
-# spine trunk; the capacitors join the spine on metal 4. Ports are labelled on their trunks at
-# the top edge.
+# spine trunk; the capacitors join the spine on metal 4. Ports are labelled on their trunks, at
+# the upper end.
 
 set pdk $::env(PDK_ROOT)/sky130A
 set out [file normalize build/layout]
@@ -62,71 +62,75 @@ set mos {guard 1 topc 0 botc 1}
 set res {guard 1 wmax 0 w 1}
 
 set rows {}
-# row 1: the mirrors on ib1 (8 um fingers) and ib2 (7 um fingers); the bias pair between them,
-# fingers D A A B B B B A A D on a common source sa (dummies tied to sa, so that they short out).
+# Each row starts with the devices of pbias, vref and repl, next to the spine, so that the
+# sensitive nets run short.
+# row 1: the bias pair, fingers D A A B B B B A A D on a common source sa (MNa: A, MNb: B;
+# dummies tied to sa, so that they short out), then the mirrors on ib1 (8 um fingers) and ib2
+# (7 um fingers).
 lappend rows [list \
-  [list b_MNib  $N  "w 8 l 1 nf 1 $mos"   {vss ib1} {ib1} vss] \
-  [list b_MNt   $N  "w 8 l 1 nf 3 $mos"   [alt vss sa 4] [rep ib1 3] vss] \
-  [list b_MNbs2 $N  "w 8 l 1 nf 15 $mos"  [alt vss bs 16] [rep ib1 15] vss] \
   [list b_MNab  $NL "w 10 l 1 nf 10 $mos" {sa sa pm sa pbias sa pbias sa pm sa sa} \
                                           {sa tap tap vbg vbg vbg vbg tap tap sa} vss] \
+  [list b_MNt   $N  "w 8 l 1 nf 3 $mos"   [alt vss sa 4] [rep ib1 3] vss] \
+  [list b_MNib  $N  "w 8 l 1 nf 1 $mos"   {vss ib1} {ib1} vss] \
+  [list b_MNbs2 $N  "w 8 l 1 nf 15 $mos"  [alt vss bs 16] [rep ib1 15] vss] \
+  [list s_MNbp  $N  "w 7 l 1 nf 1 $mos"   {vss vbp} {ib2} vss] \
   [list s_MNib  $N  "w 7 l 1 nf 3 $mos"   [alt vss ib2 4] [rep ib2 3] vss] \
-  [list s_MNt   $N  "w 7 l 1 nf 6 $mos"   [alt vss st 7] [rep ib2 6] vss] \
-  [list s_MNbp  $N  "w 7 l 1 nf 1 $mos"   {vss vbp} {ib2} vss] ]
-# row 2: the slow pair as four 4 um units A B B A (separate sources, so separate diffusions, each
-# in its own ring); bottom mirror MNma/MNmb on a shared source; the power-down switches.
+  [list s_MNt   $N  "w 7 l 1 nf 6 $mos"   [alt vss st 7] [rep ib2 6] vss] ]
+# row 2: the boost switch and the detector; the slow pair as four 4 um units A B B A (separate
+# sources, so separate diffusions, each in its own ring); the switches; the bottom mirror
+# MNma/MNmb on a shared source; the dr diode.
 lappend rows [list \
+  [list b_MNbs1 $N  "w 2 l 0.5 nf 1 $mos" {bs pbias} {det} vss] \
+  [list b_MNdet $N  "w 1 l 1 nf 1 $mos"   {vss det} {vref} vss] \
+  [list b_MNpd1 $N  "w 1 l 0.5 nf 1 $mos" {vss vref} {pd_v} vss] \
   [list s_MNina1 $N "w 4 l 2 nf 1 $mos"   {sna fa} {vref} vss] \
   [list s_MNinb1 $N "w 4 l 2 nf 1 $mos"   {snb fb} {repl} vss] \
   [list s_MNinb2 $N "w 4 l 2 nf 1 $mos"   {snb fb} {repl} vss] \
   [list s_MNina2 $N "w 4 l 2 nf 1 $mos"   {sna fa} {vref} vss] \
+  [list s_MNpd6 $N  "w 1 l 0.5 nf 1 $mos" {vss repl} {pd_v} vss] \
+  [list s_MNpd1 $N  "w 1 l 0.5 nf 1 $mos" {vss vset} {pd_v} vss] \
   [list s_MNm   $N  "w 2 l 4 nf 2 $mos"   {nm vss vset} {nm nm} vss] \
   [list s_MNdr  $N  "w 10 l 1 nf 1 $mos"  {vss dr} {dr} vss] \
-  [list b_MNdet $N  "w 1 l 1 nf 1 $mos"   {vss det} {vref} vss] \
-  [list b_MNbs1 $N  "w 2 l 0.5 nf 1 $mos" {bs pbias} {det} vss] \
-  [list b_MNpd1 $N  "w 1 l 0.5 nf 1 $mos" {vss vref} {pd_v} vss] \
   [list b_MNpd2 $N  "w 1 l 0.5 nf 1 $mos" {vss ib1} {pd_v} vss] \
-  [list s_MNpd1 $N  "w 1 l 0.5 nf 1 $mos" {vss vset} {pd_v} vss] \
-  [list s_MNpd6 $N  "w 1 l 0.5 nf 1 $mos" {vss repl} {pd_v} vss] \
   [list s_MNpd2 $N  "w 1 l 0.5 nf 1 $mos" {vss ib2} {pd_v} vss] \
   [list s_MNpd3 $N  "w 1 l 0.5 nf 1 $mos" {vss fa} {pd_v} vss] \
   [list s_MNpd4 $N  "w 1 l 0.5 nf 1 $mos" {vss fb} {pd_v} vss] \
   [list s_MNpd5 $N  "w 1 l 0.5 nf 1 $mos" {vss nm} {pd_v} vss] ]
-# row 3: MPma/MPmb (D A A B B D), MP1b/MP1r (D A A B B B B A A D: A = MP1b on vref, B = MP1r on
-# repl; one diffusion, one orientation, dummies on vin), the switches and the cascodes.
+# row 3: MP1b/MP1r (D A A B B B B A A D: A = MP1b on vref, B = MP1r on repl; one diffusion, one
+# orientation, dummies on vin), MPma/MPmb (D A A B B D), the switches, the cascodes.
 lappend rows [list \
-  [list b_MPm   $PH "w 10 l 2 nf 6 $mos"  {vin vin pm vin pbias vin vin} {vin pm pm pm pm vin} vin] \
   [list MP1     $PH "w 10 l 0.5 nf 10 $mos" {vin vin vref vin repl vin repl vin vref vin vin} \
                                           [concat vin [rep pbias 8] vin] vin] \
-  [list b_MPdet $PH "w 1 l 1 nf 1 $mos"   {vin det} {vref} vin] \
+  [list b_MPm   $PH "w 10 l 2 nf 6 $mos"  {vin vin pm vin pbias vin vin} {vin pm pm pm pm vin} vin] \
   [list b_MPpd1 $P  "w 1 l 0.5 nf 1 $mos" {vin pbias} {pdb_v} vin] \
+  [list b_MPdet $PH "w 1 l 1 nf 1 $mos"   {vin det} {vref} vin] \
   [list b_MPpd2 $P  "w 1 l 0.5 nf 1 $mos" {vin pm} {pdb_v} vin] \
   [list b_MPpd3 $P  "w 1 l 0.5 nf 1 $mos" {vin sa} {pdb_v} vin] \
-  [list s_MPpd3 $P  "w 1 l 0.5 nf 1 $mos" {vin vbp} {pdb_v} vin] \
-  [list s_MPbp  $P  "w 2 l 4 nf 1 $mos"   {vin vbp} {vbp} vin] \
+  [list s_MPcb  $P  "w 8 l 0.5 nf 2 $mos" {fb vset fb} {vbp vbp} vin] \
   [list s_MPca  $P  "w 8 l 0.5 nf 2 $mos" {fa nm fa} {vbp vbp} vin] \
-  [list s_MPcb  $P  "w 8 l 0.5 nf 2 $mos" {fb vset fb} {vbp vbp} vin] ]
-# row 4: the fold sources, units of two fingers a b b a a b on a common vin source, dummies at
-# both ends; p3r in its own well, ring and source on repl.
+  [list s_MPbp  $P  "w 2 l 4 nf 1 $mos"   {vin vbp} {vbp} vin] \
+  [list s_MPpd3 $P  "w 1 l 0.5 nf 1 $mos" {vin vbp} {pdb_v} vin] ]
+# row 4: p3r in its own well, ring and source on repl; the fold sources, units of two fingers
+# a b b a a b on a common vin source, dummies at both ends.
 lappend rows [list \
+  [list s_MP3r  $PL "w 10 l 2 nf 10 $mos" [alt repl dr 11] [rep vset 10] repl] \
   [list s_MPt   $P  "w 2 l 4 nf 14 $mos"  {vin vin fa vin fb vin fb vin fa vin fa vin fb vin vin} \
-                                          [concat vin [rep vbp 12] vin] vin] \
-  [list s_MP3r  $PL "w 10 l 2 nf 10 $mos" [alt repl dr 11] [rep vset 10] repl] ]
-# row 5: the divider, units left to right: dummy RT1 RB1 RT2 RB2 RT3 RB3 RT4 RB4 RT5 dummy (the
-# top units' centroid and the bottom units' centroid both sit on the middle unit); Rdega/Rdegb
-# between dummies; Rz.
+                                          [concat vin [rep vbp 12] vin] vin] ]
+# row 5: Rz; the divider, units left to right: dummy RT1 RB1 RT2 RB2 RT3 RB3 RT4 RB4 RT5 dummy
+# (the top units' centroid and the bottom units' centroid both sit on the middle unit);
+# Rdega/Rdegb between dummies.
 lappend rows [list \
+  [list b_Rz    $R  "l 20 nx 1 $res"  {pbias} {cz} vss] \
   [list b_Rdiv  $R  "l 45 nx 11 $res" {vss vref db1 dt2 db1 dt2 db3 dt4 db3 dt4 vss} \
                                       {vss dt1 tap dt1 db2 dt3 db2 dt3 vss tap vss} vss] \
-  [list s_Rdeg  $R  "l 60 nx 4 $res"  {vss st st vss} {vss sna snb vss} vss] \
-  [list b_Rz    $R  "l 20 nx 1 $res"  {pbias} {cz} vss] ]
+  [list s_Rdeg  $R  "l 60 nx 4 $res"  {vss st st vss} {vss sna snb vss} vss] ]
 
 set ports {vin vss pd_v pdb_v vbg ib1 ib2 vref pbias vset}
 
 # ---------------------------------------------------------------- geometry rules of the wiring
 set gap 2.5        ;# between the guard rings of neighbours in a row
 set tp 0.7         ;# track pitch in a channel (metal 2, 0.3 wide)
-set sp 0.8         ;# trunk pitch in the spine (metal 3, 0.3 wide)
+set sp 1.2         ;# trunk pitch in the spine (metal 3, 0.3 wide)
 set cm 1.2         ;# margin between a channel's outer tracks and the rows
 set x0 0.0         ;# left edge of the rows (ring centre line of the first device)
 
@@ -144,6 +148,23 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
 }
 for {set c 0} {$c <= $nrows} {incr c} { foreach h {0 1} { if {![info exists half($c,$h)]} { set half($c,$h) {} } } }
+
+# The spine: every port, every capacitor's net and every net seen in more than one channel half,
+# in this order from the rows outward. A sensitive trunk lies between two quiet ones of its own
+# reference: pbias (which rides on vin) between vin and pdb_v (at vin in operation), vref and vbg
+# between vss and pd_v (at 0 in operation), tap between the ib diodes, repl beside ib2. The
+# tracks of each channel half are sorted in the same order, so their neighbours are the same.
+set capnets {vin cz vref vss vset}
+set order {vin pbias pdb_v pm vbp fa fb cz nm dr det bs sa snb sna st vset repl ib2 tap ib1 vbg pd_v vref vss}
+set count {}
+foreach key [array names half] { foreach n $half($key) { dict incr count $n } }
+set spine {}
+foreach n [concat $order [lsort [dict keys $count]]] {
+    if {[lsearch $spine $n] >= 0} continue
+    if {[lsearch $ports $n] >= 0 || [lsearch $capnets $n] >= 0 || ([dict exists $count $n] && [dict get $count $n] > 1)} { lappend spine $n }
+}
+proc rank {n} { global spine; set i [lsearch $spine $n]; return [expr {$i < 0 ? 1000 : $i}] }
+foreach key [array names half] { set half($key) [lsort -command {apply {{a b} {expr {[rank $a] - [rank $b]}}}} $half($key)] }
 
 # ---------------------------------------------------------------- placement
 load core_place
@@ -242,17 +263,7 @@ foreach d $devs {
     drop $sx $by2 [expr {$r+1}] 0 $ring
 }
 
-# ---------------------------------------------------------------- the spine and the tracks
-# a net goes to the spine if it is a port, a capacitor's, or seen in more than one channel half
-set capnets {vin cz vref vss vset}
-set count {}
-foreach key [array names land] {
-    lassign [split $key ,] c h n
-    dict incr count $n
-}
-set spine {}
-foreach n [concat $ports $capnets] { if {[lsearch $spine $n] < 0} { lappend spine $n } }
-foreach n [lsort [dict keys $count]] { if {[dict get $count $n] > 1 && [lsearch $spine $n] < 0} { lappend spine $n } }
+# ---------------------------------------------------------------- the tracks
 set xs0 [expr {$x0 - 3.0}]
 foreach n $spine { set tx($n) [expr {$xs0 - [lsearch $spine $n] * $sp}]; set ty($n) {} }
 foreach key [array names land] {
@@ -345,12 +356,12 @@ foreach cp $caps {
 }
 
 # ---------------------------------------------------------------- trunks, ports
-set ytopall [expr {max($y, $capy) + 2.0}]
 foreach n $spine {
     set l $ty($n)
-    if {[lsearch $ports $n] >= 0} { lappend l $ytopall }
     if {[llength $l] == 0} continue
-    vwire metal3 $tx($n) [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l] 0.3
+    # a trunk reaches 1.5 um past its last track, where a port's label sits
+    set ytrunk($n) [expr {[tcl::mathfunc::max {*}$l] + 1.5}]
+    vwire metal3 $tx($n) [tcl::mathfunc::min {*}$l] $ytrunk($n) 0.3
 }
 
 # ---------------------------------------------------------------- one flat cell, labelled
@@ -360,7 +371,7 @@ load core
 set i 0
 foreach n $ports {
     incr i
-    box values [format %.3fum [expr {$tx($n) - 0.15}]] [format %.3fum [expr {$ytopall - 0.6}]] [format %.3fum [expr {$tx($n) + 0.15}]] [format %.3fum $ytopall]
+    box values [format %.3fum [expr {$tx($n) - 0.15}]] [format %.3fum [expr {$ytrunk($n) - 0.6}]] [format %.3fum [expr {$tx($n) + 0.15}]] [format %.3fum $ytrunk($n)]
     label $n n metal3
     port make $i
 }
