@@ -35,8 +35,10 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.zoom_fit()
-    view.save_image_with_options(PNG, 900, 1050, 0, 0, 0, db.DBox(), False)
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+    view.zoom_box(box)
+    width = 900
+    view.save_image_with_options(PNG, width, round(width * box.height() / box.width()), 0, 0, 0, box, False)
     print(f"{PNG}: {os.path.getsize(PNG)} bytes")
 
 

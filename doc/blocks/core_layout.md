@@ -1,0 +1,86 @@
+# core: the layout of the bias block and the slow amplifier
+
+`layout/core.tcl` (`make layout`) draws biasblk and slowamp as one flat cell `core` with the ports
+of `.subckt core` (vin vss pd_v pdb_v vbg ib1 ib2 vref pbias vset), each labelled on its metal-3
+trunk. Every device is the kit's own generator (`magic::gencell`); the script places and wires
+them. The schematic for LVS and for the row is `build/xschem/core.spice` (biasblk, slowamp and
+the `.subckt core` of netlist/core.spice), which holds kit devices only: the ideal wire loads
+Cw_pbias (50 fF), Cw_repl (50 fF) and Cw_vset (100 fF) are gone from the schematics, and the
+extraction carries the wiring instead. Picture: `doc/layout_core.png` (`$PYTHON_EXE
+layout/plot_core.py`).
+
+![core layout](../layout_core.png)
+
+## Floorplan
+
+223.2 x 194.6 um, 43,432 um2 (core.area_um2). Left: the MIM capacitors (Cc 3 x 3 units of
+30 x 30 um, Cs 3 x 2 units of 28.58 x 28.58 um, Cv 22 x 22 um), 2/3 of the area. Middle: the
+spine, one vertical metal-3 trunk per net that leaves its channel (25 trunks, 1.2 um pitch).
+Right: five rows of devices, each in its own guard ring, bottom to top:
+
+| row | devices |
+|---|---|
+| 1 | MNa/MNb (interdigitated), MNt, MNib, MNbs2 (ib1 mirror); MNbp, MNib, MNt (ib2 mirror) |
+| 2 | MNbs1, MNdet, MNpd1; MNina/MNinb (four units A B B A); pd switches; MNma/MNmb; MNdr |
+| 3 | MP1b/MP1r (common-centroid); MPma/MPmb; MPpd1..3, MPdet; MPcb, MPca, MPbp, MPpd3 |
+| 4 | MP3r (its own well, on repl); MPta/MPtb (interleaved) |
+| 5 | Rz; the divider RT1..5, RB1..4; Rdega/Rdegb |
+
+Wiring: each source/drain stripe, guard ring and resistor top end rises on metal 3 to the
+channel above its row, each gate and resistor bottom end falls to the channel below; a channel
+has one metal-2 track per net, the rising ones in its lower half and the falling ones in its
+upper half, so that no two drops meet. The caps join the spine on metal 4. Each row starts with
+the devices of pbias, vref and repl, nearest the spine, so that those nets run short.
+
+## Matching, and why
+
+- MP1b and MP1r (pfet_01v8_hvt L=0.5, 4 x 10 um each): one diffusion of ten fingers, dummy,
+  MP1b MP1b, MP1r MP1r, MP1r MP1r, MP1b MP1b, dummy (two-finger units A B B A, drains shared
+  inside each unit, sources on vin); one orientation, the same neighbours, dummies (gate, source,
+  drain on vin) at both ends. The replica holds repl only as well as p1r copies p1b: a
+  gradient across the pair would be an offset of repl against vref.
+- MNa/MNb (nfet_01v8_lvt L=1, 4 x 10 um): the same ABBA pattern on the common source sa, dummies
+  tied to sa at both ends. The pair's offset is vref's error (x 2.25).
+- MNina/MNinb (nfet_01v8 L=2 W=8): their sources are apart (sna, snb, the degeneration), so no
+  diffusion can be shared: four 4 um units, each in its own ring, in a row A B B A.
+- The divider: eleven res_high_po 1 x 45 um in one generator array, dummy RT1 RB1 RT2 RB2 RT3 RB3
+  RT4 RB4 RT5 dummy: the top string's centroid and the bottom string's centroid are both the
+  middle unit, so a linear gradient leaves the 5:4 ratio (vref = 2.25 vbg). Dummies: both ends on
+  vss.
+- Rdega/Rdegb (1 x 60 um): dummy A B dummy in one array. MPta/MPtb: one diffusion, units
+  a b b a a b between vin dummies. MPma/MPmb: one diffusion, a a b b between vin dummies.
+- Shielding in the spine: pbias (which rides on vin) runs between the vin and pdb_v trunks (pdb_v
+  sits at vin in operation), vref and vbg between vss and pd_v (at 0 in operation), tap between
+  the ib diodes; the tracks of each channel are sorted in the same order.
+
+## Results
+
+All on 2026-12-25:
+
+| check | result | command |
+|---|---|---|
+| DRC, KLayout deck (one thread) and Magic's full rules | no violation | `signoff run signoff/core.toml -j 2` |
+| LVS | 53 devices and 10 ports match | same run |
+| extraction (capacitance) | 2301 fF of wiring, no resistors; build/extracted/core.spice | `signoff extract signoff/core.toml core` |
+| row core_vref (vref, V; 1.323..1.377) | tt 1.35283, ss_cold 1.35240, ff_hot 1.35331 | `signoff run signoff/core.toml -j 2`: SIGNOFF PASS |
+
+The row's worst figure is ff_hot, 1.35331 V, 23.7 mV under its 1.377 V bound (ss_cold 1.35240 V
+is 29.4 mV over 1.323 V). No run needed ngspice's transient fallback. Mismatch was not simulated.
+
+## Wiring capacitance against the estimates it replaces
+
+Sums of every capacitor of the extracted netlist on the net (`signoff extract signoff/core.toml
+core`, 2026-12-25):
+
+| net | estimate | extracted | of which |
+|---|---|---|---|
+| pbias | 50 fF (to vin) | 56.1 fF | 16.7 to vin, 16.5 to vss, 7.1 to pm, 2.3 to vref |
+| repl | 50 fF (to vss) | 109.1 fF | 43.5 to vss, 23.2 to vset, 11.0 to dr, 6.4 to vin |
+| vset | 100 fF (to vss) | 527.1 fF | 467.9 to vss, of which about 412 fF is Cs's plates (below) |
+
+Magic counts the metal-4 top plate of each MIM over its metal-3 bottom plate as wiring (84 aF/um2,
+the metal4-over-metal3 overlap of the kit's extraction rules) on top of the MIM device itself:
+about 412 fF on vset (Cs, 4,900 um2), 681 fF between cz and vin (Cc, 8,100 um2) and 41 fF on vref
+(Cv), about 4% of each capacitor. Without it, vset's wiring is about 115 fF. pbias and repl stay
+over their estimates (by 12% and by 2.2 times); the rows of the whole macro see them once the core's
+extracted netlist is simulated there.
