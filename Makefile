@@ -48,7 +48,7 @@ unit:
 
 # Every configuration in signoff/, whole; it ends with its verdict. SIGNOFF OPEN exits 0 and
 # counts as green only because every item that failed stands in signoff/pending.
-signoff: netlists
+signoff: netlists layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; done

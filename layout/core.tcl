@@ -6,11 +6,12 @@
 # Every device is drawn by the kit's own generator (magic::gencell, key-value pairs); this script
 # places them and wires them. Floorplan, bottom to top, right of a column of vertical metal-3
 # trunks (the spine), with the MIM capacitors left of the spine:
-#   row 1  NMOS mirrors on ib1 and ib2, the bias pair MNa/MNb (interdigitated, ABBA, dummies)
-#   row 2  the slow pair MNina/MNinb (four units A B B A), bottom mirror, dr diode, switches
-#   row 3  PMOS: mirror MPma/MPmb, MP1b/MP1r (common-centroid, ABBA, dummies), switches, cascodes
-#   row 4  PMOS: the fold sources MPta/MPtb (interleaved, dummies) and p3r (its own well on repl)
-#   row 5  the divider (nine units interleaved T B T B ..., dummies at both ends), Rdeg pair, Rz
+#   row 1  the bias pair MNa/MNb (interdigitated, ABBA, dummies), the mirrors on ib1 and ib2
+#   row 2  boost switch, detector, the slow pair MNina/MNinb (four units A B B A), switches,
+#          bottom mirror, dr diode
+#   row 3  PMOS: MP1b/MP1r (common-centroid, ABBA, dummies), mirror MPma/MPmb, switches, cascodes
+#   row 4  PMOS: p3r (its own well on repl), the fold sources MPta/MPtb (interleaved, dummies)
+#   row 5  Rz, the divider (nine units interleaved T B T B ..., dummies at both ends), Rdeg pair
 # Wiring: every source/drain stripe, resistor top end and guard ring rises on metal 3 to the
 # channel above its row; every gate and resistor bottom end falls to the channel below. A channel
 # holds one metal-2 track per net (rising nets in its lower half, falling nets in its upper half,
@@ -18,7 +19,6 @@
 # spine trunk; the capacitors join the spine on metal 4. Ports are labelled on their trunks, at
 # the upper end.
 
-set pdk $::env(PDK_ROOT)/sky130A
 set out [file normalize build/layout]
 file mkdir $out/cells
 foreach f [glob -nocomplain $out/cells/*.mag] { file delete $f }
@@ -167,7 +167,7 @@ proc rank {n} { global spine; set i [lsearch $spine $n]; return [expr {$i < 0 ? 
 foreach key [array names half] { set half($key) [lsort -command {apply {{a b} {expr {[rank $a] - [rank $b]}}}} $half($key)] }
 
 # ---------------------------------------------------------------- placement
-load core_place
+cellname rename (UNNAMED) core_place
 box values 0 0 0 0
 set y [expr {-$cm}]
 set devs {}
@@ -196,8 +196,6 @@ for {set r 0} {$r <= $nrows} {incr r} {
         set x [expr {[lindex $bb 2] + $gap}]
         set top [expr {max($top, [lindex $bb 3])}]
     }
-    set rowtop($r) $top
-    set rowright($r) $x
     set y $top
 }
 
@@ -248,6 +246,7 @@ foreach d $devs {
         if {[llength $stripes] != [llength $up] || [llength $gates] != [llength $down]} {
             error "$inst: [llength $stripes] stripes and [llength $gates] gates drawn, [llength $up] and [llength $down] listed"
         }
+        # contacts taller than wide are source/drain stripes (left to right), the others gate pads;
         # a stripe's via sits near its top, a gate's on its pad
         foreach k $stripes n $up {
             lassign $k kx ky kw kh
