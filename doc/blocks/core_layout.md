@@ -62,7 +62,8 @@ All on 2026-12-25:
 | DRC, KLayout deck (one thread) and Magic's full rules | no violation | `signoff run signoff/core.toml -j 2` |
 | LVS | 53 devices and 10 ports match | same run |
 | extraction (capacitance) | 2301 fF of wiring, no resistors; build/extracted/core.spice | `signoff extract signoff/core.toml core` |
-| row core_vref (vref, V; 1.323..1.377) | tt 1.35283, ss_cold 1.35240, ff_hot 1.35331 | `signoff run signoff/core.toml -j 2`: SIGNOFF PASS |
+| row core_vref (vref, V; 1.323..1.377) | tt 1.35283, ss_cold 1.35240, ff_hot 1.35331 | same run |
+| fault p3r_well_on_vin (p3r's well on vin, tests/faults/p3r_well_on_vin.patch) | caught by lvs (p3r's body on vin) | same run: SIGNOFF PASS |
 
 The row's worst figure is ff_hot, 1.35331 V, 23.7 mV under its 1.377 V bound (ss_cold 1.35240 V
 is 29.4 mV over 1.323 V). No run needed ngspice's transient fallback. Mismatch was not simulated.
