@@ -76,10 +76,11 @@ lappend rows [list \
   [list s_MNbp  $N  "w 7 l 1 nf 1 $mos"   {vss vbp} {ib2} vss] \
   [list s_MNib  $N  "w 7 l 1 nf 3 $mos"   [alt vss ib2 4] [rep ib2 3] vss] \
   [list s_MNt   $N  "w 7 l 1 nf 6 $mos"   [alt vss st 7] [rep ib2 6] vss] ]
-# row 2: the boost switch and the detector; the slow pair as four 4 um units A B B A (separate
+# row 2: repl's switch, the boost switch and the detector; the slow pair as four 4 um units A B B A (separate
 # sources, so separate diffusions, each in its own ring); the switches; the bottom mirror
 # MNma/MNmb on a shared source; the dr diode.
 lappend rows [list \
+  [list s_MNpd6 $N  "w 1 l 0.5 nf 1 $mos" {vss repl} {pd_v} vss] \
   [list b_MNbs1 $N  "w 2 l 0.5 nf 1 $mos" {bs pbias} {det} vss] \
   [list b_MNdet $N  "w 1 l 1 nf 1 $mos"   {vss det} {vref} vss] \
   [list b_MNpd1 $N  "w 1 l 0.5 nf 1 $mos" {vss vref} {pd_v} vss] \
@@ -87,7 +88,6 @@ lappend rows [list \
   [list s_MNinb1 $N "w 4 l 2 nf 1 $mos"   {snb fb} {repl} vss] \
   [list s_MNinb2 $N "w 4 l 2 nf 1 $mos"   {snb fb} {repl} vss] \
   [list s_MNina2 $N "w 4 l 2 nf 1 $mos"   {sna fa} {vref} vss] \
-  [list s_MNpd6 $N  "w 1 l 0.5 nf 1 $mos" {vss repl} {pd_v} vss] \
   [list s_MNpd1 $N  "w 1 l 0.5 nf 1 $mos" {vss vset} {pd_v} vss] \
   [list s_MNm   $N  "w 2 l 4 nf 2 $mos"   {nm vss vset} {nm nm} vss] \
   [list s_MNdr  $N  "w 10 l 1 nf 1 $mos"  {vss dr} {dr} vss] \
@@ -155,7 +155,7 @@ for {set c 0} {$c <= $nrows} {incr c} { foreach h {0 1} { if {![info exists half
 # between vss and pd_v (at 0 in operation), tap between the ib diodes, repl beside ib2. The
 # tracks of each channel half are sorted in the same order, so their neighbours are the same.
 set capnets {vin cz vref vss vset}
-set order {vin pbias pdb_v pm vbp fa fb cz nm dr det bs sa snb sna st vset repl ib2 tap ib1 vbg pd_v vref vss}
+set order {vin pbias pdb_v vss vref pd_v vbg ib1 tap ib2 repl st vset sna snb sa bs det dr nm cz fb fa vbp pm}
 set count {}
 foreach key [array names half] { foreach n $half($key) { dict incr count $n } }
 set spine {}

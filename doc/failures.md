@@ -725,5 +725,8 @@ L3. **pbias coupled to vref.** With the spine in port order and the port trunks 
     (17.3 fF to ib1, 11.9 fF to pdb_v). Fix: the spine in a shielding order (pbias between vin and
     pdb_v; vref and vbg between vss and pd_v), the tracks of each channel sorted alike, each row
     led by the devices of pbias, vref and repl, trunks ending at their last track: pbias 56.1 fF
-    (16.7 fF to vin, 16.5 fF to vss, 2.3 fF to vref), vbg 11.8 fF. Still over the estimates it
-    replaces: pbias 56.1 fF against 50 fF, repl 109.1 fF against 50 fF (43.5 fF of it to vss).
+    (16.7 fF to vin, 16.5 fF to vss, 2.3 fF to vref), vbg 11.8 fF, repl 109.1 fF. Second order of
+    the spine (the ground-referenced trunks next to pbias's group, repl's switch first in its row):
+    pbias 56.1 fF (21.5 fF to vss, 16.7 fF to vin, 2.9 fF to vref), vbg 10.6 fF, repl 95.8 fF. Still
+    over the estimates they replace: pbias 56.1 fF against 50 fF, repl 95.8 fF against 50 fF
+    (40.7 fF of it to vss); pbias's trunk runs 155 um, up to Rz in the top row.

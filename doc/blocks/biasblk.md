@@ -105,7 +105,7 @@ macro (reg bench, tt), carried from vbg (x2.25); it was not worked on here.
 - vref at 1 MHz is -33..-35 dB: it sets the slow amplifier's vset ripple at 1 MHz (see slowamp.md).
   The 50 fF pbias wire is modelled to vss; routed between vin shields it would be vin-referenced and
   take about half of Cgnd away (not simulated). As drawn (the note on the core's layout), pbias
-  runs between the vin and pdb_v trunks: 56.1 fF extracted, 16.7 fF of it to vin, 16.5 fF to vss
+  runs between the vin and pdb_v trunks: 56.1 fF extracted, 16.7 fF of it to vin, 21.5 fF to vss
   (`signoff extract signoff/core.toml core`, 2026-12-25).
 - Mismatch, ss at 125 C, ff at -40 C and the supply sweep were not run.
 - Cc is 16.3 pF (8,100 um2 of MIM).

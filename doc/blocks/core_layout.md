@@ -50,8 +50,9 @@ the devices of pbias, vref and repl, nearest the spine, so that those nets run s
 - Rdega/Rdegb (1 x 60 um): dummy A B dummy in one array. MPta/MPtb: one diffusion, units
   a b b a a b between vin dummies. MPma/MPmb: one diffusion, a a b b between vin dummies.
 - Shielding in the spine: pbias (which rides on vin) runs between the vin and pdb_v trunks (pdb_v
-  sits at vin in operation), vref and vbg between vss and pd_v (at 0 in operation), tap between
-  the ib diodes; the tracks of each channel are sorted in the same order.
+  sits at vin in operation), vref between vss and pd_v (at 0 in operation), vbg between pd_v and
+  ib1, tap between the ib diodes, repl beside ib2; the tracks of each channel are sorted in the
+  same order.
 
 ## Results
 
@@ -61,7 +62,7 @@ All on 2026-12-25:
 |---|---|---|
 | DRC, KLayout deck (one thread) and Magic's full rules | no violation | `signoff run signoff/core.toml -j 2` |
 | LVS | 53 devices and 10 ports match | same run |
-| extraction (capacitance) | 2301 fF of wiring, no resistors; build/extracted/core.spice | `signoff extract signoff/core.toml core` |
+| extraction (capacitance) | 2291 fF of wiring, no resistors; build/extracted/core.spice | `signoff extract signoff/core.toml core` |
 | row core_vref (vref, V; 1.323..1.377) | tt 1.35283, ss_cold 1.35240, ff_hot 1.35331 | same run |
 | fault p3r_well_on_vin (p3r's well on vin, tests/faults/p3r_well_on_vin.patch) | caught by lvs (p3r's body on vin) | same run: SIGNOFF PASS |
 
@@ -75,13 +76,13 @@ core`, 2026-12-25):
 
 | net | estimate | extracted | of which |
 |---|---|---|---|
-| pbias | 50 fF (to vin) | 56.1 fF | 16.7 to vin, 16.5 to vss, 7.1 to pm, 2.3 to vref |
-| repl | 50 fF (to vss) | 109.1 fF | 43.5 to vss, 23.2 to vset, 11.0 to dr, 6.4 to vin |
-| vset | 100 fF (to vss) | 527.1 fF | 467.9 to vss, of which about 412 fF is Cs's plates (below) |
+| pbias | 50 fF (to vin) | 56.1 fF | 21.5 to vss, 16.7 to vin, 3.2 to sa, 2.9 to vref |
+| repl | 50 fF (to vss) | 95.8 fF | 40.7 to vss, 16.3 to vset, 10.7 to dr, 8.4 to vin |
+| vset | 100 fF (to vss) | 526.2 fF | 465.6 to vss, of which about 412 fF is Cs's plates (below) |
 
 Magic counts the metal-4 top plate of each MIM over its metal-3 bottom plate as wiring (84 aF/um2,
 the metal4-over-metal3 overlap of the kit's extraction rules) on top of the MIM device itself:
 about 412 fF on vset (Cs, 4,900 um2), 681 fF between cz and vin (Cc, 8,100 um2) and 41 fF on vref
-(Cv), about 4% of each capacitor. Without it, vset's wiring is about 115 fF. pbias and repl stay
-over their estimates (by 12% and by 2.2 times); the rows of the whole macro see them once the core's
+(Cv), about 4% of each capacitor. Without it, vset's wiring is about 114 fF. pbias and repl stay
+over their estimates (by 12% and by 1.9 times); the rows of the whole macro see them once the core's
 extracted netlist is simulated there.

@@ -67,7 +67,7 @@ is negative. The vset load (Cs 9.8 pF, p3's gate, p3r's gate, the wires) is the 
 | MPca, MPcb | pfet_01v8 L=0.5 W=16 nf=2 | cascodes on vbp, standard flavour (were lvt L=1 W=2): the fold sits 0.2..0.3 V under vin (was 0.5..0.6 V), so vset reaches vin - 0.45 V |
 | MNma, MNmb | nfet_01v8 L=4 W=2 | bottom mirror |
 | Cs | cap_mim_m3_1 70 x 70 (9.8 pF) to vss | holds p3's gate against its Cgs to vreg (fast loop PM); was 60 x 60 (7.2 pF) |
-| Cw_repl, Cw_vset | 50 fF, 100 fF ideal | estimated wire loads; removed from the schematic once the core was drawn (the note on the core's layout gives the extracted wiring: repl 109 fF, vset about 115 fF besides Cs) |
+| Cw_repl, Cw_vset | 50 fF, 100 fF ideal | estimated wire loads; removed from the schematic once the core was drawn (the note on the core's layout gives the extracted wiring: repl 96 fF, vset about 114 fF besides Cs) |
 | MNpd1..5, MPpd1..3 | 1/0.5 | power-down switches |
 
 ## Results
