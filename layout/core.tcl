@@ -151,9 +151,10 @@ for {set c 0} {$c <= $nrows} {incr c} { foreach h {0 1} { if {![info exists half
 
 # The spine: every port, every capacitor's net and every net seen in more than one channel half,
 # in this order from the rows outward. A sensitive trunk lies between two quiet ones of its own
-# reference: pbias (which rides on vin) between vin and pdb_v (at vin in operation), vref and vbg
-# between vss and pd_v (at 0 in operation), tap between the ib diodes, repl beside ib2. The
-# tracks of each channel half are sorted in the same order, so their neighbours are the same.
+# reference: pbias (which rides on vin) between vin and pdb_v (at vin in operation), vref between
+# vss and pd_v (at 0 in operation), vbg between pd_v and ib1, tap between the ib diodes, repl
+# beside ib2. The tracks of each channel half are sorted in the same order, so their neighbours
+# are the same.
 set capnets {vin cz vref vss vset}
 set order {vin pbias pdb_v vss vref pd_v vbg ib1 tap ib2 repl st vset sna snb sa bs det dr nm cz fb fa vbp pm}
 set count {}
