@@ -13,15 +13,16 @@ layout/plot_core.py`).
 
 ## Floorplan
 
-223.2 x 194.6 um, 43,432 um2 (core.area_um2). Left: the MIM capacitors (Cc 3 x 3 units of
-30 x 30 um, Cs 3 x 2 units of 28.58 x 28.58 um, Cv 22 x 22 um), 2/3 of the area. Middle: the
+223.2 x 194.6 um, 43,432 um2 (core.area_um2). Left, in a column 99 um wide: the MIM capacitors
+(Cc 3 x 3 units of 30 x 30 um, Cs 3 x 2 units of 28.58 x 28.58 um, Cv 22 x 22 um; 13,485 um2 of
+MIM, 31% of the cell). Middle: the
 spine, one vertical metal-3 trunk per net that leaves its channel (25 trunks, 1.2 um pitch).
 Right: five rows of devices, each in its own guard ring, bottom to top:
 
 | row | devices |
 |---|---|
 | 1 | MNa/MNb (interdigitated), MNt, MNib, MNbs2 (ib1 mirror); MNbp, MNib, MNt (ib2 mirror) |
-| 2 | MNbs1, MNdet, MNpd1; MNina/MNinb (four units A B B A); pd switches; MNma/MNmb; MNdr |
+| 2 | MNpd6, MNbs1, MNdet, MNpd1; MNina/MNinb (four units A B B A); MNpd1 (slowamp); MNma/MNmb; MNdr; the other pd switches |
 | 3 | MP1b/MP1r (common-centroid); MPma/MPmb; MPpd1..3, MPdet; MPcb, MPca, MPbp, MPpd3 |
 | 4 | MP3r (its own well, on repl); MPta/MPtb (interleaved) |
 | 5 | Rz; the divider RT1..5, RB1..4; Rdega/Rdegb |
