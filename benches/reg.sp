@@ -46,7 +46,8 @@ meas ac psrr_1mhz_db find psrr at=1e6
 let t_vbg = db(v(xdut.vbg)/v(vin))
 let t_vref = db(v(xdut.vref)/v(vin))
 let t_pbias = db((v(xdut.pbias)-v(vin))/v(vin))
-let t_repl = db(v(xdut.xcore.xslow.repl)/v(vin))
+* repl is inside the drawn core, whose extraction is flat: slowamp's net repl is xslow_repl there.
+let t_repl = db(v(xdut.xcore.xslow_repl)/v(vin))
 let t_vset = db(v(xdut.vset)/v(vin))
 meas ac vbg_dc_db find t_vbg at=10
 meas ac vbg_1mhz_db find t_vbg at=1e6
