@@ -9,9 +9,7 @@ import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # (generator, the file it writes beside itself)
-GENERATED = [("xschem/idac_sch.py", "xschem/idac.sch"), ("xschem/bandgap_sch.py", "xschem/bandgap.sch"),
-             ("xschem/core_sch.py", "xschem/biasblk.sch"), ("xschem/core_sch.py", "xschem/biasblk.sym"),
-             ("xschem/core_sch.py", "xschem/slowamp.sch"), ("xschem/core_sch.py", "xschem/slowamp.sym")]
+GENERATED = [("xschem/idac_sch.py", "xschem/idac.sch"), ("xschem/bandgap_sch.py", "xschem/bandgap.sch")]
 
 
 class GeneratedTest(unittest.TestCase):

@@ -1,7 +1,8 @@
 # biasblk: the replica-biased bias block (first cut)
 
-Schematic `xschem/biasblk.sch`, symbol `xschem/biasblk.sym`, netlist `build/xschem/biasblk.spice`
-(`make build/xschem/biasblk.spice`). Design decks `benches/blocks/core_op.sp`, `core_psrr.sp`,
+Schematic `xschem/biasblk.sch` (drawn by hand as a wired diagram: signal left to right, vin at the top,
+vss at the bottom, each size's reason beside its device), symbol `xschem/biasblk.sym`, netlist
+`build/xschem/biasblk.spice` (`make build/xschem/biasblk.spice`). Design decks `benches/blocks/core_op.sp`, `core_psrr.sp`,
 `core_loop.sp`, `core_wake.sp` (biasblk and slowamp together, as in the macro), plain ngspice-45 runs
 from a scratch folder. Every figure below is from the schematic (no layout), run on 2026-12-24; tt is
 1.8 V 27 C, ss_cold 1.62 V -40 C with high R and C, ff_hot 1.98 V 125 C with low R and C (deck copies

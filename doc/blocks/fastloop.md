@@ -36,7 +36,7 @@ The third cut changes the loop in three places:
   no device of the loop between x and vreg.
 - **The slow amplifier's replica follows.** p3r drained into dr, an hvt diode from vin that mimicked
   x. It now drains into MNdr, the half of MNd (same L, 10 um finger), so p3r's Vsd equals p3's and
-  neither follows vin (xschem/core_sch.py; repl is held at vss in power-down instead of vin, since dr
+  neither follows vin (xschem/slowamp.sch; repl is held at vss in power-down instead of vin, since dr
   is now a diode to vss). n2 and MNm are the same L and current, so their output conductances cancel
   at x, where x and y both follow vin.
 - **A dead-band slew boost on x** (the design review's finding R4.1, made proportional): copies of
@@ -61,7 +61,7 @@ The third cut changes the loop in three places:
   and a rail clamp slaved to the up half takes the fall at 125 C (section "The lag's release").
 - **p1 is hvt L=0.5, 150 x 10 um** (was L=1, 1500 um): half the gate (x's capacitance) at the same
   W/L x 2, so the boost slews x faster, and in saturation at ss, 125 C, 1.62 V, 2 mA with the rail at
-  1.4175 V. Its replicas p1b and p1r follow (L=0.5, W=40, 10 um fingers, xschem/core_sch.py).
+  1.4175 V. Its replicas p1b and p1r follow (L=0.5, W=40, 10 um fingers, xschem/biasblk.sch and xschem/slowamp.sch).
 
 ## Ports
 

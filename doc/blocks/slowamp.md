@@ -3,8 +3,9 @@
 The second cut (p3 and p3r at L=2, the slow OTA's tail, cascodes and dr diode, Cs 9.8 pF) is in
 "Second cut in the macro" below; the tables before it are the first cut's.
 
-Schematic `xschem/slowamp.sch`, symbol `xschem/slowamp.sym`, netlist `build/xschem/slowamp.spice`
-(`make build/xschem/slowamp.spice`). Design decks `benches/blocks/core_op.sp`, `core_psrr.sp`,
+Schematic `xschem/slowamp.sch` (drawn by hand as a wired diagram: signal left to right, vin at the top,
+vss at the bottom, each size's reason beside its device), symbol `xschem/slowamp.sym`, netlist
+`build/xschem/slowamp.spice` (`make build/xschem/slowamp.spice`). Design decks `benches/blocks/core_op.sp`, `core_psrr.sp`,
 `core_loop.sp`, `core_wake.sp` (biasblk and slowamp together, as in the macro), plain ngspice-45 runs
 from a scratch folder. Every figure below is from the schematic (no layout), run on 2026-12-24; tt is
 1.8 V 27 C, ss_cold 1.62 V -40 C with high R and C, ff_hot 1.98 V 125 C with low R and C. In the decks
@@ -67,7 +68,7 @@ is negative. The vset load (Cs 9.8 pF, p3's gate, p3r's gate, the wires) is the 
 | MPca, MPcb | pfet_01v8 L=0.5 W=16 nf=2 | cascodes on vbp, standard flavour (were lvt L=1 W=2): the fold sits 0.2..0.3 V under vin (was 0.5..0.6 V), so vset reaches vin - 0.45 V |
 | MNma, MNmb | nfet_01v8 L=4 W=2 | bottom mirror |
 | Cs | cap_mim_m3_1 70 x 70 (9.8 pF) to vss | holds p3's gate against its Cgs to vreg (fast loop PM); was 60 x 60 (7.2 pF) |
-| Cw_repl, Cw_vset | 50 fF, 100 fF ideal | estimated wire loads, lost to extraction once drawn |
+| (Cw_repl, Cw_vset) | (50 fF, 100 fF ideal, removed) | estimated wire loads; left out of the schematic since the core is being drawn in layout and its extraction replaces them |
 | MNpd1..5, MPpd1..3 | 1/0.5 | power-down switches |
 
 ## Results
