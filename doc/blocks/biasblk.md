@@ -95,6 +95,13 @@ point gave 95 deg at 105 kHz with 92 dB DC gain: an operating point with the ban
 zero (see slowamp.md); the next runs gave 70 deg there. vref at 1 MHz is -19.9..-25.3 dB in the
 macro (reg bench, tt), carried from vbg (x2.25); it was not worked on here.
 
+## Drawn schematic (2026-12-25)
+
+The schematic is now drawn by hand as a wired diagram with the same devices, nets and ports;
+pm_bias at tt is unchanged (62.83..72.09 deg, minimum at -40 C, 1.98 V; `signoff sim
+signoff/alnrailref.toml loop_bias --corner tt -j 2`, 2026-12-25, before and after). See the slowamp
+block note, section "Drawn schematic, wire loads out".
+
 ## Not met / open
 
 - Supply current: 15.6 uA from the vin pin at tt, inside the 17 uA budget; counting the 2 uA ib that

@@ -170,6 +170,39 @@ here (also loop_slow at tt, 125 C, 1.62 V in one run: vbg 0, "not negative feedb
 bandgap's currents at zero; they are op results, not wake transients, and need the bandgap's start
 checked in those decks.
 
+## Drawn schematic, wire loads out (2026-12-25)
+
+biasblk and slowamp are drawn by hand as wired diagrams; their netlists hold the same devices
+(names, models, sizes, fingers, terminal nets) and the same ports in the same order as the size
+tables they replace, except that slowamp's two ideal wire loads Cw_repl (50 fF) and Cw_vset
+(100 fF) are left out: the core is being drawn in layout and its extraction replaces them
+(tests/test_core_sch.py holds both netlists to their device lists). The instances come in another
+order in the netlist, so each mismatch sample draws other values for the core's devices: the
+nominal figures are the same, the mismatch rows are another draw of the same spread. A copy of the
+previous tree with only the two capacitors taken out gives the previous draw exactly (psrr_dc under
+mismatch at tt, 0 mA, -40 C, 1.62 V: -62.1..-49.8 dB there and before, -59.8..-46.8 dB now;
+`signoff sim signoff/alnrailref.toml reg --corner tt --at iload=0 --at temp=-40 --at vdd=1.62 -j 2`).
+
+Runs on the schematics, `signoff sim signoff/alnrailref.toml BENCH --corner C -j 2`, 2026-12-25
+(no run needed ngspice's transient fallback):
+
+| row (corner) | before (wire loads in) | now | at |
+|---|---|---|---|
+| rail (tt) | 1.3524..1.3615 V | 1.3524..1.3615 V | max at 0 mA, 27 C, 1.62 V |
+| rail_mismatch (tt) | 1.3381..1.3867 V | 1.3409..1.3937 V | max at 0 mA, sample 13 (before 2) |
+| psrr_dc (tt) | -52.84 dB worst | -52.84 dB worst | 0 mA, -40 C, 1.62 V |
+| psrr_dc_mismatch (tt) | -48.95 dB worst | -46.81 dB worst | now 0 mA, -40 C, 1.62 V, sample 15 (before 0 mA, 125 C, 1.98 V, sample 10) |
+| psrr_dc_stretch (tt) | -52.84 dB, 1 of 36 outside | the same | 0 mA, -40 C, 1.62 V |
+| psrr_1mhz (tt) | -21.98 dB worst | -21.98 dB worst | 2 mA, 125 C, 1.62 V |
+| pm_slow (tt) | 88.43..88.68 deg, UGF 265..331 kHz | 88.46..88.71 deg, UGF 268..335 kHz | min at 0 mA, 125 C, 1.62 V |
+| pm_bias (tt) | 62.83..72.09 deg | 62.83..72.09 deg | min at -40 C, 1.98 V |
+| psrr_1mhz (ss_cold, now) | | -20.65 dB worst | 2 mA, 125 C, 1.62 V |
+
+The slow loop crosses about 1 % higher without the 100 fF on vset. The planted fault
+(standard_ssf_bias, now a patch of the schematic) on a copy at ss_cold gives psrr_1mhz -10.65 to
+-0.04 dB, all 9 points outside (worst at 2 mA, -40 C, 1.62 V), and rail, psrr_dc and their
+mismatch rows miss at every point.
+
 ## Not met / open
 
 - Second cut: psrr_dc at 125 C, 1.98 V, 0 mA (tt -29.5 dB) and 125 C, 1.8 V, 0 mA (tt -44.4 dB):
