@@ -1,7 +1,8 @@
 # biasblk: the replica-biased bias block (first cut)
 
-Schematic `xschem/biasblk.sch`, symbol `xschem/biasblk.sym`, netlist `build/xschem/biasblk.spice`
-(`make build/xschem/biasblk.spice`). Design decks `benches/blocks/core_op.sp`, `core_psrr.sp`,
+Schematic `xschem/biasblk.sch` (drawn by hand as a wired diagram: signal left to right, vin at the top,
+vss at the bottom, each size's reason beside its device), symbol `xschem/biasblk.sym`, netlist
+`build/xschem/biasblk.spice` (`make build/xschem/biasblk.spice`). Design decks `benches/blocks/core_op.sp`, `core_psrr.sp`,
 `core_loop.sp`, `core_wake.sp` (biasblk and slowamp together, as in the macro), plain ngspice-45 runs
 from a scratch folder. Every figure below is from the schematic (no layout), run on 2026-12-24; tt is
 1.8 V 27 C, ss_cold 1.62 V -40 C with high R and C, ff_hot 1.98 V 125 C with low R and C (deck copies
@@ -93,6 +94,13 @@ loop_bias`, schematic, 2026-12-24): tt 59.7..71.4 deg (UGF about 2.8..5.6 MHz, 9
 point gave 95 deg at 105 kHz with 92 dB DC gain: an operating point with the bandgap's currents at
 zero (see slowamp.md); the next runs gave 70 deg there. vref at 1 MHz is -19.9..-25.3 dB in the
 macro (reg bench, tt), carried from vbg (x2.25); it was not worked on here.
+
+## Drawn schematic (2026-12-25)
+
+The schematic is now drawn by hand as a wired diagram with the same devices, nets and ports;
+pm_bias at tt is unchanged (62.83..72.09 deg, minimum at -40 C, 1.98 V; `signoff sim
+signoff/alnrailref.toml loop_bias --corner tt -j 2`, 2026-12-25, before and after). See the slowamp
+block note, section "Drawn schematic, wire loads out".
 
 ## Not met / open
 
