@@ -4,7 +4,7 @@ ALNRAILREF reg: the rail's level and its rejection of the supply (op, then .ac f
 * supply pin. The transfers from vin to vbg, vref, pbias - vin, repl and vset are printed too, as
 * diagnostics with no row of their own [R1.1, R1.2]. An operating point whose vbg lies outside
 * 0.57..0.63 V (not the bandgap's running state), or whose rail is still moving (vp off its twin
-* vq by more than 30 mV), prints no figure, so the bench fails.
+* vq by more than 60 mV), prints no figure, so the bench fails.
 .include harness.cir
 .param vdd=1.8 vdig=1.8 code=128 iload=0
 Vsrc vsup 0 dc {vdd} ac 1
@@ -32,11 +32,15 @@ echo "dropout_v = $&vdrop"
 * repair, a second state of the loop, failure notes entry 28), and the .ac would read the gain
 * around a point that is not one: no figure then. Since the repair no run trips this check; it
 * stays as the guard against a moving operating point. The check says nothing about regulation itself
-* (a rail far from vref but still is a figure, which the rows judge).
+* (a rail far from vref but still is a figure, which the rows judge). The bound is 60 mV: the twins'
+* own mismatch (their 2 uA sources MNv and MNvq are L=1 W=2) reached 31.6 mV at settled points, whose
+* rail a transient from the same deck shows flat (ff_hot, 0 mA, 125 C, 1.62 V, sample 16 of the
+* extracted core's draw, 2026-12-25; 868 runs: median 4.8 mV, 99th percentile 28 mV), against
+* 129 mV in the moving state.
 let vpq = v(xdut.xfast.vp) - v(xdut.xfast.vq)
 echo "vp_minus_vq_v = $&vpq"
-if abs(vpq) > 0.03
-  echo "reg: the operating point is not settled (vp - vq = $&vpq V, more than 30 mV): no figure"
+if abs(vpq) > 0.06
+  echo "reg: the operating point is not settled (vp - vq = $&vpq V, more than 60 mV): no figure"
   quit 1
 end
 ac dec 20 10 10meg

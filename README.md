@@ -15,14 +15,16 @@ second, identical copy p1b at the same drain-source voltage: when vin moves, pbi
 p1r's current stays put and vset stays clean. The technique is from V.A. Sahakyan and
 R.M. Soghomonyan, "High precision, voltage and temperature compensated current source with digital
 postcorrection for process variations" (figures 2 to 6). Planting the standard SSF bias on p1r
-(tests/faults/standard_ssf_bias.patch) turns the rail's transfer from vin at tt and 2 mA to
--17.0..+3.0 dB at DC and -17.0..-0.1 dB at 1 MHz, against -51.6 dB and -24.6 dB worst without it
-(`signoff sim signoff/alnrailref.toml reg --corner tt --samples 0 --at iload=0.002` on a patched
-copy, 2026-12-24).
+(tests/faults/standard_ssf_bias.patch: p1r's gate on vbg, in the core's schematic and layout alike)
+turns the rail's transfer from vin at ss_cold, 2 mA, 125 C, 1.62 V to +1.8 dB at DC and -11.4 dB
+at 1 MHz, against -56.8 dB and -20.65 dB without it (`signoff sim signoff/alnrailref.toml reg
+--corner ss_cold --samples 0 --at iload=0.002 --at temp=125 --at vdd=1.62` on a patched copy of
+the extracted core, 2026-12-25).
 
-This is milestone 2, part 1 of the plan: every block on transistors, closed at the three locked
-corners on the schematics, with the fast loop's third cut (p3's current folded, a slew boost on x)
-and a bandgap start-up without a latch. It is not signed off: see the results below and
+This is milestone 2 of the plan: every block on transistors, closed at the three locked corners,
+with the fast loop's third cut (p3's current folded, a slew boost on x), a bandgap start-up without
+a latch, and the core (biasblk and slowamp) drawn in Magic: every row simulates the core's
+extraction and the other blocks' schematics. It is not signed off: see the results below and
 `signoff/pending`.
 
 ## Block diagram
@@ -53,11 +55,22 @@ Pins (`netlist/alnrailref.spice`):
 ## Blocks
 
 Leaf blocks are xschem schematics in `xschem/`, one block a file, each with a symbol; the levels
-above them are hand-written SPICE in `netlist/`. Four schematics are typed out by three short scripts
-beside them from their size tables (`xschem/bandgap_sch.py`, `xschem/core_sch.py` for biasblk and
-slowamp, `xschem/idac_sch.py`, the last for its eight regular bit cells); `pdctl` is written directly,
-and `fastloop` is drawn by hand as a wired diagram, signal left to right, vin at the top and vss at
-the bottom (finding R4.7; the other leaves follow in part 2 and milestone 3). Each block's design note, with its sizes, reasons and figures, is in
+above them are hand-written SPICE in `netlist/`. `fastloop`, `biasblk` and `slowamp` are drawn by
+hand as wired diagrams, signal left to right, vin at the top and vss at the bottom (finding R4.7);
+two schematics are typed out by short scripts beside them from their size tables
+(`xschem/bandgap_sch.py`, `xschem/idac_sch.py`, the latter for its eight regular bit cells), and
+`pdctl` is written directly; those three become wired diagrams in milestone 3.
+
+The core (biasblk and slowamp) is drawn by one Magic Tcl script, `layout/core.tcl` (`make layout`),
+from the kit's own device generators: p1b and p1r common-centroid in one diffusion with dummies, both
+amplifiers' input pairs interdigitated, the divider's units interleaved with dummies, the MIM
+capacitors as unit arrays (doc/blocks/core_layout.md). `signoff/core.toml` (kind analog) holds it to
+Magic's and KLayout's DRC, LVS against build/xschem/core.spice and one row on the core alone
+(core_vref); `signoff/alnrailref.toml` lists `core` with its layout, so every row of the macro
+simulates the core's capacitance extraction. The picture, `doc/layout_core.png`, is written by
+`layout/plot_core.py` from the GDS that `make layout` builds:
+
+![The core's layout](doc/layout_core.png) Each block's design note, with its sizes, reasons and figures, is in
 `doc/blocks/`.
 
 | block | what it is |
@@ -130,8 +143,9 @@ status in doc/design_review.rst.
 
 ## Tools
 
-The project needs, on the machine: ngspice (45), xschem, the SKY130 kit under `$PDK_ROOT`
-(sky130A), Python 3, make, and the sign-off command `signoff`. `signoff` is the project's
+The project needs, on the machine: ngspice (45), xschem, Magic, netgen and KLayout (with its Python
+module in `$PYTHON_EXE`, for the layout's picture), the SKY130 kit under `$PDK_ROOT` (sky130A),
+Python 3, Tcl (tclsh 8.6), make, and the sign-off command `signoff`. `signoff` is the project's
 sign-off: the project writes no check of its own for what it judges, and only its last line
 **SIGNOFF PASS** means signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`; it is not a sign-off.
@@ -140,9 +154,12 @@ sign-off: the project writes no check of its own for what it judges, and only it
 
 - `make`: netlists every leaf block from its schematic (build/xschem/), then runs the whole macro
   at tt (`signoff sim signoff/alnrailref.toml macro --corner tt`) and prints its figures.
-- `make test`: everything CI runs: the netlists, the project's own tests (`tests/`: the benches'
-  measurements and the generated schematics), `signoff run` on every configuration in
-  `signoff/`, then the pending list.
+- `make layout`: the core's layout (build/layout/core.gds and .mag, from layout/core.tcl) and its
+  schematic netlist for LVS (build/xschem/core.spice).
+- `make test`: everything CI runs: the netlists and the layout, the project's own tests (`tests/`:
+  the benches' measurements, the loop script in Tcl, the drawn schematics' device lists and the
+  generated ones), `signoff run` on every configuration in `signoff/` (alnrailref.toml, then
+  core.toml), then the pending list.
 
 - `make crossings`: the crossings that the locked corners don't pair, once, outside CI
   (`benches/crossings.tcl`); it writes the table in doc/corners.md.
@@ -153,9 +170,10 @@ sign-off: the project writes no check of its own for what it judges, and only it
 
 | path | what |
 |---|---|
-| xschem/ | the leaf blocks' schematics and symbols (and the scripts that type out three of them) |
+| xschem/ | the leaf blocks' schematics and symbols (and the scripts that type out two of them) |
 | netlist/ | core.spice (biasblk + slowamp) and alnrailref.spice (the macro), hand-written |
-| benches/ | the sign-off benches: plain ngspice decks, the command benches' scripts (loop.py for the five loop benches, trim.py) and their measurements (measure.py); load_step.sp (the load steps); crossings.tcl (the crossings, outside CI); benches/blocks/ holds the blocks' own design decks |
-| signoff/ | alnrailref.toml (the configuration), alnrailref.limits.toml (the locked limits, an equal copy), pending |
-| tests/ | the project's own tests; tests/faults/ the planted fault |
+| layout/ | core.tcl (the core's layout, Magic), plot_core.py (its picture, doc/layout_core.png) |
+| benches/ | the sign-off benches: plain ngspice decks, the command benches' scripts (loop.tcl for the five loop benches with measure.tcl, trim.py and wake_post.py with measure.py); load_step.sp (the load steps); crossings.tcl (the crossings, outside CI); benches/blocks/ holds the blocks' own design decks |
+| signoff/ | alnrailref.toml (the macro's configuration), core.toml (the drawn core: DRC, LVS, extraction, its row core_vref), alnrailref.limits.toml (the locked limits, an equal copy), pending |
+| tests/ | the project's own tests; tests/cases/ their inputs; tests/faults/ the planted faults (standard_ssf_bias, p3r_well_on_vin) |
 | doc/ | design_review.rst (the review table: every finding of the design review and the second review, its guard and status), failures.md, first-cut.md, corners.md (the crossings), blocks/ |

@@ -727,23 +727,33 @@ where an entry says so).
     op-based benches' harness sets .nodeset on the bandgap's running state (benches/harness.cir);
     the transient benches (bg_start, macro, wake) show that the ramp and every release get there.
     That fix hid the fault (finding R4.9); it is replaced by entry 21, and the nodeset is gone.
+40. **A settled operating point refused as moving (reg; fixed).** With the core simulated as its
+    extraction the mismatch draws fall on the devices in another order, and in `.ci/run` on commit
+    ca85ab1 (2026-12-25) four reg runs at ff_hot, 125 C (sample 16, 0 and 2 mA, 1.62 and 1.98 V)
+    printed no figure: vp - vq read 31 mV against the deck's 30 mV bound, so psrr_dc_mismatch was
+    an error. The twins' 2 uA sources (MNv, MNvq, L=1 W=2) carried 1.85 and 2.23 uA there, and a
+    20 us transient from the same operating point kept the rail flat at 1.3503 V: a settled point.
+    Over those 868 runs |vp - vq| had a median of 4.8 mV, a 99th percentile of 28 mV and a maximum
+    of 31.6 mV; the moving state the check was written for (26) read 129 mV. Fix: the bound is
+    60 mV (benches/reg.sp); `signoff sim signoff/alnrailref.toml reg --corner ff_hot -j 8`
+    (2026-12-25) then gives all 240 mismatch runs a figure, psrr_dc_mismatch -48.06 dB worst there.
 
 ## The core's layout
 
 Figures from `signoff run signoff/core.toml -j 2` and `signoff extract signoff/core.toml core`
 on the drawn core (layout/core.tcl), 2026-12-25.
 
-L1. **MIM columns abutted.** The capacitor columns were first placed with their bottom plates
+37. **MIM columns abutted.** The capacitor columns were first placed with their bottom plates
     touching, to merge them on metal 3: Magic's full rules gave 1,500 markers of met4.5b (metal 4
     wider than 3 um closer than 0.4 um to other metal 4), between one column's bottom-plate strip
     and the next column's top plate. Fix: the columns at the generator's own spacing (1.2 um), the
     bottom plates joined on metal 4 under the array.
-L2. **Port labels beside their metal.** A trunk with a single track ended on that track, and the
+38. **Port labels beside their metal.** A trunk with a single track ended on that track, and the
     port's label, drawn 0.6 um down from the trunk's end, lay off the via's metal 3: LVS found
     "port vbg lacks 1 nfet_01v8_lvt gate" and "port pdb_v lacks 4 pfet_01v8 gate" (27 nets
     against 25), and Magic gave met3.1 (5) and met3.6 (11) markers there. Fix: every trunk runs
     1.5 um past its last track, and the label sits on that end.
-L3. **pbias coupled to vref.** With the spine in port order and the port trunks run to the top
+39. **pbias coupled to vref.** With the spine in port order and the port trunks run to the top
     edge, pbias carried 96.8 fF of wiring, 25.5 fF of it to vref and 14.7 fF to vss (the vref
     ripple at 1 MHz grows with pbias's capacitance to anything but vin, R1.2), and vbg 51.0 fF
     (17.3 fF to ib1, 11.9 fF to pdb_v). Fix: the spine in a shielding order (pbias between vin and
