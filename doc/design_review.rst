@@ -106,9 +106,13 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
    * - R3.3
      - psrr_dc_mismatch: replica mismatch had no share of the budget
      - high
-     - p1b and p1r identical (sigma(dVth) about 1 mV); drawn common-centroid in milestone 2, part 2
-     - row psrr_dc_mismatch (schematic now, the extracted core in part 2)
-     - psrr_dc_mismatch -46.7 dB or better at 719 of 720 runs; one not measured (R4.5); the drawn replicas in part 2
+     - p1b and p1r identical (sigma(dVth) about 1 mV); drawn common-centroid: one diffusion of ten
+       fingers, dummy A A B B B B A A dummy, one orientation (layout/core.tcl)
+     - row psrr_dc_mismatch on the extracted core, whose fingers each draw their own mismatch
+       (20 samples at each corner, 720 runs); LVS of the drawn core (``signoff/core.toml``)
+     - met: psrr_dc_mismatch -47.62 dB worst (ss_cold), every run measured (``.ci/run``, commit
+       93849c6, 2026-12-25; -46.35 dB on the schematics, commit e4d7cfe); the core SIGNOFF PASS
+       (DRC, LVS, core_vref)
    * - R3.4
      - every landing: CI's time
      - low
@@ -165,7 +169,7 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
      - low
      - redraw as wired diagrams, signal left to right, supplies at top and bottom
      - reading the schematics
-     - the fast loop redrawn as a wired diagram; biasblk and slowamp in part 2, bandgap, idac and pdctl in milestone 3
+     - the fast loop, biasblk and slowamp drawn by hand as wired diagrams (their netlists held to their device lists by tests/test_core_sch.py); bandgap, idac and pdctl in milestone 3
    * - R4.8
      - a search threshold at 0.4 V ends 2.7 LSB high at ff_hot: the consumer's diode stays on the pin
      - high
@@ -191,9 +195,13 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
    * - R4.10
      - pm_slow and pm_bias on the extracted core: the loop benches break loops by device name
      - high
-     - find the break device by model and terminal nets in a flat netlist (milestone 2, part 2)
-     - pm_slow, pm_bias on the extracted core (part 2)
-     - open: milestone 2, part 2 (pending: core_layout)
+     - benches/loop.tcl finds the break device by model and terminal nets in whichever cell holds
+       it (every finger that matches, drain and source either way round), tested on a flat netlist
+       with renamed, split devices (tests/cases/flat_core.spice, tests/test_loop.tcl); reg probes
+       repl by its extracted name, xslow_repl
+     - pm_slow, pm_bias on the extracted core (loop_slow, loop_bias with cell core)
+     - met: pm_slow 87.63 deg, pm_bias 59.72 deg worst on the extracted core (88.19 and 61.26 on
+       the schematics) (``.ci/run``, commit 93849c6, 2026-12-25)
    * - R4.11
      - at ss_cold iref settles last: a model of the rail alone is 17 % fast
      - high

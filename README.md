@@ -85,58 +85,64 @@ simulates the core's capacitance extraction. The picture, `doc/layout_core.png`,
 ## Results
 
 Figures from `.ci/run` on a clean clone (`signoff run signoff/alnrailref.toml`, its
-spec/values.csv) on the schematic netlists (no layout yet), commit e4d7cfe, 2026-12-25, in the units
-of the limits:
-the worst point of each row at each corner (the range for a two-sided row), with where it falls;
+spec/values.csv), commit 93849c6, 2026-12-25, in the units of the limits. Every row simulates the
+**extracted core** (biasblk and slowamp as drawn, capacitance extraction of layout/core.tcl) with
+the **schematics** of bandgap, fastloop, idac and pdctl; the core's own row, core_vref, is in
+`signoff/core.toml` (SIGNOFF PASS in the same run: 1.3524..1.3533 V against 1.323..1.377 V). The
+same rows on the schematics alone (the core's schematic with its estimated wire loads, commit
+e4d7cfe) are in doc/blocks/core_layout.md, section "The macro on the extracted core";
+below, the worst point of each row at each corner (the range for a two-sided row), with where it falls;
 mismatch rows run their samples. Rows marked pending stand in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| rail | >= 1.2825 and <= 1.4175 V | 1.352..1.362 | 1.36..1.369 | 1.344..1.354 | met |
-| rail_mismatch | >= 1.2825 and <= 1.4175 V, 20 samples | 1.338..1.387 | - | - | met |
-| psrr_dc | <= -45 dB | -52.84 (iload=0, temp=-40, vdd=1.62) | -52.92 (iload=0, temp=-40, vdd=1.62) | -51.93 (iload=0, temp=-40, vdd=1.62) | met |
-| psrr_dc_mismatch | <= -45 dB, 20 samples | -48.95 (iload=0, temp=125, vdd=1.98, sample, 10) | -50.28 (iload=0.002, temp=-40, vdd=1.62, sample, 6) | -46.35 (iload=0, temp=125, vdd=1.98, sample, 10) | met (all 720 runs) |
-| psrr_dc_stretch | <= -55 dB (stretch) | -52.84 (iload=0, temp=-40, vdd=1.62) | -52.92 (iload=0, temp=-40, vdd=1.62) | -51.93 (iload=0, temp=-40, vdd=1.62) | stretch, missed |
-| psrr_1mhz | <= -20 dB | -21.98 (iload=0.002, temp=125, vdd=1.62) | -20.65 (iload=0.002, temp=125, vdd=1.62) | -23.43 (iload=0.002, temp=125, vdd=1.62) | met (0.65 dB inside at ss_cold, 2 mA, 125 C, 1.62 V; doc/failures.md 36) |
-| pm_fast | >= 45 deg | 51.28 (iload=0.002, temp=-40, vdd=1.98) | 50.5 (iload=0.002, temp=-40, vdd=1.98) | 49.67 (iload=0, temp=125, vdd=1.98) | met |
-| pm_slow | >= 45 deg | 88.43 (iload=0, temp=125, vdd=1.62) | 88.62 (iload=0, temp=125, vdd=1.62) | 88.19 (iload=0, temp=125, vdd=1.62) | met |
-| pm_bias | >= 45 deg | 62.83 (temp=-40, vdd=1.98) | 64.25 (temp=-40, vdd=1.98) | 61.26 (temp=-40, vdd=1.98) | met |
+| rail | >= 1.2825 and <= 1.4175 V | 1.352..1.362 | 1.359..1.368 | 1.344..1.355 | met |
+| rail_mismatch | >= 1.2825 and <= 1.4175 V, 20 samples | 1.335..1.395 | - | - | met |
+| psrr_dc | <= -45 dB | -52.84 (iload=0, temp=-40, vdd=1.62) | -53.02 (iload=0, temp=-40, vdd=1.62) | -51.85 (iload=0, temp=-40, vdd=1.62) | met |
+| psrr_dc_mismatch | <= -45 dB, 20 samples | -47.71 (iload=0.002, temp=-40, vdd=1.62, sample, 12) | -47.62 (iload=0.002, temp=-40, vdd=1.62, sample, 12) | -48.06 (iload=0, temp=-40, vdd=1.62, sample, 15) | met (all 720 runs) |
+| psrr_dc_stretch | <= -55 dB (stretch) | -52.84 (iload=0, temp=-40, vdd=1.62) | -53.02 (iload=0, temp=-40, vdd=1.62) | -51.85 (iload=0, temp=-40, vdd=1.62) | stretch, missed |
+| psrr_1mhz | <= -20 dB | -22.08 (iload=0.002, temp=125, vdd=1.62) | -20.77 (iload=0.002, temp=125, vdd=1.62) | -23.5 (iload=0.002, temp=125, vdd=1.62) | met (0.77 dB inside at ss_cold, 2 mA, 125 C, 1.62 V; doc/failures.md 36) |
+| pm_fast | >= 45 deg | 51.25 (iload=0.002, temp=-40, vdd=1.98) | 50.46 (iload=0.002, temp=-40, vdd=1.98) | 49.84 (iload=0, temp=125, vdd=1.98) | met |
+| pm_slow | >= 45 deg | 87.94 (iload=0, temp=125, vdd=1.62) | 88.2 (iload=0, temp=125, vdd=1.62) | 87.63 (iload=0, temp=125, vdd=1.62) | met |
+| pm_bias | >= 45 deg | 61.42 (temp=-40, vdd=1.98) | 62.97 (temp=-40, vdd=1.98) | 59.72 (temp=-40, vdd=1.98) | met |
 | pm_bandgap | >= 45 deg | 53.01 (temp=-40, vdd=1.98) | 51.38 (temp=-40, vdd=1.62) | 54.99 (temp=-40, vdd=1.98) | met |
 | pm_iref | >= 45 deg | 82.06 (temp=-40, vdd=1.98) | 83.05 (temp=-40, vdd=1.98) | 81.24 (temp=-40, vdd=1.98) | met |
-| wake_rail | <= 10 us | 5.383 (iload=0, vdd=1.98) | 6.292 (iload=0.002, vdd=1.62) | 5.36 (iload=0.002, vdd=1.62) | met |
-| wake_iref | <= 10 us | 3.804 (iload=0.002, vdd=1.62) | 6.121 (iload=0.002, vdd=1.62) | 5.954 (iload=0.002, vdd=1.62) | met |
+| wake_rail | <= 10 us | 5.137 (iload=0.002, vdd=1.98) | 6.311 (iload=0.002, vdd=1.62) | 5.431 (iload=0.002, vdd=1.62) | met |
+| wake_iref | <= 10 us | 3.8 (iload=0.002, vdd=1.62) | 6.118 (iload=0.002, vdd=1.62) | 6.046 (iload=0.002, vdd=1.62) | met |
 | startup_bandgap | >= 0.57 and <= 0.63 V | 0.6008..0.6008 | 0.5988..0.5988 | 0.5979..0.5979 | met |
 | startup_bandgap_mismatch | >= 0.57 and <= 0.63 V, 10 samples | - | 0.5911..0.6051 | 0.5892..0.6029 | met |
-| function_tt | <= 5 % | 0.8405 | - | - | met |
-| function | <= 5 % | 0.8405 | 1.071 | 0.4283 | met |
+| function_tt | <= 5 % | 0.8429 | - | - | met |
+| function | <= 5 % | 0.8429 | 1.032 | 0.3851 | met |
 | function_iref_tt | >= 12.5 and <= 18.75 uA | 14.89..14.89 | - | - | met |
 | function_iref | >= 12.5 and <= 18.75 uA | 14.89..14.89 | 13.55..13.55 | 16.64..16.64 | met |
 | iref_trimmed | >= 14.7 and <= 15.3 uA | 15..15 | 15.01..15.01 | 15..15 | met |
 | iref_trimmed_mismatch | >= 14.7 and <= 15.3 uA, 10 samples | 14.99..15.01 | - | - | met |
-| iref_drift | >= -10 and <= 10 % | -5.259..-5.259 | -5.746..-5.746 | -3.528..-3.528 | met |
+| iref_drift | >= -10 and <= 10 % | -5.259..-5.259 | -5.745..-5.745 | -3.528..-3.528 | met |
 | iq | <= 150 uA | 138.3 (iload=0.002) | - | - | met (budget 109 uA; 137.0 uA by block at 0 mA: fast loop 70.2, bandgap 18.7, slowamp 18.5, biasblk 15.6, idac 14.1 of which 2.8 from vin) |
-| ipd_hot | <= 2 uA (stretch) | 0.1259 (temp=125, vdd=1.98) | 0.03614 (temp=125, vdd=1.98) | 0.7546 (temp=125, vdd=1.98) | stretch, met |
+| ipd_hot | <= 2 uA (stretch) | 0.1271 (temp=125, vdd=1.98) | 0.03734 (temp=125, vdd=1.98) | 0.7558 (temp=125, vdd=1.98) | stretch, met |
 | model_wake | >= -15 and <= 15 % | - | - | - | not built (milestone 3), pending |
 | logic_bench | <= 0 | - | - | - | not built (milestone 3), pending |
 | logic_reset | <= 0 | - | - | - | not built (milestone 3), pending |
 | flow_route | <= 0 | - | - | - | not built (milestone 3), pending |
 | flow_slack_slow | >= 0 ns | - | - | - | not built (milestone 3), pending |
 | flow_slack_fast | >= 0 ns | - | - | - | not built (milestone 3), pending |
-| ipd_no_junction | <= 2 uA | 0.001736 (vdd=1.98) | 0.0004307 (vdd=1.98) | - | met (project row) |
+| ipd_no_junction | <= 2 uA | 0.001832 (vdd=1.98) | 0.0005252 (vdd=1.98) | - | met (project row) |
 | bg_collapse_recovery | <= 10 us | 4.34 (temp=-40) | 4.962 (temp=-40) | 3.954 (temp=-40) | met (project row) |
 | bg_single_state | >= 1 nA, 10 samples | - | 47.85 (temp=-40, sample, 5) | 202.5 (temp=-40, sample, 5) | met (project row; one DC solution in every run) |
-| load_step_rail | <= 5 % | 5.273 (temp=125, vdd=1.62) | 6.111 (temp=125, vdd=1.62) | 5.136 (temp=125, vdd=1.62) | missed at 125 C by the rise (attempts in doc/failures.md 19, 24, 28 to 31, 36), pending (project row) |
-| load_step_iref | <= 2 % | 0.8357 (temp=-40, vdd=1.98) | 1.694 (temp=125, vdd=1.98) | 0.6798 (temp=125, vdd=1.62) | met (project row) |
-| load_step_fast | <= 10 % (stretch) | 30.96 (temp=125, vdd=1.62) | 27.5 (temp=125, vdd=1.62) | 30.29 (temp=125, vdd=1.62) | stretch, missed (project row) |
-| kick_settled | <= 5 mV, 10 samples | 0.045 (temp=-40, vdd=1.98, sample, 8) | 0.047 (temp=-40, vdd=1.98, sample, 8) | 0.032 (temp=-40, vdd=1.98, sample, 8) | met (project row) |
-| load_train_rail | <= 5 % | 5.561 (temp=125, vdd=1.62) | 6.395 (temp=125, vdd=1.62) | 5.453 (temp=125, vdd=1.62) | missed at 125 C by the rise (at -40 C at most 4.55, 4.25, 3.77 %; the ninth rise dips as the first), pending (project row) |
-| supply_step_iref | <= 1 % | 0.321 (iload=0.002, temp=125) | 0.3013 (iload=0.002, temp=125) | 0.3293 (iload=0.002, temp=125) | met (project row) |
-| supply_step_rail | <= 2 % | 0.6923 (iload=0, temp=125) | 0.7548 (iload=0, temp=125) | 0.5957 (iload=0, temp=125) | met (project row) |
+| load_step_rail | <= 5 % | 5.265 (temp=125, vdd=1.62) | 6.104 (temp=125, vdd=1.62) | 5.116 (temp=125, vdd=1.62) | missed at 125 C by the rise (attempts in doc/failures.md 19, 24, 28 to 31, 36), pending (project row) |
+| load_step_iref | <= 2 % | 0.8258 (temp=-40, vdd=1.98) | 1.713 (temp=125, vdd=1.98) | 0.6751 (temp=125, vdd=1.62) | met (project row) |
+| load_step_fast | <= 10 % (stretch) | 30.95 (temp=125, vdd=1.62) | 27.5 (temp=125, vdd=1.62) | 30.27 (temp=125, vdd=1.62) | stretch, missed (project row) |
+| kick_settled | <= 5 mV, 10 samples | 0.029 (temp=-40, vdd=1.98, sample, 7) | 0.033 (temp=-40, vdd=1.98, sample, 7) | 0.019 (temp=-40, vdd=1.98, sample, 7) | met (project row) |
+| load_train_rail | <= 5 % | 5.553 (temp=125, vdd=1.62) | 6.389 (temp=125, vdd=1.62) | 5.435 (temp=125, vdd=1.62) | missed at 125 C by the rise (the ninth rise dips as the first), pending (project row) |
+| supply_step_iref | <= 1 % | 0.349 (iload=0.002, temp=125) | 0.3287 (iload=0.002, temp=125) | 0.3563 (iload=0.002, temp=125) | met (project row) |
+| supply_step_rail | <= 2 % | 0.7245 (iload=0, temp=125) | 0.7834 (iload=0, temp=125) | 0.6306 (iload=0, temp=125) | met (project row) |
 
 The planted fault (`tests/faults/standard_ssf_bias.patch`, the standard SSF bias on p1r) is
 aimed at psrr_1mhz (its shortest row) and is caught there. The verdict is SIGNOFF OPEN: every
-failed item stands in `signoff/pending`; `.ci/run` took 1415 s on 8 cores (on commit e4d7cfe,
-2026-12-25). The quiescent current by block is from `ngspice -b benches/blocks/iq_split.sp` (tt,
+failed item stands in `signoff/pending`; `.ci/run` took 1738 s on 8 cores (on commit 93849c6,
+2026-12-25; 1415 s on the schematics alone, commit e4d7cfe). The layout fault
+(`tests/faults/p3r_well_on_vin.patch`, p3r's well drawn on vin) is caught by LVS in
+`signoff/core.toml`. The quiescent current by block is from `ngspice -b benches/blocks/iq_split.sp` (tt,
 27 C, 1.8 V, 0 mA, 2026-12-25). The x window and p1's
 headroom are in doc/first-cut.md, the crossings in doc/corners.md, the review's findings and their
 status in doc/design_review.rst.
