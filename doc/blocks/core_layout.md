@@ -116,8 +116,8 @@ commit e4d7cfe, 2026-12-25):
 | supply_step_iref | <= 1 % | 0.35 / 0.33 / 0.36 | 0.32 / 0.30 / 0.33 |
 | supply_step_rail | <= 2 % | 0.72 / 0.78 / 0.63 | 0.69 / 0.75 / 0.60 |
 
-The other rows read the same to their printed digits (pm_bandgap, pm_iref, the bandgap's start-up,
-the trim rows, iq, the power-down rows). The mismatch rows moved more than the wiring explains:
+pm_bandgap, pm_iref, startup_bandgap, function_iref and iref_drift read the same to their printed
+digits; iq 138.26 uA (138.25), ipd_hot 0.756 uA (0.755), ipd_no_junction 0.0018 uA (0.0017). The mismatch rows moved more than the wiring explains:
 with the core extracted, its fingers are separate devices and every sample's draws fall on the
 devices in another order, so the samples are other samples. The slow and bias loops lose 0.4 to
 1.5 deg with pbias's and repl's extracted wiring (56 and 96 fF against 50 and 50 fF estimated).
