@@ -2,8 +2,9 @@
 with the plain line 'N passed, N failed'.
 
 A Tcl test file uses tcltest and exits non-zero when a test failed; its counts are read from
-tcltest's summary line ('FILE: Total N Passed N Skipped N Failed N'). A file that exits non-zero,
-or ends without that line, counts as one failure more than its summary shows.
+tcltest's summary line ('FILE: Total N Passed N Skipped N Failed N'). A skipped test counts as a
+failure (a test that can't run is no pass). A file that exits non-zero, or ends without that line,
+counts as one failure more than its summary shows.
 """
 
 import glob
@@ -16,7 +17,8 @@ import unittest
 here = os.path.dirname(os.path.abspath(__file__))
 suite = unittest.defaultTestLoader.discover(here, pattern="test_*.py")
 result = unittest.TextTestRunner(verbosity=1).run(suite)
-bad = len(result.failures) + len(result.errors)
+# A skipped test is counted as a failure, in Python as in Tcl: a test that can't run is no pass.
+bad = len(result.failures) + len(result.errors) + len(result.skipped)
 passed = result.testsRun - bad
 
 for script in sorted(glob.glob(os.path.join(here, "test_*.tcl"))):
@@ -26,7 +28,7 @@ for script in sorted(glob.glob(os.path.join(here, "test_*.tcl"))):
     summary = re.search(r"Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)", done.stdout)
     if summary:
         passed += int(summary[2])
-        bad += int(summary[4])
+        bad += int(summary[4]) + int(summary[3])
     if not summary or done.returncode != 0 and not (summary and int(summary[4])):
         print(f"{os.path.basename(script)}: exit code {done.returncode}" + ("" if summary else ", no tcltest summary"))
         bad += 1
