@@ -139,8 +139,8 @@ mismatch rows run their samples. Rows marked pending stand in `signoff/pending`.
 
 The planted fault (`tests/faults/standard_ssf_bias.patch`, the standard SSF bias on p1r) is
 aimed at psrr_1mhz (its shortest row) and is caught there. The verdict is SIGNOFF OPEN: every
-failed item stands in `signoff/pending`; `.ci/run` took 1738 s on 8 cores on commit 93849c6 and
-1848 s on commit c2bcec6 (the same circuits and decks; 2026-12-25), against 1415 s on the
+failed item stands in `signoff/pending`; `.ci/run` took 1738 s on 8 cores on commit 93849c6,
+1848 s on commit c2bcec6 and 1903 s on commit 0e5954c (the same circuits and decks; 2026-12-25), against 1415 s on the
 schematics alone (commit e4d7cfe): the extracted core's 138 devices (its fingers and dummies, 53 on
 the schematic) cost about 15 % more solve time, and CI's 30 minutes are not reliably held. The
 cheapest cut found is reg's second operating point: its .ac solves the operating point again
