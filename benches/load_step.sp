@@ -19,14 +19,14 @@ Bload vreg 0 I=1m*v(ld)*tanh(v(vreg)/0.1)
 
 .control
 save v(vreg) i(viref) v(xdut.vbg)
-op
-let vbgop = v(xdut.vbg)
+tran 5n 140u
+* The transient's first point is its operating point (a separate op would solve it twice).
+let vbgop = v(xdut.vbg)[0]
 echo "vbg_op_v = $&vbgop"
 if (vbgop < 0.57) | (vbgop > 0.63)
   echo "load_step: the operating point has vbg = $&vbgop V, outside 0.57..0.63 V: no figure"
   quit 1
 end
-tran 5n 140u
 * Window k runs from its edge to 30 us later; vend is the settled value at its end.
 let iabs = abs(i(viref))
 meas tran v1max max v(vreg) from=20u to=50u

@@ -25,14 +25,14 @@ Bload vreg 0 I=1m*v(ld)*tanh(v(vreg)/0.1)
 
 .control
 save v(vreg) v(xdut.vbg)
-op
-let vbgop = v(xdut.vbg)
+tran 5n 104u
+* The transient's first point is its operating point (a separate op would solve it twice).
+let vbgop = v(xdut.vbg)[0]
 echo "vbg_op_v = $&vbgop"
 if (vbgop < 0.57) | (vbgop > 0.63)
   echo "load_train: the operating point has vbg = $&vbgop V, outside 0.57..0.63 V: no figure"
   quit 1
 end
-tran 5n 104u
 meas tran vpre find v(vreg) at=19.9u
 meas tran vend find v(vreg) at=103.9u
 meas tran vmax max v(vreg) from=20u to=104u

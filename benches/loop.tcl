@@ -254,12 +254,17 @@ proc loop::break_loop {text cell net selectors} {
 
 proc loop::control {instance net} {
     return "
+* vbg at the first .ac's own operating point (no separate op, which would solve it once more): a
+* diode keeps its junction voltage in its state, and keepopinfo holds that after the .ac. The probe
+* is reverse-biased, is=1e-30 A, no capacitance: it loads vbg with the solver's gmin alone.
+Dp_vbg 0 xdut.vbg dprobe
+.model dprobe d (is=1e-30 cjo=0)
 .control
-* The operating point first: its vbg must be the bandgap's running state (measure.running_vbg).
-op
-let vbgop = v(xdut.vbg)
-echo \"vbg_op_v = \$&vbgop\"
+set keepopinfo
 ac dec 40 1 10g
+* Its vbg must be the bandgap's running state (measure::running_vbg).
+let vbgop = -@dp_vbg\[vd\]
+echo \"vbg_op_v = \$&vbgop\"
 * The series source holds the driver side 1 V (ac) above the load side, so vd1 = vl1 + 1; NET
 * itself may be a port of the cell, whose node has the name of the net outside.
 let vl1 = v($instance.tian_l)

@@ -23,14 +23,14 @@ Bload vreg 0 I={iload}*tanh(v(vreg)/0.1)
 
 .control
 save v(vreg) i(viref) v(xdut.vbg) v(xdut.vbg_half)
-op
-let vbgop = v(xdut.vbg)
+tran 5n 100u
+* The transient's first point is its operating point (a separate op would solve it twice).
+let vbgop = v(xdut.vbg)[0]
 echo "vbg_op_v = $&vbgop"
 if (vbgop < 0.57) | (vbgop > 0.63)
   echo "supply_step: the operating point has vbg = $&vbgop V, outside 0.57..0.63 V: no figure"
   quit 1
 end
-tran 5n 100u
 let iabs = abs(i(viref))
 * Window 1 (the rise) runs from 20 us to 60 us, window 2 (the fall) from 60 us to 100 us.
 meas tran i1max max iabs from=20u to=60u
