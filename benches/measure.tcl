@@ -131,6 +131,80 @@ proc measure::read_columns {path count} {
     return $rows
 }
 
+# Seconds from START until VALUES (sampled at TIMES) stays within TOLERANCE (a fraction) of its
+# final value: the mean over the last TAIL seconds before END. The signal must be inside the band
+# over that tail; a signal still moving there has no settling time. The crossing back into the
+# band after the last sample outside it is found by linear interpolation.
+proc measure::settle_time {times values start end tolerance {tail 0.2e-6}} {
+    if {[llength $times] != [llength $values]} {
+        fail "[llength $times] times against [llength $values] values"
+    }
+    set window {}
+    foreach t $times v $values {
+        if {$t >= $start && $t <= $end} {
+            lappend window [list $t $v]
+        }
+    }
+    if {[llength $window] < 3} {
+        fail "fewer than three samples between $start and $end s"
+    }
+    if {[lindex $window end 0] < $end - $tail / 2.0} {
+        fail "the run ends at [lindex $window end 0] s, before the window's end $end s"
+    }
+    set sum 0.0
+    set last {}
+    foreach pair $window {
+        if {[lindex $pair 0] >= $end - $tail} {
+            lappend last [lindex $pair 1]
+            set sum [expr {$sum + [lindex $pair 1]}]
+        }
+    }
+    if {![llength $last]} {
+        fail "no sample in the last $tail s before $end s"
+    }
+    set final [expr {$sum / [llength $last]}]
+    set band [expr {abs($final) * $tolerance}]
+    if {$band == 0} {
+        fail "the final value is 0, so a relative band has no width"
+    }
+    foreach v $last {
+        if {abs($v - $final) > $band} {
+            fail "still outside +-[expr {$tolerance * 100}]% of $final in the last $tail s"
+        }
+    }
+    set index -1
+    for {set i 0} {$i < [llength $window]} {incr i} {
+        if {abs([lindex $window $i 1] - $final) > $band} {
+            set index $i
+        }
+    }
+    if {$index < 0} {
+        return 0.0
+    }
+    lassign [lindex $window $index] t0 v0
+    lassign [lindex $window [expr {$index + 1}]] t1 v1
+    set edge [expr {$v0 > $final ? $final + $band : $final - $band}]
+    set t_in [expr {$v0 != $v1 ? $t0 + ($t1 - $t0) * ($v0 - $edge) / double($v0 - $v1) : $t1}]
+    return [expr {$t_in - $start}]
+}
+
+# The value furthest from zero, sign kept: the worst error or drift of a set.
+proc measure::worst_by_magnitude {values} {
+    if {![llength $values]} {
+        fail "no values to pick the worst of"
+    }
+    set worst [lindex $values 0]
+    foreach v $values {
+        if {![finite $v]} {
+            fail "a value is not finite: $v"
+        }
+        if {abs($v) > abs($worst)} {
+            set worst $v
+        }
+    }
+    return $worst
+}
+
 # Loop gain T from Tian's two-injection break (Middlebrook's general formula).
 #
 # Run 1 injects a series voltage between the driver side d and the load side l of the break:
