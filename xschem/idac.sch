@@ -7,7 +7,7 @@ E {}
 T {idac: 8-bit trimmed reference current, supplied from vreg; its V-to-I amplifier from vin. Typed out by xschem/idac_sch.py from its size table.
  V-to-I: the amplifier (PMOS lvt pair MPa/MPb,
 NMOS mirror load) forces vbg_half = 0.3 V on R0 through the follower MNf; MNf's drain current I_R = 0.3 V / R0
-= 7.5 uA, through its cascode MNfc (gate on cs), feeds the cascoded PMOS master MPm/MPmc (80 units; a unit is one instance of pfet_01v8_lvt 2/4, and MPx[N-1:0] is N of them). Copies: fixed MPfix/MPfixc (128 units, 12 uA, 0.8 I0)
+= 7.5 uA, through its cascode MNfc (gate on cs), feeds the cascoded PMOS master MPm/MPmc (80 units; a unit is pfet_01v8_lvt 2/4, and a mirror of N units is that unit with mult=N). Copies: fixed MPfix/MPfixc (128 units, 12 uA, 0.8 I0)
 and eight binary branches (bit k: 2^(k-2) units, bits 1 and 0 as stacks of 2 and 4 units), each steered by two
 PMOS lvt switches: MPsK to iref (gate: the local vreg inverter's output, low when trimK is high) and MPdK to vss
 (gate: trimK itself). I = I0 (0.8 + 0.4 code/256), I0 = 15 uA at code 128, LSB 23.4 nA.
@@ -119,24 +119,24 @@ C {lab_pin.sym} 1220 30 0 1 {name=l51 lab=vbc}
 C {lab_pin.sym} 1180 0 0 0 {name=l52 lab=vbc}
 C {lab_pin.sym} 1220 0 0 1 {name=l53 lab=vreg}
 T {cascode bias diode} 1260 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 250 0 0 {name=MPm[79:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 250 0 0 {name=MPm L=4 W=2 nf=1 mult=80 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l54 lab=vreg}
 C {lab_pin.sym} 20 280 0 1 {name=l55 lab=nm}
 C {lab_pin.sym} -20 250 0 0 {name=l56 lab=pg}
 C {lab_pin.sym} 20 250 0 1 {name=l57 lab=vreg}
-T {master: 80 instances of 2/4} 60 210 0 0 0.2 0.2 {}
+T {master: 80 units of 2/4 (mult)} 60 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPmc L=1 W=40.0 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l58 lab=nm}
 C {lab_pin.sym} 20 430 0 1 {name=l59 lab=pg}
 C {lab_pin.sym} -20 400 0 0 {name=l60 lab=vbc}
 C {lab_pin.sym} 20 400 0 1 {name=l61 lab=vreg}
 T {master cascode 40/1 (80 units of 0.5/1); pg = its drain} 60 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 250 0 0 {name=MPfix[127:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 250 0 0 {name=MPfix L=4 W=2 nf=1 mult=128 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l62 lab=vreg}
 C {lab_pin.sym} 420 280 0 1 {name=l63 lab=nfx}
 C {lab_pin.sym} 380 250 0 0 {name=l64 lab=pg}
 C {lab_pin.sym} 420 250 0 1 {name=l65 lab=vreg}
-T {fixed 0.8 I0: 128 instances of 2/4} 460 210 0 0 0.2 0.2 {}
+T {fixed 0.8 I0: 128 units of 2/4 (mult)} 460 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MPfixc L=1 W=64.0 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l66 lab=nfx}
 C {lab_pin.sym} 420 430 0 1 {name=l67 lab=iref}
@@ -272,12 +272,12 @@ C {lab_pin.sym} 1620 970 0 1 {name=l154 lab=tb2}
 C {lab_pin.sym} 1620 1030 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 1580 1000 0 0 {name=l156 lab=trim2}
 C {lab_pin.sym} 1620 1000 0 1 {name=l157 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 250 0 0 {name=MPo3[1:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 250 0 0 {name=MPo3 L=4 W=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 220 0 1 {name=l158 lab=vreg}
 C {lab_pin.sym} 2020 280 0 1 {name=l159 lab=nb3}
 C {lab_pin.sym} 1980 250 0 0 {name=l160 lab=pg}
 C {lab_pin.sym} 2020 250 0 1 {name=l161 lab=vreg}
-T {bit 3: 2 unit instances} 2060 210 0 0 0.2 0.2 {}
+T {bit 3: 2 units (mult)} 2060 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 400 0 0 {name=MPc3 L=1 W=1.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 1 {name=l162 lab=nb3}
 C {lab_pin.sym} 2020 430 0 1 {name=l163 lab=bb3}
@@ -308,12 +308,12 @@ C {lab_pin.sym} 2020 970 0 1 {name=l178 lab=tb3}
 C {lab_pin.sym} 2020 1030 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 1980 1000 0 0 {name=l180 lab=trim3}
 C {lab_pin.sym} 2020 1000 0 1 {name=l181 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 250 0 0 {name=MPo4[3:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 250 0 0 {name=MPo4 L=4 W=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 220 0 1 {name=l182 lab=vreg}
 C {lab_pin.sym} 2420 280 0 1 {name=l183 lab=nb4}
 C {lab_pin.sym} 2380 250 0 0 {name=l184 lab=pg}
 C {lab_pin.sym} 2420 250 0 1 {name=l185 lab=vreg}
-T {bit 4: 4 unit instances} 2460 210 0 0 0.2 0.2 {}
+T {bit 4: 4 units (mult)} 2460 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 400 0 0 {name=MPc4 L=1 W=2.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 370 0 1 {name=l186 lab=nb4}
 C {lab_pin.sym} 2420 430 0 1 {name=l187 lab=bb4}
@@ -344,12 +344,12 @@ C {lab_pin.sym} 2420 970 0 1 {name=l202 lab=tb4}
 C {lab_pin.sym} 2420 1030 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 2380 1000 0 0 {name=l204 lab=trim4}
 C {lab_pin.sym} 2420 1000 0 1 {name=l205 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 250 0 0 {name=MPo5[7:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 250 0 0 {name=MPo5 L=4 W=2 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 220 0 1 {name=l206 lab=vreg}
 C {lab_pin.sym} 2820 280 0 1 {name=l207 lab=nb5}
 C {lab_pin.sym} 2780 250 0 0 {name=l208 lab=pg}
 C {lab_pin.sym} 2820 250 0 1 {name=l209 lab=vreg}
-T {bit 5: 8 unit instances} 2860 210 0 0 0.2 0.2 {}
+T {bit 5: 8 units (mult)} 2860 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 400 0 0 {name=MPc5 L=1 W=4.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 370 0 1 {name=l210 lab=nb5}
 C {lab_pin.sym} 2820 430 0 1 {name=l211 lab=bb5}
@@ -380,12 +380,12 @@ C {lab_pin.sym} 2820 970 0 1 {name=l226 lab=tb5}
 C {lab_pin.sym} 2820 1030 0 1 {name=l227 lab=vss}
 C {lab_pin.sym} 2780 1000 0 0 {name=l228 lab=trim5}
 C {lab_pin.sym} 2820 1000 0 1 {name=l229 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 250 0 0 {name=MPo6[15:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 250 0 0 {name=MPo6 L=4 W=2 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 220 0 1 {name=l230 lab=vreg}
 C {lab_pin.sym} 3220 280 0 1 {name=l231 lab=nb6}
 C {lab_pin.sym} 3180 250 0 0 {name=l232 lab=pg}
 C {lab_pin.sym} 3220 250 0 1 {name=l233 lab=vreg}
-T {bit 6: 16 unit instances} 3260 210 0 0 0.2 0.2 {}
+T {bit 6: 16 units (mult)} 3260 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 400 0 0 {name=MPc6 L=1 W=8.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 370 0 1 {name=l234 lab=nb6}
 C {lab_pin.sym} 3220 430 0 1 {name=l235 lab=bb6}
@@ -416,12 +416,12 @@ C {lab_pin.sym} 3220 970 0 1 {name=l250 lab=tb6}
 C {lab_pin.sym} 3220 1030 0 1 {name=l251 lab=vss}
 C {lab_pin.sym} 3180 1000 0 0 {name=l252 lab=trim6}
 C {lab_pin.sym} 3220 1000 0 1 {name=l253 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 250 0 0 {name=MPo7[31:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 250 0 0 {name=MPo7 L=4 W=2 nf=1 mult=32 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 220 0 1 {name=l254 lab=vreg}
 C {lab_pin.sym} 3620 280 0 1 {name=l255 lab=nb7}
 C {lab_pin.sym} 3580 250 0 0 {name=l256 lab=pg}
 C {lab_pin.sym} 3620 250 0 1 {name=l257 lab=vreg}
-T {bit 7: 32 unit instances} 3660 210 0 0 0.2 0.2 {}
+T {bit 7: 32 units (mult)} 3660 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 400 0 0 {name=MPc7 L=1 W=16.0 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 370 0 1 {name=l258 lab=nb7}
 C {lab_pin.sym} 3620 430 0 1 {name=l259 lab=bb7}

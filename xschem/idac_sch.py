@@ -7,11 +7,13 @@ The sizes are the table P below; edit them here, not in the schematic, and run i
 import os
 import sys
 P = dict(
- wu=2, lu=4,            # unit PMOS mirror device (lvt), 93.75 nA: one instance of one 2 um finger. A mirror of N
-                        # units is N repeated instances (xschem name MPx[N-1:0]), not one device of N fingers: the
-                        # kit's bins for W of 7 um and more do not hold a 2 um finger, and a simulator that bins by
-                        # the total W (ngspice without HSPICE compatibility) would evaluate such a finger outside its
-                        # bin; each instance keeps its own mismatch draw
+ wu=2, lu=4,            # unit PMOS mirror device (lvt), 93.75 nA: one 2 um finger. A mirror of N units is the
+                        # unit with mult=N (netlisted m=N), not one device of N fingers: the kit's bins for W of
+                        # 7 um and more do not hold a 2 um finger, and a simulator that bins by the total W
+                        # (ngspice without HSPICE compatibility) would evaluate such a finger outside its bin;
+                        # with mult the model sees W = 2 um, and the kit divides the mismatch draw by
+                        # sqrt(l w mult), the sigma of N units in parallel. N repeated instances are the same
+                        # circuit at N times the simulation cost (277 of the macro's 651 instances were these)
  wcu=0.5, lcu=1,        # unit cascode (lvt): the mirror unit's W/L at a quarter of its width. At 2/4 the
                         # cascodes' drain junctions and overlaps on iref (MPfixc, MPc7 through its switch)
                         # took 0.7 % of iref in a rail dip of 0.675 V/us; a quarter of the width, a quarter
@@ -54,9 +56,9 @@ n = [0]
 def lab(x, y, net, left=False):
     n[0] += 1
     out.append(f'C {{lab_pin.sym}} {x} {y} 0 {0 if left else 1} {{name=l{n[0]} lab={net}}}')
-def mos(sym, x, y, name, model, W, L, nf, d, g, s, b, note=None):
-    out.append(f'C {{sky130_fd_pr/{sym}.sym}} {x} {y} 0 0 {{name={name} L={L} W={W} nf={nf} mult=1 model={model} spiceprefix=X}}')
-    # name MPx[N-1:0]: N repeated instances of the one symbol (xschem's instance vector), every pin on the same nets
+def mos(sym, x, y, name, model, W, L, nf, d, g, s, b, note=None, mult=1):
+    # mult=N: N units in parallel, every pin on the same nets (the kit's symbol netlists mult=N m=N)
+    out.append(f'C {{sky130_fd_pr/{sym}.sym}} {x} {y} 0 0 {{name={name} L={L} W={W} nf={nf} mult={mult} model={model} spiceprefix=X}}')
     # nfet: D top, S bottom; pfet: S top, D bottom
     if sym.startswith('n'):
         lab(x+20, y-30, d); lab(x+20, y+30, s)
@@ -82,7 +84,7 @@ E {}
 T {idac: 8-bit trimmed reference current, supplied from vreg; its V-to-I amplifier from vin. Typed out by xschem/idac_sch.py from its size table.
  V-to-I: the amplifier (PMOS lvt pair MPa/MPb,
 NMOS mirror load) forces vbg_half = 0.3 V on R0 through the follower MNf; MNf's drain current I_R = 0.3 V / R0
-= 7.5 uA, through its cascode MNfc (gate on cs), feeds the cascoded PMOS master MPm/MPmc (80 units; a unit is one instance of pfet_01v8_lvt 2/4, and MPx[N-1:0] is N of them). Copies: fixed MPfix/MPfixc (128 units, 12 uA, 0.8 I0)
+= 7.5 uA, through its cascode MNfc (gate on cs), feeds the cascoded PMOS master MPm/MPmc (80 units; a unit is pfet_01v8_lvt 2/4, and a mirror of N units is that unit with mult=N). Copies: fixed MPfix/MPfixc (128 units, 12 uA, 0.8 I0)
 and eight binary branches (bit k: 2^(k-2) units, bits 1 and 0 as stacks of 2 and 4 units), each steered by two
 PMOS lvt switches: MPsK to iref (gate: the local vreg inverter's output, low when trimK is high) and MPdK to vss
 (gate: trimK itself). I = I0 (0.8 + 0.4 code/256), I0 = 15 uA at code 128, LSB 23.4 nA.
@@ -118,11 +120,8 @@ mos('nfet_01v8', 800, y, 'MNc', 'nfet_01v8', 2, 4, 1, 'vbc', 'ib', 'vss', 'vss',
 mos('pfet_01v8_lvt', 1200, y, 'MPcb', 'pfet_01v8_lvt', P['wcb'], P['lcb'], 1, 'vbc', 'vbc', 'vreg', 'vreg', 'cascode bias diode')
 # row 2: master and fixed
 y = 250
-def units_name(base, units):
-    # a mirror of several units: that many repeated single-finger instances
-    return base if units == 1 else '%s[%d:0]' % (base, units - 1)
-mos('pfet_01v8_lvt', 0, y, units_name('MPm', int(P['nm'])), 'pfet_01v8_lvt', wu, lu, 1, 'nm', 'pg', 'vreg', 'vreg',
-    'master: %d instances of %g/%g'%(P['nm'],wu,lu))
+mos('pfet_01v8_lvt', 0, y, 'MPm', 'pfet_01v8_lvt', wu, lu, 1, 'nm', 'pg', 'vreg', 'vreg',
+    'master: %d units of %g/%g (mult)'%(P['nm'],wu,lu), mult=int(P['nm']))
 wcu, lcu = P['wcu'], P['lcu']
 def cnf(units):
     # a cascode's fingers: at least 8 um wide where the total reaches the kit's widest bin (W >= 7 um),
@@ -130,8 +129,8 @@ def cnf(units):
     w = wcu*units
     return max(1, int(w // 8)) if w >= 7 else 1
 mos('pfet_01v8_lvt', 0, y+150, 'MPmc', 'pfet_01v8_lvt', wcu*P['nm'], lcu, cnf(P['nm']), 'pg', 'vbc', 'nm', 'vreg', 'master cascode 40/1 (80 units of 0.5/1); pg = its drain')
-mos('pfet_01v8_lvt', 400, y, units_name('MPfix', int(P['nfix'])), 'pfet_01v8_lvt', wu, lu, 1, 'nfx', 'pg', 'vreg', 'vreg',
-    'fixed 0.8 I0: %d instances of %g/%g'%(P['nfix'],wu,lu))
+mos('pfet_01v8_lvt', 400, y, 'MPfix', 'pfet_01v8_lvt', wu, lu, 1, 'nfx', 'pg', 'vreg', 'vreg',
+    'fixed 0.8 I0: %d units of %g/%g (mult)'%(P['nfix'],wu,lu), mult=int(P['nfix']))
 mos('pfet_01v8_lvt', 400, y+150, 'MPfixc', 'pfet_01v8_lvt', wcu*P['nfix'], lcu, cnf(P['nfix']), 'iref', 'vbc', 'nfx', 'vreg', 'its cascode 64/1, to iref: a quarter of the\nmirror\'s width, so a quarter of the junction on iref')
 # bit cells
 for k in range(8):
@@ -140,8 +139,8 @@ for k in range(8):
     units = 2**(k-2) if k >= 2 else 1
     stack = 1 if k >= 2 else 2**(2-k)
     if stack == 1:
-        mos('pfet_01v8_lvt', x, y, units_name('MPo%d'%k, units), 'pfet_01v8_lvt', wu, lu, 1, 'nb%d'%k, 'pg', 'vreg', 'vreg',
-            'bit %d: %d unit%s'%(k, units, ' instances' if units>1 else ''))
+        mos('pfet_01v8_lvt', x, y, 'MPo%d'%k, 'pfet_01v8_lvt', wu, lu, 1, 'nb%d'%k, 'pg', 'vreg', 'vreg',
+            'bit %d: %d unit%s'%(k, units, 's (mult)' if units>1 else ''), mult=units)
     else:
         prev = 'vreg'
         for j in range(stack):

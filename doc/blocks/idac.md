@@ -48,9 +48,9 @@ picking MNf out as the nfet_01v8_lvt with its gate on ao and its source on vr).
 | MNf | nfet_01v8_lvt L=0.5 W=600 nf=60 (fingers of 10 um) | follower in weak inversion at 7.5 uA: ao = vr + Vgs(MNf) is MPb's drain, 0.30..0.41 V under cs over the idac crossings; its drain fd under MNfc |
 | MNfc | nfet_01v8_lvt 10/0.5, gate on cs | MNf's cascode: fd (0.39..0.53 V over the idac crossings) stays still when pg follows a rail dip; no current of its own |
 | R0 | res_high_po W=1 L=122.7 (40 kohm) | I_R = 0.3 V / R0 = 7.5 uA |
-| MPm/MPmc | MPm 80 instances of pfet_01v8_lvt 2/4 (MPm[79:0]); MPmc 40/1 (5 fingers) | master and its cascode; pg = cascode drain (lvt: pg 0.85 V stays above vr) |
-| MPfix/MPfixc | MPfix 128 instances of 2/4; MPfixc 64/1 (8 fingers) | 0.8 I0 = 12 uA, cascode drain on iref |
-| MPoK/MPcK | 2^(K-2) instances of 2/4 (K >= 2); bits 1, 0: stacks of 2 and 4 units; MPcK 0.5 x 2^(K-2) / 1 (bits 0..2: 0.5/1) | binary 0.4 I0 full scale |
+| MPm/MPmc | MPm 80 units of pfet_01v8_lvt 2/4 (one instance, mult=80); MPmc 40/1 (5 fingers) | master and its cascode; pg = cascode drain (lvt: pg 0.85 V stays above vr) |
+| MPfix/MPfixc | MPfix 128 units of 2/4 (mult=128); MPfixc 64/1 (8 fingers) | 0.8 I0 = 12 uA, cascode drain on iref |
+| MPoK/MPcK | 2^(K-2) units of 2/4 (mult, K >= 2); bits 1, 0: stacks of 2 and 4 units; MPcK 0.5 x 2^(K-2) / 1 (bits 0..2: 0.5/1) | binary 0.4 I0 full scale |
 | cascode unit | pfet_01v8_lvt 0.5/1 a unit (MPmc, MPfixc, MPcK) | the mirror unit's W/L (2/4) at a quarter of its width: the same Vsd for the mirrors, a quarter of the drain junction and overlap on iref; a cascode of 7 um or more has fingers of at least 8 um (the kit's widest bin), a narrower one a single finger |
 | MPcb, MNc | pfet_01v8_lvt 1/4 diode at 1 uA | cascode bias vbc 0.52 V |
 | MPsK, MPdK | pfet_01v8_lvt L=0.35, W=1 (W=4 for bits 5..7) | steering: to iref / to vss |
@@ -316,7 +316,9 @@ none of wake, iq and pd at tt, nor supply_step at tt and ss_cold.
 - The V-to-I loop out of saturation at ff, 125 C with the wells on pw (doc/failures.md 34): MPb
   19 mV and MNf 5 mV out. Fix: MNf 600/0.5, load 2.5/8, pair 5.5/20 ("Headroom at ff, 125 C").
 - Mirror fingers outside their model bin (doc/failures.md 33): the mirrors were single devices of
-  2 um fingers whose total width selects a bin that does not hold 2 um. Fix: repeated 2/4 instances;
+  2 um fingers whose total width selects a bin that does not hold 2 um. Fix: the 2/4 unit repeated
+  (first as that many instances; since 2026-12-25 as one instance with mult=N, the same circuit, whose
+  mismatch draw the kit scales by 1/sqrt(mult), at a third of the whole macro's instances);
   `tests/test_bins.py` holds every finger to its bin.
 - iref followed supply steps (R4.14, doc/failures.md 32): with the pair's wells on vin the body effect
   moved cs by 54 mV for a 0.36 V supply step (tt, 125 C), which MPa's gate put onto vbg_half (9.5
