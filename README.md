@@ -79,7 +79,7 @@ simulates the core's capacitance extraction. The picture, `doc/layout_core.png`,
 | biasblk | non-inverting amplifier of gain 2.25 whose second stage is p1b; pbias is its dominant node (series R-C to vin) |
 | slowamp | folded-cascode OTA around the replica p1r (on pbias) and p3r (its drain into half of the fast loop's fold diode, so that its Vsd doesn't follow vin); output vset |
 | fastloop | p1 (pfet_01v8_hvt, 1800/0.5, 180 fingers of 10 um), p3 folded into a vss-referenced diode and mirrored to x from vin, n2; a dead-band slew boost on x (its pull-down kicked by vreg's slope, split by p1's current so that its full strength acts only near light load, and turned off at a steady heavy load through a 0.15 us lag with a release and a power-down state; its pull-up on a bias the slope does not reach, with a rail clamp slaved to it for the load's fall); series R-C from x to vin; 50 pF MIM on vreg |
-| idac | V-to-I on res_high_po (its amplifier from vin, its input pair's wells on a filtered copy of vreg so that neither supply steps nor rail dips reach vbg_half, its follower cascoded), PMOS cascode mirror from vreg (every unit one repeated 2/4 instance, narrow cascodes), fixed 80% and eight binary-weighted branches steered by the trim pins |
+| idac | V-to-I on res_high_po (its amplifier from vin, its input pair's wells on a filtered copy of vreg so that neither supply steps nor rail dips reach vbg_half, its follower cascoded), PMOS cascode mirror from vreg (a mirror of N units is the 2/4 unit with mult=N, narrow cascodes), fixed 80% and eight binary-weighted branches steered by the trim pins |
 | pdctl | pd to pd_v and pdb_v at vin levels, with no static current whether vdig is above or below vin |
 
 ## Results
