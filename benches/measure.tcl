@@ -1,5 +1,6 @@
-# Measurements that the ALNRAILREF run scripts in Tcl make from ngspice's output, and the one
-# runner of the whole macro that they share (benches/static.cir driving the leaf blocks).
+# Measurements that the ALNRAILREF run scripts (benches/loop.tcl, trim.tcl, wake_post.tcl) make
+# from ngspice's output, and the one runner of the whole macro that the command benches share
+# (benches/static.cir driving the leaf blocks).
 #
 #   source benches/measure.tcl
 #
@@ -146,10 +147,10 @@ proc measure::settle_time {times values start end tolerance {tail 0.2e-6}} {
         }
     }
     if {[llength $window] < 3} {
-        fail "fewer than three samples between $start and $end s"
+        fail "fewer than three samples between [format %g $start] and [format %g $end] s"
     }
     if {[lindex $window end 0] < $end - $tail / 2.0} {
-        fail "the run ends at [lindex $window end 0] s, before the window's end $end s"
+        fail "the run ends at [format %g [lindex $window end 0]] s, before the window's end [format %g $end] s"
     }
     set sum 0.0
     set last {}
@@ -160,7 +161,7 @@ proc measure::settle_time {times values start end tolerance {tail 0.2e-6}} {
         }
     }
     if {![llength $last]} {
-        fail "no sample in the last $tail s before $end s"
+        fail "no sample in the last [format %g [expr {$tail * 1e6}]] us before [format %g $end] s"
     }
     set final [expr {$sum / [llength $last]}]
     set band [expr {abs($final) * $tolerance}]
@@ -169,7 +170,7 @@ proc measure::settle_time {times values start end tolerance {tail 0.2e-6}} {
     }
     foreach v $last {
         if {abs($v - $final) > $band} {
-            fail "still outside +-[expr {$tolerance * 100}]% of $final in the last $tail s"
+            fail "still outside +-[format %g [expr {$tolerance * 100}]]% of [format %.4g $final] in the last [format %g [expr {$tail * 1e6}]] us"
         }
     }
     set index -1
@@ -203,6 +204,49 @@ proc measure::worst_by_magnitude {values} {
         }
     }
     return $worst
+}
+
+# The worst drift of CURRENTS from the REFERENCE current, in percent of it, sign kept.
+proc measure::drift_pct {currents reference} {
+    if {![finite $reference] || $reference == 0} {
+        fail "the reference current is zero or not finite: $reference"
+    }
+    set drifts {}
+    foreach current $currents {
+        if {![finite $current]} {
+            fail "a current is not finite: $current"
+        }
+        lappend drifts [expr {($current - $reference) / double($reference) * 100}]
+    }
+    return [worst_by_magnitude $drifts]
+}
+
+# The trim code whose current lies closest to TARGET, from a dict {code current}; of two codes
+# equally close, the lower.
+proc measure::closest_code {currents target} {
+    if {![dict size $currents]} {
+        fail "no codes were measured"
+    }
+    if {![finite $target]} {
+        fail "the target is not finite: $target"
+    }
+    set best ""
+    dict for {code current} $currents {
+        if {![string is entier -strict $code]} {
+            fail "a trim code is not an integer: $code"
+        }
+        if {![finite $current]} {
+            fail "code $code: its current is not finite: $current"
+        }
+    }
+    foreach code [lsort -integer [dict keys $currents]] {
+        set distance [expr {abs([dict get $currents $code] - $target)}]
+        if {$best eq "" || $distance < $best_distance} {
+            set best $code
+            set best_distance $distance
+        }
+    }
+    return $best
 }
 
 # Loop gain T from Tian's two-injection break (Middlebrook's general formula).
