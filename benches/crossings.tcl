@@ -17,7 +17,7 @@
 # and cap, as sign-off's header has them, the temperature and the parameters, the leaf netlists
 # from build/xschem/ and the bench deck with its includes inlined, then the parameters again,
 # since ngspice keeps the last value), .spiceinit, run.log (ngspice's output) and, for wake,
-# post.log (benches/wake_post.py). It parses the "name = number" figures and judges each against
+# post.log (benches/wake_post.tcl). It parses the "name = number" figures and judges each against
 # its row, read from the locked limits (signoff/alnrailref.limits.toml) or the project's own rows
 # (signoff/alnrailref.toml); the idac's own tests are typed in below. A run that is missing,
 # crashed, timed out, printed an ngspice error or left a figure out or garbled is FAILED, never met.
@@ -39,7 +39,7 @@ namespace eval cross {
         reg         {benches/reg.sp {}}
         bg_start    {benches/bg_start.sp {}}
         iq          {benches/iq.sp {}}
-        wake        {benches/wake.sp {python3 benches/wake_post.py}}
+        wake        {benches/wake.sp {tclsh benches/wake_post.tcl}}
         pd          {benches/pd.sp {}}
         idac_limits {benches/blocks/idac_limits.sp {}}
     }
@@ -276,8 +276,8 @@ proc cross::is_number {text} {
     return [expr {$v == $v && abs($v) < 1e300}]
 }
 
-# ngspice's own failures in a log (the project's list, benches/measure.py ngspice_errors, and a
-# failed measure).
+# ngspice's own failures in a log (the project's list, measure::ngspice_errors in
+# benches/measure.tcl, and a failed measure).
 proc cross::log_errors {text} {
     set errors {}
     foreach line [split $text "\n"] {
@@ -563,7 +563,7 @@ proc cross::run_all {cases} {
 
 # The drift of codes 0 and 255 over temperature at each process and res/cap pairing of the idac
 # cases: the current into the bench's diode load at -40 and 125 C against 27 C, the worst by
-# magnitude with its sign, in %, as benches/trim.py takes it for the trimmed code; judged against the
+# magnitude with its sign, in %, as benches/trim.tcl takes it for the trimmed code; judged against the
 # row iref_drift. A run that is missing, failed or left its figure out makes the drift FAILED.
 # Returns result dicts as judge_run does, each with its case and run.
 proc cross::drift_results {cases rows} {

@@ -1,4 +1,4 @@
-* ALNRAILREF at its operating point, for the command benches (benches/loop.tcl, benches/trim.py).
+* ALNRAILREF at its operating point, for the command benches (benches/loop.tcl, benches/trim.tcl).
 * Supply at {vdd} through 0.5 ohm, running (pd low), trim code 128, rail loaded by {iload}.
 .include harness.cir
 .param vdd=1.8 vdig=1.8 code=128 iload=0

@@ -4,7 +4,7 @@ ALNRAILREF wake: rail and reference current after power-down is released, three 
 * Release 2 at 18 us, after a 1 us power-down.
 * Release 3 at 36.5 us: pd was high from 33 us, released at 34 us, re-asserted 1.5 us into that
 * start and held for 1 us.
-* Each window lasts 15 us. benches/wake_post.py reads wake.dat and prints, for each release, the
+* Each window lasts 15 us. benches/wake_post.tcl reads wake.dat and prints, for each release, the
 * time for vreg to stay within 1% and iref within 2% of their final values, and under the locked
 * names t_rail_us and t_iref_us the longest of the three [R2.3].
 .include harness.cir
