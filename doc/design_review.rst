@@ -306,6 +306,6 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
      - medium
      - each case printed under its own name and the worst under the locked name; a missing case
        fails the run
-     - ``wake`` (benches/wake_post.py exits non-zero on an unsettled window), ``bg_start``,
+     - ``wake`` (benches/wake_post.tcl exits non-zero on an unsettled window), ``bg_start``,
        ``macro``
      - met

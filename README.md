@@ -183,7 +183,7 @@ sign-off: the project writes no check of its own for what it judges, and only it
 | xschem/ | the leaf blocks' schematics and symbols (and the scripts that type out two of them) |
 | netlist/ | core.spice (biasblk + slowamp) and alnrailref.spice (the macro), hand-written |
 | layout/ | core.tcl (the core's layout, Magic), plot_core.py (its picture, doc/layout_core.png) |
-| benches/ | the sign-off benches: plain ngspice decks, the command benches' scripts (loop.tcl for the five loop benches with measure.tcl, trim.py and wake_post.py with measure.py); load_step.sp (the load steps); crossings.tcl (the crossings, outside CI); benches/blocks/ holds the blocks' own design decks |
+| benches/ | the sign-off benches: plain ngspice decks, the command benches' scripts (Tcl: loop.tcl for the five loop benches, trim.tcl, and wake_post.tcl after the wake deck, all with measure.tcl); load_step.sp (the load steps); crossings.tcl (the crossings, outside CI); benches/blocks/ holds the blocks' own design decks |
 | signoff/ | alnrailref.toml (the macro's configuration), core.toml (the drawn core: DRC, LVS, extraction, its row core_vref), alnrailref.limits.toml (the locked limits, an equal copy), pending |
 | tests/ | the project's own tests; tests/cases/ their inputs; tests/faults/ the planted faults (standard_ssf_bias, p3r_well_on_vin) |
 | doc/ | design_review.rst (the review table: every finding of the design review and the second review, its guard and status), failures.md, first-cut.md, corners.md (the crossings), blocks/ |
