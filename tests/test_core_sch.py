@@ -13,7 +13,7 @@ import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# name  model  W  L  nf (- for a resistor or capacitor)  nets
+# name  model  W  L  nf (- for a resistor or capacitor; W and L - for a pnp)  nets
 REFERENCE = {
     "biasblk": ("vin vss pd_v pdb_v vbg ib vref pbias", """
 XMNib   nfet_01v8      8   1    1  ib ib vss vss
@@ -80,7 +80,8 @@ def reference(table):
     devices = {}
     for line in table.strip().splitlines():
         name, model, w, l, nf, *nets = line.split()
-        devices[name] = (model, float(w), float(l), None if nf == "-" else int(nf), tuple(nets))
+        devices[name] = (model, None if w == "-" else float(w), None if l == "-" else float(l),
+                         None if nf == "-" else int(nf), tuple(nets))
     return devices
 
 
@@ -111,7 +112,9 @@ def read_netlist(path):
             continue
         size = dict(w.split("=", 1) for w in words[kit[0] + 1:] if "=" in w)
         nf = int(float(size["nf"])) if "nf" in size else None
-        devices[words[0]] = (words[kit[0]][len("sky130_fd_pr__"):], float(size["W"]), float(size["L"]), nf,
+        # a pnp has neither W nor L: its size is in its model's name
+        width, length = (float(size[k]) if k in size else None for k in ("W", "L"))
+        devices[words[0]] = (words[kit[0]][len("sky130_fd_pr__"):], width, length, nf,
                              tuple(words[1:kit[0]]))
     return ports, devices
 

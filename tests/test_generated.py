@@ -9,7 +9,7 @@ import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # (generator, the file it writes beside itself)
-GENERATED = [("xschem/idac_sch.py", "xschem/idac.sch"), ("xschem/bandgap_sch.py", "xschem/bandgap.sch")]
+GENERATED = [("xschem/idac_sch.py", "xschem/idac.sch")]
 
 
 class GeneratedTest(unittest.TestCase):

@@ -1,7 +1,9 @@
 # bandgap: third cut (schematic; start-up without a latch)
 
 Banba current-mode reference giving vbg = 0.6 V, vbg_half = 0.3 V and four 2 uA sourced bias currents.
-Schematic `xschem/bandgap.sch`, symbol `xschem/bandgap.sym`, design decks `benches/blocks/bandgap_*.sp`.
+Schematic `xschem/bandgap.sch` (drawn by hand as a wired diagram: the start-up at the left, then the
+bias, the core, the amplifier and the outputs, vin at the top, vss at the bottom, each size's reason
+beside its device), symbol `xschem/bandgap.sym`, design decks `benches/blocks/bandgap_*.sp`.
 Every figure below is from ngspice-45 on the xschem netlist (schematic, no layout), on 2026-12-24, at
 tt unless a corner is named. The mismatch figures are from the kit's mismatch models with fixed seeds
 (the signoff benches' samples, and `bandgap_mc.sp`).
@@ -154,7 +156,6 @@ open: a larger N, or a pair and load sized against a second pole moved by other 
   started from each (36 points), not proven; the signoff benches' operating points all landed running.
 - bg_start's forcing device reaches the core by the hierarchical name xbg.pg: on an extracted netlist
   the name must follow the extraction (finding R4.10).
-- The schematic is still a grid of labelled devices (finding R4.7).
 - No res/cap corner run outside the signoff corners; junction areas are xschem's defaults; no wire loads.
 
 ## Failures
@@ -207,10 +208,22 @@ open: a larger N, or a pair and load sized against a second pole moved by other 
 - With Msw W=4 L=0.15 and Mi1 W=1 L=0.5, their off-state leakage lands on pg at 125 C: bg_start at tt,
   125 C, sample 2 read 0.5769 V, and 0.5810 V once both were made long. Fix: Msw W=2 L=2, Mi1 W=1 L=2.
 
+## Drawn schematic (2026-12-25)
+
+The schematic is drawn by hand as a wired diagram (finding R4.7) in place of the grid of labelled
+devices that a script typed out. Its netlist is the same file byte for byte (same devices, sizes,
+nets, ports and instance order, so the mismatch samples draw the same values), and bg_start at tt
+gives the same figures on it as on the previous netlist: startup_bandgap_mismatch worst 0.59022 V
+(125 C, sample 7; 20 samples 0.59022..0.6041 V), bg_collapse_recovery 4.3399 us worst (-40 C; 3.5903
+us at 125 C); `signoff sim signoff/alnrailref.toml bg_start --corner tt -j 2`, 2026-12-25, no run
+needed ngspice's transient fallback. Labels connect only the ports and the long-distance nets vb, ve
+(comparator inputs), nbias (the tails of the amplifier and the start-up) and cb (the amplifier's
+tail switch).
+
 ## Files
 
-- `xschem/bandgap.sch` is typed out by `xschem/bandgap_sch.py` (all devices connected through net labels,
-  as in pdctl.sch); edit the script and rerun it. `xschem/bandgap.sym` is hand-written in the style of pdctl.sym.
+- `xschem/bandgap.sch` is drawn by hand; `tests/test_leaf_sch.py` holds its netlist to its device
+  list. `xschem/bandgap.sym` is hand-written in the style of pdctl.sym.
 - `bandgap_loop.sp` makes `build/bandgap_loop_brk.spice`, a copy of the netlist in which Mn2 and Mp2
   drive `pga` (sed, from inside ngspice), then sources `bandgap_loop_ac.sp`, which holds the Tian probe.
 - `bandgap_psrr.sp` solves its operating point without a nodeset and prints vbg_op_v (0.60122 V);
