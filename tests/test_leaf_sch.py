@@ -101,12 +101,93 @@ XMdb    pfet_01v8_lvt  4     10      1  pg pg xs vin
 XMdc    pfet_01v8_lvt  4     10      1  pg pg xs vin
 XMdd    pfet_01v8_lvt  4     10      1  pg pg xs vin
 """),
+    "idac": ("vin vreg vss pd_v pdb_v vbg_half ib trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 iref", """
+XMNib          nfet_01v8      4     4      1   ib ib vss vss
+XMNt           nfet_01v8      4     4      1   tbias ib vss vss
+XMPtb          pfet_01v8_lvt  4     2      1   tbias tbias vin vin
+XMPtail        pfet_01v8_lvt  1.25  2      1   cs tbias vin vin
+XMPa           pfet_01v8_lvt  5.5   20     1   da vbg_half cs pw
+XMPb           pfet_01v8_lvt  5.5   20     1   ao vr cs pw
+XMNla          nfet_01v8      2.5   8      1   da da vss vss
+XMNlb          nfet_01v8      2.5   8      1   ao da vss vss
+XCao           cap_mim_m3_1   22    22     -   ao vss
+XMNf           nfet_01v8_lvt  600   0.5    60  fd ao vr vss
+XMNfc          nfet_01v8_lvt  10    0.5    1   pg cs fd vss
+XR0            res_high_po    1     122.7  -   vss vr vss
+XMNc           nfet_01v8      2     4      1   vbc ib vss vss
+XMPcb          pfet_01v8_lvt  1     4      1   vbc vbc vreg vreg
+XMPm[79:0]     pfet_01v8_lvt  2     4      1   nm pg vreg vreg
+XMPmc          pfet_01v8_lvt  40    1      5   pg vbc nm vreg
+XMPfix[127:0]  pfet_01v8_lvt  2     4      1   nfx pg vreg vreg
+XMPfixc        pfet_01v8_lvt  64    1      8   iref vbc nfx vreg
+XMPo0a         pfet_01v8_lvt  2     4      1   st0_0 pg vreg vreg
+XMPo0b         pfet_01v8_lvt  2     4      1   st0_1 pg st0_0 vreg
+XMPo0c         pfet_01v8_lvt  2     4      1   st0_2 pg st0_1 vreg
+XMPo0d         pfet_01v8_lvt  2     4      1   nb0 pg st0_2 vreg
+XMPc0          pfet_01v8_lvt  0.5   1      1   bb0 vbc nb0 vreg
+XMPs0          pfet_01v8_lvt  1     0.35   1   iref tb0 bb0 vreg
+XMPd0          pfet_01v8_lvt  1     0.35   1   vss trim0 bb0 vreg
+XMPi0          pfet_01v8      1     0.15   1   tb0 trim0 vreg vreg
+XMNi0          nfet_01v8      1     0.15   1   tb0 trim0 vss vss
+XMPo1a         pfet_01v8_lvt  2     4      1   st1_0 pg vreg vreg
+XMPo1b         pfet_01v8_lvt  2     4      1   nb1 pg st1_0 vreg
+XMPc1          pfet_01v8_lvt  0.5   1      1   bb1 vbc nb1 vreg
+XMPs1          pfet_01v8_lvt  1     0.35   1   iref tb1 bb1 vreg
+XMPd1          pfet_01v8_lvt  1     0.35   1   vss trim1 bb1 vreg
+XMPi1          pfet_01v8      1     0.15   1   tb1 trim1 vreg vreg
+XMNi1          nfet_01v8      1     0.15   1   tb1 trim1 vss vss
+XMPo2          pfet_01v8_lvt  2     4      1   nb2 pg vreg vreg
+XMPc2          pfet_01v8_lvt  0.5   1      1   bb2 vbc nb2 vreg
+XMPs2          pfet_01v8_lvt  1     0.35   1   iref tb2 bb2 vreg
+XMPd2          pfet_01v8_lvt  1     0.35   1   vss trim2 bb2 vreg
+XMPi2          pfet_01v8      1     0.15   1   tb2 trim2 vreg vreg
+XMNi2          nfet_01v8      1     0.15   1   tb2 trim2 vss vss
+XMPo3[1:0]     pfet_01v8_lvt  2     4      1   nb3 pg vreg vreg
+XMPc3          pfet_01v8_lvt  1     1      1   bb3 vbc nb3 vreg
+XMPs3          pfet_01v8_lvt  1     0.35   1   iref tb3 bb3 vreg
+XMPd3          pfet_01v8_lvt  1     0.35   1   vss trim3 bb3 vreg
+XMPi3          pfet_01v8      1     0.15   1   tb3 trim3 vreg vreg
+XMNi3          nfet_01v8      1     0.15   1   tb3 trim3 vss vss
+XMPo4[3:0]     pfet_01v8_lvt  2     4      1   nb4 pg vreg vreg
+XMPc4          pfet_01v8_lvt  2     1      1   bb4 vbc nb4 vreg
+XMPs4          pfet_01v8_lvt  1     0.35   1   iref tb4 bb4 vreg
+XMPd4          pfet_01v8_lvt  1     0.35   1   vss trim4 bb4 vreg
+XMPi4          pfet_01v8      1     0.15   1   tb4 trim4 vreg vreg
+XMNi4          nfet_01v8      1     0.15   1   tb4 trim4 vss vss
+XMPo5[7:0]     pfet_01v8_lvt  2     4      1   nb5 pg vreg vreg
+XMPc5          pfet_01v8_lvt  4     1      1   bb5 vbc nb5 vreg
+XMPs5          pfet_01v8_lvt  4     0.35   1   iref tb5 bb5 vreg
+XMPd5          pfet_01v8_lvt  4     0.35   1   vss trim5 bb5 vreg
+XMPi5          pfet_01v8      1     0.15   1   tb5 trim5 vreg vreg
+XMNi5          nfet_01v8      1     0.15   1   tb5 trim5 vss vss
+XMPo6[15:0]    pfet_01v8_lvt  2     4      1   nb6 pg vreg vreg
+XMPc6          pfet_01v8_lvt  8     1      1   bb6 vbc nb6 vreg
+XMPs6          pfet_01v8_lvt  4     0.35   1   iref tb6 bb6 vreg
+XMPd6          pfet_01v8_lvt  4     0.35   1   vss trim6 bb6 vreg
+XMPi6          pfet_01v8      1     0.15   1   tb6 trim6 vreg vreg
+XMNi6          nfet_01v8      1     0.15   1   tb6 trim6 vss vss
+XMPo7[31:0]    pfet_01v8_lvt  2     4      1   nb7 pg vreg vreg
+XMPc7          pfet_01v8_lvt  16    1      2   bb7 vbc nb7 vreg
+XMPs7          pfet_01v8_lvt  4     0.35   1   iref tb7 bb7 vreg
+XMPd7          pfet_01v8_lvt  4     0.35   1   vss trim7 bb7 vreg
+XMPi7          pfet_01v8      1     0.15   1   tb7 trim7 vreg vreg
+XMNi7          nfet_01v8      1     0.15   1   tb7 trim7 vss vss
+XMPpd1         pfet_01v8      1     0.15   1   tbias pdb_v vin vin
+XMPpd2         pfet_01v8      1     0.15   1   pg pdb_v vreg vreg
+XMPpd3         pfet_01v8      1     0.15   1   vbc pdb_v vreg vreg
+XMNpd1         nfet_01v8      1     0.15   1   ao pd_v vss vss
+XMNpd2         nfet_01v8      1     0.15   1   ib pd_v vss vss
+XRw1           res_high_po    0.35  217    -   pwm vreg vss
+XRw2           res_high_po    0.35  217    -   pw pwm vss
+XCw            cap_mim_m3_1   50    50     -   pw vss
+"""),
 }
 
 # One device of each block whose two nets are swapped in a copy of its netlist: the copy must fail.
 SWAP = {
     "pdctl": ("XMNa", "pd_v", "pdn"),
     "bandgap": ("XMn2", "va", "vb"),
+    "idac": ("XMPo7[5]", "pg", "nb7"),
 }
 
 

@@ -1,7 +1,9 @@
 # idac: 8-bit trimmed reference current (second cut: the V-to-I amplifier on vin, its pair's wells on a filtered copy of the rail; MNf cascoded for rail dips)
 
-Schematic `xschem/idac.sch`, typed out by `xschem/idac_sch.py` from its size table (the eight bit
-cells are regular), symbol `xschem/idac.sym`, netlist `build/xschem/idac.spice`. Design decks
+Schematic `xschem/idac.sch` (drawn by hand as a wired diagram: the V-to-I amplifier at the left,
+the master, fixed and eight bit-cell mirrors on the pg and vbc buses to the right, vreg and vin at
+the top, vss at the bottom, each size's reason beside its device), symbol `xschem/idac.sym`, netlist
+`build/xschem/idac.spice`. Design decks
 `benches/blocks/idac_*.sp`, run with ngspice-45 from a scratch folder that links the project's
 `build/` and `benches/` and whose `.spiceinit` holds `set ngbehavior=hsa`, `set ng_nomodcheck`,
 `set num_threads=1` (`ngspice -b benches/blocks/idac_op.sp`). Figures are from the schematic (no
@@ -280,6 +282,20 @@ point (counted from their logs): loop_iref 1 of 9 at tt, 3 of 9 at ss_cold and a
 load_step 1 of 4 at each corner (-40 C); supply_step 2 of 4 at ff_hot (-40 C); trim all 11
 (nominal and 10 samples) at each corner; loop_fast 4 of 18 at tt and ss_cold, 6 of 18 at ff_hot;
 none of wake, iq and pd at tt, nor supply_step at tt and ss_cold.
+
+## Drawn schematic (2026-12-25)
+
+The schematic is drawn by hand as a wired diagram (finding R4.7), the eight bit cells included, in
+place of the grid of labelled devices that a script typed out from its size table; the reasons of
+that table stand beside the devices. Its netlist holds the same devices, sizes, fingers, nets,
+ports and instance order as before (the cascode widths are now written 40, 64, 1, 2, 4, 8, 16
+where the script wrote 40.0, 64.0, ...). The same figures come out of it as out of the previous
+netlist, at tt, 2026-12-25, no run needing ngspice's transient fallback:
+`signoff sim signoff/alnrailref.toml trim --corner tt -j 2`: iref_trimmed 15.003 uA (code 133),
+iref_trimmed_mismatch 14.992..15.011 uA (10 samples), iref_drift -5.259 %;
+`signoff sim signoff/alnrailref.toml loop_iref --corner tt -j 2`: pm_iref 82.06 deg worst
+(-40 C, 1.98 V), 82.06..85.09 deg. Labels connect only the ports: the mirror, switch and inverter
+bodies and supplies on vreg, the switches' outputs on iref and vss, pd_v, pdb_v and ib.
 
 ## Not met / open
 
