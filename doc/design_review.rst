@@ -169,7 +169,7 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
      - low
      - redraw as wired diagrams, signal left to right, supplies at top and bottom
      - reading the schematics
-     - the fast loop, biasblk and slowamp drawn by hand as wired diagrams (their netlists held to their device lists by tests/test_core_sch.py); bandgap, idac and pdctl in milestone 3
+     - every leaf block drawn by hand as a wired diagram: the fast loop, biasblk and slowamp (their netlists held to their device lists by tests/test_core_sch.py), bandgap, idac and pdctl (tests/test_leaf_sch.py)
    * - R4.8
      - a search threshold at 0.4 V ends 2.7 LSB high at ff_hot: the consumer's diode stays on the pin
      - high

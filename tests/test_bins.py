@@ -4,8 +4,8 @@ ngspice picks a binned MOS model by the device's total W and L but evaluates it 
 width W/nf; a finger outside that bin's range is a model used outside its fit (the known trap of
 the bins). The bins are read from the kit's continuous models, the ones that signoff loads
 ($PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice); the devices from the block's
-netlist (build/xschem/idac.spice, `make netlists`). An xschem instance vector MPx[N-1:0] is N
-netlist lines, each checked alone.
+netlist (build/xschem/idac.spice, `make netlists`). A mirror of N units is one netlist line with
+mult=N, whose W is the unit's; each line is checked alone.
 """
 
 import os

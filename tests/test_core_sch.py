@@ -13,7 +13,7 @@ import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# name  model  W  L  nf (- for a resistor or capacitor)  nets
+# name  model  W  L  nf (- for a resistor or capacitor; W and L - for a pnp)  nets
 REFERENCE = {
     "biasblk": ("vin vss pd_v pdb_v vbg ib vref pbias", """
 XMNib   nfet_01v8      8   1    1  ib ib vss vss
@@ -80,7 +80,8 @@ def reference(table):
     devices = {}
     for line in table.strip().splitlines():
         name, model, w, l, nf, *nets = line.split()
-        devices[name] = (model, float(w), float(l), None if nf == "-" else int(nf), tuple(nets))
+        devices[name] = (model, None if w == "-" else float(w), None if l == "-" else float(l),
+                         None if nf == "-" else int(nf), tuple(nets))
     return devices
 
 
@@ -111,8 +112,18 @@ def read_netlist(path):
             continue
         size = dict(w.split("=", 1) for w in words[kit[0] + 1:] if "=" in w)
         nf = int(float(size["nf"])) if "nf" in size else None
-        devices[words[0]] = (words[kit[0]][len("sky130_fd_pr__"):], float(size["W"]), float(size["L"]), nf,
-                             tuple(words[1:kit[0]]))
+        # a pnp has neither W nor L: its size is in its model's name
+        width, length = (float(size[k]) if k in size else None for k in ("W", "L"))
+        device = (words[kit[0]][len("sky130_fd_pr__"):], width, length, nf, tuple(words[1:kit[0]]))
+        # m=N (the simulator's multiplier) is N units on the same nets, listed as NAME[N-1] .. NAME[0],
+        # as N repeated instances are; the kit's mult (which scales the mismatch draw) must agree with it
+        units = int(float(size.get("m", "1")))
+        if "mult" in size and int(float(size["mult"])) != units:
+            devices[words[0]] = ("mult=%s against m=%d" % (size["mult"], units),) + device[1:]
+        elif units > 1:
+            devices.update({f"{words[0]}[{k}]": device for k in range(units)})
+        else:
+            devices[words[0]] = device
     return ports, devices
 
 
@@ -165,6 +176,16 @@ class CoreSchematicTest(unittest.TestCase):
         # p1's gate and drain swapped: same nets in the device, another circuit.
         swapped = SMALL_NETLIST.replace("XMP1 y a vin", "XMP1 a y vin")
         self.assertEqual(len(differences(self.netlist(swapped), "vin vss a y", SMALL_TABLE)), 1)
+
+    def test_units_by_multiplier(self):
+        # XR1 as 3 units by m=3 (and mult=3) is the table's XR1[2], XR1[1], XR1[0]; mult unequal to m differs.
+        units = SMALL_NETLIST.replace("L=45 mult=1 m=1", "L=45 mult=3 m=3")
+        table = SMALL_TABLE.replace("XR1   res_high_po    1   45   -  vss y vss\n",
+                                    "".join(f"XR1[{k}] res_high_po 1 45 - vss y vss\n" for k in (2, 1, 0)))
+        self.assertEqual(differences(self.netlist(units), "vin vss a y", table), [])
+        self.assertEqual(len(differences(self.netlist(units), "vin vss a y", SMALL_TABLE)), 4)
+        unequal = SMALL_NETLIST.replace("L=45 mult=1 m=1", "L=45 mult=1 m=3")
+        self.assertEqual(len(differences(self.netlist(unequal), "vin vss a y", table)), 4)
 
     def test_ideal_capacitor_is_caught(self):
         extra = SMALL_NETLIST.replace(".ends", "Cw_y y vss 50f m=1\n.ends")

@@ -56,10 +56,9 @@ Pins (`netlist/alnrailref.spice`):
 
 Leaf blocks are xschem schematics in `xschem/`, one block a file, each with a symbol; the levels
 above them are hand-written SPICE in `netlist/`. `fastloop`, `biasblk` and `slowamp` are drawn by
-hand as wired diagrams, signal left to right, vin at the top and vss at the bottom (finding R4.7);
-two schematics are typed out by short scripts beside them from their size tables
-(`xschem/bandgap_sch.py`, `xschem/idac_sch.py`, the latter for its eight regular bit cells), and
-`pdctl` is written directly; those three become wired diagrams in milestone 3.
+hand as wired diagrams, signal left to right, vin at the top and vss at the bottom (finding R4.7),
+and so are `bandgap`, `idac` and `pdctl`; tests/test_core_sch.py and tests/test_leaf_sch.py hold
+each netlist to its device list.
 
 The core (biasblk and slowamp) is drawn by one Magic Tcl script, `layout/core.tcl` (`make layout`),
 from the kit's own device generators: p1b and p1r common-centroid in one diffusion with dummies, both
