@@ -297,6 +297,15 @@ iref_trimmed_mismatch 14.992..15.011 uA (10 samples), iref_drift -5.259 %;
 (-40 C, 1.98 V), 82.06..85.09 deg. Labels connect only the ports: the mirror, switch and inverter
 bodies and supplies on vreg, the switches' outputs on iref and vss, pd_v, pdb_v and ib.
 
+Since then each mirror of N units (MPm 80, MPfix 128, MPo2..MPo7 1 to 32) is one instance of the 2/4
+unit with mult=N (netlisted m=N) in place of N repeated instances: the same circuit, the kit's
+mismatch draw divided by sqrt(mult) as for N units in parallel, and 277 fewer of the macro's 651
+instances to simulate (a reg run 2.6 s against 1.4 s alone, ff_hot, 2 mA, 125 C, 1.62 V). Nominal
+figures are unchanged (`signoff sim signoff/alnrailref.toml trim --corner tt --samples 0 -j 2`,
+2026-12-25: iref_trimmed 15.003 uA, code 133, iref_drift -5.259 %); the mismatch samples are new
+draws (`signoff sim signoff/alnrailref.toml trim --corner tt -j 2`, 2026-12-25:
+iref_trimmed_mismatch 14.991..15.033 uA, 10 samples).
+
 ## Not met / open
 
 - Loop gain: a single stage (PMOS pair into an NMOS mirror): 27.9 dB at tt, 125 C to 37.3 dB at
