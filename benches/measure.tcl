@@ -337,15 +337,22 @@ proc measure::ngspice_errors {text} {
 # Returns the log's text; an ngspice error or exit code fails.
 proc measure::run_macro {folder stem title netlist control} {
     variable root
-    variable ngspice
     if {![info exists ::env(SIGNOFF_HEADER)]} {
         fail "SIGNOFF_HEADER is not set: signoff runs this script"
     }
+    set text "* $title\n$netlist\n.include $root/benches/static.cir\n"
+    append text ".include $::env(SIGNOFF_HEADER)\n$control\n.end\n"
+    run_deck $folder $stem $text
+}
+
+# Write the deck TEXT to FOLDER/STEM.sp and run ngspice on it in FOLDER, its log STEM.log.
+# Returns the log's text; an ngspice error or exit code fails.
+proc measure::run_deck {folder stem text} {
+    variable ngspice
     set deck [file join $folder $stem.sp]
     set log [file join $folder $stem.log]
     set out [open $deck w]
-    puts -nonewline $out "* $title\n$netlist\n.include $root/benches/static.cir\n"
-    puts -nonewline $out ".include $::env(SIGNOFF_HEADER)\n$control\n.end\n"
+    puts -nonewline $out $text
     close $out
     set here [pwd]
     cd $folder
@@ -361,9 +368,13 @@ proc measure::run_macro {folder stem title netlist control} {
     } finally {
         cd $here
     }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
+    if {[catch {
+        set handle [open $log r]
+        set text [read $handle]
+        close $handle
+    } error]} {
+        fail "can't read the log $log: $error"
+    }
     set errors [ngspice_errors $text]
     if {$code ne "0" || [llength $errors]} {
         if {![llength $errors]} {
