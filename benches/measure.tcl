@@ -345,12 +345,14 @@ proc measure::run_macro {folder stem title netlist control} {
     run_deck $folder $stem $text
 }
 
-# Write the deck TEXT to FOLDER/STEM.sp and run ngspice on it in FOLDER, its log STEM.log.
-# Returns the log's text; an ngspice error or exit code fails.
+# Write the deck TEXT to FOLDER/STEM.sp and run ngspice on it in FOLDER, its output in STEM.log and
+# its error stream in STEM.err (apart, so that ngspice's notes do not break the lines of the output).
+# Returns the log's text, then the error stream's; an ngspice error or exit code fails.
 proc measure::run_deck {folder stem text} {
     variable ngspice
     set deck [file join $folder $stem.sp]
     set log [file join $folder $stem.log]
+    set err [file join $folder $stem.err]
     set out [open $deck w]
     puts -nonewline $out $text
     close $out
@@ -358,7 +360,7 @@ proc measure::run_deck {folder stem text} {
     cd $folder
     set code 0
     try {
-        exec {*}$ngspice $deck >& $log
+        exec {*}$ngspice $deck > $log 2> $err
     } trap CHILDSTATUS {message options} {
         set code [lindex [dict get $options -errorcode] 2]
     } trap CHILDKILLED {message options} {
@@ -368,12 +370,15 @@ proc measure::run_deck {folder stem text} {
     } finally {
         cd $here
     }
-    if {[catch {
-        set handle [open $log r]
-        set text [read $handle]
-        close $handle
-    } error]} {
-        fail "can't read the log $log: $error"
+    set text ""
+    foreach path [list $log $err] {
+        if {[catch {
+            set handle [open $path r]
+            append text [read $handle]
+            close $handle
+        } error]} {
+            fail "can't read the log $path: $error"
+        }
     }
     set errors [ngspice_errors $text]
     if {$code ne "0" || [llength $errors]} {

@@ -195,6 +195,219 @@ proc model::step_fit {times values release end tol} {
     dict create td $td sr $sr tau [expr {sqrt($lo * $hi)}] y0 $y0 final $final settle $settle
 }
 
+# Fit the bandgap's start (alnrailref_bandgap) to vbg after a release at RELEASE: vbg rises at the
+# slew sr (its 20 % to 60 % of the peak) from the start td toward the injection's peak, which it
+# reaches tpk after the start; from there it settles by alnrailref_settle's equation (srf, tau)
+# into TOL of its final value. Returns a dict td sr peak tpk srf tau.
+proc model::bandgap_fit {times values release end tol} {
+    set peak -1e99
+    set t_peak $release
+    foreach t $times v $values {
+        if {$t >= $release && $t <= $end && $v > $peak} {
+            set peak $v
+            set t_peak $t
+        }
+    }
+    set final [final_value $times $values $end]
+    if {$peak <= 0 || $t_peak >= $end - 0.5e-6} {
+        measure::fail "vbg has no rise to a peak between [format %g $release] and [format %g $end] s"
+    }
+    set t20 [first_crossing $times $values $release $end [expr {0.2 * $peak}]]
+    set t60 [first_crossing $times $values $release $end [expr {0.6 * $peak}]]
+    if {$t60 <= $t20} {
+        measure::fail "vbg's 60 % point comes no later than its 20 % point"
+    }
+    set sr [expr {0.4 * $peak / ($t60 - $t20)}]
+    set td [expr {max(0.0, $t20 - $release - 0.2 * $peak / $sr)}]
+    if {abs($peak - $final) <= $tol * abs($final)} {
+        # No overshoot beyond the band: the rise is the whole start.
+        return [dict create td $td sr $sr peak $final tpk [expr {$t_peak - $release - $td}] srf $sr tau 1e-12]
+    }
+    set fall [step_fit $times $values $t_peak $end $tol]
+    dict create td $td sr $sr peak $peak tpk [expr {$t_peak - $release - $td + [dict get $fall td]}] \
+        srf [dict get $fall sr] tau [dict get $fall tau]
+}
+
+# alnrailref_settle's response, sampled at TIMES, to INPUT (at the same times): held at Y0 until the
+# integral of IB (the bias current over its nominal value; 1 when IB is empty) since RELEASE reaches
+# TD, then moving toward INPUT at most at the slew rate SR IB rising (SR_DN IB falling; SR when
+# empty), with time constant TAU. Where CLAMP
+# is given (a list at the same times), the output is the lower of the state and CLAMP (vref at
+# most vin), while the state itself moves on.
+proc model::driven_response {times input y0 release td sr tau {ib {}} {clamp {}} {sr_dn {}}} {
+    if {$sr_dn eq ""} {
+        set sr_dn $sr
+    }
+    set y $y0
+    set out {}
+    set t_last [lindex $times 0]
+    set charge 0.0
+    set k 0
+    foreach t $times u $input {
+        set i [expr {[llength $ib] ? [lindex $ib $k] : 1.0}]
+        set dt [expr {$t - $t_last}]
+        if {$t > $release} {
+            set charge [expr {$charge + $i * $dt}]
+        }
+        if {$t > $release && $charge >= $td} {
+            set step [expr {($u - $y) * (1.0 - exp(-$dt / $tau))}]
+            set limit [expr {$sr * $i * $dt}]
+            set limit_dn [expr {$sr_dn * $i * $dt}]
+            if {$step > $limit} {
+                set step $limit
+            } elseif {$step < -$limit_dn} {
+                set step [expr {-$limit_dn}]
+            }
+            set y [expr {$y + $step}]
+        }
+        if {[llength $clamp] && $y > [lindex $clamp $k]} {
+            lappend out [lindex $clamp $k]
+        } else {
+            lappend out $y
+        }
+        set t_last $t
+        incr k
+    }
+    return $out
+}
+
+# Fit alnrailref_settle's equation to OUTPUT driven by INPUT (both sampled at TIMES) after a release
+# at RELEASE, with the bias IB and the CLAMP of driven_response: the slew rate from OUTPUT's own
+# 20 % to 60 % rise (over the mean bias there), then the start delay that puts the fit's 20 % point
+# on OUTPUT's and the time constant that settles the fit into TOL of its final value when OUTPUT
+# does; with a CLAMP, also the falling slew sr_dn that lets the fit leave it when OUTPUT does (two
+# rounds of the three). Returns a dict td sr tau settle sr_dn.
+proc model::driven_fit {times input output release end tol {ib {}} {clamp {}}} {
+    set y0 [value_at $times $output $release]
+    set final [final_value $times $output $end]
+    set a [expr {abs($final - $y0)}]
+    if {$a <= 1e-6 * max(abs($final), abs($y0)) || $a == 0} {
+        measure::fail "the signal does not move after [format %g $release] s"
+    }
+    set sign [expr {$final > $y0 ? 1.0 : -1.0}]
+    set level20 [expr {$y0 + 0.2 * $sign * $a}]
+    set t20 [first_crossing $times $output $release $end $level20]
+    set t60 [first_crossing $times $output $release $end [expr {$y0 + 0.6 * $sign * $a}]]
+    if {$t60 <= $t20} {
+        measure::fail "the 60 % point comes no later than the 20 % point"
+    }
+    set bias 1.0
+    if {[llength $ib]} {
+        set bias [expr {([value_at $times $ib $t20] + [value_at $times $ib $t60]) / 2}]
+        if {$bias <= 0} {
+            measure::fail "no bias current while the signal rises"
+        }
+    }
+    set sr [expr {0.4 * $a / ($t60 - $t20) / $bias}]
+    set settle [measure::settle_time $times $output $release $end $tol]
+    set td 0.0
+    set tau [expr {($t60 - $t20) / 4}]
+    set sr_dn $sr
+    for {set round 0} {$round < 2} {incr round} {
+        # The start delay: the fit's 20 % point on the signal's.
+        set lo 0.0
+        set hi [expr {$t20 - $release}]
+        for {set i 0} {$i < 30} {incr i} {
+            set mid [expr {($lo + $hi) / 2}]
+            set fit [driven_response $times $input $y0 $release $mid $sr $tau $ib $clamp $sr_dn]
+            if {[catch {first_crossing $times $fit $release $end $level20} t]} {
+                set t 1e99
+            }
+            if {$t < $t20} {
+                set lo $mid
+            } else {
+                set hi $mid
+            }
+        }
+        set td [expr {($lo + $hi) / 2}]
+        # The time constant: the fit settles when the signal does.
+        set lo 1e-10
+        set hi 1e-4
+        for {set i 0} {$i < 30} {incr i} {
+            set mid [expr {sqrt($lo * $hi)}]
+            set fit [driven_response $times $input $y0 $release $td $sr $mid $ib $clamp $sr_dn]
+            if {[catch {measure::settle_time $times $fit $release $end $tol} t]} {
+                set t 1e99
+            }
+            if {$t < $settle} {
+                set lo $mid
+            } else {
+                set hi $mid
+            }
+        }
+        set tau [expr {sqrt($lo * $hi)}]
+        # Where the output was held at its clamp, the falling slew that lets it leave the clamp
+        # when OUTPUT does (3 % under the clamp).
+        if {[llength $clamp]} {
+            set sr_dn [clamp_exit_fit $times $input $output $y0 $release $td $sr $tau $ib $clamp $end]
+        }
+    }
+    dict create td $td sr $sr tau $tau settle $settle sr_dn $sr_dn
+}
+
+# The first time after the peak of SIGNAL that it falls 3 % under CLAMP, or "" when it never
+# reaches 3 % under it.
+proc model::clamp_exit {times signal clamp end} {
+    set held 0
+    foreach t $times v $signal c $clamp {
+        if {$t > $end} {
+            break
+        }
+        if {!$held && $v >= 0.97 * $c} {
+            set held 1
+        } elseif {$held && $v < 0.97 * $c} {
+            return $t
+        }
+    }
+    return ""
+}
+
+# The falling slew of driven_response that makes its output leave CLAMP when OUTPUT does; SR when
+# OUTPUT never reaches the clamp.
+proc model::clamp_exit_fit {times input output y0 release td sr tau ib clamp end} {
+    set t_exit [clamp_exit $times $output $clamp $end]
+    if {$t_exit eq ""} {
+        return $sr
+    }
+    set lo [expr {$sr * 1e-3}]
+    set hi [expr {$sr * 1e3}]
+    for {set i 0} {$i < 30} {incr i} {
+        set mid [expr {sqrt($lo * $hi)}]
+        set fit [driven_response $times $input $y0 $release $td $sr $tau $ib $clamp $mid]
+        set t [clamp_exit $times $fit $clamp $end]
+        if {$t eq "" || $t > $t_exit} {
+            set lo $mid
+        } else {
+            set hi $mid
+        }
+    }
+    expr {sqrt($lo * $hi)}
+}
+
+# An ngspice pwl() that replays VALUES (at TIMES) times SCALE up to STOP, every 20 ns, and holds
+# the last value after it.
+proc model::replay_pwl {times values stop scale} {
+    set points {}
+    set next 0.0
+    foreach t $times v $values {
+        if {$t > $stop} {
+            break
+        }
+        if {$t >= $next} {
+            lappend points "[format %.6g $t] [format %.6g [expr {$v * $scale}]]"
+            set next [expr {$t + 20e-9}]
+        }
+    }
+    if {[llength $points] < 2} {
+        measure::fail "nothing to replay before [format %g $stop] s"
+    }
+    set lines {}
+    for {set i 0} {$i < [llength $points]} {incr i 8} {
+        lappend lines [join [lrange $points $i [expr {$i + 7}]] " "]
+    }
+    return "pwl([join $lines "\n+ "])"
+}
+
 # (model - transistors) / transistors in percent.
 proc model::error_pct {model transistors} {
     if {$transistors <= 0} {
@@ -293,7 +506,7 @@ Rgp vin gp 100k
 # well on the rail and drain on the fold diode's level, and vset's estimated wire (40 fF).
 proc model::vset_load {} {
     return "Xp3 xp3 vset vr3 vr3 sky130_fd_pr__pfet_01v8_lvt L=2 W=200 nf=20 ad=2.9 as=3.19 pd=40.58 ps=44.64
-Vr3 vr3 0 1.35
+Vr3 vr3 0 dc 1.35 ac 0
 Vx3 xp3 0 0.65
 Cw_vset vset 0 40f
 "
@@ -310,10 +523,14 @@ proc model::transfer_echo {name node ref} {
     return "let hh = v($node)/v($ref)
 let hre = real(hh)
 let him = imag(hh)
-echo \"${name}_dc_re = \$&hre\[0\]\"
-echo \"${name}_dc_im = \$&him\[0\]\"
-echo \"${name}_1m_re = \$&hre\[5\]\"
-echo \"${name}_1m_im = \$&him\[5\]\"
+let hdcre = hre\[0\]
+let hdcim = him\[0\]
+let h1mre = hre\[5\]
+let h1mim = him\[5\]
+echo \"${name}_dc_re = \$&hdcre\"
+echo \"${name}_dc_im = \$&hdcim\"
+echo \"${name}_1m_re = \$&h1mre\"
+echo \"${name}_1m_im = \$&h1mim\"
 "
 }
 
@@ -341,34 +558,56 @@ proc model::blocks {folder vdd temp iload} {
     set p [dict create vin0 $vdd vh_ideal 0.3]
     set t_rel [expr {$release + $edge / 2}]
 
-    # pdctl and the bandgap, released from a long power-down.
-    set t1 [format %.6g $release]
-    set t2 [format %.6g [expr {$release + $edge}]]
+    # pdctl and the bandgap, released from a long power-down at RELEASE, powered down again 7 us
+    # later for 1 us (as the wake bench's second release), and released once more.
+    set t_short [expr {$release + 8e-6}]
+    set pwl {0 {vdig}}
+    foreach {t level} [list $release {{vdig}} [expr {$release + $edge}] 0 [expr {$t_short - 1e-6}] 0 \
+            [expr {$t_short - 1e-6 + $edge}] {{vdig}} $t_short {{vdig}} [expr {$t_short + $edge}] 0] {
+        append pwl " [format %.6g $t] $level"
+    }
     set body ".param vdd=1.8 vdig=1.8\nVsrc vsup 0 dc {vdd}\nRsrc vsup vin 0.5\n"
-    append body "Vpd pd_drv 0 pwl(0 {vdig} $t1 {vdig} $t2 0)\nRpd pd_drv pd 100\n"
+    append body "Vpd pd_drv 0 pwl($pwl)\nRpd pd_drv pd 100\n"
     append body "xpd vin 0 pd pd_v pdb_v pdctl\nxbg vin 0 pd_v pdb_v vbg vbg_half ib1 ib2 ib3 ib4 bandgap\n"
     append body [bg_loads]
-    run_deck $folder bg "model block run: pdctl and bandgap released from pd" $body \
-        ".control\nsave v(vbg) v(vbg_half) v(pd_v) v(pd) i(vib4)\ntran 2n 9u 0 5n\nwrdata bg.dat v(vbg) v(vbg_half) v(pd_v) v(pd) i(vib4)\n.endc"
+    set stop [format %.6g [expr {$t_short + 8e-6}]]
+    run_deck $folder bg "model block run: pdctl and bandgap released from pd, then after 1 us of pd" $body \
+        ".control\nsave v(vbg) v(vbg_half) v(pd_v) v(pd) v(xbg.pg)\ntran 2n $stop 0 5n\nwrdata bg.dat v(vbg) v(vbg_half) v(pd_v) v(pd) v(xbg.pg)\n.endc"
     set rows [measure::read_columns [file join $folder bg.dat] 10]
     set times [column $rows 0]
     set end [lindex $times end]
-    set vbg [step_fit $times [column $rows 1] $t_rel $end 0.01]
-    set vh [step_fit $times [column $rows 3] $t_rel $end 0.02]
+    set vbg_values [column $rows 1]
+    set vh_values [column $rows 3]
     set pd_v [column $rows 5]
     set pd [column $rows 7]
-    set ib [lmap i [column $rows 9] {expr {abs($i)}}]
+    set pg [column $rows 9]
     set vin_pd [value_at $times $pd_v [expr {$release / 2}]]
     set t_pd [first_crossing $times $pd 0 $end [expr {[value_at $times $pd [expr {$release / 2}]] / 2}]]
     dict set p t_pdctl [expr {max(0.0, [first_crossing $times $pd_v 0 $end [expr {$vin_pd / 2}]] - $t_pd)}]
-    foreach {key name} {td bg_td sr bg_sr tau bg_tau final vbg_f} {
-        dict set p $name [dict get $vbg $key]
+    set t_short_rel [expr {$t_short + $edge / 2}]
+    foreach {tag from to} [list l $t_rel [expr {$t_short - 1e-6}] s $t_short_rel $end] {
+        set fit [bandgap_fit $times $vbg_values $from $to 0.01]
+        foreach key {td sr peak tpk srf tau} {
+            dict set p bg_${key}_$tag [dict get $fit $key]
+        }
     }
-    foreach {key name} {td vh_td sr vh_sr tau vh_tau final vh_f} {
-        dict set p $name [dict get $vh $key]
+    dict set p vbg_f [final_value $times $vbg_values $end]
+    dict set p vh_f [final_value $times $vh_values $end]
+    # The start-up's re-arming: how far 1 us of power-down returns the mirror gate from its running
+    # level toward its level after a long power-down.
+    set pg_pd [value_at $times $pg [expr {$release / 2}]]
+    set pg_run [value_at $times $pg [expr {$t_short - 1e-6 - 0.05e-6}]]
+    set pg_end [value_at $times $pg [expr {$t_short - 0.02e-6}]]
+    if {abs($pg_pd - $pg_run) < 1e-3} {
+        measure::fail "the bandgap's mirror gate does not move in power-down ([format %.4g $pg_pd] V against [format %.4g $pg_run] V running)"
     }
-    set ib_f [final_value $times $ib $end]
-    dict set p ib_td [expr {[first_crossing $times $ib $t_rel $end [expr {$ib_f / 2}]] - $t_rel}]
+    dict set p bg_arm_s [expr {min(1.0, max(0.0, ($pg_end - $pg_run) / ($pg_pd - $pg_run)))}]
+    # The filter from vbg to vbg_half: for a first-order filter of a ramp, the delay of its output
+    # behind its input is the time constant; read at the 60 % points of the long release's rise.
+    set peak [dict get $p bg_peak_l]
+    set t_vbg [first_crossing $times $vbg_values $t_rel $end [expr {0.6 * $peak}]]
+    set t_vh [first_crossing $times $vh_values $t_rel $end [expr {0.6 * $peak * [dict get $p vh_f] / [dict get $p vbg_f]}]]
+    dict set p vh_tau [expr {max(1e-12, $t_vh - $t_vbg)}]
 
     # The bandgap running: vbg's transfer from vin.
     set body ".param vdd=1.8 vdig=1.8\nVsrc vsup 0 dc {vdd} ac 1\nRsrc vsup vin 0.5\nVpd pd 0 0\n"
@@ -380,22 +619,43 @@ proc model::blocks {folder vdd temp iload} {
     set found [figures $log]
     dict set p bg_hdc [need $found bg_dc_re bg_ac]
 
-    # The core (extracted) after an ideal vbg step, with its two bias currents.
-    set body [drive {V bg {vbg 0} 0.6 I ib1 {vin ib1} 2u I ib2 {vin ib2} 2u}]
+    # The core (extracted) driven by ideal sources that replay the bandgap's start after the long
+    # power-down above: vbg, and its two bias currents at 2 uA vbg / vbg_f (copies of the core
+    # current whose copy into the output resistor is vbg), through the injection's overshoot.
+    set replay_end [expr {$t_short - 1e-6 - 0.1e-6}]
+    set vbg_f [dict get $p vbg_f]
+    set body ".param vdd=1.8 vdig=1.8 iload=0 code=128\nVsrc vsup 0 dc {vdd}\nRsrc vsup vin 0.5\n"
+    append body "Vpd pd_v 0 pwl(0 {vdd} [format %.6g $release] {vdd} [format %.6g [expr {$release + $edge}]] 0)\n"
+    append body "Vpdb pdb_v 0 pwl(0 0 [format %.6g $release] 0 [format %.6g [expr {$release + $edge}]] {vdd})\n"
+    append body "Vbg vbg 0 [replay_pwl $times $vbg_values $replay_end 1.0]\n"
+    append body "Iib1 vin ib1 [replay_pwl $times $vbg_values $replay_end [expr {2e-6 / $vbg_f}]]\n"
+    append body "Iib2 vin ib2 [replay_pwl $times $vbg_values $replay_end [expr {2e-6 / $vbg_f}]]\n"
     append body "Xc vin 0 pd_v pdb_v vbg ib1 ib2 vref pbias vset core\n[vset_load]"
-    run_deck $folder core "model block run: core after an ideal vbg step" $body \
-        ".control\nsave v(vref) v(vset)\ntran 2n 9u 0 5n\nwrdata core.dat v(vref) v(vset)\n.endc"
-    set rows [measure::read_columns [file join $folder core.dat] 4]
+    run_deck $folder core "model block run: core driven by the bandgap's start" $body \
+        ".control\nsave v(vref) v(vset) v(vbg) v(vin)\ntran 2n 9u 0 5n\nwrdata core.dat v(vref) v(vset) v(vbg) v(vin)\n.endc"
+    set rows [measure::read_columns [file join $folder core.dat] 8]
     set times [column $rows 0]
     set end [lindex $times end]
-    set ref [step_fit $times [column $rows 1] $t_rel $end 0.01]
+    set vref_values [column $rows 1]
     set vset_values [column $rows 3]
-    # vset is held to the rail's band: 1 % of the rail (vref), not of vset.
+    set vbg_in [column $rows 5]
+    set vin_values [column $rows 7]
+    set ib_in [lmap v $vbg_in {expr {max(0.0, $v / $vbg_f)}}]
+    set vref_f [final_value $times $vref_values $end]
     set vset_f [final_value $times $vset_values $end]
-    set set [step_fit $times $vset_values $t_rel $end [expr {0.01 * [dict get $ref final] / abs($vset_f)}]]
-    foreach {key name} {td ref_td sr ref_sr tau ref_tau} {
+    set ref_gain [expr {$vref_f / [final_value $times $vbg_in $end]}]
+    dict set p ref_gain $ref_gain
+    dict set p set_off [expr {$vref_f - $vset_f}]
+    # vref = min(vin, the bias loop's drive w), w following ref_gain vbg (alnrailref_core).
+    set ref_input [lmap v $vbg_in {expr {$ref_gain * $v}}]
+    set ref [driven_fit $times $ref_input $vref_values $t_rel $end 0.01 $ib_in $vin_values]
+    foreach {key name} {td ref_td sr ref_sr tau ref_tau sr_dn ref_srd} {
         dict set p $name [dict get $ref $key]
     }
+    # vset follows vref less p3r's Vsg (the slow loop), fitted driven by the run's own vref; it is
+    # held to the rail's band: 1 % of the rail (vref), not of vset.
+    set set_input [lmap v $vref_values {expr {max(0.0, $v - ($vref_f - $vset_f))}}]
+    set set [driven_fit $times $set_input $vset_values $t_rel $end [expr {0.01 * $vref_f / abs($vset_f)}] $ib_in]
     foreach {key name} {td set_td sr set_sr tau set_tau} {
         dict set p $name [dict get $set $key]
     }
@@ -405,13 +665,13 @@ proc model::blocks {folder vdd temp iload} {
     append body "Vpd pd_v 0 0\nVpdb pdb_v 0 {vdd}\nVbg vbg 0 0.6\nIib1 vin ib1 2u\nIib2 vin ib2 2u\n"
     append body "Xc vin 0 pd_v pdb_v vbg ib1 ib2 vref pbias vset core\n[vset_load]"
     set log [run_deck $folder core_ac "model block run: core, levels and vin to vset" $body \
-        ".control\nop\nlet vr = v(vref)\nlet vs = v(vset)\necho \"core_vref = \$&vr\"\necho \"core_vset = \$&vs\"\nac dec 1 10 1meg\n[transfer_echo set vset vin].endc"]
+        ".control\nop\nlet vr = v(vref)\nlet vs = v(vset)\necho \"core_vref = \$&vr\"\necho \"core_vset = \$&vs\"\nac dec 1 10 1meg\n[transfer_echo set vset vin]alter @vsrc\[acmag\] = 0\nalter @vr3\[acmag\] = 1\nac lin 1 10meg 10meg\nlet kk = real(v(vset))\necho \"core_kick = \$&kk\"\n.endc"]
     set found [figures $log]
-    set vref_op [need $found core_vref core_ac]
     set vset_op [need $found core_vset core_ac]
-    dict set p ref_gain [expr {$vref_op / 0.6}]
-    dict set p set_off [expr {$vref_op - $vset_op}]
     dict set p set_hdc [need $found set_dc_re core_ac]
+    # p3's gate capacitance: vset's share of a step of p3's source (the rail) at 10 MHz, above the
+    # slow loop's reach.
+    dict set p set_kick [need $found core_kick core_ac]
 
     # The fast loop after an ideal vset step to the core's vset, with its bias current; the rail
     # carries the corner's load and the idac's draw at code 128 (11.3 uA and iref's 15 uA).
@@ -419,7 +679,7 @@ proc model::blocks {folder vdd temp iload} {
     append body "Xf vin 0 pd_v pdb_v ib vset vreg fastloop\nBload vreg 0 I={iload}*tanh(v(vreg)/0.1)\n"
     append body "Bidac vreg 0 I=26.3u*tanh(v(vreg)/0.1)\n"
     run_deck $folder fast "model block run: fast loop after an ideal vset step" $body \
-        ".control\nsave v(x) v(vreg) v(vin)\ntran 2n 9u 0 5n\nwrdata fast.dat v(x) v(vreg) v(vin)\n.endc"
+        ".control\nsave v(xf.x) v(vreg) v(vin)\ntran 2n 9u 0 5n\nwrdata fast.dat v(xf.x) v(vreg) v(vin)\n.endc"
     set rows [measure::read_columns [file join $folder fast.dat] 6]
     set times [column $rows 0]
     set end [lindex $times end]
@@ -429,7 +689,10 @@ proc model::blocks {folder vdd temp iload} {
     set x [step_fit $times $x_values $t_rel $end 0.02]
     set rail_f [final_value $times $rail_values $end]
     set t_on [first_crossing $times $rail_values $t_rel $end [expr {0.05 * $rail_f}]]
-    dict set p x_on [expr {[value_at $times $vin_values $t_on] - [value_at $times $x_values $t_on]}]
+    # p1 turns on when x has gone this share of its way (x may slew past its settled value first).
+    set x_way [expr {[dict get $x y0] - [dict get $x final]}]
+    set x_went [expr {[value_at $times $vin_values $t_on] - [value_at $times $x_values $t_on]}]
+    dict set p x_on [expr {min(0.95, max(0.0, $x_went / $x_way))}]
     foreach {key name} {td x_td sr x_sr tau x_tau} {
         dict set p $name [dict get $x $key]
     }
@@ -442,7 +705,7 @@ proc model::blocks {folder vdd temp iload} {
     set control ".control\n"
     foreach {tag load} {0 0 2 0.002} {
         append control "alterparam iload = $load\nreset\nop\n"
-        append control "let dx = v(vin) - v(x)\nlet dv = v(vreg) - v(vset)\n"
+        append control "let dx = v(vin) - v(xf.x)\nlet dv = v(vreg) - v(vset)\n"
         append control "echo \"fast_xdrop$tag = \$&dx\"\necho \"fast_dv$tag = \$&dv\"\n"
         append control "ac dec 1 10 1meg\n[transfer_echo h$tag vreg vin]"
     }
@@ -497,7 +760,7 @@ proc model::blocks {folder vdd temp iload} {
     append control "alterparam code = 128\nreset\noption temp = $temp\nop\nlet ii = abs(i(viref))\necho \"idac_nominal = \$&ii\"\n"
     append control "dc Vreg 0.3 1.5 0.1\nlet ii = abs(i(viref))\n"
     for {set k 0} {$k < 13} {incr k} {
-        append control "echo \"idac_hreg$k = \$&ii\[$k\]\"\n"
+        append control "let ik = ii\[$k\]\necho \"idac_hreg$k = \$&ik\"\n"
     }
     append control ".endc"
     set body ".param vdd=1.8 vdig=1.8 code=128\nVsrc vsup 0 dc {vdd}\nRsrc vsup vin 0.5\n"
@@ -652,7 +915,7 @@ proc model::run {} {
     write_params $params $p
     set model_text [run_model $folder $params $vdd $temp $iload]
     set model_figures [figures $model_text]
-    set model_times [wake_times [file join $folder model_wake.dat] 3 2]
+    set model_times [wake_times [file join $folder model_wake.dat] 9 2]
 
     run_wake $folder
     set tr_times [wake_times [file join $folder wake.dat] 4 3]

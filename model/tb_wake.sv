@@ -9,7 +9,8 @@
 // middle of that bench's 10 ns edges: high from the start, released at 2 us (after a long
 // power-down), high from 17 to 18 us (a 1 us power-down), high from 33 to 34 us and, 1.5 us into
 // that start, from 35.5 to 36.5 us (the aborted start). out gets "t vreg iref" every 5 ns to
-// 51.5 us, as the transistors' bench writes wake.dat. Then, on the settled model, it prints as
+// 51.5 us, as the transistors' bench writes wake.dat, then the inner nets vbg, vbg_half, vref,
+// vset, x and the idac's vreg - pg. Then, on the settled model, it prints as
 // "name = number": the rail at 0 and 2 mA, the DC supply transfer of the rail at 0 and 2 mA (a
 // 10 mV step of vin), its transfer at 1 MHz at 2 mA (a 10 mV sine), and iref at codes 0, 128, 255.
 
@@ -30,13 +31,14 @@ module tb_wake;
   logic [7:0] code;
   real p[NP];
   real vreg, iref, vbg, vbg_half, vref, vset, x, pg_drop;
-  logic pd_v, ib_on;
+  logic pd_v;
+  real ib;
   int out;
   longint cycle;
   initial cycle = 0;
 
   alnrailref #(DT) dut (.clk, .pd, .vin, .iload, .code, .temp, .p, .vreg, .iref, .vbg, .vbg_half,
-    .vref, .vset, .x, .pg_drop, .pd_v, .ib_on);
+    .vref, .vset, .x, .pg_drop, .pd_v, .ib);
 
   always #0.5 clk = ~clk;
 
@@ -47,7 +49,8 @@ module tb_wake;
 
   always @(posedge clk) begin
     if (cycle % 5 == 0 && now() <= T_END + 1e-12 && out != 0)
-      $fwrite(out, "%.6e %.9e %.9e\n", now(), vreg, iref);
+      $fwrite(out, "%.6e %.9e %.9e %.6e %.6e %.6e %.6e %.6e %.6e\n", now(), vreg, iref, vbg,
+        vbg_half, vref, vset, x, pg_drop);
     cycle <= cycle + 1;
   end
 

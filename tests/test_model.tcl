@@ -62,9 +62,10 @@ test eq-1 {a first-order settle reads 63.2 % at t = tau and 95.0 % at 3 tau} -bo
     list [near [unit settle_at_tau] [expr {1 - exp(-1)}] 1e-4] [near [unit settle_at_3tau] [expr {1 - exp(-3)}] 1e-4]
 } -result {1 1}
 
-test eq-2 {a slew reads SR t; a slew then a lag reads 1 - knee exp(-(t - t_knee)/tau)} -body {
-    list [near [unit slew_at_500ns] 0.5 1e-3] [near [unit slew_then_lag] [expr {1 - 0.2 * exp(-1)}] 2e-3]
-} -result {1 1}
+test eq-2 {a slew reads SR t (a fall at its own rate); a slew then a lag reads 1 - knee exp(-(t - t_knee)/tau)} -body {
+    list [near [unit slew_at_500ns] 0.5 1e-3] [near [unit slew_down_at_500ns] 0.75 1e-3] \
+        [near [unit slew_then_lag] [expr {1 - 0.2 * exp(-1)}] 2e-3]
+} -result {1 1 1}
 
 test eq-3 {iref = I0 (0.8 + 0.4 code/256): 12, 15, 17.977 uA at codes 0, 128, 255} -body {
     list [near [unit iref_code0_ua] 12.0 1e-3] [near [unit iref_code128_ua] 15.0 1e-3] \
@@ -86,22 +87,30 @@ test eq-6 {the supply transfer reads its parameters at DC (sign kept, linear in 
 } -result {1 1 1 1}
 
 test eq-7 {vbg waits for its start delay; pd resets every state, so an aborted start restarts whole} -body {
-    list {*}[lmap name {vbg_before_td vreg_in_pd iref_in_pd vbg_in_pd xdrop_in_pd pg_in_pd} {
+    list {*}[lmap name {vbg_before_td vreg_in_pd iref_in_pd vbg_in_pd vset_in_pd xdrop_in_pd pg_in_pd} {
             expr {[unit $name] == 0}
-        }] [expr {[unit t_first_ns] > 1000}] [near [unit t_abort_ns] [unit t_first_ns] 2]
-} -result {1 1 1 1 1 1 1 1}
+        }] [expr {[unit t_first_ns] > 1000}] [near [unit t_abort_ns] [unit t_first_ns] 2] \
+        [near [unit vbg_peak_abort] 1.2 1e-3]
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test eq-8 {the start-up's injection after a long power-down and after 1 us of it} -body {
+    list [near [unit vbg_peak_long] 1.2 1e-3] [near [unit vbg_peak_short] 0.9 1e-3] \
+        [expr {[unit t_short_ns] < [unit t_first_ns] - 100}]
+} -result {1 1 1}
 
 # --- The wake bench on the model (tb_wake) ---------------------------------------------------
 
 # A parameter file from tb_unit's values, by name.
 proc unit_params {} {
-    set p [dict create t_pdctl 5e-9 bg_td 0.5e-6 bg_sr 1e7 bg_tau 0.3e-6 vbg_f 0.6 vh_td 0.5e-6 \
-        vh_sr 5e6 vh_tau 0.3e-6 vh_f 0.3 ib_td 0.2e-6 bg_hdc 0 ref_td 0.1e-6 ref_sr 2e6 \
-        ref_tau 0.2e-6 ref_gain 2.25 set_td 0.2e-6 set_sr 1e6 set_tau 0.3e-6 set_off 0.55 set_hdc 0 \
-        x_td 0 x_sr 1e9 x_tau 1e-9 x_drop0 0.6 x_drop2 0.9 x_on 0.3 rail_td 0 rail_sr 1e9 \
+    set p [dict create t_pdctl 5e-9 bg_td_l 0.5e-6 bg_sr_l 2e6 bg_peak_l 1.2 bg_tpk_l 0.6e-6 \
+        bg_srf_l 1e6 bg_tau_l 0.3e-6 bg_td_s 0.4e-6 bg_sr_s 2e6 bg_peak_s 0.9 bg_tpk_s 0.45e-6 \
+        bg_srf_s 1e6 bg_tau_s 0.2e-6 bg_arm_s 0.5 vbg_f 0.6 vh_tau 0.1e-6 vh_f 0.3 bg_hdc 0 \
+        ref_td 0.1e-6 ref_sr 2e6 ref_tau 0.2e-6 ref_gain 2.25 set_td 0.2e-6 set_sr 1e6 \
+        set_tau 0.3e-6 set_off 0.55 set_hdc 0 \
+        x_td 0 x_sr 1e9 x_tau 1e-9 x_drop0 0.6 x_drop2 0.9 x_on 0.5 rail_td 0 rail_sr 1e9 \
         rail_tau 10e-9 dv0 0.55 dv2 0.53 h_dc0 -2e-3 h_dc2 3e-3 h_1m0 0.05 h_1m2 0.1 amp_td 0.1e-6 \
         pg_sr 1e7 pg_tau 20e-9 pg_drop 0.5 pg_on 0.1 i_td 0 i_sr 100 i_tau 50e-9 i0_27 15e-6 \
-        i0_tc1 1e-3 i0_tc2 2e-6 vh_ideal 0.3 vin0 1.8]
+        i0_tc1 1e-3 i0_tc2 2e-6 vh_ideal 0.3 vin0 1.8 ref_srd 2e6 set_kick 0]
     for {set k 0} {$k < 13} {incr k} {
         dict set p hreg$k [expr {min(1.0, $k / 9.0)}]
     }
@@ -116,12 +125,12 @@ proc run_wake_model {params} {
         +iload=0 +code=128 2>@1
 }
 
-test wake-1 {the model's wake bench runs on a good parameter file: three releases, equal times} -body {
+test wake-1 {the model's wake bench runs on a good parameter file: the two starts after 1 us of power-down alike, shorter than the first} -body {
     model::write_params [file join $tmp good.params] [unit_params]
     set found [model::figures [run_wake_model [file join $tmp good.params]]]
-    set times [model::wake_times [file join $tmp model_wake.dat] 3 2]
+    set times [model::wake_times [file join $tmp model_wake.dat] 9 2]
     lassign $times n1 r1 i1 n2 r2 i2 n3 r3 i3
-    list $n1 $n2 $n3 [near $r1 $r2 5e-9] [near $r1 $r3 5e-9] [near $i1 $i3 5e-9] [expr {$r1 > 1e-6}] \
+    list $n1 $n2 $n3 [expr {$r2 < $r1 - 0.1e-6}] [near $r2 $r3 5e-9] [near $i2 $i3 5e-9] [expr {$r1 > 1e-6}] \
         [near [model::need $found model_iref_code128_ua x] 15.0 1e-3] \
         [near [model::need $found model_psrr_dc_2ma_db x] [expr {20 * log10(3e-3)}] 0.05] \
         [near [model::need $found model_psrr_1mhz_2ma_db x] -20 0.2]
@@ -130,11 +139,11 @@ test wake-1 {the model's wake bench runs on a good parameter file: three release
 test wake-2 {a missing, unknown, repeated or garbled parameter stops the model's run} -body {
     set good [read_file [file join $tmp good.params]]
     set cases [list \
-        [regsub -line {^bg_tau .*$} $good {}] \
+        [regsub -line {^bg_tau_l .*$} $good {}] \
         "$good\nbogus 1\n" \
-        "$good\nbg_tau 1e-6\n" \
-        [regsub -line {^bg_tau .*$} $good {bg_tau x1}] \
-        [regsub -line {^bg_tau .*$} $good {bg_tau}]]
+        "$good\nbg_tau_l 1e-6\n" \
+        [regsub -line {^bg_tau_l .*$} $good {bg_tau_l x1}] \
+        [regsub -line {^bg_tau_l .*$} $good {bg_tau_l}]]
     set k 0
     lmap text $cases {
         catch {run_wake_model [write_file bad[incr k].params $text]}
@@ -208,6 +217,42 @@ test fit-5 {first_crossing and value_at interpolate, final_value is the tail's m
     list [model::first_crossing $times $values 0 4 1.0] [model::value_at $times $values 2.5] \
         [model::final_value $times $values 4 1.5] [model::first_crossing $times {4 4 2 0 0} 0 4 1.0]
 } -result {1.5 3.0 4.0 2.5}
+
+test fit-6 {bandgap_fit reads the injection's rise, peak and release, then the settling} -body {
+    # Rise at 2 V/us from 0.5 us to a 1.2 V peak at 1.1 us, then the slew-and-lag return to 0.6 V.
+    lassign [settle_wave 0.0 0.6 0.0 1e6 0.1e-6 5e-9 9e-6] t_fall v_fall
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {$k * 5e-9}]
+        lappend times $t
+        if {$t < 0.5e-6} {
+            lappend values 0.0
+        } elseif {$t < 1.1e-6} {
+            lappend values [expr {2e6 * ($t - 0.5e-6)}]
+        } else {
+            lappend values [expr {1.2 - [model::value_at $t_fall $v_fall [expr {$t - 1.1e-6}]]}]
+        }
+    }
+    set fit [model::bandgap_fit $times $values 0.0 10e-6 0.01]
+    list [near [dict get $fit td] 0.5e-6 1e-8] [near [expr {[dict get $fit sr] / 2e6}] 1 0.01] \
+        [near [dict get $fit peak] 1.2 1e-3] [near [dict get $fit tpk] 0.6e-6 1e-8] \
+        [near [expr {[dict get $fit srf] / 1e6}] 1 0.02] [near [expr {[dict get $fit tau] / 0.1e-6}] 1 0.03]
+} -result {1 1 1 1 1 1}
+
+test fit-7 {driven_fit recovers the slew, start and lag of an element driven by a ramp} -body {
+    set times {}
+    set input {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {$k * 5e-9}]
+        lappend times $t
+        lappend input [expr {min(1.0, 0.5e6 * $t)}]
+    }
+    set output [model::driven_response $times $input 0.0 0.0 0.3e-6 0.4e6 0.5e-6]
+    set fit [model::driven_fit $times $input $output 0.0 10e-6 0.01]
+    list [near [dict get $fit td] 0.3e-6 0.03e-6] [near [expr {[dict get $fit tau] / 0.5e-6}] 1 0.1] \
+        [near [dict get $fit settle] [measure::settle_time $times $output 0.0 10e-6 0.01] 1e-12]
+} -result {1 1 1}
 
 test err-1 {the error is (model - transistors) / transistors, sign kept; a zero time fails} -body {
     list [near [model::error_pct 5.5e-6 5e-6] 10 1e-9] [near [model::error_pct 4.5e-6 5e-6] -10 1e-9] \
