@@ -10,14 +10,18 @@
 #
 # 1. Block simulations at the corner (one ngspice run each, the deck in $SIGNOFF_DIR), each block
 #    between ideal sources that stand for its neighbours, released from pd at 1 us:
-#      bg      pdctl and the bandgap with the macro's loads on it: pd_v's delay, vbg's and
-#              vbg_half's start delay, slew and time constant, the bias currents' start;
+#      bg      pdctl and the bandgap with the macro's loads on it, released after a long
+#              power-down, then again after 1 us of it: pd_v's delay; for each release vbg's start
+#              delay, rise, the injection's peak and its end, and the settling after it; how far
+#              1 us of power-down re-arms the start-up (its mirror gate pg); the filter to vbg_half;
 #      bg_ac   the same, running: vbg's transfer from vin at DC;
-#      core    the extracted core after an ideal vbg step (0 to 0.6 V) with its ib sources:
-#              vref's and vset's start delay, slew and time constant;
-#      core_ac the same, running: vref / vbg, vref - vset, vset's transfer from vin at DC;
-#      fast    the fast loop after an ideal vset step to the core's vset: x's slew, the drop of x
-#              at which the rail starts, the rail's slew and time constant;
+#      core    the extracted core driven by a replay of bg's first start (vbg, and its bias
+#              currents at 2 uA vbg / vbg_f): vref (held at vin while the injection lasts) and
+#              vset, each fitted driven by its own input (vbg for vref, the run's vref for vset);
+#      core_ac the core running with an ideal vbg: vset's transfer from vin at DC, and the share of
+#              a step of p3's source (the rail) that p3's gate puts on vset at 10 MHz;
+#      fast    the fast loop after an ideal vset step to the core's vset: x's slew, the share of
+#              x's way at which the rail starts, the rail's slew and time constant;
 #      fast_ac the same, running, at 0 and 2 mA: vin - x, vreg - vset, and the rail's transfer from
 #              vin at DC and 1 MHz with vset held;
 #      idac    the idac after an ideal vbg_half step with ideal ib and rail: the mirror gate's
@@ -25,8 +29,9 @@
 #      idac_op iref at codes 0, 128 and 255, I0 at -40, 27 and 125 C, and iref against the rail.
 #    A settling is fitted by alnrailref_settle's equation (start delay, slew, first-order lag): the
 #    slew from the 20 % to 60 % rise, the start from where that slew line leaves the initial
-#    value, and the time constant so that the fit settles into the signal's own band (1 % for the
-#    rail's chain, 2 % for iref's) when the signal does.
+#    value (or, for a block driven by a waveform, the start that puts the fit's 20 % point on the
+#    signal's), and the time constant so that the fit settles into the signal's own band (1 % for
+#    the rail's chain, 2 % for iref's) when the signal does.
 # 2. The parameter file (model.params), the model built with Verilator (obj/), and its run
 #    (model/tb_wake.sv): the wake of benches/wake.sp into model_wake.dat, then its static figures.
 # 3. The transistors: the deck of benches/wake.sp (wake.dat), an .ac of the whole macro from vin at

@@ -764,3 +764,68 @@ on the drawn core (layout/core.tcl), 2026-12-25.
     pbias 56.1 fF (21.5 fF to vss, 16.7 fF to vin, 2.9 fF to vref), vbg 10.6 fF, repl 95.8 fF. Still
     over the estimates they replace: pbias 56.1 fF against 50 fF, repl 95.8 fF against 50 fF
     (40.7 fF of it to vss); pbias's trunk runs 155 um, up to Rz in the top row.
+
+## The model
+
+M1. **The model's wake at tt (row model_wake, open).** The real-number model (model/alnrailref.sv,
+    bench `model`, benches/model.tcl) takes its parameters from block runs at the corner and is
+    compared with the transistors' wake (the deck of benches/wake.sp) release by release; the row
+    holds the worst error within +-15 %. Each figure below is the model's time against the
+    transistors', from `signoff sim signoff/alnrailref.toml model --corner tt -j 2`, 2026-12-25.
+    - First model (each block a start delay, slew and lag fitted to an ideal step; pd resets every
+      state): long rail 5.397 against 5.363 us (+0.6 %), iref 4.905 against 3.640 us (+34.8 %);
+      short rail 5.397 against 3.894 us (+38.6 %); abort rail 5.397 against 3.309 us (+63.1 %):
+      wake_err_pct 63.11 %. Cause, read on a run of the wake deck with the inner nets saved: the
+      bandgap's start-up injects until vbg reaches 1.2 V (twice its value), vref = 2.25 vbg is
+      held at vin (1.79 V) until about 3.2 us after release, vset climbs to 1.0 V and the rail to
+      1.555 V before the slow loop brings them back; after 1 us of power-down the injection
+      reaches only 1.08 V (the start-up is not re-armed as far), so the rail settles 1.5 us
+      sooner. A model of first-order steps has neither.
+    - Attempt 1: the bandgap's start as the injection (its rise, peak and release) and the
+      amplifier's return, fitted on a block run released after a long power-down and again after
+      1 us of it, with the start-up's re-arming in power-down read from its mirror gate pg; vset
+      fitted driven by the block run's own vref: long rail 3.663 against 5.363 us (-31.7 %), iref
+      3.679 against 3.640 (+1.1 %); short rail 4.182 against 3.894 (+7.4 %), iref +11.4 %; abort
+      rail 4.182 against 3.309 (+26.4 %), iref +13.0 %: wake_err_pct -31.70 %. Cause: the core's
+      block run (an ideal vbg step) never drives vref to vin, so the model's vref left vin as soon
+      as 2.25 vbg did, and vset did not overshoot.
+    - Attempt 2 (kept): the core driven by a replay of the bandgap's start from its own block run;
+      vref at most vin while the bias loop's state goes on past it and comes back at its own
+      falling slew (pbias's return), fitted to the time the replayed run leaves vin; the rail's
+      step put on vset through p3's gate (its share at 10 MHz, 0.099, from the core's .ac); the
+      bias currents as copies of the core current, which scale every start delay and slew of the
+      blocks that they bias: long rail 4.950 against 5.363 us (-7.7 %), iref 3.540 against 3.640
+      (-2.7 %); short rail 4.373 against 3.894 (+12.3 %), iref 3.784 against 3.541 (+6.9 %);
+      abort rail 4.373 against 3.309 (+32.2 %), iref 3.784 against 3.490 (+8.4 %): wake_err_pct
+      32.17 %.
+    - Attempt 3 (not kept): the bias currents taken from the core current ahead of the RC on vbg
+      (ib4 read in the bandgap's run, vbg its RC-filtered copy, the core driven by the replayed
+      ib4): long rail 7.690 against 5.363 us (+43.4 %), abort 6.939 against 3.309 (+109.7 %):
+      wake_err_pct 109.7 %. The fit of vref's return (its time constant against its falling
+      slew) found another pair that settles the replayed run alike but holds vref high in the
+      macro; reverted to attempt 2.
+    Analysis: the transistors' short and abort starts are nearly the same waveform (the rail
+    within 15 mV of each other from 2.5 us on), but the short one dips to 1.3438 V at 3.75 us,
+    just under the 1 % band's 1.3479 V, and the abort one to 1.3501 V, just inside it; their
+    times differ by 0.58 us (15 % of them) on 2 mV. The model, which makes the two starts alike
+    (both after 1 us of power-down), cannot be within 15 % of both unless its rail rises as early
+    as the transistors'; it rises about 0.5 us late (vreg 1.077 against 1.244 V at 2.5 us after
+    the short release), because its x starts once the integral of the bias current reaches the
+    fast loop's start delay, which the block run with an ideal ib measured at 0.58 us while in
+    the macro x leaves vin 0.75 us after release. Best figure 32.17 % (attempt 2); met at ss_cold
+    (-12.29 %) and ff_hot (14.74 %) with the same model (runs of 2026-12-25 on commit ac47d49).
+
+M2. **The model's DC PSRR at ff_hot (no row; open).** The model adds the fast loop's transfer
+    with vset held (-0.0042 at 0 mA), vset's own with vbg held (-0.00067) and vbg's through 2.25
+    (+0.00076): -47.7 dB at 0 mA and -44.5 dB at 2 mA, against the whole macro's -72.4 and
+    -63.7 dB (`signoff sim signoff/alnrailref.toml model --corner ff_hot -j 2`, 2026-12-25). At tt
+    (-64.0 against -64.3 dB) and ss_cold (-52.4 against -53.0 dB) the sum holds. In the macro at
+    ff_hot vset follows vin by about +0.004, cancelling the fast loop's share, which the core run
+    with p3's copy on an ideal rail does not show; not traced further.
+
+M3. **Bench slips met while writing benches/model.tcl (fixed).** ngspice's notes on its error
+    stream (gmin stepping) broke the lines of the output when both went to one file: the runner
+    now keeps them apart (STEM.log and STEM.err). The fast loop's x slews past its settled value
+    before the rail starts, so the drop of x at the rail's start was larger than the settled drop
+    and the model's rail never started: p1's turn-on is read as a share of x's way, at most 0.95.
+    A line comment starting with the word Verilator is read by Verilator as a directive.
