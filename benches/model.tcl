@@ -9,7 +9,8 @@
 # $SIGNOFF_TEMP. Nothing is read from another run.
 #
 # 1. Block simulations at the corner (one ngspice run each, the deck in $SIGNOFF_DIR), each block
-#    between ideal sources that stand for its neighbours, released from pd at 1 us:
+#    between ideal sources that stand for its neighbours, released from pd at 1 us and run for the
+#    wake bench's 15 us window after each release:
 #      bg      pdctl and the bandgap with the macro's loads on it, released after a long
 #              power-down, then again after 1 us of it: pd_v's delay; for each release vbg's start
 #              delay, rise, the injection's peak and its end, and the settling after it; how far
@@ -53,6 +54,9 @@ namespace eval model {
     # The block decks release pd at this time, through a 10 ns edge, and end at their own stop.
     variable release 1e-6
     variable edge 10e-9
+    # Each block run lasts the wake bench's window after its release: a block that has not settled
+    # by then fails the bench.
+    variable window 15e-6
     # The Verilator command, as a prefix.
     variable verilator {verilator}
     variable out stdout
@@ -560,12 +564,14 @@ proc model::corner {} {
 proc model::blocks {folder vdd temp iload} {
     variable release
     variable edge
+    variable window
+    set stop_block [format %.6g [expr {$release + $window}]]
     set p [dict create vin0 $vdd vh_ideal 0.3]
     set t_rel [expr {$release + $edge / 2}]
 
-    # pdctl and the bandgap, released from a long power-down at RELEASE, powered down again 7 us
-    # later for 1 us (as the wake bench's second release), and released once more.
-    set t_short [expr {$release + 8e-6}]
+    # pdctl and the bandgap, released from a long power-down at RELEASE, powered down again at the
+    # end of the window for 1 us (as the wake bench's second release), and released once more.
+    set t_short [expr {$release + $window + 1e-6}]
     set pwl {0 {vdig}}
     foreach {t level} [list $release {{vdig}} [expr {$release + $edge}] 0 [expr {$t_short - 1e-6}] 0 \
             [expr {$t_short - 1e-6 + $edge}] {{vdig}} $t_short {{vdig}} [expr {$t_short + $edge}] 0] {
@@ -575,7 +581,7 @@ proc model::blocks {folder vdd temp iload} {
     append body "Vpd pd_drv 0 pwl($pwl)\nRpd pd_drv pd 100\n"
     append body "xpd vin 0 pd pd_v pdb_v pdctl\nxbg vin 0 pd_v pdb_v vbg vbg_half ib1 ib2 ib3 ib4 bandgap\n"
     append body [bg_loads]
-    set stop [format %.6g [expr {$t_short + 8e-6}]]
+    set stop [format %.6g [expr {$t_short + $window}]]
     run_deck $folder bg "model block run: pdctl and bandgap released from pd, then after 1 us of pd" $body \
         ".control\nsave v(vbg) v(vbg_half) v(pd_v) v(pd) v(xbg.pg)\ntran 2n $stop 0 5n\nwrdata bg.dat v(vbg) v(vbg_half) v(pd_v) v(pd) v(xbg.pg)\n.endc"
     set rows [measure::read_columns [file join $folder bg.dat] 10]
@@ -637,7 +643,7 @@ proc model::blocks {folder vdd temp iload} {
     append body "Iib2 vin ib2 [replay_pwl $times $vbg_values $replay_end [expr {2e-6 / $vbg_f}]]\n"
     append body "Xc vin 0 pd_v pdb_v vbg ib1 ib2 vref pbias vset core\n[vset_load]"
     run_deck $folder core "model block run: core driven by the bandgap's start" $body \
-        ".control\nsave v(vref) v(vset) v(vbg) v(vin)\ntran 2n 9u 0 5n\nwrdata core.dat v(vref) v(vset) v(vbg) v(vin)\n.endc"
+        ".control\nsave v(vref) v(vset) v(vbg) v(vin)\ntran 2n $stop_block 0 5n\nwrdata core.dat v(vref) v(vset) v(vbg) v(vin)\n.endc"
     set rows [measure::read_columns [file join $folder core.dat] 8]
     set times [column $rows 0]
     set end [lindex $times end]
@@ -684,7 +690,7 @@ proc model::blocks {folder vdd temp iload} {
     append body "Xf vin 0 pd_v pdb_v ib vset vreg fastloop\nBload vreg 0 I={iload}*tanh(v(vreg)/0.1)\n"
     append body "Bidac vreg 0 I=26.3u*tanh(v(vreg)/0.1)\n"
     run_deck $folder fast "model block run: fast loop after an ideal vset step" $body \
-        ".control\nsave v(xf.x) v(vreg) v(vin)\ntran 2n 9u 0 5n\nwrdata fast.dat v(xf.x) v(vreg) v(vin)\n.endc"
+        ".control\nsave v(xf.x) v(vreg) v(vin)\ntran 2n $stop_block 0 5n\nwrdata fast.dat v(xf.x) v(vreg) v(vin)\n.endc"
     set rows [measure::read_columns [file join $folder fast.dat] 6]
     set times [column $rows 0]
     set end [lindex $times end]
@@ -735,7 +741,7 @@ proc model::blocks {folder vdd temp iload} {
     append body "Xi vin vreg 0 pd_v pdb_v vbg_half ib trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 iref idac\n"
     append body "Viref iref iref_m 0\nXMload iref_m iref_m 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
     run_deck $folder idac "model block run: idac after an ideal vbg_half step" $body \
-        ".control\nsave v(xi.pg) i(viref)\ntran 2n 9u 0 5n\nwrdata idac.dat v(xi.pg) i(viref)\n.endc"
+        ".control\nsave v(xi.pg) i(viref)\ntran 2n $stop_block 0 5n\nwrdata idac.dat v(xi.pg) i(viref)\n.endc"
     set rows [measure::read_columns [file join $folder idac.dat] 4]
     set times [column $rows 0]
     set end [lindex $times end]

@@ -27,23 +27,25 @@ value; only the bandgap's start-up keeps a memory of how long pd lasted.
 
 ## Figures
 
-`signoff sim signoff/alnrailref.toml model --corner C -j 2`, 2026-12-25, commit ac47d49, on the
-extracted core and the other blocks' schematics; times in us, model against transistors:
+`signoff sim signoff/alnrailref.toml model --corner C -j 2`, 2026-12-25, on the committed bench
+with 15 us block windows (the model of commit ac47d49), the extracted core and the other blocks'
+schematics; times in us, model against transistors:
 
 | corner | release | t_rail | t_iref |
 |---|---|---|---|
-| tt | long | 4.950 / 5.363 (-7.7 %) | 3.540 / 3.640 (-2.7 %) |
-| tt | short | 4.373 / 3.894 (+12.3 %) | 3.784 / 3.541 (+6.9 %) |
-| tt | abort | 4.373 / 3.309 (+32.2 %) | 3.784 / 3.490 (+8.4 %) |
-| ss_cold | long | 5.656 / 6.286 (-10.0 %) | 5.454 / 6.102 (-10.6 %) |
-| ss_cold | short | 5.194 / 5.661 (-8.3 %) | 4.942 / 5.347 (-7.6 %) |
-| ss_cold | abort | 5.194 / 5.789 (-10.3 %) | 4.942 / 5.634 (-12.3 %) |
-| ff_hot | long | 6.032 / 5.257 (+14.7 %) | 4.614 / 5.245 (-12.0 %) |
-| ff_hot | short | 5.492 / 4.864 (+12.9 %) | 4.688 / 5.104 (-8.2 %) |
-| ff_hot | abort | 5.492 / 4.944 (+11.1 %) | 4.688 / 5.172 (-9.4 %) |
+| tt | long | 4.953 / 5.363 (-7.6 %) | 3.537 / 3.640 (-2.8 %) |
+| tt | short | 4.373 / 3.894 (+12.3 %) | 3.785 / 3.541 (+6.9 %) |
+| tt | abort | 4.373 / 3.309 (+32.2 %) | 3.785 / 3.490 (+8.4 %) |
+| ss_cold | long | 5.621 / 6.286 (-10.6 %) | 5.423 / 6.102 (-11.1 %) |
+| ss_cold | short | 5.200 / 5.661 (-8.1 %) | 4.948 / 5.347 (-7.5 %) |
+| ss_cold | abort | 5.200 / 5.789 (-10.2 %) | 4.948 / 5.634 (-12.2 %) |
+| ff_hot | long | 6.023 / 5.257 (+14.6 %) | 4.617 / 5.245 (-12.0 %) |
+| ff_hot | short | 5.485 / 4.864 (+12.8 %) | 4.690 / 5.104 (-8.1 %) |
+| ff_hot | abort | 5.485 / 4.944 (+11.0 %) | 4.690 / 5.172 (-9.3 %) |
 
-model_wake: tt 32.17 % (missed), ss_cold -12.29 % (met), ff_hot 14.74 % (met). The attempts at tt
-and their analysis are in doc/failures.md (M1).
+model_wake: tt 32.16 % (missed), ss_cold -12.18 % (met), ff_hot 14.58 % (met). The attempts at tt
+and their analysis are in doc/failures.md (M1), whose figures are from the 9 us block windows
+that came before (32.17, -12.29 and 14.74 %).
 
 The model's static figures beside the whole macro's (an .ac from vin, operating points):
 
@@ -57,8 +59,19 @@ The model's static figures beside the whole macro's (an .ac from vin, operating 
 | iref at code 255 (uA) | 17.840 / 17.844 | 16.238 / 16.235 | 19.905 / 19.934 |
 
 The DC PSRR at ff_hot is 25 dB off (doc/failures.md, M2). No run of the bench needed ngspice's
-transient fallback. A run costs about 100 CPU-seconds (the transistors' wake about 57 of them, the
-Verilator build about 12).
+transient fallback. A run costs about 105 CPU-seconds (tt: 104 s user; the transistors' wake about
+57 of them, the Verilator build about 12).
+
+## The planted fault that moves the model
+
+tests/faults/idac_cao_oversized.patch draws the idac's amplifier output capacitor Cao 70 x 70 um in
+place of 22 x 22 ([[fault]] idac_cao_oversized, row wake_iref). On a patched copy at ss_cold
+(2026-12-25): `signoff sim signoff/alnrailref.toml wake --corner ss_cold -j 2` reads wake_iref
+14.70 us worst (1.62 V, 2 mA; 14.65 to 14.70 us at the four points) against the 10 us limit, and
+wake_rail 6.305 us (met); `signoff sim signoff/alnrailref.toml model --corner ss_cold -j 2` reads
+the model's t_iref 14.70 us after the long release against the transistors' 14.69 us (it was
+5.42 us unpatched), and model_wake -10.82 % (met): the model follows the slip, and the wake row
+catches it.
 
 ## Tests
 
