@@ -381,21 +381,30 @@ proc measure::ngspice_errors {text} {
 # Returns the log's text; an ngspice error or exit code fails.
 proc measure::run_macro {folder stem title netlist control} {
     variable root
-    variable ngspice
     if {![info exists ::env(SIGNOFF_HEADER)]} {
         fail "SIGNOFF_HEADER is not set: signoff runs this script"
     }
+    set text "* $title\n$netlist\n.include $root/benches/static.cir\n"
+    append text ".include $::env(SIGNOFF_HEADER)\n$control\n.end\n"
+    run_deck $folder $stem $text
+}
+
+# Write the deck TEXT to FOLDER/STEM.sp and run ngspice on it in FOLDER, its output in STEM.log and
+# its error stream in STEM.err (apart, so that ngspice's notes do not break the lines of the output).
+# Returns the log's text, then the error stream's; an ngspice error or exit code fails.
+proc measure::run_deck {folder stem text} {
+    variable ngspice
     set deck [file join $folder $stem.sp]
     set log [file join $folder $stem.log]
+    set err [file join $folder $stem.err]
     set out [open $deck w]
-    puts -nonewline $out "* $title\n$netlist\n.include $root/benches/static.cir\n"
-    puts -nonewline $out ".include $::env(SIGNOFF_HEADER)\n$control\n.end\n"
+    puts -nonewline $out $text
     close $out
     set here [pwd]
     cd $folder
     set code 0
     try {
-        exec {*}$ngspice $deck >& $log
+        exec {*}$ngspice $deck > $log 2> $err
     } trap CHILDSTATUS {message options} {
         set code [lindex [dict get $options -errorcode] 2]
     } trap CHILDKILLED {message options} {
@@ -405,9 +414,16 @@ proc measure::run_macro {folder stem title netlist control} {
     } finally {
         cd $here
     }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
+    set text ""
+    foreach path [list $log $err] {
+        if {[catch {
+            set handle [open $path r]
+            append text [read $handle]
+            close $handle
+        } error]} {
+            fail "can't read the log $path: $error"
+        }
+    }
     set errors [ngspice_errors $text]
     if {$code ne "0" || [llength $errors]} {
         if {![llength $errors]} {
