@@ -767,7 +767,7 @@ on the drawn core (layout/core.tcl), 2026-12-25.
 
 ## The model
 
-M1. **The model's wake at tt (row model_wake, open).** The real-number model (model/alnrailref.sv,
+41. **The model's wake at tt (row model_wake, open).** The real-number model (model/alnrailref.sv,
     bench `model`, benches/model.tcl) takes its parameters from block runs at the corner and is
     compared with the transistors' wake (the deck of benches/wake.sp) release by release; the row
     holds the worst error within +-15 %. Each figure below is the model's time against the
@@ -815,7 +815,7 @@ M1. **The model's wake at tt (row model_wake, open).** The real-number model (mo
     the macro x leaves vin 0.75 us after release. Best figure 32.17 % (attempt 2); met at ss_cold
     (-12.29 %) and ff_hot (14.74 %) with the same model (runs of 2026-12-25 on commit ac47d49).
 
-M2. **The model's DC PSRR at ff_hot (no row; open).** The model adds the fast loop's transfer
+42. **The model's DC PSRR at ff_hot (no row; open).** The model adds the fast loop's transfer
     with vset held (-0.0042 at 0 mA), vset's own with vbg held (-0.00067) and vbg's through 2.25
     (+0.00076): -47.7 dB at 0 mA and -44.5 dB at 2 mA, against the whole macro's -72.4 and
     -63.7 dB (`signoff sim signoff/alnrailref.toml model --corner ff_hot -j 2`, 2026-12-25). At tt
@@ -823,7 +823,7 @@ M2. **The model's DC PSRR at ff_hot (no row; open).** The model adds the fast lo
     ff_hot vset follows vin by about +0.004, cancelling the fast loop's share, which the core run
     with p3's copy on an ideal rail does not show; not traced further.
 
-M3. **Bench slips met while writing benches/model.tcl (fixed).** ngspice's notes on its error
+43. **Bench slips met while writing benches/model.tcl (fixed).** ngspice's notes on its error
     stream (gmin stepping) broke the lines of the output when both went to one file: the runner
     now keeps them apart (STEM.log and STEM.err). The fast loop's x slews past its settled value
     before the rail starts, so the drop of x at the rail's start was larger than the settled drop

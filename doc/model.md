@@ -44,7 +44,7 @@ schematics; times in us, model against transistors:
 | ff_hot | abort | 5.485 / 4.944 (+11.0 %) | 4.690 / 5.172 (-9.3 %) |
 
 model_wake: tt 32.16 % (missed), ss_cold -12.18 % (met), ff_hot 14.58 % (met). The attempts at tt
-and their analysis are in doc/failures.md (M1), whose figures are from the 9 us block windows
+and their analysis are in the failures list (entry 41), whose figures are from the 9 us block windows
 that came before (32.17, -12.29 and 14.74 %).
 
 The model's static figures beside the whole macro's (an .ac from vin, operating points):
@@ -58,7 +58,7 @@ The model's static figures beside the whole macro's (an .ac from vin, operating 
 | iref at code 128 (uA) | 14.886 / 14.887 | 13.550 / 13.545 | 16.609 / 16.635 |
 | iref at code 255 (uA) | 17.840 / 17.844 | 16.238 / 16.235 | 19.905 / 19.934 |
 
-The DC PSRR at ff_hot is 25 dB off (doc/failures.md, M2). No run of the bench needed ngspice's
+The DC PSRR at ff_hot is 25 dB off (the failures list, entry 42). No run of the bench needed ngspice's
 transient fallback. A run costs about 105 CPU-seconds (tt: 104 s user; the transistors' wake about
 57 of them, the Verilator build about 12).
 
