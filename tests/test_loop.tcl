@@ -12,12 +12,9 @@ set root [file dirname $here]
 source [file join $root benches loop.tcl]
 set tmp [file join [tcltest::temporaryDirectory] test_loop.[pid]]
 file mkdir $tmp
+source [file join $here common.tcl]
 
 # --- Helpers -------------------------------------------------------------------------------
-
-proc near {a b tolerance} {
-    expr {abs($a - $b) <= $tolerance}
-}
 
 proc c {re {im 0.0}} {
     list [expr {double($re)}] [expr {double($im)}]
@@ -68,21 +65,6 @@ proc exact_crossing {a f1 f2} {
         }
     }
     list $lo [expr {180 - (atan($lo / $f1) + atan($lo / $f2)) * 180 / acos(-1.0)}]
-}
-
-proc write_file {name text} {
-    set path [file join $::tmp $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc selectors {args} {

@@ -13,25 +13,7 @@ set root [file dirname $here]
 source [file join $root benches measure.tcl]
 set tmp [file join [tcltest::temporaryDirectory] test_measure.[pid]]
 file mkdir $tmp
-
-proc write_file {name text} {
-    set path [file join $::tmp $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc near {a b tolerance} {
-    expr {abs($a - $b) <= $tolerance}
-}
+source [file join $here common.tcl]
 
 # Samples every STEP seconds from 0 to STOP of the expression BODY in t.
 proc sampled {step count body} {

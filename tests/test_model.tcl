@@ -12,25 +12,7 @@ set root [file dirname $here]
 source [file join $root benches model.tcl]
 set tmp [file join [tcltest::temporaryDirectory] test_model.[pid]]
 file mkdir $tmp
-
-proc near {a b tolerance} {
-    expr {abs($a - $b) <= $tolerance}
-}
-
-proc write_file {name text} {
-    set path [file join $::tmp $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join $here common.tcl]
 
 # Build TOP of the model's sources with Verilator into tmp/obj_TOP: the binary's path.
 proc build {top} {

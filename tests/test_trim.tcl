@@ -12,25 +12,7 @@ set root [file dirname $here]
 source [file join $root benches trim.tcl]
 set tmp [file join [tcltest::temporaryDirectory] test_trim.[pid]]
 file mkdir $tmp
-
-proc near {a b tolerance} {
-    expr {abs($a - $b) <= $tolerance}
-}
-
-proc write_file {name text} {
-    set path [file join $::tmp $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join $here common.tcl]
 
 # The nine "point" lines of one code, as the deck echoes them: AT_TRIM at 27 C 1.8 V, scaled by
 # the dict SCALE elsewhere ({temp factor} when BY is temp, {vdd factor} when it is vdd), each with

@@ -14,10 +14,7 @@ set script [file join $root benches wake_post.tcl]
 source $script
 set tmp [file join [tcltest::temporaryDirectory] test_wake_post.[pid]]
 file mkdir $tmp
-
-proc near {a b tolerance} {
-    expr {abs($a - $b) <= $tolerance}
-}
+source [file join $here common.tcl]
 
 proc write_file {name text} {
     set path [file join $::tmp $name]
