@@ -205,9 +205,15 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
    * - R4.11
      - at ss_cold iref settles last: a model of the rail alone is 17 % fast
      - high
-     - model iref's own wake, release by release (milestone 3, part 1)
-     - row model_wake at every corner (milestone 3)
-     - open: milestone 3 (pending: model)
+     - model iref's own wake, release by release: the vbg_half filter, the idac amplifier's start
+       and the mirror gate's slew, each from the idac's block run at the corner (model/alnrailref.sv)
+     - bench ``model`` (benches/model.tcl): t_rail and t_iref of the model against the
+       transistors' for each of the three releases, row model_wake at every corner
+     - open at tt: model_wake met at ss_cold (-12.18 %, the abort release's iref) and ff_hot
+       (14.58 %, the long release's rail), missed at tt (32.16 %, the abort release's rail: model
+       4.373 us against 3.309 us) after three recorded attempts (failures list, entry 41); the
+       model's iref is within 12.2 % of the transistors' at every release and corner
+       (``.ci/run``, commit fabac42, 2026-12-25; pending: model_wake)
    * - R4.12
      - a fast clock, and a pd pulse in mid-search, end the search wrong
      - high
@@ -263,9 +269,10 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
        better match; its trip 0.55..0.69 of the running vb - ve); no nodeset
      - signoff's note on the transient fallback, counted over every run of the CI build; what
        remains stands in the pending list (key fallback_op) with its count and cause
-     - met in part: reg 3 of 868 runs (ff_hot, -40 C, 1.62 V, mismatch) and three trim searches'
-       operating points of 26 (tt, mismatch) still need the fallback, every other bench none
-       (``.ci/run``, commit e4d7cfe, 2026-12-25; pending: fallback_op)
+     - met: no run of any bench needs the fallback, and signoff prints no note of it
+       (``.ci/run`` on a clean clone, commit fabac42, 2026-12-25: every run log of the build read
+       for ngspice's "Transient op started"); on the way, reg 3 of 868 runs and three trim searches
+       of 26 (commit e4d7cfe), reg 2 of 868 (commit c320e61)
    * - R4.16
      - notes cited an estimate, a proposal and an item of work by who or what had made them,
        outside the project's own documents, and the README called the fast loop a

@@ -21,11 +21,13 @@ at 1 MHz, against -56.8 dB and -20.65 dB without it (`signoff sim signoff/alnrai
 --corner ss_cold --samples 0 --at iload=0.002 --at temp=125 --at vdd=1.62` on a patched copy of
 the extracted core, 2026-12-25).
 
-This is milestone 2 of the plan: every block on transistors, closed at the three locked corners,
-with the fast loop's third cut (p3's current folded, a slew boost on x), a bandgap start-up without
-a latch, and the core (biasblk and slowamp) drawn in Magic: every row simulates the core's
-extraction and the other blocks' schematics. It is not signed off: see the results below and
-`signoff/pending`.
+This is milestone 3, part 1 of the plan: every block on transistors, closed at the three locked
+corners, with the fast loop's third cut (p3's current folded, a slew boost on x), a bandgap start-up
+without a latch, and the core (biasblk and slowamp) drawn in Magic: every row simulates the core's
+extraction and the other blocks' schematics; every leaf schematic is a wired diagram; and the
+real-number model (model/alnrailref.sv, under Verilator) is checked against the transistors on the
+wake, the supply transfer and the trim code. The trim search (comparator, logic, flow) and the
+datasheet are still to come. It is not signed off: see the results below and `signoff/pending`.
 
 ## Block diagram
 
@@ -84,7 +86,7 @@ simulates the core's capacitance extraction. The picture, `doc/layout_core.png`,
 ## Results
 
 Figures from `.ci/run` on a clean clone (`signoff run signoff/alnrailref.toml`, its
-spec/values.csv), commit 93849c6, 2026-12-25, in the units of the limits. Every row simulates the
+spec/values.csv), commit fabac42, 2026-12-25, in the units of the limits. Every row simulates the
 **extracted core** (biasblk and slowamp as drawn, capacitance extraction of layout/core.tcl) with
 the **schematics** of bandgap, fastloop, idac and pdctl; the core's own row, core_vref, is in
 `signoff/core.toml` (SIGNOFF PASS in the same run: 1.3524..1.3533 V against 1.323..1.377 V). The
@@ -115,11 +117,11 @@ mismatch rows run their samples. Rows marked pending stand in `signoff/pending`.
 | function_iref_tt | >= 12.5 and <= 18.75 uA | 14.89..14.89 | - | - | met |
 | function_iref | >= 12.5 and <= 18.75 uA | 14.89..14.89 | 13.55..13.55 | 16.64..16.64 | met |
 | iref_trimmed | >= 14.7 and <= 15.3 uA | 15..15 | 15.01..15.01 | 15..15 | met |
-| iref_trimmed_mismatch | >= 14.7 and <= 15.3 uA, 10 samples | 14.99..15.01 | - | - | met |
+| iref_trimmed_mismatch | >= 14.7 and <= 15.3 uA, 10 samples | 14.99..15.03 | - | - | met |
 | iref_drift | >= -10 and <= 10 % | -5.259..-5.259 | -5.745..-5.745 | -3.528..-3.528 | met |
 | iq | <= 150 uA | 138.3 (iload=0.002) | - | - | met (budget 109 uA; 137.0 uA by block at 0 mA: fast loop 70.2, bandgap 18.7, slowamp 18.5, biasblk 15.6, idac 14.1 of which 2.8 from vin) |
 | ipd_hot | <= 2 uA (stretch) | 0.1271 (temp=125, vdd=1.98) | 0.03734 (temp=125, vdd=1.98) | 0.7558 (temp=125, vdd=1.98) | stretch, met |
-| model_wake | >= -15 and <= 15 % | - | - | - | not built (milestone 3), pending |
+| model_wake | >= -15 and <= 15 % | 32.16 (abort release, rail) | -12.18 (abort release, iref) | 14.58 (long release, rail) | the real-number model against the transistors (bench `model`); missed at tt after three recorded attempts (doc/failures.md 41), pending |
 | logic_bench | <= 0 | - | - | - | not built (milestone 3), pending |
 | logic_reset | <= 0 | - | - | - | not built (milestone 3), pending |
 | flow_route | <= 0 | - | - | - | not built (milestone 3), pending |
@@ -136,16 +138,18 @@ mismatch rows run their samples. Rows marked pending stand in `signoff/pending`.
 | supply_step_iref | <= 1 % | 0.349 (iload=0.002, temp=125) | 0.3287 (iload=0.002, temp=125) | 0.3563 (iload=0.002, temp=125) | met (project row) |
 | supply_step_rail | <= 2 % | 0.7245 (iload=0, temp=125) | 0.7834 (iload=0, temp=125) | 0.6306 (iload=0, temp=125) | met (project row) |
 
-The planted fault (`tests/faults/standard_ssf_bias.patch`, the standard SSF bias on p1r) is
-aimed at psrr_1mhz (its shortest row) and is caught there. The verdict is SIGNOFF OPEN: every
-failed item stands in `signoff/pending`; `.ci/run` took 1738 s on 8 cores on commit 93849c6,
-1848 s on commit c2bcec6 and 1903 s on commit 0e5954c (the same circuits and decks; 2026-12-25), against 1415 s on the
-schematics alone (commit e4d7cfe): the extracted core's 138 devices (its fingers and dummies, 53 on
-the schematic) cost about 15 % more solve time, and CI's 30 minutes are not reliably held. The
-cheapest cut found is reg's second operating point: its .ac solves the operating point again
-after the deck's own `op` (1.6 of its 4.5 s a run), not yet done. The layout fault
-(`tests/faults/p3r_well_on_vin.patch`, p3r's well drawn on vin) is caught by LVS in
-`signoff/core.toml`. The quiescent current by block is from `ngspice -b benches/blocks/iq_split.sp` (tt,
+The planted faults are caught, each on the row it is aimed at: the standard SSF bias on p1r
+(`tests/faults/standard_ssf_bias.patch`) on psrr_1mhz; the idac's amplifier capacitor Cao drawn
+ten times too large (`tests/faults/idac_cao_oversized.patch`, the circuit fault that moves a figure
+of the model: the model's t_iref follows it, 5.42 to 14.70 us at ss_cold) on wake_iref; p3r's well
+drawn on vin (`tests/faults/p3r_well_on_vin.patch`) by LVS in `signoff/core.toml`. The verdict is
+SIGNOFF OPEN: every failed item stands in `signoff/pending`. `.ci/run` on a clean clone took 985 s
+on 8 cores (commit fabac42, 2026-12-25; 1903 s on commit 0e5954c before the two cuts: each bench
+solves its operating point once, and the idac's mirror units are one device each with mult, 277
+fewer of the macro's 651 instances). No run of any bench needed ngspice's transient fallback.
+The model's figures (bench `model`, the real-number model of `model/alnrailref.sv` under
+Verilator against the transistors, release by release, and its DC PSRR and iref at three codes
+beside the whole macro's) are in doc/model.md. The quiescent current by block is from `ngspice -b benches/blocks/iq_split.sp` (tt,
 27 C, 1.8 V, 0 mA, 2026-12-25). The x window and p1's
 headroom are in doc/first-cut.md, the crossings in doc/corners.md, the review's findings and their
 status in doc/design_review.rst.
@@ -154,7 +158,8 @@ status in doc/design_review.rst.
 
 The project needs, on the machine: ngspice (45), xschem, Magic, netgen and KLayout (with its Python
 module in `$PYTHON_EXE`, for the layout's picture), the SKY130 kit under `$PDK_ROOT` (sky130A),
-Python 3, Tcl (tclsh 8.6), make, and the sign-off command `signoff`. `signoff` is the project's
+Python 3, Tcl (tclsh 8.6), make, Verilator 5 with a C++ compiler (the real-number model), and the
+sign-off command `signoff`. `signoff` is the project's
 sign-off: the project writes no check of its own for what it judges, and only its last line
 **SIGNOFF PASS** means signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`; it is not a sign-off.
@@ -166,8 +171,8 @@ sign-off: the project writes no check of its own for what it judges, and only it
 - `make layout`: the core's layout (build/layout/core.gds and .mag, from layout/core.tcl) and its
   schematic netlist for LVS (build/xschem/core.spice).
 - `make test`: everything CI runs: the netlists and the layout, the project's own tests (`tests/`:
-  the benches' measurements, the loop script in Tcl, the drawn schematics' device lists and the
-  generated ones), `signoff run` on every configuration in `signoff/` (alnrailref.toml, then
+  the benches' measurements and run scripts in Tcl, the drawn schematics' device lists, the
+  model's equations against known answers), `signoff run` on every configuration in `signoff/` (alnrailref.toml, then
   core.toml), then the pending list.
 
 - `make crossings`: the crossings that the locked corners don't pair, once, outside CI
@@ -179,10 +184,11 @@ sign-off: the project writes no check of its own for what it judges, and only it
 
 | path | what |
 |---|---|
-| xschem/ | the leaf blocks' schematics and symbols (and the scripts that type out two of them) |
+| xschem/ | the leaf blocks' schematics and symbols, each drawn by hand |
+| model/ | alnrailref.sv (the real-number model, one module a block), tb_wake.sv (its wake bench) and tb_unit.sv (its equations' known answers), run under Verilator; doc/model.md |
 | netlist/ | core.spice (biasblk + slowamp) and alnrailref.spice (the macro), hand-written |
 | layout/ | core.tcl (the core's layout, Magic), plot_core.py (its picture, doc/layout_core.png) |
-| benches/ | the sign-off benches: plain ngspice decks, the command benches' scripts (Tcl: loop.tcl for the five loop benches, trim.tcl, and wake_post.tcl after the wake deck, all with measure.tcl); load_step.sp (the load steps); crossings.tcl (the crossings, outside CI); benches/blocks/ holds the blocks' own design decks |
+| benches/ | the sign-off benches: plain ngspice decks, the command benches' scripts (Tcl: loop.tcl for the five loop benches, trim.tcl, wake_post.tcl after the wake deck and model.tcl for the model bench, all with measure.tcl); load_step.sp (the load steps); crossings.tcl (the crossings, outside CI); benches/blocks/ holds the blocks' own design decks |
 | signoff/ | alnrailref.toml (the macro's configuration), core.toml (the drawn core: DRC, LVS, extraction, its row core_vref), alnrailref.limits.toml (the locked limits, an equal copy), pending |
-| tests/ | the project's own tests; tests/cases/ their inputs; tests/faults/ the planted faults (standard_ssf_bias, p3r_well_on_vin) |
-| doc/ | design_review.rst (the review table: every finding of the design review and the second review, its guard and status), failures.md, first-cut.md, corners.md (the crossings), blocks/ |
+| tests/ | the project's own tests; tests/cases/ their inputs; tests/faults/ the planted faults (standard_ssf_bias, idac_cao_oversized, p3r_well_on_vin) |
+| doc/ | design_review.rst (the review table: every finding of the design review and the second review, its guard and status), failures.md, first-cut.md, corners.md (the crossings), model.md (the real-number model), blocks/ |

@@ -702,8 +702,12 @@ where an entry says so).
     injecting a little longer before the amplifier takes over); iref_trimmed and its mismatch met.
     Tried and not kept: Me2 0.42/20 (9 of the 16 tt runs converge); the injector Mi1 0.42/2..0.42/8
     (15 or 16 of 16, not monotonic in size, and a smaller Mi1 cuts the injection current that the
-    restart under mismatch, 9, rests on). What still needs the fallback is in the pending list
-    (key fallback_op) with its count.
+    restart under mismatch, 9, rests on). What still needed the fallback stood in the pending list
+    (key fallback_op) with its count, down to reg 2 of 868 runs (`.ci/run`, commit c320e61,
+    2026-12-25), and to none once the idac's mirror units became one device each with mult
+    (`.ci/run` on a clean clone, commit fabac42, 2026-12-25; the key is gone). That cure was not
+    aimed at the fallback: a smaller system changes Newton's path, so a future change may bring
+    a run back, which signoff's note would show.
 
 ## The benches
 

@@ -43,7 +43,9 @@ schematics; times in us, model against transistors:
 | ff_hot | short | 5.485 / 4.864 (+12.8 %) | 4.690 / 5.104 (-8.1 %) |
 | ff_hot | abort | 5.485 / 4.944 (+11.0 %) | 4.690 / 5.172 (-9.3 %) |
 
-model_wake: tt 32.16 % (missed), ss_cold -12.18 % (met), ff_hot 14.58 % (met). The attempts at tt
+model_wake: tt 32.16 % (missed), ss_cold -12.18 % (met), ff_hot 14.58 % (met); the same figures
+from `.ci/run` on a clean clone (commit fabac42, 2026-12-25, with the idac's units as one device
+each with mult). The attempts at tt
 and their analysis are in the failures list (entry 41), whose figures are from the 9 us block windows
 that came before (32.17, -12.29 and 14.74 %).
 
