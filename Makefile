@@ -61,8 +61,10 @@ test: netlists unit signoff pending
 
 # The crossings that the locked corners do not pair (ss with res and cap low, ff with them high,
 # vdig against vin, the current DAC at codes 0 and 255 at its compliance limit), run once outside
-# CI and not part of `make test`: about 5 minutes on 2 cores. The script writes its run folders
+# CI and not part of `make test`: about 7 minutes on 2 cores, on the drawn core's extraction (as
+# sign-off simulates it) and the other blocks' schematics. The script writes its run folders
 # under build/crossings/ and its table into doc/corners.md, and exits 1 when a figure is missed or
 # FAILED.
-crossings: netlists
+crossings: netlists layout
+	signoff extract signoff/core.toml core
 	tclsh benches/crossings.tcl -j 2

@@ -30,7 +30,12 @@ namespace eval cross {
     variable jobs 2
     # A run longer than this is killed and FAILED (the longest, a wake run, takes under a minute).
     variable timeout_s 900
-    variable blocks {bandgap biasblk slowamp fastloop idac pdctl}
+    # The leaf blocks' schematics, and the drawn core (biasblk and slowamp) as its extraction, as
+    # sign-off simulates it: build/extracted/core.spice (`signoff extract signoff/core.toml core`,
+    # which `make crossings` runs); the decks' include of netlist/core.spice, the core's
+    # hierarchical schematic level, is left out of the inlined deck.
+    variable blocks {bandgap fastloop idac pdctl}
+    variable extracted_core [file join $root build extracted core.spice]
     variable begin_mark "<!-- BEGIN crossings table: written by benches/crossings.tcl (make crossings); edit the script, not this table -->"
     variable end_mark "<!-- END crossings table -->"
 
@@ -198,6 +203,10 @@ proc cross::inline {path {depth 0}} {
             if {[file pathtype $name] ne "absolute"} {
                 set name [file join [file dirname $path] $name]
             }
+            if {[file normalize $name] eq [file normalize [file join $::cross::root netlist core.spice]]} {
+                lappend out "* [file normalize $name] left out: the drawn core's extraction stands for it"
+                continue
+            }
             lappend out "* from [file normalize $name]"
             lappend out {*}[inline [file normalize $name] [expr {$depth + 1}]]
         } elseif {[regexp -nocase {^\s*\.lib\s} $line]} {
@@ -236,11 +245,16 @@ proc cross::write_run {case bench iload} {
         ".param process_mc_factor=1" ".param mismatch_factor=1"]
     foreach f $kit { lappend lines ".include $f" }
     lappend lines ".option seed=1" ".temp [dict get $case temp]" [params_line $case $iload]
+    variable extracted_core
     foreach b $blocks {
         set n [file join $root build xschem $b.spice]
         if {![file readable $n]} { error "missing netlist $n (make netlists)" }
         lappend lines ".include $n"
     }
+    if {![file readable $extracted_core]} {
+        error "missing $extracted_core (signoff extract signoff/core.toml core)"
+    }
+    lappend lines ".include $extracted_core"
     lappend lines {*}$body
     lappend lines "* the crossing's parameters again: ngspice keeps the last value" [params_line $case $iload] ".end"
     set f [open [file join $dir run.sp] w]
@@ -665,7 +679,7 @@ proc cross::table {cases rows command date minutes} {
         if {[dict get $r verdict] in {missed FAILED}} { lappend misses $line }
     }
     set head {}
-    lappend head "Run: `$command`, $date, on the schematic netlists of build/xschem/ ([format %.1f $minutes] min of runs)."
+    lappend head "Run: `$command`, $date, on the extracted core (build/extracted/core.spice) with the other blocks' schematic netlists of build/xschem/ ([format %.1f $minutes] min of runs)."
     lappend head "Each run's folder is build/crossings/CASE/RUN (run.sp, run.log). A case is named"
     lappend head "process_res-X_cap-X_TEMP_vinV(_vdigV); an idac case runs benches/blocks/idac_limits.sp."
     lappend head "Figures are in the units of the limits; a value is the worst that the run printed."
