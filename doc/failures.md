@@ -829,3 +829,16 @@ on the drawn core (layout/core.tcl), 2026-12-25.
     before the rail starts, so the drop of x at the rail's start was larger than the settled drop
     and the model's rail never started: p1's turn-on is read as a share of x's way, at most 0.95.
     A line comment starting with the word Verilator is read by Verilator as a directive.
+
+## The trim search's logic
+
+L1. **The rounding offset with the wrong sign (bench; fixed before commit).** The trim search
+    (rtl/trimsearch.sv) keeps a bit while the current is short, so it ends on the largest code
+    whose current on the pin is below the sink. The half-LSB offset that makes it round was first
+    modelled in the logic bench as half an LSB more current on the pin during the search: every
+    search then ended one code below the nearest (12 of 12 searches of the first run, seed 1, the
+    bench's codes 78, 225, 200, ... against 79, 226, 201, ...). Cause: with I(code) + LSB/2
+    compared with the sink the search ends on the largest code below the sink less half an LSB.
+    Fix: half an LSB less current during the search, a unit of half the LSB's weight in the idac's
+    fixed part steered off the pin while srch is 1 (the design's choice, written in
+    rtl/trimsearch.sv's header); the same 12 searches then ended on the nearest code.
