@@ -39,11 +39,12 @@ module trimsearch #(
   // of T_CLK_NS, rounded up. The release synchroniser adds two clocks before the count starts.
   parameter int WAKE_CLOCKS = (10000 + T_CLK_NS - 1) / T_CLK_NS,
   // Clocks from a trial's code to its decision. The pin is not held between trials: after a trial
-  // far over the sink the consumer's diode holds it near 0.6 V, after one far short it lies at the
+  // over the sink the consumer's diode holds it at 0.3 to 0.6 V, after one short it lies at the
   // sink's knee, and a current half an LSB from the sink (about 10 nA at the smallest LSB) moves
-  // 5 pF by only 2 mV/us toward the threshold, about 0.35 V away at worst: some 170 us. 256 us
-  // at 1 us a clock leaves about half as much again; the logic bench holds the count to the pin.
-  // The comparator's two-clock synchroniser takes two of them.
+  // 5 pF by only 2 mV/us toward the threshold: some 50 us for 0.1 V. The logic bench finds no
+  // search more than one LSB off down to 32 clocks (more searches one LSB off as the count falls);
+  // 256 leaves room for a user's sink that holds its current lower, a pin of more than 5 pF and
+  // the nearest code more often. The comparator's two-clock synchroniser takes two of them.
   parameter int SETTLE_CLOCKS = 256
 ) (
   input  logic       clk,
