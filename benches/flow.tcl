@@ -15,8 +15,8 @@
 #    at three corners: ss at -40 C and at 100 C, 1.60 V (the slower of the two is the slow
 #    corner's figure: at 1.6 V either can be the slower), and ff at -40 C, 1.95 V; each corner's
 #    worst setup and hold slack, the SDC's derate applied.
-# It prints, as "name = number": route_violations (the detailed router's DRC violations at its end
-# plus the nets that break the antenna rule), route_drc, antenna_nets; slack_slow_ns and
+# It prints, as "name = number": route_violations (the detailed router's DRC violations at its end,
+# from its metrics, plus the nets that break the antenna rule), route_drc, antenna_nets; slack_slow_ns and
 # slack_fast_ns (the worse of setup and hold at that corner) and each corner's setup and hold
 # slack; cells (instances in the routed design, fill and taps included) and die_area_um2.
 # A failed step, or a report missing or garbled, exits 1.
@@ -102,12 +102,13 @@ puts "antenna_nets [ant::antenna_violation_count]"
     return $text
 }
 
-# The figures from the timing script's output and the detailed router's log: a dict.
+# The figures from the timing script's output and the route step's metrics (5_2_route.json):
+# a dict.
 proc flow::figures {sta_text route_text} {
     set found [dict create]
     foreach line [split $sta_text \n] {
         if {[regexp {^slack (\S+) (max|min) (\S+)$} $line -> corner way value]} {
-            if {![string is double -strict $value]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 fail "slack at $corner ($way) is not a number: $value"
             }
             dict set found $corner $way $value
@@ -132,12 +133,10 @@ proc flow::figures {sta_text route_text} {
             fail "no $name in the timing report"
         }
     }
-    # The detailed router's last count of violations.
-    set counts [regexp -all -inline {Total number of violations = ([0-9]+)} $route_text]
-    if {![llength $counts]} {
-        fail "no count of violations in the detailed router's log"
+    # The detailed router's count of violations at its end, from the route step's metrics.
+    if {![regexp {"detailedroute__route__drc_errors": *([0-9]+)\s*[,\}]} $route_text -> drc]} {
+        fail "no count of violations in the detailed router's metrics"
     }
-    set drc [lindex $counts end]
     set worst {}
     foreach corner {slow_cold slow_hot fast} {
         set setup [dict get $found $corner max]
@@ -154,7 +153,7 @@ proc flow::figures {sta_text route_text} {
         cells [dict get $found instances] die_area_um2 [format %.1f [dict get $found die]]
 }
 
-proc flow::read {path} {
+proc flow::slurp {path} {
     if {![file readable $path]} {
         fail "no $path"
     }
@@ -197,7 +196,7 @@ proc flow::main {} {
     if {[catch {exec openroad -no_init -exit -threads 1 $script >& $sta_log} message]} {
         fail "the timing run failed ($message); see $sta_log"
     }
-    set figures [figures [read $sta_log] [read [file join $logs 5_2_route.log]]]
+    set figures [figures [slurp $sta_log] [slurp [file join $logs 5_2_route.json]]]
     dict for {name value} $figures {
         puts $out "$name = $value"
     }

@@ -1,7 +1,7 @@
 # Known answers and bad inputs for the trim search's benches: the logic bench's reading and
-# counting of its searches (benches/logic_bench.tcl), and the reset test's reading of its runs and
-# its count of unknown outputs on a logic with a register left out of reset
-# (benches/logic_reset.tcl, with Icarus).
+# counting of its searches (benches/logic_bench.tcl), the reset test's reading of its runs and its
+# count of unknown outputs on a logic with a register left out of reset (benches/logic_reset.tcl,
+# with Icarus), and the flow script's reading of its timing and routing reports (benches/flow.tcl).
 #
 #   tclsh tests/test_logic.tcl        (tests/run.py runs it)
 
@@ -12,6 +12,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches logic_bench.tcl]
 source [file join $root benches logic_reset.tcl]
+source [file join $root benches flow.tcl]
 set tmp [file join [tcltest::temporaryDirectory] test_logic.[pid]]
 file mkdir $tmp
 source [file join $here common.tcl]
@@ -188,6 +189,54 @@ test reset-6 {a register left out of reset is counted, on the RTL and on the net
         set ::env(SIGNOFF_DIR) $env_dir
     }
 } -result {1 1 1 1}
+
+# --- The flow script's figures -------------------------------------------------------------------
+
+# A timing report: setup and hold slack at the three corners (ns), instances, die, antenna nets.
+proc sta {sc_max sc_min sh_max sh_min f_max f_min {antenna 0}} {
+    set text "OpenROAD 26Q2\n\[INFO ORD-0030\] Using 1 thread(s).\n"
+    append text "slack slow_cold max $sc_max\nslack slow_cold min $sc_min\n"
+    append text "slack slow_hot max $sh_max\nslack slow_hot min $sh_min\n"
+    append text "slack fast max $f_max\nslack fast min $f_min\n"
+    append text "instances 486\ndie 80.0 80.0\n\[INFO ANT-0002\] Found $antenna net violations.\n"
+    append text "antenna_nets $antenna\n"
+}
+set route_json "{\n  \"detailedroute__route__drc_errors__iter:0\": 35,\n  \"detailedroute__route__drc_errors\": 2,\n  \"x\": 1\n}"
+
+test flow-1 {the worse of setup and hold at each corner; slow is the worse of cold and hot} -body {
+    set f [flow::figures [sta 797.7 0.87 797.8 0.83 799.1 0.093] $route_json]
+    pick $f slack_slow_ns slack_fast_ns route_drc route_violations cells die_area_um2
+} -result {0.83 0.093 2 2 486 6400.0}
+
+test flow-2 {the slow corner's worse in the other order, and a setup slack below the hold} -body {
+    set f [flow::figures [sta 0.41 0.87 797.8 0.95 -0.2 0.093] $route_json]
+    pick $f slack_slow_ns slack_fast_ns
+} -result {0.41 -0.2}
+
+test flow-3 {antenna nets count as routing violations} -body {
+    set f [flow::figures [sta 1 1 1 1 1 1 3] $route_json]
+    pick $f route_violations antenna_nets
+} -result {5 3}
+
+test flow-4 {a corner's slack missing} -body {
+    flow::figures [string map {"slack fast min 1\n" ""} [sta 1 1 1 1 1 1]] $route_json
+} -returnCodes error -result {no min slack at fast in the timing report}
+
+test flow-5 {a garbled slack} -body {
+    flow::figures [sta 1 1 1 1 1 INF] $route_json
+} -returnCodes error -result {slack at fast (min) is not a number: INF}
+
+test flow-6 {the router's count missing (only its iterations)} -body {
+    flow::figures [sta 1 1 1 1 1 1] "{\"detailedroute__route__drc_errors__iter:0\": 35}"
+} -returnCodes error -result {no count of violations in the detailed router's metrics}
+
+test flow-7 {no antenna count} -body {
+    flow::figures [string map {"antenna_nets 0\n" ""} [sta 1 1 1 1 1 1]] $route_json
+} -returnCodes error -result {no antenna in the timing report}
+
+test flow-8 {a report that is not there} -body {
+    flow::slurp [file join $tmp none.log]
+} -returnCodes error -match glob -result {no */none.log}
 
 cleanupTests
 file delete -force $tmp
