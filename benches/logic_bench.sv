@@ -1,7 +1,7 @@
 // ALNRAILREF logic bench: the trim search (rtl/trimsearch.sv) deciding on a model of the iref pin
 // built on the real-number model's idac (model/alnrailref.sv), under Verilator 5 (--binary).
 //
-//   Vtb_logic_bench +seed=N +searches=N [+tclk_ns=NS]
+//   Vtb_logic_bench +seed=N +searches=N [+tclk_ns=NS]   (NS even: 1000 unless given)
 //
 // Each search draws, from the seed, a point of the spreads below, starts the pin at a random
 // voltage, raises srch at a random clock phase, and, one search in three, pulses pd for 1 to 20 us
@@ -172,6 +172,8 @@ module tb_logic_bench;
     if (!$value$plusargs("tclk_ns=%f", tclk_ns)) tclk_ns = 1000.0;
     if (searches < 1) fail("+searches must be at least 1");
     if (tclk_ns < 20.0) fail("+tclk_ns must be at least 20");
+    // the clock's edges at half nanoseconds, between the model's steps (whole nanoseconds)
+    if (tclk_ns / 2.0 != $floor(tclk_ns / 2.0)) fail("+tclk_ns must be an even number of ns");
     rng = seed * 64'h9E3779B97F4A7C15 + 64'd1;
     for (k = 0; k < 8; k++) void'(uniform());
     place = 1'b1;
