@@ -844,7 +844,8 @@ L1. **The rounding offset with the wrong sign (bench; fixed before commit).** Th
     rtl/trimsearch.sv's header); the same 12 searches then ended on the nearest code.
 
 L2. **The logic bench's clock on the model's steps (bench; fixed).** Run at a 125 ns clock
-    (`build/.../Vtb_logic_bench +seed=20261225 +searches=200 +tclk_ns=125`, 2026-12-25) the bench
+    (the bench built by `signoff sim signoff/alnrailref.toml logic_bench -j 2`, run as
+    `Vtb_logic_bench +seed=20261225 +searches=200 +tclk_ns=125`, 2026-12-25) the bench
     counted 107 searches with done or tcode not 0 in reset and 11 ending a clock early or late,
     none of them at 126 or 100 ns. Cause: the clock starts at 2.5 ns and toggles every half
     period, so a half period of 62.5 ns puts edges on whole nanoseconds, where the bench changes
