@@ -833,3 +833,26 @@ on the drawn core (layout/core.tcl), 2026-12-25.
     before the rail starts, so the drop of x at the rail's start was larger than the settled drop
     and the model's rail never started: p1's turn-on is read as a share of x's way, at most 0.95.
     A line comment starting with the word Verilator is read by Verilator as a directive.
+
+## The trim search's logic
+
+L1. **The rounding offset with the wrong sign (bench; fixed before commit).** The trim search
+    (rtl/trimsearch.sv) keeps a bit while the current is short, so it ends on the largest code
+    whose current on the pin is below the sink. The half-LSB offset that makes it round was first
+    modelled in the logic bench as half an LSB more current on the pin during the search: every
+    search then ended one code below the nearest (12 of 12 searches of the first run, seed 1, the
+    bench's codes 78, 225, 200, ... against 79, 226, 201, ...). Cause: with I(code) + LSB/2
+    compared with the sink the search ends on the largest code below the sink less half an LSB.
+    Fix: half an LSB less current during the search, a unit of half the LSB's weight in the idac's
+    fixed part steered off the pin while srch is 1 (the design's choice, written in
+    rtl/trimsearch.sv's header); the same 12 searches then ended on the nearest code.
+
+L2. **The logic bench's clock on the model's steps (bench; fixed).** Run at a 125 ns clock
+    (the bench built by `signoff sim signoff/alnrailref.toml logic_bench -j 2`, run as
+    `Vtb_logic_bench +seed=20261225 +searches=200 +tclk_ns=125`, 2026-12-25) the bench
+    counted 107 searches with done or tcode not 0 in reset and 11 ending a clock early or late,
+    none of them at 126 or 100 ns. Cause: the clock starts at 2.5 ns and toggles every half
+    period, so a half period of 62.5 ns puts edges on whole nanoseconds, where the bench changes
+    srch and pd and checks the outputs, and the order of those events within a time step decided
+    the counts. Fix: the bench refuses a clock period that is not an even number of ns (its edges
+    then stay at half nanoseconds, between the model's steps).
