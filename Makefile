@@ -4,7 +4,7 @@
 #   make crossings  the crossings, once, outside CI: benches/crossings.tcl writes doc/corners.md
 #   make layout     the drawn core (biasblk + slowamp): build/layout/core.mag and core.gds
 SHELL := /bin/bash
-BLOCKS := bandgap biasblk slowamp fastloop idac pdctl
+BLOCKS := bandgap biasblk slowamp fastloop idac pdctl cmp
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc

@@ -1,10 +1,10 @@
-"""Every MOS finger of the idac lies inside the model bin that its total width and length select.
+"""Every MOS finger of the idac and the comparator lies inside the model bin that its total width and length select.
 
 ngspice picks a binned MOS model by the device's total W and L but evaluates it at the finger's
 width W/nf; a finger outside that bin's range is a model used outside its fit (the known trap of
 the bins). The bins are read from the kit's continuous models, the ones that signoff loads
 ($PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice); the devices from the block's
-netlist (build/xschem/idac.spice, `make netlists`). A mirror of N units is one netlist line with
+netlists (build/xschem/idac.spice and cmp.spice, `make netlists`). A mirror of N units is one netlist line with
 mult=N, whose W is the unit's; each line is checked alone.
 """
 
@@ -15,7 +15,7 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "continuous",
                       "models_fet.spice")
-BLOCKS = ["idac"]
+BLOCKS = ["idac", "cmp"]
 
 
 def read_bins(text):

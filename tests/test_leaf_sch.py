@@ -181,6 +181,38 @@ XRw1           res_high_po    0.35  217    -   pwm vreg vss
 XRw2           res_high_po    0.35  217    -   pw pwm vss
 XCw            cap_mim_m3_1   50    50     -   pw vss
 """),
+    "cmp": ("vin vss pd_v pdb_v en ib pin vth out", """
+XMPe1      pfet_01v8     0.42  0.5  1  onb en vin vin
+XMPe2      pfet_01v8     0.42  0.5  1  onb pdb_v vin vin
+XMNe1      nfet_01v8     0.42  0.5  1  onb en ne vss
+XMNe2      nfet_01v8     0.42  0.5  1  ne pdb_v vss vss
+XMPe3      pfet_01v8     0.42  0.5  1  on onb vin vin
+XMNe3      nfet_01v8     0.42  0.5  1  on onb vss vss
+XMNpi      nfet_01v8     0.42  0.5  1  ib pd_v vss vss
+XMNs       nfet_01v8     1     0.5  1  ib on nb vss
+XMNib[3:0] nfet_01v8     2     4    1  nb nb vss vss
+XMNf1      nfet_01v8     0.42  0.5  1  nb onb vss vss
+XMNbp      nfet_01v8     2     4    1  pb nb vss vss
+XMPb       pfet_01v8     2     4    1  pb pb vin vin
+XMPf1      pfet_01v8     0.42  0.5  1  pb on vin vin
+XMPt[1:0]  pfet_01v8     2     4    1  cs pb vin vin
+XMPin      pfet_01v8     16    2    2  d1 pin cs cs
+XMPrf      pfet_01v8     16    2    2  o1 vth cs cs
+XMNf2      nfet_01v8     0.42  0.5  1  cs onb vss vss
+XMNda      nfet_01v8     2     8    1  d1 d1 vss vss
+XMNdb      nfet_01v8     2     8    1  o1 d1 vss vss
+XMNf3      nfet_01v8     0.42  0.5  1  d1 onb vss vss
+XMNf4      nfet_01v8     0.42  0.5  1  o1 onb vss vss
+XMPth      pfet_01v8     2     4    1  vth pb vin vin
+XRth1      res_high_po   0.35  200  -  rm vth vss
+XRth2      res_high_po   0.35  200  -  vss rm vss
+XCth       cap_mim_m3_1  20    20   -  vth vss
+XMP2       pfet_01v8     2     4    1  o2 pb vin vin
+XMPf2      pfet_01v8     0.42  0.5  1  o2 on vin vin
+XMN2       nfet_01v8     0.5   1    1  o2 o1 vss vss
+XMPo       pfet_01v8     1     0.5  1  out o2 vin vin
+XMNo       nfet_01v8     0.5   0.5  1  out o2 vss vss
+"""),
 }
 
 # One device of each block whose two nets are swapped in a copy of its netlist: the copy must fail.
@@ -188,6 +220,7 @@ SWAP = {
     "pdctl": ("XMNa", "pd_v", "pdn"),
     "bandgap": ("XMn2", "va", "vb"),
     "idac": ("XMPs7", "tb7", "bb7"),
+    "cmp": ("XMPin", "pin", "d1"),
 }
 
 
