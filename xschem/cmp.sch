@@ -129,8 +129,8 @@ N 80 -400 80 -330 {lab=cs}
 N -80 -330 -80 -300 {lab=cs}
 N 80 -330 80 -300 {lab=cs}
 C {lab_wire.sym} 40 -400 0 0 {name=l17 lab=cs}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=MPin L=2 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 1 {name=MPrf L=2 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=MPin L=1 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 1 {name=MPrf L=1 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 0 -400 0 -180 {lab=cs}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -150 0 0 {name=MNf2 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 -150 0 0 {name=l18 lab=onb}
@@ -170,11 +170,12 @@ N 200 110 200 140 {lab=vss}
 C {lab_pin.sym} 200 140 0 1 {name=l24 lab=vss}
 C {lab_wire.sym} 380 0 0 0 {name=l25 lab=o1}
 T {MPt: tail 1 uA, 2 units of 2/4 on pb
-MPin, MPrf: pfet_01v8 16/2, 2 fingers, weak inversion
-at 0.5 uA. Regular Vt: with lvt (Vsg 0.28 V at ff, 125 C)
-the loads would leave the pair 40 mV. 32 um2 each for
-sigma(offset) under 2 mV; wells on cs (no body effect:
-cs sits 0.24 V under vin at ss, -40 C, 1.62 V).} -740 -580 0 0 0.2 0.2 {}
+MPin, MPrf: pfet_01v8 12/1, 0.5 uA each. Regular Vt: with lvt
+(Vsg 0.28 V at ff, 125 C) the loads would leave the pair 40 mV.
+12 um2 each: sigma(offset) 2.6 mV; a larger pair charges more
+well and gate on cs and slows the decision (16/2: sigma 1.8 mV,
+but 1.4 us at 2 mV, ss_cold). Wells on cs (no body effect:
+the tail keeps 0.2 V over vdsat at ss, -40 C, 1.62 V).} -740 -580 0 0 0.2 0.2 {}
 T {MNda, MNdb: mirror load nfet_01v8 2/8, long, in strong
 inversion: its gm is a fraction of the pair's, so its
 mismatch adds little to the offset. The pin is on the diode
