@@ -196,8 +196,8 @@ XMNbp      nfet_01v8     2     4    1  pb nb vss vss
 XMPb       pfet_01v8     2     4    1  pb pb vin vin
 XMPf1      pfet_01v8     0.42  0.5  1  pb on vin vin
 XMPt[1:0]  pfet_01v8     2     4    1  cs pb vin vin
-XMPin      pfet_01v8     12    1    1  d1 pin cs cs
-XMPrf      pfet_01v8     12    1    1  o1 vth cs cs
+XMPin      pfet_01v8     12    1    1  d1 pin cs vin
+XMPrf      pfet_01v8     12    1    1  o1 vth cs vin
 XMNf2      nfet_01v8     0.42  0.5  1  cs onb vss vss
 XMNda      nfet_01v8     2     8    1  d1 d1 vss vss
 XMNdb      nfet_01v8     2     8    1  o1 d1 vss vss

@@ -126,24 +126,26 @@ N -80 -400 0 -400 {lab=cs}
 N 0 -400 80 -400 {lab=cs}
 N -80 -400 -80 -330 {lab=cs}
 N 80 -400 80 -330 {lab=cs}
-N -80 -330 -80 -300 {lab=cs}
-N 80 -330 80 -300 {lab=cs}
-C {lab_wire.sym} 40 -400 0 0 {name=l17 lab=cs}
+N -80 -300 -60 -300 {lab=vin}
+C {lab_pin.sym} -60 -300 0 1 {name=l17 lab=vin}
+N 80 -300 60 -300 {lab=vin}
+C {lab_pin.sym} 60 -300 0 0 {name=l18 lab=vin}
+C {lab_wire.sym} 40 -400 0 0 {name=l19 lab=cs}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=MPin L=1 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 1 {name=MPrf L=1 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 0 -400 0 -180 {lab=cs}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -150 0 0 {name=MNf2 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -40 -150 0 0 {name=l18 lab=onb}
+C {lab_pin.sym} -40 -150 0 0 {name=l20 lab=onb}
 N 0 -150 0 -120 {lab=vss}
 N 0 -120 0 -90 {lab=vss}
-C {lab_pin.sym} 0 -90 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 0 -90 0 1 {name=l21 lab=vss}
 N -80 -270 -80 70 {lab=d1}
 N -80 70 -80 200 {lab=d1}
 N -80 200 -80 270 {lab=d1}
 N -80 200 -40 200 {lab=d1}
 N -40 200 -40 300 {lab=d1}
 N -40 300 40 300 {lab=d1}
-C {lab_wire.sym} -80 -100 0 0 {name=l20 lab=d1}
+C {lab_wire.sym} -80 -100 0 0 {name=l22 lab=d1}
 C {sky130_fd_pr/nfet_01v8.sym} -60 300 0 1 {name=MNda L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N -80 300 -80 330 {lab=vss}
 N -80 330 -80 400 {lab=vss}
@@ -153,10 +155,10 @@ N 80 330 80 400 {lab=vss}
 N -220 70 -80 70 {lab=d1}
 N -220 70 -220 100 {lab=d1}
 C {sky130_fd_pr/nfet_01v8.sym} -240 130 0 0 {name=MNf3 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -260 130 0 0 {name=l21 lab=onb}
+C {lab_pin.sym} -260 130 0 0 {name=l23 lab=onb}
 N -220 130 -220 160 {lab=vss}
 N -220 160 -220 190 {lab=vss}
-C {lab_pin.sym} -220 190 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} -220 190 0 1 {name=l24 lab=vss}
 N 80 -270 80 0 {lab=o1}
 N 80 0 80 270 {lab=o1}
 N 80 0 200 0 {lab=o1}
@@ -164,18 +166,19 @@ N 200 0 960 0 {lab=o1}
 N 960 0 960 300 {lab=o1}
 N 200 0 200 50 {lab=o1}
 C {sky130_fd_pr/nfet_01v8.sym} 180 80 0 0 {name=MNf4 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 160 80 0 0 {name=l23 lab=onb}
+C {lab_pin.sym} 160 80 0 0 {name=l25 lab=onb}
 N 200 80 200 110 {lab=vss}
 N 200 110 200 140 {lab=vss}
-C {lab_pin.sym} 200 140 0 1 {name=l24 lab=vss}
-C {lab_wire.sym} 380 0 0 0 {name=l25 lab=o1}
+C {lab_pin.sym} 200 140 0 1 {name=l26 lab=vss}
+C {lab_wire.sym} 380 0 0 0 {name=l27 lab=o1}
 T {MPt: tail 1 uA, 2 units of 2/4 on pb
 MPin, MPrf: pfet_01v8 12/1, 0.5 uA each. Regular Vt: with lvt
 (Vsg 0.28 V at ff, 125 C) the loads would leave the pair 40 mV.
 12 um2 each: sigma(offset) 2.6 mV; a larger pair charges more
 well and gate on cs and slows the decision (16/2: sigma 1.8 mV,
-but 1.4 us at 2 mV, ss_cold). Wells on cs (no body effect:
-the tail keeps 0.2 V over vdsat at ss, -40 C, 1.62 V).} -740 -580 0 0 0.2 0.2 {}
+but 1.4 us at 2 mV, ss_cold). Wells on vin: their charge stays off
+cs, so en's edges move the pin 1.4 mV (9 mV with wells on cs); with
+the body effect the tail keeps 0.13 V over vdsat at ss, -40 C, 1.62 V.} -740 -580 0 0 0.2 0.2 {}
 T {MNda, MNdb: mirror load nfet_01v8 2/8, long, in strong
 inversion: its gm is a fraction of the pair's, so its
 mismatch adds little to the offset. The pin is on the diode
@@ -193,16 +196,16 @@ N 500 -450 640 -450 {lab=vth}
 N 640 -450 640 -380 {lab=vth}
 N 640 -450 760 -450 {lab=vth}
 C {sky130_fd_pr/res_high_po.sym} 500 -200 0 0 {name=Rth1 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 480 -200 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 480 -200 0 0 {name=l28 lab=vss}
 N 500 -170 500 -130 {lab=rm}
 C {sky130_fd_pr/res_high_po.sym} 500 -100 0 0 {name=Rth2 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 480 -100 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 480 -100 0 0 {name=l29 lab=vss}
 N 500 -70 500 -40 {lab=vss}
-C {lab_pin.sym} 500 -40 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 500 -40 0 1 {name=l30 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -350 0 0 {name=Cth W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 640 -320 640 -290 {lab=vss}
-C {lab_pin.sym} 640 -290 0 1 {name=l29 lab=vss}
-C {lab_wire.sym} 500 -150 0 0 {name=l30 lab=rm}
+C {lab_pin.sym} 640 -290 0 1 {name=l31 lab=vss}
+C {lab_wire.sym} 500 -150 0 0 {name=l32 lab=rm}
 T {vth = 0.5 uA x 400 kohm = 0.2 V.
 ib is a bandgap voltage over res_high_po,
 so ib x Rth holds in process and temperature.
@@ -221,14 +224,14 @@ N 1000 -100 1000 270 {lab=o2}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -700 0 0 {name=MPf2 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1200 -800 1200 -730 {lab=vin}
 N 1200 -730 1200 -700 {lab=vin}
-C {lab_pin.sym} 1160 -700 0 0 {name=l31 lab=on}
+C {lab_pin.sym} 1160 -700 0 0 {name=l33 lab=on}
 N 1200 -670 1200 -550 {lab=o2}
 N 1200 -550 1000 -550 {lab=o2}
 N 1000 -100 1460 -100 {lab=o2}
 C {sky130_fd_pr/nfet_01v8.sym} 980 300 0 0 {name=MN2 L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1000 300 1000 330 {lab=vss}
 N 1000 330 1000 400 {lab=vss}
-C {lab_wire.sym} 1230 -100 0 0 {name=l32 lab=o2}
+C {lab_wire.sym} 1230 -100 0 0 {name=l34 lab=o2}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -700 0 0 {name=MPo L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1500 -800 1500 -730 {lab=vin}
 N 1500 -730 1500 -700 {lab=vin}

@@ -1,7 +1,7 @@
 * cmp_delay: the comparator's decision delay at 2 mV and 10 mV of overdrive, at one corner
 * Run: tclsh benches/blocks/cmp_run.tcl delay CORNER (tt, ss_cold, ff_hot), after `make netlists`.
 * Bench as cmp_op.sp; out loaded by 5 fF (the logic's input and its wire). The trip point is found
-* first (a loop holds out at vdd/2, as in cmp_mc.sp); the pin is then driven from the trip point by
+* first (DC sweeps of the pin in 1 mV, then 10 uV steps); the pin is then driven from the trip point by
 * steps with 1 ns edges, each from 50 mV on the other side, where the comparator has settled:
 *   2 us: -50 mV -> +2 mV (rise), 5 us: -> +50 mV, 7 us: -> -2 mV (fall), 10 us: -> -50 mV,
 *   12 us: -> +10 mV (rise), 15 us: -> +50 mV, 17 us: -> -10 mV (fall); end at 20 us.
@@ -21,22 +21,30 @@ Vmib ibo ib 0
 Vpd pd_v 0 0
 Vpdb pdb_v 0 {vdd}
 Ven en 0 {vdd}
-* pin = (1 - k) (trip + step) + k (loop); k = 1 finds the trip point, k = 0 drives the steps
-Vk k 0 1
+* pin = trip + step; the trip point is found first by DC sweeps of vtrip (the step is -50 mV at 0)
 Vtrip ptr 0 0.2
 Vstep pst 0 pwl(0 -50m 2u -50m 2.001u 2m 5u 2m 5.001u 50m 7u 50m 7.001u -2m 10u -2m 10.001u -50m
 + 12u -50m 12.001u 10m 15u 10m 15.001u 50m 17u 50m 17.001u -10m 20u -10m)
-Bpin pin 0 v = (1 - v(k))*(v(ptr) + v(pst)) + v(k)*(v(vth) + 0.1*(v(vh) - v(out))/v(vh))
+Bpin pin 0 v = v(ptr) + v(pst)
 X1 vinc 0 pd_v pdb_v en ib pin vth out cmp
 Cl out 0 5f
 .control
 op
 let h = v(vh)
 set half = "$&h"
-let tr = v(pin)
+* the trip point: a sweep in 1 mV steps, then one in 10 uV steps about its crossing (the pin is
+* vtrip - 50 mV in DC)
+dc vtrip 0.1 0.5 0.001
+meas dc tc when v(out)=$half cross=1
+let a = tc - 0.002
+let b = tc + 0.002
+set a = "$&a"
+set b = "$&b"
+dc vtrip $a $b 0.00001
+meas dc tf when v(out)=$half cross=1
+let tr = tf - 0.05
 set trip = "$&tr"
 echo "trip_v = $trip"
-alter vk dc = 0
 alter vtrip dc = $trip
 tran 2n 20u
 meas tran tr2 when v(out)=$half rise=1 from=1.9u to=5u

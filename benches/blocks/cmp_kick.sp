@@ -1,7 +1,8 @@
 * cmp_kick: what the comparator puts onto the pin, which holds 5 pF and no other load, at one corner
 * Run: tclsh benches/blocks/cmp_run.tcl kick CORNER (tt, ss_cold, ff_hot), after `make netlists`.
 * Bench as cmp_op.sp, but the pin is a node of 5 pF: until 1 us an ideal switch (1 ohm / 1e15 ohm,
-* no charge of its own) holds it at the trip point less 4 mV, then it floats.
+* no charge of its own) holds it at the trip point less 4 mV (the trip point found first by DC
+* sweeps), then it floats.
 * 1. Decision: from 2 us a current source of 10 nA (half an LSB at ss_cold) charges the pin, 2 mV/us,
 *    through the threshold (out rises about 2 us later). The kick is the step that the decision
 *    leaves on the pin: the pin's slope over the microsecond before the crossing and over the
@@ -24,10 +25,9 @@ Vmib ibo ib 0
 Vpd pd_v 0 0
 Vpdb pdb_v 0 {vdd}
 Ven en 0 pwl(0 {vdd} 10u {vdd} 10.001u 0 14u 0 14.001u {vdd})
-* the trip point, found first by a loop on a separate drive node (k = 1), as in cmp_mc.sp
-Vk k 0 1
+* the hold level: the trip point less 4 mV (the trip point found first by DC sweeps of vtrip)
 Vtrip ptr 0 0.2
-Bset pset 0 v = (1 - v(k))*(v(ptr) - 0.004) + v(k)*(v(vth) + 0.1*(v(vh) - v(out))/v(vh))
+Vofs pset ptr -0.004
 Vhold hold 0 pwl(0 1 1u 1 1.001u 0)
 Shold pset pin hold 0 swmod
 .model swmod sw vt=0.5 vh=0 ron=1 roff=1e15
@@ -39,10 +39,19 @@ Cl out 0 5f
 op
 let h = v(vh)
 set half = "$&h"
-let tr = v(pin)
+* the trip point: a sweep in 1 mV steps, then one in 10 uV steps about its crossing (the pin is
+* vtrip - 4 mV while held)
+dc vtrip 0.05 0.45 0.001
+meas dc tc when v(out)=$half cross=1
+let a = tc - 0.002
+let b = tc + 0.002
+set a = "$&a"
+set b = "$&b"
+dc vtrip $a $b 0.00001
+meas dc tf when v(out)=$half cross=1
+let tr = tf - 0.004
 set trip = "$&tr"
 echo "trip_v = $trip"
-alter vk dc = 0
 alter vtrip dc = $trip
 tran 5n 18u
 meas tran tx when v(out)=$half rise=1 from=2u to=8u
