@@ -829,3 +829,28 @@ on the drawn core (layout/core.tcl), 2026-12-25.
     before the rail starts, so the drop of x at the rail's start was larger than the settled drop
     and the model's rail never started: p1's turn-on is read as a share of x's way, at most 0.95.
     A line comment starting with the word Verilator is read by Verilator as a directive.
+
+## The comparator of the trim search (cmp)
+
+Runs of `tclsh benches/blocks/cmp_run.tcl DECK CORNER` (the block note, "cmp: comparator of the
+trim search"), 2026-12-25.
+
+C1. **Slow decision with a 16/2 pair.** The first pair, pfet_01v8 W=16 L=2 (2 fingers) with its
+    wells on cs, decided 2 mV of overdrive in 1.38 us at ss_cold (1.21 us at tt, 1.06 us at ff_hot;
+    the fall, from 50 mV above the trip point), against about 1 us. Cause: stepping the pin moves
+    cs, and the charge of the pair's wells and gates on cs flows through the pair into o1 against
+    the small difference current; doubling the tail (2 uA) only brought 1.30 us. Fix: pair 12/1
+    (offset sigma 2.5 mV against 1.8 mV at tt): 0.74 us at ss_cold, then 0.64 us with fix C2.
+C2. **en's edges kicked the pin.** With the pair's wells on cs, cs's swing from vss to about 1.3 V
+    when en rises (and back when it falls) dragged the pin's gate charge: a floating 5 pF pin moved
+    7.7 mV (tt), 9.2 mV (ss_cold) and 6.3 mV (ff_hot), above the comparator's resolution. Fix: the
+    wells on vin: 1.29, 1.25 and 1.39 mV; the body effect leaves the tail 131 mV over vdsat at
+    ss_cold (197 mV before).
+C3. **Leakage while off at ff, 125 C.** The first netlist had its enable logic, off switches and
+    output inverter at L = 0.15: 0.22 uA while off at ff_hot (a pfet_01v8 0.42/0.15 alone leaks
+    15 nA with 1.98 V across it). Fix: L = 0.5 on all of them: 0.65 nA (cmp_pd).
+C4. **A bench slip: the kick deck's trip point.** The deck first found the trip point with the loop
+    of cmp_mc (out held at vdd/2) through its hold switch onto the 5 pF pin; with the wells on vin at
+    ss_cold Newton failed, ngspice fell back to its transient operating point and left out at 1.61 V,
+    and the trip point read 0.094 V. Fix: cmp_kick and cmp_delay find the trip point by DC sweeps (1 mV,
+    then 10 uV steps); the runner reports any transient fallback (none in the runs of the note).
