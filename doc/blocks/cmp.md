@@ -23,7 +23,7 @@ of an LSB (design review, finding R4.8).
 
 | pin | behaviour |
 |---|---|
-| vin | 1.62..1.98 V; 2.2..2.7 uA while on (its own part of the figure below), leakage while off |
+| vin | 1.62..1.98 V; 1.8..2.7 uA while on (its own part of the figure below; out 1 the higher), leakage while off |
 | vss | ground |
 | pd_v, pdb_v | vin levels, from pdctl; pd_v high: off whatever en does, and ib held at vss |
 | en | vin levels, from the search logic: 1 runs the comparator (with pd 0); 0 turns it off |
