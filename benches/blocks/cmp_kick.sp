@@ -10,7 +10,9 @@
 * 2. Enable: the current stops at 8 us (the pin then floats above the threshold); en falls at 10 us
 *    and rises at 14 us (1 ns edges). The kick is the pin's move across each edge (pin 0.1 us before
 *    the edge against 1.5 us after it).
-* Printed: kick_decision_mv, kick_en_fall_mv, kick_en_rise_mv (signed) and the largest magnitude.
+* 3. Start: the time from en's rise at 14 us until vth is within 1 mV of its value at 18 us.
+* Printed: kick_decision_mv, kick_en_fall_mv, kick_en_rise_mv (signed), the largest magnitude, and
+* vth_settle_after_en_us.
 Vs vs 0 {vdd}
 Rs vs vin 0.5
 Vmc vin vinc 0
@@ -86,5 +88,11 @@ if abs(kr) > km
   let km = abs(kr)
 end
 echo "kick_max_abs_mv = $&km"
+* the comparator's start: vth within 1 mV of its value at 18 us, from en's rise at 14 us
+meas tran vthf find v(vth) at=17.99u
+let vthm = vthf - 0.001
+meas tran tst when v(vth)=$&vthm rise=1 from=14u
+let st = 1e6*(tst - 14u)
+echo "vth_settle_after_en_us = $&st"
 .endc
 .end

@@ -106,6 +106,7 @@ point (the script reports it; none did).
 | decision delay, 10 mV overdrive, rise; fall (ns) | delay | 177; 106 | 174; 103 | 178; 101 | |
 | kick of a decision on a floating 5 pF pin (mV) | kick | -0.005 | -0.006 | -0.006 | under the resolution |
 | kick of en falling; rising (mV) | kick | -1.29; +1.29 | -1.25; +1.25 | -1.39; +1.39 | |
+| start: vth within 1 mV after en rises (us) | kick | 2.06 | 2.49 | 1.62 | under the logic's 10 us wait |
 | current while off, en 0: vin + ib (nA) | pd | 0.025 | 0.026 | 0.65 | nothing |
 | current in power-down: vin + ib (nA) | pd | 3.0 | 2.4 | 4.8 | nothing |
 
@@ -126,7 +127,8 @@ How each is taken:
 - **kick**: the pin is a floating 5 pF, let go 4 mV under the trip point, then charged by 10 nA
   (half an LSB at ss_cold, 2 mV/us) through the threshold: the step that the decision leaves on the
   pin, between the pin's slope lines before and after the crossing. Then, the pin floating above
-  the threshold, en falls and rises: the pin's move across each edge.
+  the threshold, en falls and rises: the pin's move across each edge; and the time from en's rise
+  until vth is within 1 mV of its value 4 us later (Cth charging through MPth).
 - **pd**: one transient: on, then en 0 (the bandgap running: its copy on ib rises to vin), then pd
   1 with the bandgap's reference at 0, then en 1 again under pd. The power-down figure is mostly
   the bench's ib copy leaking into MNpi (vin 0.02..0.56 nA of it). The pin's current while off is
