@@ -163,7 +163,10 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
      - high
      - search pins and the clock rule in the plan; built in milestone 3, part 2
      - the ``search`` bench and logic_bench (milestone 3)
-     - open: milestone 3 (pending: trim_search, comparator)
+     - open in part: the logic waits SETTLE_CLOCKS = 256 clocks a bit (rtl/trimsearch.sv) and
+       logic_bench holds it around the model's idac (0 failures in 200 searches, 66 with a pd
+       pulse; ``signoff sim signoff/alnrailref.toml logic_bench -j 2``, 2026-12-25); the
+       ``search`` bench on transistors is not built (pending: trim_search, comparator)
    * - R4.7
      - any reading of a schematic: grids of devices joined only by labels
      - low
@@ -176,7 +179,10 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
      - threshold at 0.25 V or below, the user's sink compliant down to it, the diode kept in the
        bench (milestone 3, part 2)
      - ``search`` at ff_hot, 125 C; rows search_iref, search_code (milestone 3)
-     - open: milestone 3 (pending: trim_search)
+     - open in part: the comparator's threshold is 0.194..0.205 V (mean + 3 sigma at most
+       0.224 V; doc/blocks/cmp.md, its design decks, 2026-12-25), and logic_bench keeps the
+       consumer's diode on its model of the pin; the ``search`` bench on transistors is not built
+       (pending: trim_search, comparator)
    * - R4.9
      - operating points that landed in the bandgap's zero-current state; on silicon a collapse
        stays dead until pd
@@ -220,7 +226,11 @@ a margin or a corner that a row does not yet reach; **low**, how the project is 
      - the shortest clock period in the datasheet; the logic reset while pd is 1 and waiting out
        the wake; a half-LSB offset (milestone 3, part 2)
      - ``search`` with a pd pulse, logic_bench, logic_reset (milestone 3)
-     - open: milestone 3 (pending: trim_search)
+     - open in part: the logic is reset while srch is 0 or pd is 1 and waits 12 clocks (12 us at
+       1 us) before its MSB; logic_bench's pd pulses restart the search and end right (66 of 200
+       searches), logic_reset reads no unknown output (RTL and netlist), and the half-LSB unit's
+       place is chosen (the idac, steered by srch; not built yet); the ``search`` bench and the
+       datasheet's shortest clock period on transistors are not built (pending: trim_search)
    * - R4.13
      - repeated load pulses charge the slew boost's lag, which discharged only through MNs1 as a
        diode of megohms: the dn half fired later on each rise (the ninth rise of a 0-2-0 mA train

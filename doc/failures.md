@@ -741,6 +741,13 @@ where an entry says so).
     of 31.6 mV; the moving state the check was written for (26) read 129 mV. Fix: the bound is
     60 mV (benches/reg.sp); `signoff sim signoff/alnrailref.toml reg --corner ff_hot -j 8`
     (2026-12-25) then gives all 240 mismatch runs a figure, psrr_dc_mismatch -48.06 dB worst there.
+50. **The crossings broken by the extracted core's names (bench; fixed).** Once reg probed repl by
+    the extracted core's name (xdut.xcore.xslow_repl), `make crossings`, which still built its
+    decks on the schematics (xdut.xcore.xslow.repl), FAILED 98 runs: every reg run ended on
+    ngspice's `RHS "db(v(xdut.xcore.xslow_repl)/v(vin))" invalid` (2026-12-25, 158 met, 8 missed).
+    Fix: benches/crossings.tcl simulates the drawn core's extraction, as sign-off does
+    (build/extracted/core.spice, which `make crossings` extracts first), in place of biasblk,
+    slowamp and netlist/core.spice: 228 met, 8 missed, 0 FAILED (doc/corners.md).
 
 ## The core's layout
 
