@@ -26,8 +26,10 @@ corners, with the fast loop's third cut (p3's current folded, a slew boost on x)
 without a latch, and the core (biasblk and slowamp) drawn in Magic: every row simulates the core's
 extraction and the other blocks' schematics; every leaf schematic is a wired diagram; and the
 real-number model (model/alnrailref.sv, under Verilator) is checked against the transistors on the
-wake, the supply transfer and the trim code. The trim search (comparator, logic, flow) and the
-datasheet are still to come. It is not signed off: see the results below and `signoff/pending`.
+wake, the supply transfer and the trim code. The trim search's logic (rtl/trimsearch.sv, with its
+self-checking bench around the model, its reset test and the stock OpenROAD flow) and its
+comparator (cmp) are built as blocks; the search on transistors inside the macro and the datasheet
+are still to come. It is not signed off: see the results below and `signoff/pending`.
 
 ## Block diagram
 
@@ -82,11 +84,13 @@ simulates the core's capacitance extraction. The picture, `doc/layout_core.png`,
 | fastloop | p1 (pfet_01v8_hvt, 1800/0.5, 180 fingers of 10 um), p3 folded into a vss-referenced diode and mirrored to x from vin, n2; a dead-band slew boost on x (its pull-down kicked by vreg's slope, split by p1's current so that its full strength acts only near light load, and turned off at a steady heavy load through a 0.15 us lag with a release and a power-down state; its pull-up on a bias the slope does not reach, with a rail clamp slaved to it for the load's fall); series R-C from x to vin; 50 pF MIM on vreg |
 | idac | V-to-I on res_high_po (its amplifier from vin, its input pair's wells on a filtered copy of vreg so that neither supply steps nor rail dips reach vbg_half, its follower cascoded), PMOS cascode mirror from vreg (a mirror of N units is the 2/4 unit with mult=N, narrow cascodes), fixed 80% and eight binary-weighted branches steered by the trim pins |
 | pdctl | pd to pd_v and pdb_v at vin levels, with no static current whether vdig is above or below vin |
+| cmp | the trim search's comparator (a block, not yet wired into the macro): a PMOS pair on the iref pin against a 0.2 V threshold (0.5 uA into res_high_po), a gain stage and an inverter to vin levels; off, drawing nothing, while en is 0 or pd is 1 |
+| trimsearch | the trim search's logic (rtl/trimsearch.sv, synthesisable SystemVerilog on sky130hd cells; not yet in the macro): an 8-bit SAR, MSB first, in reset while srch is 0 or pd is 1, waiting out the wake before its MSB |
 
 ## Results
 
 Figures from `.ci/run` on a clean clone (`signoff run signoff/alnrailref.toml`, its
-spec/values.csv), commit fabac42, 2026-12-25, in the units of the limits. Every row simulates the
+spec/values.csv), commit c5e3a51, 2026-12-25 (the transistor rows read the same on commit fabac42), in the units of the limits. Every row simulates the
 **extracted core** (biasblk and slowamp as drawn, capacitance extraction of layout/core.tcl) with
 the **schematics** of bandgap, fastloop, idac and pdctl; the core's own row, core_vref, is in
 `signoff/core.toml` (SIGNOFF PASS in the same run: 1.3524..1.3533 V against 1.323..1.377 V). The
@@ -122,11 +126,11 @@ mismatch rows run their samples. Rows marked pending stand in `signoff/pending`.
 | iq | <= 150 uA | 138.3 (iload=0.002) | - | - | met (budget 109 uA; 137.0 uA by block at 0 mA: fast loop 70.2, bandgap 18.7, slowamp 18.5, biasblk 15.6, idac 14.1 of which 2.8 from vin) |
 | ipd_hot | <= 2 uA (stretch) | 0.1271 (temp=125, vdd=1.98) | 0.03734 (temp=125, vdd=1.98) | 0.7558 (temp=125, vdd=1.98) | stretch, met |
 | model_wake | >= -15 and <= 15 % | 32.16 (abort release, rail) | -12.18 (abort release, iref) | 14.58 (long release, rail) | the real-number model against the transistors (bench `model`); missed at tt after three recorded attempts (doc/failures.md 41), pending |
-| logic_bench | <= 0 | - | - | - | not built (milestone 3), pending |
-| logic_reset | <= 0 | - | - | - | not built (milestone 3), pending |
-| flow_route | <= 0 | - | - | - | not built (milestone 3), pending |
-| flow_slack_slow | >= 0 ns | - | - | - | not built (milestone 3), pending |
-| flow_slack_fast | >= 0 ns | - | - | - | not built (milestone 3), pending |
+| logic_bench | <= 0 | 0 of 200 searches (66 with a pd pulse) | - | - | met, from the model (the logic around the model's idac; no corner) |
+| logic_reset | <= 0 | 0 (RTL and Yosys netlist, Icarus) | - | - | met (no corner) |
+| flow_route | <= 0 | 0 | - | - | met (stock OpenROAD flow, sky130hd; no corner) |
+| flow_slack_slow | >= 0 ns | 0.83 (hold; slow Liberty, 5 % derate) | - | - | met (the flow's own slow corner) |
+| flow_slack_fast | >= 0 ns | 0.0933 (hold; fast Liberty, 5 % derate) | - | - | met (the flow's own fast corner) |
 | ipd_no_junction | <= 2 uA | 0.001832 (vdd=1.98) | 0.0005252 (vdd=1.98) | - | met (project row) |
 | bg_collapse_recovery | <= 10 us | 4.34 (temp=-40) | 4.962 (temp=-40) | 3.954 (temp=-40) | met (project row) |
 | bg_single_state | >= 1 nA, 10 samples | - | 47.85 (temp=-40, sample, 5) | 202.5 (temp=-40, sample, 5) | met (project row; one DC solution in every run) |
@@ -142,9 +146,11 @@ The planted faults are caught, each on the row it is aimed at: the standard SSF 
 (`tests/faults/standard_ssf_bias.patch`) on psrr_1mhz; the idac's amplifier capacitor Cao drawn
 ten times too large (`tests/faults/idac_cao_oversized.patch`, the circuit fault that moves a figure
 of the model: the model's t_iref follows it, 5.42 to 14.70 us at ss_cold) on wake_iref; p3r's well
-drawn on vin (`tests/faults/p3r_well_on_vin.patch`) by LVS in `signoff/core.toml`. The verdict is
-SIGNOFF OPEN: every failed item stands in `signoff/pending`. `.ci/run` on a clean clone took 985 s
-on 8 cores (commit fabac42, 2026-12-25; 1903 s on commit 0e5954c before the two cuts: each bench
+drawn on vin (`tests/faults/p3r_well_on_vin.patch`) by LVS in `signoff/core.toml`; the logic's
+settle count cut to 10 clocks (`tests/faults/logic_settle_short.patch`) on logic_bench. The verdict
+is SIGNOFF OPEN: every failed item stands in `signoff/pending`. `.ci/run` on a clean clone took
+1168 s on 8 cores with the logic's benches and flow (commit c5e3a51, 2026-12-25, with other jobs
+sharing the machine), 985 s before them (commit fabac42; 1903 s on commit 0e5954c before the two cuts: each bench
 solves its operating point once, and the idac's mirror units are one device each with mult, 277
 fewer of the macro's 651 instances). No run of any bench needed ngspice's transient fallback.
 The model's figures (bench `model`, the real-number model of `model/alnrailref.sv` under
@@ -185,10 +191,11 @@ sign-off: the project writes no check of its own for what it judges, and only it
 | path | what |
 |---|---|
 | xschem/ | the leaf blocks' schematics and symbols, each drawn by hand |
+| rtl/ | trimsearch.sv (the trim search's logic) and trimsearch.sdc (its constraints for the flow) |
 | model/ | alnrailref.sv (the real-number model, one module a block), tb_wake.sv (its wake bench) and tb_unit.sv (its equations' known answers), run under Verilator; doc/model.md |
 | netlist/ | core.spice (biasblk + slowamp) and alnrailref.spice (the macro), hand-written |
 | layout/ | core.tcl (the core's layout, Magic), plot_core.py (its picture, doc/layout_core.png) |
-| benches/ | the sign-off benches: plain ngspice decks, the command benches' scripts (Tcl: loop.tcl for the five loop benches, trim.tcl, wake_post.tcl after the wake deck and model.tcl for the model bench, all with measure.tcl); load_step.sp (the load steps); crossings.tcl (the crossings, outside CI); benches/blocks/ holds the blocks' own design decks |
+| benches/ | the sign-off benches: plain ngspice decks, the command benches' scripts (Tcl: loop.tcl for the five loop benches, trim.tcl, wake_post.tcl after the wake deck and model.tcl for the model bench, all with measure.tcl; logic_bench.tcl, logic_reset.tcl and flow.tcl for the logic); load_step.sp (the load steps); crossings.tcl (the crossings, outside CI); benches/blocks/ holds the blocks' own design decks |
 | signoff/ | alnrailref.toml (the macro's configuration), core.toml (the drawn core: DRC, LVS, extraction, its row core_vref), alnrailref.limits.toml (the locked limits, an equal copy), pending |
-| tests/ | the project's own tests; tests/cases/ their inputs; tests/faults/ the planted faults (standard_ssf_bias, idac_cao_oversized, p3r_well_on_vin) |
+| tests/ | the project's own tests; tests/cases/ their inputs; tests/faults/ the planted faults (standard_ssf_bias, idac_cao_oversized, p3r_well_on_vin, logic_settle_short) |
 | doc/ | design_review.rst (the review table: every finding of the design review and the second review, its guard and status), failures.md, first-cut.md, corners.md (the crossings), model.md (the real-number model), blocks/ |
