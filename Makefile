@@ -3,13 +3,15 @@
 #   make test   everything CI runs: netlists, the project's own tests, signoff on every configuration
 #   make crossings  the crossings, once, outside CI: benches/crossings.tcl writes doc/corners.md
 #   make layout     the drawn core (biasblk + slowamp): build/layout/core.mag and core.gds
+#   make datasheet  the datasheet's curves (doc/ds_*.png) from their runs, outside CI
+#   make datasheet_table  the datasheet's tables from a sign-off run's values (VALUES=, RUN=)
 SHELL := /bin/bash
 BLOCKS := bandgap biasblk slowamp fastloop idac pdctl
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all netlists macro test unit signoff pending clean crossings layout
+.PHONY: all netlists macro test unit signoff pending clean crossings layout datasheet datasheet_table
 all: netlists macro
 
 netlists: $(NETLISTS)
@@ -66,3 +68,19 @@ test: netlists unit signoff pending
 # FAILED.
 crossings: netlists
 	tclsh benches/crossings.tcl -j 2
+
+# The datasheet's curves (doc/datasheet.md): each script in doc/plots/ writes its decks of the whole
+# macro (the extracted core with the other blocks' schematics, as every row), runs ngspice (two at
+# most at once) under build/datasheet/ and prints its figures; plot.py draws doc/ds_*.png from
+# them (matplotlib). About 20 minutes on 2 cores, most of it the trim code's sweep.
+DS_RUNS := psrr wake dc code load_step noise
+datasheet: netlists layout
+	signoff extract signoff/core.toml core
+	@set -e; for run in $(DS_RUNS); do echo "== tclsh doc/plots/$$run.tcl"; tclsh doc/plots/$$run.tcl; done
+	$(PYTHON) doc/plots/plot.py
+
+# The datasheet's tables, from the values.csv of `signoff run signoff/alnrailref.toml`.
+VALUES ?= spec/values.csv
+RUN ?= `signoff run signoff/alnrailref.toml`
+datasheet_table:
+	tclsh doc/datasheet_table.tcl $(VALUES) "$(RUN)"
