@@ -111,19 +111,21 @@ def iref():
 def load_step():
     t, v, _, i, _, ld = load("load_step_tt", "step.dat")
     us = [x * 1e6 for x in t]
-    fig, (a0, a1, a2) = plt.subplots(3, 1, figsize=(6.4, 4.8), sharex=True,
-                                     gridspec_kw={"height_ratios": [1, 2, 1.4]})
-    a0.plot(us, ld, color="k")
-    a0.set_ylabel("load (mA)")
-    a1.plot(us, v, color="tab:blue")
-    a1.set_ylabel("vreg (V)")
-    a2.plot(us, [abs(x) * 1e6 for x in i], color="tab:red")
-    a2.set_ylabel("iref (uA)")
-    a2.set_xlabel("time (us)")
-    a0.set_title("0-2-0 mA load steps, 1 us edges, tt, 1.62 V, 125 C", fontsize=9)
-    for ax in (a0, a1, a2):
-        ax.grid(True, lw=0.3)
-    a2.set_xlim(15, 80)
+    fig, axes = plt.subplots(3, 2, figsize=(7.2, 4.8), sharex="col", sharey="row",
+                             gridspec_kw={"height_ratios": [1, 2, 1.4]})
+    for col, (lo, hi, edge) in enumerate(((19, 27, "rise"), (49, 57, "fall"))):
+        a0, a1, a2 = axes[:, col]
+        a0.plot(us, ld, color="k")
+        a1.plot(us, v, color="tab:blue")
+        a2.plot(us, [abs(x) * 1e6 for x in i], color="tab:red")
+        a2.set_xlabel(f"time (us), the {edge}")
+        a2.set_xlim(lo, hi)
+        for ax in (a0, a1, a2):
+            ax.grid(True, lw=0.3)
+    axes[0, 0].set_ylabel("load (mA)")
+    axes[1, 0].set_ylabel("vreg (V)")
+    axes[2, 0].set_ylabel("iref (uA)")
+    fig.suptitle("0-2-0 mA load steps, 1 us edges, tt, 1.62 V, 125 C", fontsize=9)
     save(fig, "ds_load_step.png")
 
 
