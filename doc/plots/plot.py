@@ -94,6 +94,11 @@ def iref():
     for temp, colour in (("-40", "tab:blue"), ("27", "tab:green"), ("125", "tab:red")):
         code, i = load("code_tt", f"code_{temp}.dat")
         a1.plot(code, [abs(x) * 1e6 for x in i], color=colour, label=f"{temp} C")
+        # the code's steps: every one must add current (monotonic); DNL against the mean step
+        steps = [abs(b) - abs(a) for a, b in zip(i, i[1:])]
+        lsb = (abs(i[-1]) - abs(i[0])) / (len(i) - 1)
+        print(f"iref {temp} C: steps {min(steps) * 1e9:.2f} to {max(steps) * 1e9:.2f} nA, mean "
+              f"{lsb * 1e9:.2f} nA, DNL {min(steps) / lsb - 1:+.2f} to {max(steps) / lsb - 1:+.2f} LSB")
     a1.set_xlabel("trim code")
     a1.set_ylabel("iref (uA)")
     a1.set_xlim(0, 255)

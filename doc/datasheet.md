@@ -273,6 +273,9 @@ the first release of benches/wake.sp.*
 (code 128, 0 mA), DC sweeps at tt, 1.8 V, into the diode-connected nfet_01v8. At 27 C: 11.91 uA at
 code 0, 14.89 uA at 128 and 17.84 uA at 255. Untrimmed at code 128, over temperature: 15.23 uA at
 -40 C and 14.11 uA at 125 C. The trimmed current's drift is the row iref_drift (-5.745 % worst).
+Every step of the code adds current (monotonic). At 27 C the steps are 18.17 to 25.41 nA, with a
+mean of 23.26 nA: DNL -0.22 to +0.09 LSB. Over temperature the DNL is -0.24 to +0.13 LSB at -40 C
+and -0.16 to +0.11 LSB at 125 C, as plot.py prints it from the sweep.
 `tclsh doc/plots/code.tcl` and `tclsh doc/plots/dc.tcl`, then `python3 doc/plots/plot.py iref`,
 2026-12-25.*
 
