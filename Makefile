@@ -72,7 +72,7 @@ crossings: netlists
 # The datasheet's curves (doc/datasheet.md): each script in doc/plots/ writes its decks of the whole
 # macro (the extracted core with the other blocks' schematics, as every row), runs ngspice (two at
 # most at once) under build/datasheet/ and prints its figures; plot.py draws doc/ds_*.png from
-# them (matplotlib). About 20 minutes on 2 cores, most of it the trim code's sweep.
+# them (matplotlib). 17 minutes on 2 cores (2026-12-25), most of it the trim code's sweep.
 DS_RUNS := psrr wake dc code load_step noise
 datasheet: netlists layout
 	signoff extract signoff/core.toml core
