@@ -84,10 +84,16 @@ proc limit_text {s} {
   if {[dict exists $s stretch]} { append t " (stretch)" }
   return $t
 }
-# Where the figures come from: every row simulates the extracted core with the other blocks'
-# schematics; model_wake compares the real-number model with those transistors.
+# Where the figures come from: every row of the transistors simulates the extracted core with the
+# other blocks' schematics; model_wake compares the real-number model with those transistors; the
+# logic's rows run the RTL around the model, in Icarus, or through the flow.
 proc source_of {name} {
-  if {$name eq "model_wake"} { return "model (Verilator) against extracted core + schematics" }
+  switch -- $name {
+    model_wake { return "model (Verilator) against extracted core + schematics" }
+    logic_bench { return "model: the logic (RTL) around the model's idac" }
+    logic_reset { return "logic: RTL and Yosys netlist in Icarus" }
+    flow_route - flow_slack_slow - flow_slack_fast { return "logic: stock OpenROAD flow, sky130hd" }
+  }
   return "extracted core + schematics"
 }
 

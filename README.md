@@ -164,8 +164,10 @@ status in doc/design_review.rst.
 
 The project needs, on the machine: ngspice (45), xschem, Magic, netgen and KLayout (with its Python
 module in `$PYTHON_EXE`, for the layout's picture), the SKY130 kit under `$PDK_ROOT` (sky130A),
-Python 3, Tcl (tclsh 8.6), make, Verilator 5 with a C++ compiler (the real-number model), and the
-sign-off command `signoff`. `signoff` is the project's
+Python 3, Tcl (tclsh 8.6), make, Verilator 5 with a C++ compiler (the real-number model), Icarus,
+Yosys and OpenROAD's flow scripts (`$FLOW_HOME`; the logic), and the sign-off command `signoff`.
+`make datasheet` (outside CI) also needs matplotlib (`python3 -m pip install matplotlib`), which
+doc/plots/plot.py imports. `signoff` is the project's
 sign-off: the project writes no check of its own for what it judges, and only its last line
 **SIGNOFF PASS** means signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`; it is not a sign-off.
@@ -181,6 +183,9 @@ sign-off: the project writes no check of its own for what it judges, and only it
   model's equations against known answers), `signoff run` on every configuration in `signoff/` (alnrailref.toml, then
   core.toml), then the pending list.
 
+- `make datasheet`: the datasheet's curves (doc/ds_*.png), each from the simulation that its script
+  in doc/plots/ runs (about 17 minutes on 2 cores, outside CI); `make datasheet_table VALUES=...
+  RUN=...` writes the datasheet's tables from a sign-off run's values.csv.
 - `make crossings`: the crossings that the locked corners don't pair, once, outside CI
   (`benches/crossings.tcl`); it writes the table in doc/corners.md.
 
@@ -198,4 +203,4 @@ sign-off: the project writes no check of its own for what it judges, and only it
 | benches/ | the sign-off benches: plain ngspice decks, the command benches' scripts (Tcl: loop.tcl for the five loop benches, trim.tcl, wake_post.tcl after the wake deck and model.tcl for the model bench, all with measure.tcl; logic_bench.tcl, logic_reset.tcl and flow.tcl for the logic); load_step.sp (the load steps); crossings.tcl (the crossings, outside CI); benches/blocks/ holds the blocks' own design decks |
 | signoff/ | alnrailref.toml (the macro's configuration), core.toml (the drawn core: DRC, LVS, extraction, its row core_vref), alnrailref.limits.toml (the locked limits, an equal copy), pending |
 | tests/ | the project's own tests; tests/cases/ their inputs; tests/faults/ the planted faults (standard_ssf_bias, idac_cao_oversized, p3r_well_on_vin, logic_settle_short) |
-| doc/ | design_review.rst (the review table: every finding of the design review and the second review, its guard and status), failures.md, first-cut.md, corners.md (the crossings), model.md (the real-number model), blocks/ |
+| doc/ | datasheet.md (the datasheet; its tables by doc/datasheet_table.tcl, its curves by doc/plots/), design_review.rst (the review table: every finding of the design review and the second review, its guard and status), failures.md, first-cut.md, corners.md (the crossings), model.md (the real-number model), blocks/ |
