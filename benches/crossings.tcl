@@ -24,6 +24,8 @@
 # The table goes between the markers of doc/corners.md (the rest of that file is hand-written).
 # The exit code is 0 only when every figure is met.
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval cross {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable out [file join $root build crossings]
@@ -159,28 +161,6 @@ proc cross::run_name {bench iload} {
 
 # ------------------------------------------------------------------------------- the run deck
 
-# The kit's files for a process and a res/cap pairing, in sign-off's order.
-proc cross::kit_files {process res cap} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set combined [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set rescap [dict get {nom typical low low high high} $res]
-    set capcap [dict get {nom typical low low high high} $cap]
-    set files {}
-    foreach f [list parameters_fet_$process parameters_res_$res parameters_cap_$cap models_global \
-                   models_fet models_bjt models_diodes models_resistors models_capacitors] {
-        lappend files [file join $combined continuous $f.spice]
-    }
-    lappend files [file join $combined corners $process.spice] \
-        [file join $combined corners $process specialized_cells.spice] \
-        [file join $combined rescap res_${rescap}__cap_$capcap.spice] \
-        [file join $combined rescap res_${rescap}__cap_${capcap}__lin.spice]
-    foreach f $files {
-        if {![file readable $f]} { error "missing kit file $f" }
-    }
-    return $files
-}
 
 # A deck's lines with each .include replaced by the included file (paths relative to the file
 # that names them), its title turned into a comment and every .end dropped. A .lib line is an
@@ -235,7 +215,7 @@ proc cross::write_run {case bench iload} {
     set dir [file join $out [dict get $case name] [run_name $bench $iload]]
     file delete -force $dir
     file mkdir $dir
-    set kit [kit_files [dict get $case process] [dict get $case res] [dict get $case cap]]
+    set kit [measure::kit_files [dict get $case process] [dict get $case res] [dict get $case cap]]
     set deck [file join $root [lindex [dict get $decks $bench] 0]]
     set body [inline $deck]
     set lines [list \

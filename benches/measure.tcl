@@ -132,6 +132,30 @@ proc measure::read_columns {path count} {
     return $rows
 }
 
+# The kit's model files for a process (tt ss ff) and a res and cap pairing (nom low high), in the
+# order that sign-off's header loads them; a missing file fails.
+proc measure::kit_files {process res cap} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set"
+    }
+    set combined [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set rescap [dict get {nom typical low low high high} $res]
+    set capcap [dict get {nom typical low low high high} $cap]
+    set files {}
+    foreach f [list parameters_fet_$process parameters_res_$res parameters_cap_$cap models_global \
+                   models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        lappend files [file join $combined continuous $f.spice]
+    }
+    lappend files [file join $combined corners $process.spice] \
+        [file join $combined corners $process specialized_cells.spice] \
+        [file join $combined rescap res_${rescap}__cap_$capcap.spice] \
+        [file join $combined rescap res_${rescap}__cap_${capcap}__lin.spice]
+    foreach f $files {
+        if {![file readable $f]} { fail "missing kit file $f" }
+    }
+    return $files
+}
+
 # Seconds from START until VALUES (sampled at TIMES) stays within TOLERANCE (a fraction) of its
 # final value: the mean over the last TAIL seconds before END. The signal must be inside the band
 # over that tail; a signal still moving there has no settling time. The crossing back into the

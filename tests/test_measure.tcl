@@ -186,6 +186,22 @@ test macro-2 {an exit code, an error line, a simulator that is not there, no hea
         } e] $e
 } -result {1 1 1 1 1 1 1 1 MEASURE 1 {SIGNOFF_HEADER is not set: signoff runs this script}}
 
+test kit-1 {the kit's files at ss with res and cap high: parameters, models, corner and rescap, in order} -body {
+    set files [measure::kit_files ss high high]
+    list [llength $files] [file tail [lindex $files 0]] [file tail [lindex $files 1]] \
+        [file tail [lindex $files 9]] [file tail [lindex $files end-1]] [file tail [lindex $files end]]
+} -result {13 parameters_fet_ss.spice parameters_res_high.spice ss.spice res_high__cap_high.spice res_high__cap_high__lin.spice}
+
+test kit-2 {tt with nom takes the typical rescap files; an unknown process or no PDK_ROOT fails} -body {
+    set typ [file tail [lindex [measure::kit_files tt nom nom] end]]
+    set bad [catch {measure::kit_files nokit nom nom}]
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    set none [catch {measure::kit_files tt nom nom}]
+    set ::env(PDK_ROOT) $saved
+    list $typ $bad $none
+} -result {res_typical__cap_typical__lin.spice 1 1}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 file delete -force $tmp

@@ -12,6 +12,8 @@
 # on (MC_MM_SWITCH=1); its samples are seeded in the deck. Exits 1 when ngspice fails, prints no
 # figure, or a figure reads FAILED.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure.tcl]
+
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
 # corner: process, res, cap, temp, vin
@@ -21,25 +23,6 @@ set corners {
     ff_hot  {ff low low 125 1.98}
 }
 
-proc kit_files {process res cap} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set" }
-    set combined [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set rescap [dict get {nom typical low low high high} $res]
-    set capcap [dict get {nom typical low low high high} $cap]
-    set files {}
-    foreach f [list parameters_fet_$process parameters_res_$res parameters_cap_$cap models_global \
-                   models_fet models_bjt models_diodes models_resistors models_capacitors] {
-        lappend files [file join $combined continuous $f.spice]
-    }
-    lappend files [file join $combined corners $process.spice] \
-        [file join $combined corners $process specialized_cells.spice] \
-        [file join $combined rescap res_${rescap}__cap_$capcap.spice] \
-        [file join $combined rescap res_${rescap}__cap_${capcap}__lin.spice]
-    foreach f $files {
-        if {![file readable $f]} { error "missing kit file $f" }
-    }
-    return $files
-}
 
 if {[llength $argv] != 2 || ![dict exists $corners [lindex $argv 1]]} {
     puts stderr "usage: tclsh benches/blocks/cmp_run.tcl DECK tt|ss_cold|ff_hot"
@@ -62,7 +45,7 @@ set lines [list "* comparator design deck cmp_$deck.sp at $corner: $process, res
     "* written by benches/blocks/cmp_run.tcl" \
     ".param MC_MM_SWITCH=$mismatch" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
     ".param process_mc_factor=1" ".param mismatch_factor=1"]
-foreach k [kit_files $process $res $cap] { lappend lines ".include $k" }
+foreach k [measure::kit_files $process $res $cap] { lappend lines ".include $k" }
 lappend lines ".temp $temp" ".param vdd=$vdd vdig=$vdd" ".include $netlist"
 set first 1
 foreach line $body {

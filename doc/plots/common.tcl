@@ -8,7 +8,7 @@
 # schematics of bandgap, fastloop, idac and pdctl (build/xschem/, `make netlists`).
 
 set ::root [file normalize [file join [file dirname [info script]] .. ..]]
-set ::pdk [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+source [file join $::root benches measure.tcl]
 
 # The locked corners of the specification's limits: process, vdd, temperature, vdig, res and cap.
 array set ::corner {
@@ -23,15 +23,10 @@ proc corner_temp {c} { lindex $::corner($c) 2 }
 # The kit's model files for corner c, in the order that signoff loads them.
 proc kit_lines {c} {
   lassign $::corner($c) proc vdd temp vdig res cap pres pcap
-  set k $::pdk
   set out [list ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
     ".param process_mc_factor=1" ".param mismatch_factor=1"]
-  foreach f [list continuous/parameters_fet_$proc.spice continuous/parameters_res_$pres.spice \
-      continuous/parameters_cap_$pcap.spice continuous/models_global.spice continuous/models_fet.spice \
-      continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
-      continuous/models_capacitors.spice corners/$proc.spice corners/$proc/specialized_cells.spice \
-      rescap/res_${res}__cap_${cap}.spice rescap/res_${res}__cap_${cap}__lin.spice] {
-    lappend out ".include $k/$f"
+  foreach f [measure::kit_files $proc $pres $pcap] {
+    lappend out ".include $f"
   }
   return [join $out \n]
 }
