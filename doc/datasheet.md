@@ -84,14 +84,21 @@ either way.
   no current. p3's drain is opened and repl is held at vin, so no junction conducts from vin. The
   supply current is 0.0002 to 0.0018 uA at tt and ss_cold (row ipd_no_junction, limit 2 uA). At
   125 C it is 0.021 to 0.756 uA (stretch row ipd_hot, 2 uA): 0.756 uA at ff_hot, 1.98 V.
-- **Wake** (pd falling): the rail settles within 1 % in 6.311 us worst and iref within 2 % in
-  6.118 us worst (ss_cold, 1.62 V, 2 mA; rows wake_rail and wake_iref, limit 10 us). Three
-  releases are checked: after a long power-down, after a 1 us power-down, and a release cut short
-  by pd.
+- **Wake** (pd falling): the rail settles within 1 % in 6.311 us and iref within 2 % in
+  6.118 us (rows wake_rail and wake_iref, limit 10 us). 6.311 us and 6.118 us are the worst at the
+  three sign-off corners, each at its own temperature (ss_cold, 1.62 V, 2 mA). With slow
+  transistors at 125 C and 1.62 V the wake is slower than this. Three releases are checked: after
+  a long power-down, after a 1 us power-down, and a release cut short by pd.
   - While waking at tt the rail overshoots to 1.540 V, 3.4 us after the release (2 mA, 1.8 V,
     27 C). It stays above the rail's upper limit of 1.4175 V from 3.0 to 4.0 us after the release.
-    At ss_cold it peaks at 1.413 V (figure 2). A load on vreg must stand 1.54 V for about 1 us
-    after each wake.
+    At ss_cold it peaks at 1.413 V (figure 2). These peaks are at 1.8 V (tt) and 1.62 V
+    (ss_cold). At 1.98 V the rail overshoots further and for longer, ff_hot included, so a load on
+    vreg must stand up to vin until the rail has settled. At ff_hot, 1.98 V, 125 C it peaks at
+    1.689 V (0 mA) and 1.670 V (2 mA), about 3.6 us after the release, and stays above 1.4175 V for
+    about 1.7 us (long release; `signoff sim signoff/alnrailref.toml wake --corner ff_hot --at
+    vdd=1.98 -j 2`, the largest v(vreg) from 2 to 17 us, the first release, in each run's wake.dat,
+    2026-12-25).
+    No row of the specification bounds the rail before it has settled.
   - pd also re-arms the bandgap's start-up. A bandgap whose core collapses while pd stays low comes
     back within 4.962 us worst (row bg_collapse_recovery).
 
@@ -216,6 +223,9 @@ Figures from `.ci/run` on a clean clone (`signoff run signoff/alnrailref.toml`, 
 | search_iref | - | - | - | - | pending (not built yet, milestone 3) |
 | search_code | - | - | - | - | pending (not built yet, milestone 3) |
 <!-- figures end -->
+
+psrr_1mhz is run without mismatch. Under mismatch some parts exceed -20 dB at 1 MHz with slow
+transistors at 125 C, 1.62 V and 2 mA.
 
 Notes on the rows that miss:
 - **load_step_rail and load_train_rail** miss at 125 C only, on the rise of the load at 1.62 V:
