@@ -106,7 +106,7 @@ mismatch rows run their samples. Rows marked pending stand in `signoff/pending`.
 | psrr_dc | <= -45 dB | -52.84 (iload=0, temp=-40, vdd=1.62) | -53.02 (iload=0, temp=-40, vdd=1.62) | -51.85 (iload=0, temp=-40, vdd=1.62) | met |
 | psrr_dc_mismatch | <= -45 dB, 20 samples | -47.71 (iload=0.002, temp=-40, vdd=1.62, sample, 12) | -47.62 (iload=0.002, temp=-40, vdd=1.62, sample, 12) | -48.06 (iload=0, temp=-40, vdd=1.62, sample, 15) | met (all 720 runs) |
 | psrr_dc_stretch | <= -55 dB (stretch) | -52.84 (iload=0, temp=-40, vdd=1.62) | -53.02 (iload=0, temp=-40, vdd=1.62) | -51.85 (iload=0, temp=-40, vdd=1.62) | stretch, missed |
-| psrr_1mhz | <= -20 dB | -22.08 (iload=0.002, temp=125, vdd=1.62) | -20.77 (iload=0.002, temp=125, vdd=1.62) | -23.5 (iload=0.002, temp=125, vdd=1.62) | met (0.77 dB inside at ss_cold, 2 mA, 125 C, 1.62 V; doc/failures.md 36); run without mismatch: under mismatch some parts exceed -20 dB at 1 MHz with slow transistors at 125 C, 1.62 V and 2 mA (the datasheet, section 2) |
+| psrr_1mhz | <= -20 dB | -22.08 (iload=0.002, temp=125, vdd=1.62) | -20.77 (iload=0.002, temp=125, vdd=1.62) | -23.5 (iload=0.002, temp=125, vdd=1.62) | met (0.77 dB inside at ss_cold, 2 mA, 125 C, 1.62 V; doc/failures.md 36); run without mismatch, as the specification asks; the datasheet, section 2, says where parts under mismatch exceed -20 dB |
 | pm_fast | >= 45 deg | 51.25 (iload=0.002, temp=-40, vdd=1.98) | 50.46 (iload=0.002, temp=-40, vdd=1.98) | 49.84 (iload=0, temp=125, vdd=1.98) | met |
 | pm_slow | >= 45 deg | 87.94 (iload=0, temp=125, vdd=1.62) | 88.2 (iload=0, temp=125, vdd=1.62) | 87.63 (iload=0, temp=125, vdd=1.62) | met |
 | pm_bias | >= 45 deg | 61.42 (temp=-40, vdd=1.98) | 62.97 (temp=-40, vdd=1.98) | 59.72 (temp=-40, vdd=1.98) | met |
